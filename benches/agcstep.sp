@@ -1,0 +1,16 @@
+agcstep: a -48 to -8 dBm step through ook_rx, logic acting
+.include $ROOT/spice/ook_core.spice
+.include $ROOT/spice/ook_afe.spice
+.include $ROOT/spice/ook_rx.spice
+.include $ROOT/build/stim/agcstep.spice
+.include $ROOT/benches/lib/rx_fixture.spice
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(data) v(gain1) v(gain0) v(xrx.xafe.det) v(xrx.xafe.zb) v(xrx.xafe.held) v(xrx.xafe.above) v(xrx.xafe.below)
+tran 20p 2.9u 0 50p
+wrdata agcstep.txt v(data) v(gain1) v(gain0) v(xrx.xafe.det) v(xrx.xafe.zb) v(xrx.xafe.held)
+.endc
+.end

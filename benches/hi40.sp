@@ -1,0 +1,38 @@
+hi40: the strongest input of the 40 dB setting, found by a slow ramp, then prbs 0.5 dB below it
+.include $ROOT/spice/ook_core.spice
+.include $ROOT/spice/ook_afe.spice
+.include $ROOT/build/stim/unit_prbs.spice
+.include $ROOT/benches/lib/afe_fixture.spice
+.include $ROOT/benches/lib/ramp.spice
+.param lo1_on=0 lo2_on=0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* ramp from 4 dB below the planned upper threshold; a ramp that never trips voids the run
+let ramp_start = -40.5
+let ramp_rate = 3
+alterparam ramp_start_dbm = $&ramp_start
+alterparam ramp_db_per_us = $&ramp_rate
+reset
+save v(xafe.above) v(half)
+tran 50p 2.7u 0 50p
+let t_above = -1
+meas tran t_above when v(xafe.above)=v(half) rise=1 from=500n
+if t_above > 0
+  let trip_dbm = ramp_start + ramp_rate * (t_above - 200e-9) * 1e6
+  echo "trip_dbm = $&trip_dbm"
+  let prbs_dbm = trip_dbm - 0.5
+  alterparam ramp_on = 0
+  alterparam level_dbm = $&prbs_dbm
+  reset
+  save v(data) v(xafe.det) v(xafe.zb)
+  tran 20p 1.75u 0 50p
+  wrdata hi40.txt v(data) v(xafe.det) v(xafe.zb)
+else
+  echo "hi40: above never tripped on the ramp"
+end
+.endc
+.end

@@ -1,0 +1,252 @@
+# measurement procedures shared by the chain benches and their tests
+
+namespace eval ook {
+    variable bit_ns 25.0
+    variable carrier_start_s 200e-9
+    variable preamble_bits 20
+    variable segment_bits 40
+}
+
+# prbs7 (x^7 + x^6 + 1) from a nonzero 7-bit seed, first output bit first
+proc ook::prbs7 {count {seed 0x7f}} {
+    if {$seed <= 0 || $seed > 0x7f} {
+        error "prbs7 seed must be 1 to 127"
+    }
+    set state $seed
+    set bits {}
+    for {set i 0} {$i < $count} {incr i} {
+        set bit [expr {(($state >> 6) ^ ($state >> 5)) & 1}]
+        lappend bits [expr {($state >> 6) & 1}]
+        set state [expr {(($state << 1) | $bit) & 0x7f}]
+    }
+    return $bits
+}
+
+# the 40-bit segment that opens with the run of seven ones and six zeros
+proc ook::segment {{count 40}} {
+    set sequence [ook::prbs7 [expr {127 + $count}]]
+    set text [join $sequence ""]
+    set start [string first "1111111000000" $text]
+    if {$start < 0} {
+        error "prbs7 has no run of seven ones here"
+    }
+    return [lrange $sequence $start [expr {$start + $count - 1}]]
+}
+
+# wrdata table with a header of vector names (wr_vecnames, wr_singlescale)
+proc ook::read_table {path} {
+    if {![file exists $path]} {
+        error "no waveform file $path"
+    }
+    set handle [open $path r]
+    set lines [split [string trim [read $handle]] "\n"]
+    close $handle
+    if {[llength $lines] < 3} {
+        error "waveform file $path holds no data"
+    }
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set columns [dict create]
+    foreach name $names {
+        dict set columns $name {}
+    }
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        incr row
+        set values [regexp -all -inline {\S+} $line]
+        if {[llength $values] != [llength $names]} {
+            error "$path line $row has [llength $values] fields, not [llength $names]"
+        }
+        foreach name $names value $values {
+            if {![string is double -strict $value]} {
+                error "$path line $row: '$value' is not a number"
+            }
+            dict lappend columns $name $value
+        }
+    }
+    return $columns
+}
+
+proc ook::column {table name} {
+    if {![dict exists $table $name]} {
+        error "waveform has no column $name (has [dict keys $table])"
+    }
+    return [dict get $table $name]
+}
+
+# linear interpolation of a waveform at time t
+proc ook::value_at {times values t} {
+    set count [llength $times]
+    if {$t < [lindex $times 0] || $t > [lindex $times end]} {
+        error "time $t lies outside the waveform"
+    }
+    set low 0
+    set high [expr {$count - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $t} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set t0 [lindex $times $low]
+    set t1 [lindex $times $high]
+    set v0 [lindex $values $low]
+    set v1 [lindex $values $high]
+    if {$t1 == $t0} {
+        return $v0
+    }
+    return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+}
+
+# logic levels of a signal at each bit centre plus a fixed latency
+proc ook::sample_bits {times values start_s count latency_s threshold} {
+    set period [expr {$ook::bit_ns * 1e-9}]
+    set bits {}
+    for {set i 0} {$i < $count} {incr i} {
+        set t [expr {$start_s + ($i + 0.5) * $period + $latency_s}]
+        lappend bits [expr {[ook::value_at $times $values $t] > $threshold ? 1 : 0}]
+    }
+    return $bits
+}
+
+proc ook::count_correct {expected observed} {
+    if {[llength $expected] != [llength $observed]} {
+        error "expected [llength $expected] bits, sampled [llength $observed]"
+    }
+    set correct 0
+    foreach e $expected o $observed {
+        if {$e == $o} {
+            incr correct
+        }
+    }
+    return $correct
+}
+
+# mean of a waveform over a window, time-weighted
+proc ook::mean {times values from to} {
+    if {$to <= $from} {
+        error "empty averaging window"
+    }
+    set area 0.0
+    set previous_t $from
+    set previous_v [ook::value_at $times $values $from]
+    foreach t $times v $values {
+        if {$t <= $from} {
+            continue
+        }
+        if {$t >= $to} {
+            break
+        }
+        set area [expr {$area + 0.5 * ($v + $previous_v) * ($t - $previous_t)}]
+        set previous_t $t
+        set previous_v $v
+    }
+    set last [ook::value_at $times $values $to]
+    set area [expr {$area + 0.5 * ($last + $previous_v) * ($to - $previous_t)}]
+    return [expr {$area / ($to - $from)}]
+}
+
+proc ook::extremes {times values from to} {
+    set low [ook::value_at $times $values $from]
+    set high $low
+    foreach t $times v $values {
+        if {$t < $from} {
+            continue
+        }
+        if {$t > $to} {
+            break
+        }
+        if {$v < $low} {
+            set low $v
+        }
+        if {$v > $high} {
+            set high $v
+        }
+    }
+    return [list $low $high]
+}
+
+# first time after t_from at which the signal crosses level in the given direction, or an error
+proc ook::first_crossing {times values t_from level direction} {
+    set previous_t {}
+    set previous_v {}
+    foreach t $times v $values {
+        if {$t < $t_from} {
+            continue
+        }
+        if {($direction eq "fall" && $v < $level) || ($direction eq "rise" && $v > $level)} {
+            if {$previous_t eq {}} {
+                return $t
+            }
+            return [expr {$previous_t + ($level - $previous_v) * ($t - $previous_t) / ($v - $previous_v)}]
+        }
+        set previous_t $t
+        set previous_v $v
+    }
+    error "signal never [expr {$direction eq "fall" ? "falls below" : "rises above"}] $level after $t_from"
+}
+
+proc ook::first_below {times values t_from level} {
+    return [ook::first_crossing $times $values $t_from $level fall]
+}
+
+proc ook::first_above {times values t_from level} {
+    return [ook::first_crossing $times $values $t_from $level rise]
+}
+
+# fall from the one level to within a fraction of the step above the zero level
+proc ook::fall_time {times values t_off one zero {fraction 0.3}} {
+    if {$one <= $zero} {
+        error "one level $one is not above the zero level $zero"
+    }
+    set level [expr {$zero + $fraction * ($one - $zero)}]
+    return [expr {[ook::first_below $times $values $t_off $level] - $t_off}]
+}
+
+# peak-to-peak ripple over the step, in a window of steady carrier
+proc ook::ripple_ratio {times values from to zero} {
+    lassign [ook::extremes $times $values $from $to] low high
+    set step [expr {[ook::mean $times $values $from $to] - $zero}]
+    if {$step <= 0} {
+        error "no step above the zero level in the window"
+    }
+    return [expr {($high - $low) / $step}]
+}
+
+# bits until the code reaches its final value and holds to the end, or the run's length when it never does
+proc ook::settle_bits {codes final_code} {
+    set count [llength $codes]
+    if {$count == 0} {
+        error "no code samples"
+    }
+    if {[lindex $codes end] != $final_code} {
+        return $count
+    }
+    set settled $count
+    for {set i [expr {$count - 1}]} {$i >= 0} {incr i -1} {
+        if {[lindex $codes $i] != $final_code} {
+            break
+        }
+        set settled $i
+    }
+    return $settled
+}
+
+# a file that a deck wrote, found in the run folder that the sign-off tool names
+proc ook::run_file {name} {
+    if {$name eq {}} {
+        error "no waveform file named"
+    }
+    if {[info exists ::env(SIGNOFF_DIR)] && [file pathtype $name] eq "relative"} {
+        return [file join $::env(SIGNOFF_DIR) $name]
+    }
+    return $name
+}
+
+proc ook::supply {} {
+    if {![info exists ::env(SIGNOFF_VDD)] || ![string is double -strict $::env(SIGNOFF_VDD)]} {
+        error "SIGNOFF_VDD is not set"
+    }
+    return $::env(SIGNOFF_VDD)
+}

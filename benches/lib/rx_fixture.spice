@@ -1,0 +1,25 @@
+* ook_rx driven as in the system: supply, carrier, reference, clock, reset and output load
+* the deck includes a stimulus that defines the envelope node env
+
+vdd vdd_source 0 {vdd}
+vsense vdd_source vdd 0
+
+* carrier through 50 ohm and an external coupling capacitor
+bcarrier carrier 0 v = v(env) * sin(2 * pi * 480e6 * time)
+rsource carrier pin 50
+ccouple pin rfin 100p
+
+* reference current with a finite output resistance
+iref vdd iref 10u
+rref vdd iref 10meg
+
+* 40 MHz clock, asynchronous to the data, and reset
+vclk clk 0 pulse(0 {vdd} 7n 200p 200p 12.3n 25n)
+vrst rst_n 0 pwl(0 0 150n 0 150.2n {vdd})
+
+xrx vdd 0 rfin iref clk rst_n data gain1 gain0 ook_rx
+.model agc_ctrl_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/agc_ctrl.vvp"]
+
+* output load
+xload data 0 0 vdd vdd data_load sky130_fd_sc_hd__inv_1
+cload data 0 20f

@@ -1,0 +1,98 @@
+ota_loop phase margin of ota_hold (slow mode, -48 dBm and t_lo levels) and ota_buf
+
+* Each cell closes its own unity loop inside (held is both the charger drain and the inverting input, and
+* zb is tied to the buffer's inverting input), so the loop is read from the closed-loop response of the
+* unity follower, T = H/(1 - H), at the operating point of a steady det with gate high.
+
+vdd vdd 0 {vdd}
+
+* ota_hold at the -48 dBm level (step 100 mV)
+iiba vdd iba 10u
+riba vdd iba 10meg
+vzba zba 0 0.1
+vdeta deta 0 dc 0.2 ac 1
+vclra clra 0 0
+vfasta fasta 0 0
+vgatea gatea 0 {vdd}
+xha vdd 0 deta helda clra fasta gatea iba ota_hold
+xcha helda 0 sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 MF=1 m=1
+xmclra helda clra zba 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xr1a helda mida 0 sky130_fd_pr__res_high_po_0p35 L=622 mult=1 m=1
+xr2a mida zba 0 sky130_fd_pr__res_high_po_0p35 L=622 mult=1 m=1
+xcma mida 0 sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1 m=1
+xrba helda hba 0 sky130_fd_pr__res_high_po_0p35 L=4.3 mult=1 m=1
+xmba hba fasta zba 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ota_hold at the t_lo level (step 28 mV)
+iibb vdd ibb 10u
+ribb vdd ibb 10meg
+vzbb zbb 0 0.1
+vdetb detb 0 dc 0.128 ac 1
+vclrb clrb 0 0
+vfastb fastb 0 0
+vgateb gateb 0 {vdd}
+xhb vdd 0 detb heldb clrb fastb gateb ibb ota_hold
+xchb heldb 0 sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 MF=1 m=1
+xmclrb heldb clrb zbb 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xr1b heldb midb 0 sky130_fd_pr__res_high_po_0p35 L=622 mult=1 m=1
+xr2b midb zbb 0 sky130_fd_pr__res_high_po_0p35 L=622 mult=1 m=1
+xcmb midb 0 sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1 m=1
+xrbb heldb hbb 0 sky130_fd_pr__res_high_po_0p35 L=4.3 mult=1 m=1
+xmbb hbb fastb zbb 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ota_buf on zb with the detector resistors, the ladder current and the hold divider
+iibc vdd ibc 10u
+ribc vdd ibc 10meg
+vrep reps 0 dc 0.1 ac 1
+rrep reps rep 2k
+xcrep rep 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
+xbuf vdd 0 rep zb ibc ota_buf
+vdetc detcs 0 0.5
+rdetc detcs detc 2k
+xcdetc detc 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
+xrdc detc zb 0 sky130_fd_pr__res_high_po_0p35 L=8 mult=1 m=1
+xrrc rep zb 0 sky130_fd_pr__res_high_po_0p35 L=8 mult=1 m=1
+iwc vdd zb 10u
+vheldc heldc 0 0.5
+xr1c heldc midc 0 sky130_fd_pr__res_high_po_0p35 L=622 mult=1 m=1
+xr2c midc zb 0 sky130_fd_pr__res_high_po_0p35 L=622 mult=1 m=1
+
+.control
+set num_threads=1
+op
+let offset_a_mv = 1000*(v(helda) - v(deta))
+let offset_b_mv = 1000*(v(heldb) - v(detb))
+let offset_c_mv = 1000*(v(zb) - v(rep))
+echo "hold_offset_m48_mv = $&offset_a_mv"
+echo "hold_offset_tlo_mv = $&offset_b_mv"
+echo "buf_offset_mv = $&offset_c_mv"
+
+ac dec 40 10 1g
+let ha = v(helda)/v(deta)
+let ta = db(ha/(1 - ha))
+let pa = 180/pi*cph(ha/(1 - ha))
+let hb = v(heldb)/v(detb)
+let tb = db(hb/(1 - hb))
+let pb = 180/pi*cph(hb/(1 - hb))
+let hc = v(zb)/v(rep)
+let tc = db(hc/(1 - hc))
+let pc = 180/pi*cph(hc/(1 - hc))
+
+* a failed measure keeps its old value, so each one starts from a value that cannot pass
+let pm = -999
+meas ac fua when ta=0
+meas ac pha find pa when ta=0
+let pm = 180 + pha
+echo "pm_deg = $&pm"
+let pm = -999
+meas ac fub when tb=0
+meas ac phb find pb when tb=0
+let pm = 180 + phb
+echo "pm_deg = $&pm"
+let pm = -999
+meas ac fuc when tc=0
+meas ac phc find pc when tc=0
+let pm = 180 + phc
+echo "pm_deg = $&pm"
+.endc
+.end

@@ -1,0 +1,106 @@
+`timescale 1ns / 1ps
+
+module agc_ctrl #(
+    parameter int CLEAR_CLOCKS = 3,
+    parameter int FAST_CLOCKS  = 10,
+    parameter int REARM_CLOCKS = 2,
+    parameter int BELOW_CLOCKS = 80
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       above,
+    input  logic       below,
+    output logic [1:0] gain,
+    output logic       lo1,
+    output logic       lo2,
+    output logic       clr,
+    output logic       fast
+);
+
+    typedef enum logic [1:0] {
+        CLEAR,
+        ACQUIRE,
+        TRACK
+    } phase_t;
+
+    logic [1:0] above_sync;
+    logic [1:0] below_sync;
+    phase_t     phase;
+    phase_t     phase_next;
+    logic [3:0] phase_count;
+    logic [3:0] count_next;
+    logic [1:0] gain_next;
+    logic [6:0] below_count;
+    logic       armed;
+    logic       step_down;
+    logic       step_up;
+
+    // two-flop synchronisers
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            above_sync <= 2'b00;
+            below_sync <= 2'b00;
+        end else begin
+            above_sync <= {above_sync[0], above};
+            below_sync <= {below_sync[0], below};
+        end
+    end
+
+    // above is ignored during clr and for the first clocks of acquisition
+    assign armed     = phase == TRACK || (phase == ACQUIRE && phase_count >= 4'(REARM_CLOCKS));
+    assign step_down = armed && above_sync[1] && gain != 2'd2;
+    assign step_up   = !step_down && phase == TRACK && below_sync[1]
+                       && below_count == 7'(BELOW_CLOCKS - 1) && gain != 2'd0;
+
+    // every gain change restarts the clear and acquisition sequence
+    always_comb begin
+        gain_next  = gain;
+        phase_next = phase;
+        count_next = phase_count + 4'd1;
+        if (step_down || step_up) begin
+            gain_next  = step_down ? gain + 2'd1 : gain - 2'd1;
+            phase_next = CLEAR;
+            count_next = '0;
+        end else if (phase == CLEAR && phase_count == 4'(CLEAR_CLOCKS - 1)) begin
+            phase_next = ACQUIRE;
+            count_next = '0;
+        end else if (phase == ACQUIRE && phase_count == 4'(FAST_CLOCKS - 1)) begin
+            phase_next = TRACK;
+            count_next = '0;
+        end else if (phase == TRACK) begin
+            count_next = '0;
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            gain        <= 2'd0;
+            phase       <= CLEAR;
+            phase_count <= '0;
+            lo1         <= 1'b0;
+            lo2         <= 1'b0;
+            clr         <= 1'b1;
+            fast        <= 1'b0;
+        end else begin
+            gain        <= gain_next;
+            phase       <= phase_next;
+            phase_count <= count_next;
+            lo1         <= gain_next != 2'd0;
+            lo2         <= gain_next == 2'd2;
+            clr         <= phase_next == CLEAR;
+            fast        <= phase_next == ACQUIRE;
+        end
+    end
+
+    // below must persist through BELOW_CLOCKS clocks of tracking
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            below_count <= '0;
+        end else if (phase != TRACK || !below_sync[1] || step_up) begin
+            below_count <= '0;
+        end else if (below_count != 7'(BELOW_CLOCKS - 1)) begin
+            below_count <= below_count + 7'd1;
+        end
+    end
+
+endmodule

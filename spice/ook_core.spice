@@ -1,0 +1,29 @@
+* ook_core: rectifier, main and replica detectors, hold and zero-level loops, threshold divider, window ladder
+
+.subckt ook_core vdd vss inp inn clr fast gate iw det held mid zb tap_lo tap_hi
++ ib_rect ib_det ib_rep ib_hold ib_buf
+
+* rectifier and detectors
+xrect vdd vss inp inn rect rect_idle ib_rect rect
+xdet vdd vss rect det zb ib_det pkdet
+xrep vdd vss rect_idle rep zb ib_rep pkdet
+
+* zero bus
+xbuf vdd vss rep zb ib_buf ota_buf
+xczb zb vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=1
+
+* peak hold, preset to zb by clr
+xhold vdd vss det held clr fast gate ib_hold ota_hold
+xchold held vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=1
+xmclr held clr zb vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* threshold divider, also the hold's only leak
+xrdiv1 held mid vss sky130_fd_pr__res_high_po_0p35 l=100 mult=1 m=1
+xrdiv2 mid zb vss sky130_fd_pr__res_high_po_0p35 l=100 mult=1 m=1
+
+* window ladder, iw runs down from tap_hi to zb
+xrlad1 tap_hi tap_lo vss sky130_fd_pr__res_high_po_0p35 l=35 mult=1 m=1
+xrlad2 tap_lo zb vss sky130_fd_pr__res_high_po_0p35 l=2.6 mult=1 m=1
+vwin iw tap_hi 0
+
+.ends ook_core

@@ -1,0 +1,58 @@
+# writes the waveform cases of the measurement tests into tests/cases
+#
+# usage: tclsh tests/make_cases.tcl
+
+source [file join [file dirname [info script]] .. benches lib ook.tcl]
+set cases [file join [file dirname [info script]] cases]
+
+proc write_case {path header rows} {
+    set handle [open $path w]
+    puts $handle $header
+    foreach row $rows {
+        puts $handle $row
+    }
+    close $handle
+}
+
+# data output of a perfect link: the segment after the preamble, delayed by 4 ns, 0.2 ns edges
+proc data_rows {bits delay_s vdd} {
+    set period [expr {$ook::bit_ns * 1e-9}]
+    set start [expr {$ook::carrier_start_s + $ook::preamble_bits * $period + $delay_s}]
+    set rows [list [format "%.6e %.4f" 0.0 0.0]]
+    set level 0
+    set t $start
+    foreach bit $bits {
+        if {$bit != $level} {
+            lappend rows [format "%.6e %.4f" $t [expr {$level * $vdd}]]
+            lappend rows [format "%.6e %.4f" [expr {$t + 0.2e-9}] [expr {$bit * $vdd}]]
+            set level $bit
+        }
+        set t [expr {$t + $period}]
+    }
+    lappend rows [format "%.6e %.4f" [expr {$t + $period}] [expr {$level * $vdd}]]
+    return $rows
+}
+
+set segment [ook::segment]
+write_case [file join $cases data_good.txt] "time v(data)" [data_rows $segment 4e-9 1.8]
+
+# the same link with every bit one bit late
+write_case [file join $cases data_late.txt] "time v(data)" [data_rows [concat 0 [lrange $segment 0 end-1]] 4e-9 1.8]
+
+# a detector falling from a 100 mV step above 0.1 V with an 8 ns time constant from 10 ns
+set rows {}
+for {set i 0} {$i <= 400} {incr i} {
+    set t [expr {$i * 0.1e-9}]
+    set v [expr {$t < 10e-9 ? 0.2 : 0.1 + 0.1 * exp(-($t - 10e-9) / 8e-9)}]
+    lappend rows [format "%.6e %.6f" $t $v]
+}
+write_case [file join $cases fall_8ns.txt] "time v(det)" $rows
+
+# a 100 mV step above 0.1 V with 20 mV peak-to-peak of 480 MHz ripple
+set rows {}
+for {set i 0} {$i <= 2000} {incr i} {
+    set t [expr {$i * 10e-12}]
+    set v [expr {0.2 + 0.01 * sin(2 * 3.141592653589793 * 480e6 * $t)}]
+    lappend rows [format "%.6e %.6f" $t $v]
+}
+write_case [file join $cases ripple_20pct.txt] "time v(det)" $rows

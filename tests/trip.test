@@ -1,0 +1,70 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+
+# runs the control block of a trip-search bench on a stand-in whose window slicers switch at a known level
+proc trip_run {bench trip_dbm} {
+    set handle [open [file join $::root benches $bench.sp] r]
+    set text [read $handle]
+    close $handle
+    if {![regexp {\n\.control\n(.*?)\n\.endc} $text -> control]} {
+        error "$bench.sp has no control block"
+    }
+    set threshold [expr {0.632456 * pow(10, $trip_dbm / 20.0)}]
+    set folder [makeDirectory run_$bench]
+    set deck [file join $folder run.sp]
+    set handle [open $deck w]
+    puts $handle "trip search stand-in
+.param vdd=1.8
+vdd vdd 0 {vdd}
+venvu envu 0 0
+.include [file join $::root benches lib ramp.spice]
+.subckt stand_in env vdd data
+babove above 0 v = v(vdd) * u(v(env) - $threshold)
+bbelow below 0 v = v(vdd) * u($threshold - v(env))
+bdata data 0 v = 0
+bdet det 0 v = 0.1
+bzb zb 0 v = 0.1
+.ends
+xafe env vdd data stand_in
+.control
+$control
+.endc
+.end"
+    close $handle
+    set previous [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b run.sp < /dev/null 2>@1} output]
+    cd $previous
+    set wrote [file exists [file join $folder $bench.txt]]
+    removeDirectory run_$bench
+    return [list $output $wrote]
+}
+
+proc figure {output name} {
+    if {[regexp "\n$name = (\[-0-9.e+\]+)" $output -> value]} {
+        return $value
+    }
+    return {}
+}
+
+test hi40-trip {the ramp finds the level where above trips} -body {
+    lassign [trip_run hi40 -37.0] output wrote
+    list [expr {abs([figure $output trip_dbm] + 37.0) < 0.05}] $wrote
+} -result {1 1}
+test hi40-no-trip {a ramp that never trips gives no level and no second pass} -body {
+    lassign [trip_run hi40 -30.0] output wrote
+    list [figure $output trip_dbm] $wrote
+} -result {{} 0}
+test ripple-release {the ramp finds the level where below releases} -body {
+    lassign [trip_run ripple -41.0] output wrote
+    list [expr {abs([figure $output release_dbm] + 41.0) < 0.05}] $wrote
+} -result {1 1}
+test ripple-no-release {a ramp that never releases gives no level and no second pass} -body {
+    lassign [trip_run ripple -30.0] output wrote
+    list [figure $output release_dbm] $wrote
+} -result {{} 0}
+
+cleanupTests

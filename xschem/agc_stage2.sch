@@ -1,0 +1,265 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=vss}
+C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=inp}
+C {devices/ipin.sym} -400 120 0 0 {name=p4 lab=inn}
+C {devices/opin.sym} -400 160 0 0 {name=p5 lab=outp}
+C {devices/opin.sym} -400 200 0 0 {name=p6 lab=outn}
+C {devices/ipin.sym} -400 240 0 0 {name=p7 lab=lo}
+C {devices/ipin.sym} -400 280 0 0 {name=p8 lab=ib}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 0 0 {name=Cinp model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 200 -30 0 0 {name=l9 lab=gp}
+C {devices/lab_pin.sym} 200 30 0 0 {name=l10 lab=inp}
+T {input coupling, large against the gate} 140 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 440 0 0 0 {name=Cinn model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 440 -30 0 0 {name=l11 lab=gn}
+C {devices/lab_pin.sym} 440 30 0 0 {name=l12 lab=inn}
+C {sky130_fd_pr/res_high_po_0p35.sym} 680 0 0 0 {name=Rbp
+L=20
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 680 -30 0 0 {name=l13 lab=gp}
+C {devices/lab_pin.sym} 680 30 0 0 {name=l14 lab=outn}
+C {devices/lab_pin.sym} 660 0 0 0 {name=l15 lab=vss}
+T {offset loop, sets 15 ns at lo=1} 620 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 920 0 0 0 {name=Rbn
+L=20
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 920 -30 0 0 {name=l16 lab=gn}
+C {devices/lab_pin.sym} 920 30 0 0 {name=l17 lab=outp}
+C {devices/lab_pin.sym} 900 0 0 0 {name=l18 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1160 0 0 0 {name=Rup1
+L=30.6
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1160 -30 0 0 {name=l19 lab=vdd}
+C {devices/lab_pin.sym} 1160 30 0 0 {name=l20 lab=gp}
+C {devices/lab_pin.sym} 1140 0 0 0 {name=l21 lab=vss}
+T {lifts the gates by 0.4 of the load drop for tail headroom} 1100 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1400 0 0 0 {name=Rup2
+L=30.6
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1400 -30 0 0 {name=l22 lab=vdd}
+C {devices/lab_pin.sym} 1400 30 0 0 {name=l23 lab=gn}
+C {devices/lab_pin.sym} 1380 0 0 0 {name=l24 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1640 0 0 0 {name=M1
+W=85
+L=0.25
+nf=17
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1660 -30 0 0 {name=l25 lab=outn}
+C {devices/lab_pin.sym} 1620 0 0 0 {name=l26 lab=gp}
+C {devices/lab_pin.sym} 1660 30 0 0 {name=l27 lab=sp}
+C {devices/lab_pin.sym} 1660 0 0 0 {name=l28 lab=vss}
+T {0.38 mA a side at the core density} 1580 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 0 0 0 {name=M2
+W=85
+L=0.25
+nf=17
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1900 -30 0 0 {name=l29 lab=outp}
+C {devices/lab_pin.sym} 1860 0 0 0 {name=l30 lab=gn}
+C {devices/lab_pin.sym} 1900 30 0 0 {name=l31 lab=sn}
+C {devices/lab_pin.sym} 1900 0 0 0 {name=l32 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 200 200 0 0 {name=RL1
+L=11.6
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 200 170 0 0 {name=l33 lab=vdd}
+C {devices/lab_pin.sym} 200 230 0 0 {name=l34 lab=outn}
+C {devices/lab_pin.sym} 180 200 0 0 {name=l35 lab=vss}
+T {gain 11 with the pair gm} 140 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 440 200 0 0 {name=RL2
+L=11.6
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 440 170 0 0 {name=l36 lab=vdd}
+C {devices/lab_pin.sym} 440 230 0 0 {name=l37 lab=outp}
+C {devices/lab_pin.sym} 420 200 0 0 {name=l38 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 680 200 0 0 {name=Mneup
+W=50
+L=0.25
+nf=10
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 700 170 0 0 {name=l39 lab=outp}
+C {devices/lab_pin.sym} 660 200 0 0 {name=l40 lab=gp}
+C {devices/lab_pin.sym} 700 230 0 0 {name=l41 lab=outp}
+C {devices/lab_pin.sym} 700 200 0 0 {name=l42 lab=vss}
+T {overlap caps cancel cgd of the pair} 620 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 920 200 0 0 {name=Mneun
+W=50
+L=0.25
+nf=10
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 940 170 0 0 {name=l43 lab=outn}
+C {devices/lab_pin.sym} 900 200 0 0 {name=l44 lab=gn}
+C {devices/lab_pin.sym} 940 230 0 0 {name=l45 lab=outn}
+C {devices/lab_pin.sym} 940 200 0 0 {name=l46 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1160 200 0 0 {name=Mdio
+W=2.5
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1180 170 0 0 {name=l47 lab=ib}
+C {devices/lab_pin.sym} 1140 200 0 0 {name=l48 lab=ib}
+C {devices/lab_pin.sym} 1180 230 0 0 {name=l49 lab=vss}
+C {devices/lab_pin.sym} 1180 200 0 0 {name=l50 lab=vss}
+T {ib diode, tail ratio sets the side current} 1100 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 200 0 0 {name=Mt1
+W=85
+L=0.5
+nf=17
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1420 170 0 0 {name=l51 lab=sp}
+C {devices/lab_pin.sym} 1380 200 0 0 {name=l52 lab=ib}
+C {devices/lab_pin.sym} 1420 230 0 0 {name=l53 lab=vss}
+C {devices/lab_pin.sym} 1420 200 0 0 {name=l54 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1640 200 0 0 {name=Mt2
+W=85
+L=0.5
+nf=17
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1660 170 0 0 {name=l55 lab=sn}
+C {devices/lab_pin.sym} 1620 200 0 0 {name=l56 lab=ib}
+C {devices/lab_pin.sym} 1660 230 0 0 {name=l57 lab=vss}
+C {devices/lab_pin.sym} 1660 200 0 0 {name=l58 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1880 200 0 0 {name=Rdeg
+L=15.0
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1880 170 0 0 {name=l59 lab=sp}
+C {devices/lab_pin.sym} 1880 230 0 0 {name=l60 lab=sn}
+C {devices/lab_pin.sym} 1860 200 0 0 {name=l61 lab=vss}
+T {20 dB step with the pair gm} 1820 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=Msw
+W=70
+L=0.15
+nf=14
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 220 370 0 0 {name=l62 lab=sp}
+C {devices/lab_pin.sym} 180 400 0 0 {name=l63 lab=lob}
+C {devices/lab_pin.sym} 220 430 0 0 {name=l64 lab=sn}
+C {devices/lab_pin.sym} 220 400 0 0 {name=l65 lab=vss}
+T {on for high gain, ron under 1/gm} 140 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 440 400 0 0 {name=Minvn
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 460 370 0 0 {name=l66 lab=lob}
+C {devices/lab_pin.sym} 420 400 0 0 {name=l67 lab=lo}
+C {devices/lab_pin.sym} 460 430 0 0 {name=l68 lab=vss}
+C {devices/lab_pin.sym} 460 400 0 0 {name=l69 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 680 400 0 0 {name=Minvp
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 700 430 0 0 {name=l70 lab=lob}
+C {devices/lab_pin.sym} 660 400 0 0 {name=l71 lab=lo}
+C {devices/lab_pin.sym} 700 370 0 0 {name=l72 lab=vdd}
+C {devices/lab_pin.sym} 700 400 0 0 {name=l73 lab=vdd}
