@@ -17,10 +17,10 @@ let ramp_rate = 3
 alterparam ramp_start_dbm = $&ramp_start
 alterparam ramp_db_per_us = $&ramp_rate
 reset
-save v(xafe.above) v(half)
+save v(above) v(half)
 tran 50p 2.7u 0 50p
 let t_above = -1
-meas tran t_above when v(xafe.above)=v(half) rise=1 from=500n
+meas tran t_above when v(above)=v(half) rise=1 from=500n
 if t_above > 0
   let trip_dbm = ramp_start + ramp_rate * (t_above - 200e-9) * 1e6
   echo "trip_dbm = $&trip_dbm"

@@ -13,8 +13,8 @@ benv env 0 v = 2.51785e-3 * (u(time - 200n) - u(time - 1.0u) + u(time - 1.0u) * 
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(data) v(xafe.above) v(xafe.below) v(xafe.det) v(xafe.zb) v(xafe.mid) v(xafe.held)
+save v(data) v(above) v(below) v(xafe.det) v(xafe.zb) v(xafe.mid) v(xafe.held)
 tran 20p 2.5u 0 50p
-wrdata offset.txt v(data) v(xafe.above) v(xafe.below) v(xafe.det) v(xafe.zb) v(xafe.mid) v(xafe.held)
+wrdata offset.txt v(data) v(above) v(below) v(xafe.det) v(xafe.zb) v(xafe.mid) v(xafe.held)
 .endc
 .end

@@ -17,10 +17,10 @@ let ramp_rate = 3
 alterparam ramp_start_dbm = $&ramp_start
 alterparam ramp_db_per_us = $&ramp_rate
 reset
-save v(xafe.below) v(half)
+save v(below) v(half)
 tran 50p 2.7u 0 50p
 let t_release = -1
-meas tran t_release when v(xafe.below)=v(half) fall=1 from=500n
+meas tran t_release when v(below)=v(half) fall=1 from=500n
 if t_release > 0
   let release_dbm = ramp_start + ramp_rate * (t_release - 200e-9) * 1e6
   echo "release_dbm = $&release_dbm"

@@ -10,16 +10,22 @@ xrep vdd vss rect_idle rep zb ib_rep pkdet
 
 * zero bus
 xbuf vdd vss rep zb ib_buf ota_buf
-xczb zb vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=1
 
-* peak hold, preset to zb by clr
+* peak hold, preset to zb by clr; its only leak is the divider (2.5 us at tt)
 xhold vdd vss det held clr fast gate ib_hold ota_hold
-xchold held vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=1
-xmclr held clr zb vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xchold held vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 m=1
+xmclr held clr zb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
++ sa=0 sb=0 sd=0
 
-* threshold divider, also the hold's only leak
-xrdiv1 held mid vss sky130_fd_pr__res_high_po_0p35 l=100 mult=1 m=1
-xrdiv2 mid zb vss sky130_fd_pr__res_high_po_0p35 l=100 mult=1 m=1
+* fast-mode bleed to zb, 1/255 of the divider, ratioed to the fast charger inside ota_hold
+xrbleed held hold_bleed vss sky130_fd_pr__res_high_po_0p35 l=4.3 mult=1 m=1
+xmbleed hold_bleed fast zb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145
++ nrs=0.145 sa=0 sb=0 sd=0
+
+* threshold divider; the mid capacitor absorbs the data slicer's kickback
+xrdiv1 held mid vss sky130_fd_pr__res_high_po_0p35 l=622 mult=1 m=1
+xrdiv2 mid zb vss sky130_fd_pr__res_high_po_0p35 l=622 mult=1 m=1
+xcmid mid vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 m=1
 
 * window ladder, iw runs down from tap_hi to zb
 xrlad1 tap_hi tap_lo vss sky130_fd_pr__res_high_po_0p35 l=35 mult=1 m=1

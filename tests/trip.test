@@ -21,14 +21,14 @@ proc trip_run {bench trip_dbm} {
 vdd vdd 0 {vdd}
 venvu envu 0 0
 .include [file join $::root benches lib ramp.spice]
-.subckt stand_in env vdd data
+.subckt stand_in env vdd data above below
 babove above 0 v = v(vdd) * u(v(env) - $threshold)
 bbelow below 0 v = v(vdd) * u($threshold - v(env))
 bdata data 0 v = 0
 bdet det 0 v = 0.1
 bzb zb 0 v = 0.1
 .ends
-xafe env vdd data stand_in
+xafe env vdd data above below stand_in
 .control
 $control
 .endc

@@ -31,9 +31,9 @@ C {devices/lab_pin.sym} 20 30 0 0 {name=l10 sel=true lab=vss}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l11 sel=true lab=vss}
 T {diode takes ib} 40 20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2
-W=30
+W=35
 L=1
-nf=6
+nf=7
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -48,11 +48,11 @@ C {devices/lab_pin.sym} 320 -30 0 0 {name=l12 sel=true lab=tailp}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l13 sel=true lab=ib}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l14 sel=true lab=vss}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l15 sel=true lab=vss}
-T {tail, 15 x ib} 340 20 0 0 0.25 0.25 {}
+T {tail, 17.5 x ib} 340 20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M3
-W=30
+W=35
 L=1
-nf=6
+nf=7
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -67,26 +67,7 @@ C {devices/lab_pin.sym} 620 -30 0 0 {name=l16 sel=true lab=tailn}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l17 sel=true lab=ib}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l18 sel=true lab=vss}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l19 sel=true lab=vss}
-T {tail, 15 x ib} 640 20 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M4
-W=2
-L=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 920 -30 0 0 {name=l20 sel=true lab=vgb}
-C {devices/lab_pin.sym} 880 0 0 0 {name=l21 sel=true lab=ib}
-C {devices/lab_pin.sym} 920 30 0 0 {name=l22 sel=true lab=vss}
-C {devices/lab_pin.sym} 920 0 0 0 {name=l23 sel=true lab=vss}
-T {reference for the output bias} 940 20 0 0 0.25 0.25 {}
+T {tail, 17.5 x ib} 640 20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M5
 W=2
 L=1
@@ -101,11 +82,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 -30 0 0 {name=l24 sel=true lab=pcm}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l25 sel=true lab=ib}
-C {devices/lab_pin.sym} 1220 30 0 0 {name=l26 sel=true lab=vss}
-C {devices/lab_pin.sym} 1220 0 0 0 {name=l27 sel=true lab=vss}
-T {input bias current} 1240 20 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 1220 -30 0 0 {name=l20 sel=true lab=pcm}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l21 sel=true lab=ib}
+C {devices/lab_pin.sym} 1220 30 0 0 {name=l22 sel=true lab=vss}
+C {devices/lab_pin.sym} 1220 0 0 0 {name=l23 sel=true lab=vss}
+T {pmos mirror reference} 1240 20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -300 0 0 {name=M6
 W=4
 L=1
@@ -120,10 +101,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 -270 0 0 {name=l28 sel=true lab=pcm}
-C {devices/lab_pin.sym} 1180 -300 0 0 {name=l29 sel=true lab=pcm}
-C {devices/lab_pin.sym} 1220 -330 0 0 {name=l30 sel=true lab=vdd}
-C {devices/lab_pin.sym} 1220 -300 0 0 {name=l31 sel=true lab=vdd}
+C {devices/lab_pin.sym} 1220 -270 0 0 {name=l24 sel=true lab=pcm}
+C {devices/lab_pin.sym} 1180 -300 0 0 {name=l25 sel=true lab=pcm}
+C {devices/lab_pin.sym} 1220 -330 0 0 {name=l26 sel=true lab=vdd}
+C {devices/lab_pin.sym} 1220 -300 0 0 {name=l27 sel=true lab=vdd}
 T {l long for mirror match} 1240 -280 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -300 0 0 {name=M7
 W=4
@@ -139,10 +120,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1520 -270 0 0 {name=l32 sel=true lab=vcm}
-C {devices/lab_pin.sym} 1480 -300 0 0 {name=l33 sel=true lab=pcm}
-C {devices/lab_pin.sym} 1520 -330 0 0 {name=l34 sel=true lab=vdd}
-C {devices/lab_pin.sym} 1520 -300 0 0 {name=l35 sel=true lab=vdd}
+C {devices/lab_pin.sym} 1520 -270 0 0 {name=l28 sel=true lab=vcm}
+C {devices/lab_pin.sym} 1480 -300 0 0 {name=l29 sel=true lab=pcm}
+C {devices/lab_pin.sym} 1520 -330 0 0 {name=l30 sel=true lab=vdd}
+C {devices/lab_pin.sym} 1520 -300 0 0 {name=l31 sel=true lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=M8
 W=1
 L=1
@@ -157,48 +138,48 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1520 -30 0 0 {name=l36 sel=true lab=vcm}
-C {devices/lab_pin.sym} 1480 0 0 0 {name=l37 sel=true lab=vcm}
-C {devices/lab_pin.sym} 1520 30 0 0 {name=l38 sel=true lab=cmb}
-C {devices/lab_pin.sym} 1520 0 0 0 {name=l39 sel=true lab=vss}
+C {devices/lab_pin.sym} 1520 -30 0 0 {name=l32 sel=true lab=vcm}
+C {devices/lab_pin.sym} 1480 0 0 0 {name=l33 sel=true lab=vcm}
+C {devices/lab_pin.sym} 1520 30 0 0 {name=l34 sel=true lab=cmb}
+C {devices/lab_pin.sym} 1520 0 0 0 {name=l35 sel=true lab=vss}
 T {sets input common mode} 1540 20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1500 300 0 0 {name=R1
 L=20
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1500 270 0 0 {name=l40 sel=true lab=cmb}
-C {devices/lab_pin.sym} 1500 330 0 0 {name=l41 sel=true lab=vss}
-C {devices/lab_pin.sym} 1480 300 0 0 {name=l42 sel=true lab=vss}
+C {devices/lab_pin.sym} 1500 270 0 0 {name=l36 sel=true lab=cmb}
+C {devices/lab_pin.sym} 1500 330 0 0 {name=l37 sel=true lab=vss}
+C {devices/lab_pin.sym} 1480 300 0 0 {name=l38 sel=true lab=vss}
 T {lifts vcm by 0.2 v} 1520 320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 600 0 0 {name=R2
 L=50
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 0 570 0 0 {name=l43 sel=true lab=vcm}
-C {devices/lab_pin.sym} 0 630 0 0 {name=l44 sel=true lab=gp}
-C {devices/lab_pin.sym} -20 600 0 0 {name=l45 sel=true lab=vss}
+C {devices/lab_pin.sym} 0 570 0 0 {name=l39 sel=true lab=vcm}
+C {devices/lab_pin.sym} 0 630 0 0 {name=l40 sel=true lab=gp}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l41 sel=true lab=vss}
 T {input bias, corner far below carrier} 20 620 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 300 600 0 0 {name=R3
 L=50
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 300 570 0 0 {name=l46 sel=true lab=vcm}
-C {devices/lab_pin.sym} 300 630 0 0 {name=l47 sel=true lab=gn}
-C {devices/lab_pin.sym} 280 600 0 0 {name=l48 sel=true lab=vss}
+C {devices/lab_pin.sym} 300 570 0 0 {name=l42 sel=true lab=vcm}
+C {devices/lab_pin.sym} 300 630 0 0 {name=l43 sel=true lab=gn}
+C {devices/lab_pin.sym} 280 600 0 0 {name=l44 sel=true lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 900 0 0 {name=C1 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 870 0 0 {name=l49 sel=true lab=inp}
-C {devices/lab_pin.sym} 0 930 0 0 {name=l50 sel=true lab=gp}
+C {devices/lab_pin.sym} 0 870 0 0 {name=l45 sel=true lab=inp}
+C {devices/lab_pin.sym} 0 930 0 0 {name=l46 sel=true lab=gp}
 T {input coupling} 20 920 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 900 0 0 {name=C2 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 300 870 0 0 {name=l51 sel=true lab=inn}
-C {devices/lab_pin.sym} 300 930 0 0 {name=l52 sel=true lab=gn}
+C {devices/lab_pin.sym} 300 870 0 0 {name=l47 sel=true lab=inn}
+C {devices/lab_pin.sym} 300 930 0 0 {name=l48 sel=true lab=gn}
 C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=M9
-W=10
+W=20
 L=0.15
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -209,15 +190,15 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 570 0 0 {name=l53 sel=true lab=dp}
-C {devices/lab_pin.sym} 580 600 0 0 {name=l54 sel=true lab=gp}
-C {devices/lab_pin.sym} 620 630 0 0 {name=l55 sel=true lab=tailp}
-C {devices/lab_pin.sym} 620 600 0 0 {name=l56 sel=true lab=vss}
+C {devices/lab_pin.sym} 620 570 0 0 {name=l49 sel=true lab=dp}
+C {devices/lab_pin.sym} 580 600 0 0 {name=l50 sel=true lab=gp}
+C {devices/lab_pin.sym} 620 630 0 0 {name=l51 sel=true lab=tailp}
+C {devices/lab_pin.sym} 620 600 0 0 {name=l52 sel=true lab=vss}
 T {input pair} 640 620 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 600 0 0 {name=M10
-W=10
+W=20
 L=0.15
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -228,72 +209,45 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 570 0 0 {name=l57 sel=true lab=dn}
-C {devices/lab_pin.sym} 880 600 0 0 {name=l58 sel=true lab=gn}
-C {devices/lab_pin.sym} 920 630 0 0 {name=l59 sel=true lab=tailn}
-C {devices/lab_pin.sym} 920 600 0 0 {name=l60 sel=true lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 750 900 0 0 {name=R4
-L=0.6
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 750 870 0 0 {name=l61 sel=true lab=tailp}
-C {devices/lab_pin.sym} 750 930 0 0 {name=l62 sel=true lab=tailn}
-C {devices/lab_pin.sym} 730 900 0 0 {name=l63 sel=true lab=vss}
-T {degeneration sets gm by poly} 770 920 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 600 300 0 0 {name=R5
-L=14.7
+C {devices/lab_pin.sym} 920 570 0 0 {name=l53 sel=true lab=dn}
+C {devices/lab_pin.sym} 880 600 0 0 {name=l54 sel=true lab=gn}
+C {devices/lab_pin.sym} 920 630 0 0 {name=l55 sel=true lab=tailn}
+C {devices/lab_pin.sym} 920 600 0 0 {name=l56 sel=true lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 750 900 0 0 {name=R4
+L=0.3
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 600 270 0 0 {name=l64 sel=true lab=vdd}
-C {devices/lab_pin.sym} 600 330 0 0 {name=l65 sel=true lab=dp}
-C {devices/lab_pin.sym} 580 300 0 0 {name=l66 sel=true lab=vss}
+C {devices/lab_pin.sym} 750 870 0 0 {name=l57 sel=true lab=tailp}
+C {devices/lab_pin.sym} 750 930 0 0 {name=l58 sel=true lab=tailn}
+C {devices/lab_pin.sym} 730 900 0 0 {name=l59 sel=true lab=vss}
+T {light degeneration} 770 920 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 600 300 0 0 {name=R5
+L=12
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 600 270 0 0 {name=l60 sel=true lab=vdd}
+C {devices/lab_pin.sym} 600 330 0 0 {name=l61 sel=true lab=dp}
+C {devices/lab_pin.sym} 580 300 0 0 {name=l62 sel=true lab=vss}
 T {load} 620 320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 900 300 0 0 {name=R6
-L=14.7
+L=12
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 900 270 0 0 {name=l67 sel=true lab=vdd}
-C {devices/lab_pin.sym} 900 330 0 0 {name=l68 sel=true lab=dn}
-C {devices/lab_pin.sym} 880 300 0 0 {name=l69 sel=true lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1800 -600 0 0 {name=R7
-L=9.2
-model=res_high_po_1p41
+C {devices/lab_pin.sym} 900 270 0 0 {name=l63 sel=true lab=vdd}
+C {devices/lab_pin.sym} 900 330 0 0 {name=l64 sel=true lab=dn}
+C {devices/lab_pin.sym} 880 300 0 0 {name=l65 sel=true lab=vss}
+C {sky130_fd_pr/res_high_po_2p85.sym} 2100 -600 0 0 {name=R8
+L=0.9
+model=res_high_po_2p85
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1800 -630 0 0 {name=l70 sel=true lab=vdd}
-C {devices/lab_pin.sym} 1800 -570 0 0 {name=l71 sel=true lab=sb}
-C {devices/lab_pin.sym} 1780 -600 0 0 {name=l72 sel=true lab=vss}
-T {scaled copy of output degeneration} 1820 -580 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -300 0 0 {name=M11
-W=10
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1820 -270 0 0 {name=l73 sel=true lab=vgb}
-C {devices/lab_pin.sym} 1780 -300 0 0 {name=l74 sel=true lab=vgb}
-C {devices/lab_pin.sym} 1820 -330 0 0 {name=l75 sel=true lab=sb}
-C {devices/lab_pin.sym} 1820 -300 0 0 {name=l76 sel=true lab=vdd}
-T {bias diode for the output} 1840 -280 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2100 -600 0 0 {name=R8
-L=2.3
-model=res_high_po_1p41
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 2100 -630 0 0 {name=l77 sel=true lab=vdd}
-C {devices/lab_pin.sym} 2100 -570 0 0 {name=l78 sel=true lab=so}
-C {devices/lab_pin.sym} 2080 -600 0 0 {name=l79 sel=true lab=vss}
+C {devices/lab_pin.sym} 2100 -630 0 0 {name=l66 sel=true lab=vdd}
+C {devices/lab_pin.sym} 2100 -570 0 0 {name=l67 sel=true lab=so}
+C {devices/lab_pin.sym} 2080 -600 0 0 {name=l68 sel=true lab=vss}
+T {output degeneration} 2120 -580 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 -300 0 0 {name=M12
 W=40
 L=0.15
@@ -308,41 +262,41 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2120 -270 0 0 {name=l80 sel=true lab=rect}
-C {devices/lab_pin.sym} 2080 -300 0 0 {name=l81 sel=true lab=go}
-C {devices/lab_pin.sym} 2120 -330 0 0 {name=l82 sel=true lab=so}
-C {devices/lab_pin.sym} 2120 -300 0 0 {name=l83 sel=true lab=vdd}
-T {near cut-off, passes one half-wave} 2140 -280 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 2120 -270 0 0 {name=l69 sel=true lab=rect}
+C {devices/lab_pin.sym} 2080 -300 0 0 {name=l70 sel=true lab=go}
+C {devices/lab_pin.sym} 2120 -330 0 0 {name=l71 sel=true lab=so}
+C {devices/lab_pin.sym} 2120 -300 0 0 {name=l72 sel=true lab=vdd}
+T {output, class a near 0.2 ma} 2140 -280 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 0 0 0 {name=C3 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2100 -30 0 0 {name=l84 sel=true lab=dp}
-C {devices/lab_pin.sym} 2100 30 0 0 {name=l85 sel=true lab=go}
+C {devices/lab_pin.sym} 2100 -30 0 0 {name=l73 sel=true lab=dp}
+C {devices/lab_pin.sym} 2100 30 0 0 {name=l74 sel=true lab=go}
 T {gate coupling} 2120 20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2100 300 0 0 {name=R9
 L=90
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 2100 270 0 0 {name=l86 sel=true lab=vgb}
-C {devices/lab_pin.sym} 2100 330 0 0 {name=l87 sel=true lab=go}
-C {devices/lab_pin.sym} 2080 300 0 0 {name=l88 sel=true lab=vss}
+C {devices/lab_pin.sym} 2100 270 0 0 {name=l75 sel=true lab=vgb}
+C {devices/lab_pin.sym} 2100 330 0 0 {name=l76 sel=true lab=go}
+C {devices/lab_pin.sym} 2080 300 0 0 {name=l77 sel=true lab=vss}
 T {gate bias} 2120 320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 2100 600 0 0 {name=R10
-L=15.5
+L=17
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 2100 570 0 0 {name=l89 sel=true lab=rect}
-C {devices/lab_pin.sym} 2100 630 0 0 {name=l90 sel=true lab=vss}
-C {devices/lab_pin.sym} 2080 600 0 0 {name=l91 sel=true lab=vss}
+C {devices/lab_pin.sym} 2100 570 0 0 {name=l78 sel=true lab=rect}
+C {devices/lab_pin.sym} 2100 630 0 0 {name=l79 sel=true lab=vss}
+C {devices/lab_pin.sym} 2080 600 0 0 {name=l80 sel=true lab=vss}
 T {r_in} 2120 620 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2500 -600 0 0 {name=R11
-L=2.3
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po_2p85.sym} 2500 -600 0 0 {name=R11
+L=0.9
+model=res_high_po_2p85
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 2500 -630 0 0 {name=l92 sel=true lab=vdd}
-C {devices/lab_pin.sym} 2500 -570 0 0 {name=l93 sel=true lab=soi}
-C {devices/lab_pin.sym} 2480 -600 0 0 {name=l94 sel=true lab=vss}
+C {devices/lab_pin.sym} 2500 -630 0 0 {name=l81 sel=true lab=vdd}
+C {devices/lab_pin.sym} 2500 -570 0 0 {name=l82 sel=true lab=soi}
+C {devices/lab_pin.sym} 2480 -600 0 0 {name=l83 sel=true lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2500 -300 0 0 {name=M13
 W=40
 L=0.15
@@ -357,27 +311,271 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2520 -270 0 0 {name=l95 sel=true lab=rect_idle}
-C {devices/lab_pin.sym} 2480 -300 0 0 {name=l96 sel=true lab=goi}
-C {devices/lab_pin.sym} 2520 -330 0 0 {name=l97 sel=true lab=soi}
-C {devices/lab_pin.sym} 2520 -300 0 0 {name=l98 sel=true lab=vdd}
+C {devices/lab_pin.sym} 2520 -270 0 0 {name=l84 sel=true lab=rect_idle}
+C {devices/lab_pin.sym} 2480 -300 0 0 {name=l85 sel=true lab=goi}
+C {devices/lab_pin.sym} 2520 -330 0 0 {name=l86 sel=true lab=soi}
+C {devices/lab_pin.sym} 2520 -300 0 0 {name=l87 sel=true lab=vdd}
 T {idle copy of the output} 2540 -280 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 0 0 0 {name=C4 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2500 -30 0 0 {name=l99 sel=true lab=vdd}
-C {devices/lab_pin.sym} 2500 30 0 0 {name=l100 sel=true lab=goi}
+C {devices/lab_pin.sym} 2500 -30 0 0 {name=l88 sel=true lab=vdd}
+C {devices/lab_pin.sym} 2500 30 0 0 {name=l89 sel=true lab=goi}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2500 300 0 0 {name=R12
 L=90
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 2500 270 0 0 {name=l101 sel=true lab=vgb}
-C {devices/lab_pin.sym} 2500 330 0 0 {name=l102 sel=true lab=goi}
-C {devices/lab_pin.sym} 2480 300 0 0 {name=l103 sel=true lab=vss}
+C {devices/lab_pin.sym} 2500 270 0 0 {name=l90 sel=true lab=vgb}
+C {devices/lab_pin.sym} 2500 330 0 0 {name=l91 sel=true lab=goi}
+C {devices/lab_pin.sym} 2480 300 0 0 {name=l92 sel=true lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 2500 600 0 0 {name=R13
-L=15.5
+L=17
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 2500 570 0 0 {name=l104 sel=true lab=rect_idle}
-C {devices/lab_pin.sym} 2500 630 0 0 {name=l105 sel=true lab=vss}
-C {devices/lab_pin.sym} 2480 600 0 0 {name=l106 sel=true lab=vss}
+C {devices/lab_pin.sym} 2500 570 0 0 {name=l93 sel=true lab=rect_idle}
+C {devices/lab_pin.sym} 2500 630 0 0 {name=l94 sel=true lab=vss}
+C {devices/lab_pin.sym} 2480 600 0 0 {name=l95 sel=true lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 900 0 0 {name=M24
+W=20
+L=1
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2120 870 0 0 {name=l96 sel=true lab=rect}
+C {devices/lab_pin.sym} 2080 900 0 0 {name=l97 sel=true lab=ib}
+C {devices/lab_pin.sym} 2120 930 0 0 {name=l98 sel=true lab=vss}
+C {devices/lab_pin.sym} 2120 900 0 0 {name=l99 sel=true lab=vss}
+T {sink holds the output gm when rect idle is low} 2140 920 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 900 0 0 {name=M25
+W=20
+L=1
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2520 870 0 0 {name=l100 sel=true lab=rect_idle}
+C {devices/lab_pin.sym} 2480 900 0 0 {name=l101 sel=true lab=ib}
+C {devices/lab_pin.sym} 2520 930 0 0 {name=l102 sel=true lab=vss}
+C {devices/lab_pin.sym} 2520 900 0 0 {name=l103 sel=true lab=vss}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1800 -600 0 0 {name=R7
+L=7.2
+model=res_high_po_2p85
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1800 -630 0 0 {name=l104 sel=true lab=vdd}
+C {devices/lab_pin.sym} 1800 -570 0 0 {name=l105 sel=true lab=sb}
+C {devices/lab_pin.sym} 1780 -600 0 0 {name=l106 sel=true lab=vss}
+T {eighth copy of the output} 1820 -580 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -300 0 0 {name=M11
+W=5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 -270 0 0 {name=l107 sel=true lab=vgb}
+C {devices/lab_pin.sym} 1780 -300 0 0 {name=l108 sel=true lab=vgb}
+C {devices/lab_pin.sym} 1820 -330 0 0 {name=l109 sel=true lab=sb}
+C {devices/lab_pin.sym} 1820 -300 0 0 {name=l110 sel=true lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 0 0 0 {name=M4
+W=20
+L=0.5
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 -30 0 0 {name=l111 sel=true lab=vgb}
+C {devices/lab_pin.sym} 880 0 0 0 {name=l112 sel=true lab=ctl}
+C {devices/lab_pin.sym} 920 30 0 0 {name=l113 sel=true lab=vss}
+C {devices/lab_pin.sym} 920 0 0 0 {name=l114 sel=true lab=vss}
+T {loop sets the output idle current} 940 20 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3300 -600 0 0 {name=M15
+W=60
+L=0.15
+nf=6
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3320 -630 0 0 {name=l115 sel=true lab=vdd}
+C {devices/lab_pin.sym} 3280 -600 0 0 {name=l116 sel=true lab=rect_idle}
+C {devices/lab_pin.sym} 3320 -570 0 0 {name=l117 sel=true lab=rz}
+C {devices/lab_pin.sym} 3320 -600 0 0 {name=l118 sel=true lab=vss}
+T {copy of the pkdet follower} 3340 -580 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 0 0 0 {name=M17
+W=0.5
+L=5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3320 -30 0 0 {name=l119 sel=true lab=rz}
+C {devices/lab_pin.sym} 3280 0 0 0 {name=l120 sel=true lab=ib}
+C {devices/lab_pin.sym} 3320 30 0 0 {name=l121 sel=true lab=vss}
+C {devices/lab_pin.sym} 3320 0 0 0 {name=l122 sel=true lab=vss}
+T {idle sink, ib / 20} 3340 20 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 -300 0 0 {name=M18
+W=4
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3620 -270 0 0 {name=l123 sel=true lab=vref}
+C {devices/lab_pin.sym} 3580 -300 0 0 {name=l124 sel=true lab=pcm}
+C {devices/lab_pin.sym} 3620 -330 0 0 {name=l125 sel=true lab=vdd}
+C {devices/lab_pin.sym} 3620 -300 0 0 {name=l126 sel=true lab=vdd}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3600 0 0 0 {name=R16
+L=12
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 3600 -30 0 0 {name=l127 sel=true lab=vref}
+C {devices/lab_pin.sym} 3600 30 0 0 {name=l128 sel=true lab=vss}
+C {devices/lab_pin.sym} 3580 0 0 0 {name=l129 sel=true lab=vss}
+T {zero level target, 0.13 v at tt} 3620 20 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3900 -600 0 0 {name=M19
+W=4
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3920 -570 0 0 {name=l130 sel=true lab=ot}
+C {devices/lab_pin.sym} 3880 -600 0 0 {name=l131 sel=true lab=pcm}
+C {devices/lab_pin.sym} 3920 -630 0 0 {name=l132 sel=true lab=vdd}
+C {devices/lab_pin.sym} 3920 -600 0 0 {name=l133 sel=true lab=vdd}
+T {ota tail} 3940 -580 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3900 -300 0 0 {name=M20
+W=4
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3920 -270 0 0 {name=l134 sel=true lab=ctl}
+C {devices/lab_pin.sym} 3880 -300 0 0 {name=l135 sel=true lab=rz}
+C {devices/lab_pin.sym} 3920 -330 0 0 {name=l136 sel=true lab=ot}
+C {devices/lab_pin.sym} 3920 -300 0 0 {name=l137 sel=true lab=vdd}
+T {standard vt keeps the pair saturated with ctl near 0.5 v} 3940 -280 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4200 -300 0 0 {name=M21
+W=4
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4220 -270 0 0 {name=l138 sel=true lab=om}
+C {devices/lab_pin.sym} 4180 -300 0 0 {name=l139 sel=true lab=vref}
+C {devices/lab_pin.sym} 4220 -330 0 0 {name=l140 sel=true lab=ot}
+C {devices/lab_pin.sym} 4220 -300 0 0 {name=l141 sel=true lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3900 0 0 0 {name=M22
+W=2
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3920 -30 0 0 {name=l142 sel=true lab=ctl}
+C {devices/lab_pin.sym} 3880 0 0 0 {name=l143 sel=true lab=om}
+C {devices/lab_pin.sym} 3920 30 0 0 {name=l144 sel=true lab=vss}
+C {devices/lab_pin.sym} 3920 0 0 0 {name=l145 sel=true lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 0 0 0 {name=M23
+W=2
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4220 -30 0 0 {name=l146 sel=true lab=om}
+C {devices/lab_pin.sym} 4180 0 0 0 {name=l147 sel=true lab=om}
+C {devices/lab_pin.sym} 4220 30 0 0 {name=l148 sel=true lab=vss}
+C {devices/lab_pin.sym} 4220 0 0 0 {name=l149 sel=true lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4500 0 0 0 {name=C5 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 4500 -30 0 0 {name=l150 sel=true lab=ctl}
+C {devices/lab_pin.sym} 4500 30 0 0 {name=l151 sel=true lab=vss}
+T {dominant pole of the bias loop} 4520 20 0 0 0.25 0.25 {}

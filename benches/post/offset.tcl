@@ -29,7 +29,7 @@ puts "offset_ratio = [format %.5f [expr {$offset / $step}]]"
 puts "step_mv = [format %.2f [expr {1e3 * $step}]]"
 
 # held above zb where the window slicers switch on the rising ramp
-set release [ook::first_below $times [ook::column $table v(xafe.below)] 1.5e-6 $threshold]
-set trip_above [ook::first_above $times [ook::column $table v(xafe.above)] 1.5e-6 $threshold]
+set release [ook::first_below $times [ook::column $table v(below)] 1.5e-6 $threshold]
+set trip_above [ook::first_above $times [ook::column $table v(above)] 1.5e-6 $threshold]
 puts "below_release_mv = [format %.2f [expr {1e3 * ([ook::value_at $times $held $release] - [ook::value_at $times $zb $release])}]]"
 puts "above_trip_mv = [format %.2f [expr {1e3 * ([ook::value_at $times $held $trip_above] - [ook::value_at $times $zb $trip_above])}]]"

@@ -1,0 +1,127 @@
+Design review
+=============
+
+The plan was reviewed twice before circuit work, from the requirements and the plan alone, by working concrete
+cases by hand. No circuit was simulated in either review. The table keeps every finding with its fix and the
+bench or run that covers it. A cover marked pending names the part it waits for.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With nfet_01v8 follower and diode, rect must peak at 1.7 to 1.9 V at ss_cold, above what its PMOS driver
+       reaches, so held never crosses the upper tap and the gain stays at 40 dB.
+     - blocks
+     - Native nfet_03v3_nvt follower and stacked diode, zb near 0.1 V, the headroom sum written for ss_cold.
+     - agcstep and hi40 at ss_cold (above must trip). A slow ramp of ook_core to 1.5 T_hi is pending with the
+       core bench.
+   * - 2
+     - A pfet_01v8 input pair has no common-mode range left above 0.36 to 0.6 V at ss_cold, below the held level.
+     - blocks
+     - pfet_01v8_lvt input pairs in ota_hold, ota_buf and the slicers.
+     - ota_loop at every corner, hi40 at ss_cold.
+   * - 3
+     - A Miller OTA driving a separate charging PMOS gives the hold loop two integrators and about 0 deg of
+       phase margin.
+     - blocks
+     - The charging PMOS is the OTA's second stage, compensated from held, with clr, fast and slow modes.
+     - ota_loop (pm_deg at the -48 dBm and T_lo levels), agcstep.
+   * - 4
+     - The storage-capacitor window (RC from 7.24 to 10.38 ns) is narrower than the kit's R and C spread.
+     - blocks
+     - RC near 8 ns at tt with the det loads counted, idle sink well under the smallest step, a second pole
+       as the fallback.
+     - hi40 (fall_ns) at ss_cold and ripple at ff_hot. The opposite-passive crossings are pending.
+   * - 5
+     - Fixed tail currents make three gm*R products swing the -48 dBm step from 35 to 310 mV over the corners.
+     - degrades
+     - Constant-gm bias on res_high_po for the AGC tails and the rectifier, with start-up.
+     - prbs48 prints a48_mv and step_mv at every corner, startup bench.
+   * - 6
+     - Two equal stages give about 17 dB each at 480 MHz, so the 40 dB setting gives about 34 dB.
+     - degrades
+     - Cgd neutralisation, a smaller stage 2, the rest of the level from the rectifier.
+     - agc_ac bench (gain and step at each setting) and prbs48 step_mv.
+   * - 7
+     - At T_lo after a step to 20 dB the data slicer has little margin over the planned offsets.
+     - degrades
+     - sigma at det held to about 3 mV.
+     - Pending: the recorded run of prbs at T_lo + 0.5 dB over 30 mismatch samples.
+   * - 8
+     - held - zb carries its offsets unhalved on a small lower window, so the AGC can hunt.
+     - degrades
+     - A window-path budget with 3 sigma under 12 mV.
+     - offset prints below_release_mv and above_trip_mv for every sample. The 10 us hunting run at ss_cold is
+       pending.
+   * - 9
+     - A gain switch leaves stale offset correction that the rectifier turns into a false held level.
+     - degrades
+     - AC-coupled stages whose loops correct their own input bias, clr through the blanking, above re-armed two
+       clocks after clr.
+     - agcstep. The run at -30 dBm from reset over 30 samples is pending.
+   * - 10
+     - agcstep could report 0 bits when the code never moves, and the trip searches had no result when nothing
+       tripped.
+     - degrades
+     - settle_bits is the run's length unless the code ends at 2 and holds. A ramp that never trips gives no
+       value and no second pass.
+     - tests/measure.test (settle cases) and tests/trip.test (no-trip cases). The planted fault that lifts the
+       upper tap is pending.
+   * - 11
+     - Without the slicer input pairs on det and held, the core bench reads the fall about 0.3 ns fast.
+     - degrades
+     - The core bench loads ook_core with the three slicers.
+     - Pending with the core layout.
+   * - 12
+     - About 50 us of chain transient at 480 MHz risks the CI time.
+     - degrades
+     - Bench lengths bounded in bits and samples, faults aimed at short benches.
+     - The CI time in the README.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A slow Miller integrator pulls up during ones and down during zeros, so held settles near the mean of det
+       and mid falls to about 27 % of the step.
+     - blocks
+     - The data slicer's output gates the hold OTA's first stage, which integrates only while data is one.
+     - A 10 us PRBS run of the hold cell. The recorded chain run with 10 us of PRBS before the segment is pending.
+   * - 2
+     - A -48 to -8 dBm step has to be seen through the slow hold loop, which needs microseconds.
+     - blocks
+     - A fast-attack path charges held whenever det exceeds it by a margin, outside the blanking too.
+     - agcstep (settle_bits).
+   * - 3
+     - Rows that need the extracted core are measured on schematic netlists.
+     - blocks
+     - The extracted core must replace the schematic one in prbs48, hi40, ripple and prbs54.
+     - Pending with the core layout.
+   * - 4
+     - A step up neither clears the hold nor starts fast acquisition, so mid stays low for microseconds.
+     - blocks
+     - Every gain change runs the same clear, acquisition and re-arm sequence, and restarts the below timer.
+     - agc_ctrl. The transistor run of a -8 to -30 dBm drop is pending with the controller's bench.
+   * - 5
+     - ota_hold and agc_ctrl disagree on clr, and nothing tells the OTA when fast mode starts.
+     - blocks
+     - Separate clr and fast outputs from agc_ctrl: clr for 3 clocks, fast for the next 10, then slow.
+     - prbs48 and agcstep, which run the controller's RTL.
