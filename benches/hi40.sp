@@ -4,16 +4,16 @@ hi40: the strongest input of the 40 dB setting, found by a slow ramp, then prbs 
 .include $ROOT/build/stim/unit_prbs.spice
 .include $ROOT/benches/lib/afe_fixture.spice
 .include $ROOT/benches/lib/ramp.spice
-.param lo1_on=0 lo2_on=0
+.param lo1_on=0 lo2_on=0 fast_start=10u fast_stop=10.1u
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* ramp from 4 dB below the planned upper threshold; a ramp that never trips voids the run
-let ramp_start = -40.5
-let ramp_rate = 3
+* ramp from -46 dBm, below the upper threshold at every corner; a ramp that never trips gives no value
+let ramp_start = -46
+let ramp_rate = 4
 alterparam ramp_start_dbm = $&ramp_start
 alterparam ramp_db_per_us = $&ramp_rate
 reset

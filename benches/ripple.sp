@@ -3,7 +3,9 @@ ripple: the weakest input that the 20 dB setting passes, found by a slow ramp, t
 .include $ROOT/spice/ook_afe.spice
 .include $ROOT/benches/lib/afe_fixture.spice
 .include $ROOT/benches/lib/ramp.spice
-.param lo1_on=1 lo2_on=0
+.param lo1_on=1 lo2_on=0 fast_start=10u fast_stop=10.1u
+
+* the first pass holds fast mode through the ramp, because the slow loop cannot follow a ramp near the lower tap
 venvu envu 0 pwl(0 0 200n 0 201n 1)
 
 .control
@@ -11,11 +13,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* ramp from 3 dB below the planned lower threshold; a ramp that never releases voids the run
-let ramp_start = -43.5
-let ramp_rate = 3
+* ramp from -36 dBm, below the lower threshold at every corner; a ramp that never releases gives no value
+let ramp_start = -36
+let ramp_rate = 4.8
 alterparam ramp_start_dbm = $&ramp_start
 alterparam ramp_db_per_us = $&ramp_rate
+alterparam fast_start = 475n
+alterparam fast_stop = 2.7u
 reset
 save v(below) v(half)
 tran 50p 2.7u 0 50p
@@ -27,6 +31,8 @@ if t_release > 0
   let steady_dbm = release_dbm + 0.5
   alterparam ramp_on = 0
   alterparam level_dbm = $&steady_dbm
+  alterparam fast_start = 10u
+  alterparam fast_stop = 10.1u
   reset
   save v(xafe.det) v(xafe.zb)
   tran 20p 1.3u 0 20p

@@ -17,7 +17,7 @@ proc trip_run {bench trip_dbm} {
     set deck [file join $folder run.sp]
     set handle [open $deck w]
     puts $handle "trip search stand-in
-.param vdd=1.8
+.param vdd=1.8 fast_start=10u fast_stop=10.1u
 vdd vdd 0 {vdd}
 venvu envu 0 0
 .include [file join $::root benches lib ramp.spice]
@@ -59,11 +59,11 @@ test hi40-no-trip {a ramp that never trips gives no level and no second pass} -b
     list [figure $output trip_dbm] $wrote
 } -result {{} 0}
 test ripple-release {the ramp finds the level where below releases} -body {
-    lassign [trip_run ripple -41.0] output wrote
-    list [expr {abs([figure $output release_dbm] + 41.0) < 0.05}] $wrote
+    lassign [trip_run ripple -30.0] output wrote
+    list [expr {abs([figure $output release_dbm] + 30.0) < 0.05}] $wrote
 } -result {1 1}
 test ripple-no-release {a ramp that never releases gives no level and no second pass} -body {
-    lassign [trip_run ripple -30.0] output wrote
+    lassign [trip_run ripple -20.0] output wrote
     list [figure $output release_dbm] $wrote
 } -result {{} 0}
 
