@@ -1,4 +1,4 @@
-agc stages in series, gain at 480 MHz in each state
+agc stages in series into the rectifier, gain at 480 MHz in each state
 
 .param lo1=0 lo2=0
 
@@ -10,7 +10,7 @@ vlo2 lo2 vss {lo2*vdd}
 * bias with its window branch
 iref vdd iref 10u
 rref vdd iref 10meg
-xbias vdd vss iref iw ib1 ib2 b3 b4 b5 b6 b7 b8 b9 b10 bias
+xbias vdd vss iref iw ib1 ib2 ibr ibd ibp b6 b7 b8 b9 b10 bias
 rw iw zb 40k
 vzb zb vss 0.1
 
@@ -23,9 +23,15 @@ xrtermn in1n vss sky130_fd_pr__res_generic_po W=4 L=4.1 m=1
 xstage1 vdd vss rfin in1n o1p o1n lo1 ib1 agc_stage1
 xstage2 vdd vss o1p o1n o2p o2n lo2 ib2 agc_stage2
 
-* rectifier input estimate
-cl1 o2p vss 50f
-cl2 o2n vss 50f
+* rectifier with both detectors as its load
+xrect vdd vss o2p o2n rect rect_idle ibr rect
+xdet vdd vss rect det zdet ibd pkdet
+xrep vdd vss rect_idle rep zdet ibp pkdet
+vzdet zdet vss 0.13
+* wire estimate
+cdet det vss 20f
+* wire estimate
+crep rep vss 20f
 
 .control
 set num_threads=1

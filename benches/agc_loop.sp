@@ -8,7 +8,7 @@ vlo2 lo2 vss {lo2*vdd}
 
 iref vdd iref 10u
 rref vdd iref 10meg
-xbias vdd vss iref iw ib1 ib2 b3 b4 b5 b6 b7 b8 b9 b10 bias
+xbias vdd vss iref iw ib1 ib2 ibr ibd ibp b6 b7 b8 b9 b10 bias
 rw iw zb 40k
 vzb zb vss 0.1
 
@@ -18,8 +18,16 @@ xrterm rfin vss sky130_fd_pr__res_generic_po W=4 L=4.1 m=1
 xrtermn in1n vss sky130_fd_pr__res_generic_po W=4 L=4.1 m=1
 xstage1 vdd vss rfin in1n o1p o1n lo1 ib1 agc_stage1
 xstage2 vdd vss o1p o1n o2p o2n lo2 ib2 agc_stage2
-cl1 o2p vss 50f
-cl2 o2n vss 50f
+
+* rectifier with both detectors as its load
+xrect vdd vss o2p o2n rect rect_idle ibr rect
+xdet vdd vss rect det zdet ibd pkdet
+xrep vdd vss rect_idle rep zdet ibp pkdet
+vzdet zdet vss 0.13
+* wire estimate
+cdet det vss 20f
+* wire estimate
+crep rep vss 20f
 
 * break: the head of each feedback resistor is opened by alter and replaced here behind a large L,
 * and the far side is driven in antiphase through a large C
@@ -33,15 +41,15 @@ c1n a1n injn 1
 rh1n a1n xstage1.xrbn.x0.rb 1g
 l2p o2n a2p 1k
 c2p a2p injp 1
-rh2p a2p xstage2.xrbp.x0.rb 1g
+rh2p a2p xstage2.xrap.x0.rb 1g
 l2n o2p a2n 1k
 c2n a2n injn 1
-rh2n a2n xstage2.xrbn.x0.rb 1g
+rh2n a2n xstage2.xran.x0.rb 1g
 
 .control
 set num_threads=1
 let rhead1 = @r.xstage1.xrbp.x0.rhead[resistance]
-let rhead2 = @r.xstage2.xrbp.x0.rhead[resistance]
+let rhead2 = @r.xstage2.xrap.x0.rhead[resistance]
 
 foreach stage 1 2
   foreach state 0 1
@@ -56,8 +64,8 @@ foreach stage 1 2
     if $stage = 1
       alter @r.xstage1.xrbp.x0.rhead[resistance] = 1e12
       alter @r.xstage1.xrbn.x0.rhead[resistance] = 1e12
-      alter @r.xstage2.xrbp.x0.rhead[resistance] = rhead2
-      alter @r.xstage2.xrbn.x0.rhead[resistance] = rhead2
+      alter @r.xstage2.xrap.x0.rhead[resistance] = rhead2
+      alter @r.xstage2.xran.x0.rhead[resistance] = rhead2
       alter rh1p resistance = rhead1
       alter rh1n resistance = rhead1
       alter rh2p resistance = 1e12
@@ -65,8 +73,8 @@ foreach stage 1 2
     else
       alter @r.xstage1.xrbp.x0.rhead[resistance] = rhead1
       alter @r.xstage1.xrbn.x0.rhead[resistance] = rhead1
-      alter @r.xstage2.xrbp.x0.rhead[resistance] = 1e12
-      alter @r.xstage2.xrbn.x0.rhead[resistance] = 1e12
+      alter @r.xstage2.xrap.x0.rhead[resistance] = 1e12
+      alter @r.xstage2.xran.x0.rhead[resistance] = 1e12
       alter rh1p resistance = 1e12
       alter rh1n resistance = 1e12
       alter rh2p resistance = rhead2

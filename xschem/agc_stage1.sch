@@ -12,24 +12,24 @@ C {devices/opin.sym} -400 160 0 0 {name=p5 lab=outp}
 C {devices/opin.sym} -400 200 0 0 {name=p6 lab=outn}
 C {devices/ipin.sym} -400 240 0 0 {name=p7 lab=lo}
 C {devices/ipin.sym} -400 280 0 0 {name=p8 lab=ib}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 0 0 {name=Cinp model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 0 0 {name=Cinp model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -30 0 0 {name=l9 lab=gp}
 C {devices/lab_pin.sym} 200 30 0 0 {name=l10 lab=inp}
 T {input coupling, large against the gate} 140 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 440 0 0 0 {name=Cinn model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 440 0 0 0 {name=Cinn model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 440 -30 0 0 {name=l11 lab=gn}
 C {devices/lab_pin.sym} 440 30 0 0 {name=l12 lab=inn}
 C {sky130_fd_pr/res_high_po_0p35.sym} 680 0 0 0 {name=Rbp
-L=15
+L=16
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 680 -30 0 0 {name=l13 lab=gp}
 C {devices/lab_pin.sym} 680 30 0 0 {name=l14 lab=outn}
 C {devices/lab_pin.sym} 660 0 0 0 {name=l15 lab=vss}
-T {offset loop, sets 15 ns at lo=1} 620 50 0 0 0.2 0.2 {}
+T {offset loop, the 50 ohm drive makes its feedback harmless} 620 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 920 0 0 0 {name=Rbn
-L=15
+L=16
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -37,16 +37,16 @@ C {devices/lab_pin.sym} 920 -30 0 0 {name=l16 lab=gn}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l17 lab=outp}
 C {devices/lab_pin.sym} 900 0 0 0 {name=l18 lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1160 0 0 0 {name=Rup1
-L=23
+L=32
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1160 -30 0 0 {name=l19 lab=vdd}
 C {devices/lab_pin.sym} 1160 30 0 0 {name=l20 lab=gp}
 C {devices/lab_pin.sym} 1140 0 0 0 {name=l21 lab=vss}
-T {lifts the gates by 0.4 of the load drop for tail headroom} 1100 50 0 0 0.2 0.2 {}
+T {lifts the gates by a third of the load drop for tail headroom} 1100 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1400 0 0 0 {name=Rup2
-L=23
+L=32
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -71,7 +71,7 @@ C {devices/lab_pin.sym} 1660 -30 0 0 {name=l25 lab=outn}
 C {devices/lab_pin.sym} 1620 0 0 0 {name=l26 lab=gp}
 C {devices/lab_pin.sym} 1660 30 0 0 {name=l27 lab=sp}
 C {devices/lab_pin.sym} 1660 0 0 0 {name=l28 lab=vss}
-T {0.77 mA a side at the core density} 1580 50 0 0 0.2 0.2 {}
+T {0.75 ma a side at the core density} 1580 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1880 0 0 0 {name=M2
 W=170
 L=0.25
@@ -98,7 +98,7 @@ mult=1}
 C {devices/lab_pin.sym} 200 170 0 0 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} 200 230 0 0 {name=l34 lab=outn}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l35 lab=vss}
-T {gain 11 with the pair gm} 140 250 0 0 0.2 0.2 {}
+T {res_high_po like the bias core, so gm times rl holds over corners} 140 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 440 200 0 0 {name=RL2
 L=5.27
 model=res_high_po_1p41
@@ -108,9 +108,9 @@ C {devices/lab_pin.sym} 440 170 0 0 {name=l36 lab=vdd}
 C {devices/lab_pin.sym} 440 230 0 0 {name=l37 lab=outp}
 C {devices/lab_pin.sym} 420 200 0 0 {name=l38 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 680 200 0 0 {name=Mneup
-W=100
+W=130
 L=0.25
-nf=20
+nf=26
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -121,15 +121,15 @@ nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 700 170 0 0 {name=l39 lab=outp}
-C {devices/lab_pin.sym} 660 200 0 0 {name=l40 lab=gp}
-C {devices/lab_pin.sym} 700 230 0 0 {name=l41 lab=outp}
+C {devices/lab_pin.sym} 700 170 0 0 {name=l39 lab=gp}
+C {devices/lab_pin.sym} 660 200 0 0 {name=l40 lab=outp}
+C {devices/lab_pin.sym} 700 230 0 0 {name=l41 lab=gp}
 C {devices/lab_pin.sym} 700 200 0 0 {name=l42 lab=vss}
-T {overlap caps cancel cgd of the pair} 620 250 0 0 0.2 0.2 {}
+T {gate on the output keeps the channel off, overlap caps track cgd} 620 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 920 200 0 0 {name=Mneun
-W=100
+W=130
 L=0.25
-nf=20
+nf=26
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -140,9 +140,9 @@ nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 940 170 0 0 {name=l43 lab=outn}
-C {devices/lab_pin.sym} 900 200 0 0 {name=l44 lab=gn}
-C {devices/lab_pin.sym} 940 230 0 0 {name=l45 lab=outn}
+C {devices/lab_pin.sym} 940 170 0 0 {name=l43 lab=gn}
+C {devices/lab_pin.sym} 900 200 0 0 {name=l44 lab=outn}
+C {devices/lab_pin.sym} 940 230 0 0 {name=l45 lab=gn}
 C {devices/lab_pin.sym} 940 200 0 0 {name=l46 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1160 200 0 0 {name=Mdio
 W=2.5
@@ -200,14 +200,14 @@ C {devices/lab_pin.sym} 1620 200 0 0 {name=l56 lab=ib}
 C {devices/lab_pin.sym} 1660 230 0 0 {name=l57 lab=vss}
 C {devices/lab_pin.sym} 1660 200 0 0 {name=l58 lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 1880 200 0 0 {name=Rdeg
-L=7.0
+L=5.5
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1880 170 0 0 {name=l59 lab=sp}
 C {devices/lab_pin.sym} 1880 230 0 0 {name=l60 lab=sn}
 C {devices/lab_pin.sym} 1860 200 0 0 {name=l61 lab=vss}
-T {20 dB step with the pair gm} 1820 250 0 0 0.2 0.2 {}
+T {20 db step with the pair gm} 1820 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=Msw
 W=125
 L=0.15

@@ -391,7 +391,7 @@ N 1220 490 1250 490 {lab=vdd}
 C {devices/lab_pin.sym} 1250 490 0 0 {name=l66 sig_type=std_logic lab=vdd}
 N 1220 520 1250 520 {lab=vdd}
 C {devices/lab_pin.sym} 1250 520 0 0 {name=l67 sig_type=std_logic lab=vdd}
-T {20 ua pull-up, one of two} 1140 570 0 0 0.2 0.2 {}
+T {20 ua pull-up, one of four} 1140 570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 520 0 0 {name=M17
 W=4
 L=1
@@ -414,7 +414,52 @@ N 1520 490 1550 490 {lab=vdd}
 C {devices/lab_pin.sym} 1550 490 0 0 {name=l70 sig_type=std_logic lab=vdd}
 N 1520 520 1550 520 {lab=vdd}
 C {devices/lab_pin.sym} 1550 520 0 0 {name=l71 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 780 0 0 {name=M18
+C {sky130_fd_pr/pfet_01v8.sym} 0 780 0 0 {name=M19
+W=4
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 20 810 50 810 {lab=out}
+C {devices/lab_pin.sym} 50 810 0 0 {name=l72 sig_type=std_logic lab=out}
+N -20 780 -50 780 {lab=pb}
+C {devices/lab_pin.sym} -50 780 0 1 {name=l73 sig_type=std_logic lab=pb}
+N 20 750 50 750 {lab=vdd}
+C {devices/lab_pin.sym} 50 750 0 0 {name=l74 sig_type=std_logic lab=vdd}
+N 20 780 50 780 {lab=vdd}
+C {devices/lab_pin.sym} 50 780 0 0 {name=l75 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 300 780 0 0 {name=M20
+W=4
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 320 810 350 810 {lab=out}
+C {devices/lab_pin.sym} 350 810 0 0 {name=l76 sig_type=std_logic lab=out}
+N 280 780 250 780 {lab=pb}
+C {devices/lab_pin.sym} 250 780 0 1 {name=l77 sig_type=std_logic lab=pb}
+N 320 750 350 750 {lab=vdd}
+C {devices/lab_pin.sym} 350 750 0 0 {name=l78 sig_type=std_logic lab=vdd}
+N 320 780 350 780 {lab=vdd}
+C {devices/lab_pin.sym} 350 780 0 0 {name=l79 sig_type=std_logic lab=vdd}
+T {80 ua in the output stage halves zb's step response to the detector current} 240 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 780 0 0 {name=M18
 W=2
 L=0.5
 nf=1
@@ -428,19 +473,19 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 20 750 50 750 {lab=cz}
-C {devices/lab_pin.sym} 50 750 0 0 {name=l72 sig_type=std_logic lab=cz}
-N -20 780 -50 780 {lab=vdd}
-C {devices/lab_pin.sym} -50 780 0 1 {name=l73 sig_type=std_logic lab=vdd}
-N 20 810 50 810 {lab=x2}
-C {devices/lab_pin.sym} 50 810 0 0 {name=l74 sig_type=std_logic lab=x2}
-N 20 780 50 780 {lab=vss}
-C {devices/lab_pin.sym} 50 780 0 0 {name=l75 sig_type=std_logic lab=vss}
-T {nulling resistor} -60 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 780 0 0 {name=C1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X
+N 620 750 650 750 {lab=cz}
+C {devices/lab_pin.sym} 650 750 0 0 {name=l80 sig_type=std_logic lab=cz}
+N 580 780 550 780 {lab=vdd}
+C {devices/lab_pin.sym} 550 780 0 1 {name=l81 sig_type=std_logic lab=vdd}
+N 620 810 650 810 {lab=x2}
+C {devices/lab_pin.sym} 650 810 0 0 {name=l82 sig_type=std_logic lab=x2}
+N 620 780 650 780 {lab=vss}
+C {devices/lab_pin.sym} 650 780 0 0 {name=l83 sig_type=std_logic lab=vss}
+T {nulling resistor} 540 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 780 0 0 {name=C1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X
 }
-N 300 750 300 730 {lab=cz}
-C {devices/lab_pin.sym} 300 730 0 1 {name=l76 sig_type=std_logic lab=cz}
-N 300 810 300 830 {lab=out}
-C {devices/lab_pin.sym} 300 830 0 1 {name=l77 sig_type=std_logic lab=out}
-T {miller cap 0.8 pf} 240 830 0 0 0.2 0.2 {}
+N 900 750 900 730 {lab=cz}
+C {devices/lab_pin.sym} 900 730 0 1 {name=l84 sig_type=std_logic lab=cz}
+N 900 810 900 830 {lab=out}
+C {devices/lab_pin.sym} 900 830 0 1 {name=l85 sig_type=std_logic lab=out}
+T {miller cap 0.8 pf} 840 830 0 0 0.2 0.2 {}

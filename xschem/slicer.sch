@@ -101,7 +101,7 @@ N 920 -30 950 -30 {lab=vdd}
 C {devices/lab_pin.sym} 950 -30 0 0 {name=l14 sig_type=std_logic lab=vdd}
 N 920 0 950 0 {lab=vdd}
 C {devices/lab_pin.sym} 950 0 0 0 {name=l15 sig_type=std_logic lab=vdd}
-T {tail, one of three} 840 50 0 0 0.2 0.2 {}
+T {tail, one of six} 840 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M8
 W=4
 L=1
@@ -146,187 +146,7 @@ N 1520 -30 1550 -30 {lab=vdd}
 C {devices/lab_pin.sym} 1550 -30 0 0 {name=l22 sig_type=std_logic lab=vdd}
 N 1520 0 1550 0 {lab=vdd}
 C {devices/lab_pin.sym} 1550 0 0 0 {name=l23 sig_type=std_logic lab=vdd}
-T {30 ua tail, equal to each fold sink so no fold node is starved} 1440 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 260 0 0 {name=M1
-W=20
-L=0.5
-nf=4
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-N 20 290 50 290 {lab=foldl}
-C {devices/lab_pin.sym} 50 290 0 0 {name=l24 sig_type=std_logic lab=foldl}
-N -20 260 -50 260 {lab=inp}
-C {devices/lab_pin.sym} -50 260 0 1 {name=l25 sig_type=std_logic lab=inp}
-N 20 230 50 230 {lab=tail}
-C {devices/lab_pin.sym} 50 230 0 0 {name=l26 sig_type=std_logic lab=tail}
-N 20 260 50 260 {lab=tail}
-C {devices/lab_pin.sym} 50 260 0 0 {name=l27 sig_type=std_logic lab=tail}
-T {lvt pair keeps 0.65 v cm at ss} -60 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 260 0 0 {name=M2
-W=20
-L=0.5
-nf=4
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-N 320 290 350 290 {lab=foldr}
-C {devices/lab_pin.sym} 350 290 0 0 {name=l28 sig_type=std_logic lab=foldr}
-N 280 260 250 260 {lab=inn}
-C {devices/lab_pin.sym} 250 260 0 1 {name=l29 sig_type=std_logic lab=inn}
-N 320 230 350 230 {lab=tail}
-C {devices/lab_pin.sym} 350 230 0 0 {name=l30 sig_type=std_logic lab=tail}
-N 320 260 350 260 {lab=tail}
-C {devices/lab_pin.sym} 350 260 0 0 {name=l31 sig_type=std_logic lab=tail}
-T {folded, so the drains sit near 0.2 v and 0.1 v cm still fits} 240 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 260 0 0 {name=M11
-W=2
-L=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 620 230 650 230 {lab=foldl}
-C {devices/lab_pin.sym} 650 230 0 0 {name=l32 sig_type=std_logic lab=foldl}
-N 580 260 550 260 {lab=ib}
-C {devices/lab_pin.sym} 550 260 0 1 {name=l33 sig_type=std_logic lab=ib}
-N 620 290 650 290 {lab=vss}
-C {devices/lab_pin.sym} 650 290 0 0 {name=l34 sig_type=std_logic lab=vss}
-N 620 260 650 260 {lab=vss}
-C {devices/lab_pin.sym} 650 260 0 0 {name=l35 sig_type=std_logic lab=vss}
-T {fold sink, one of three a side} 540 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 260 0 0 {name=M20
-W=2
-L=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 920 230 950 230 {lab=foldl}
-C {devices/lab_pin.sym} 950 230 0 0 {name=l36 sig_type=std_logic lab=foldl}
-N 880 260 850 260 {lab=ib}
-C {devices/lab_pin.sym} 850 260 0 1 {name=l37 sig_type=std_logic lab=ib}
-N 920 290 950 290 {lab=vss}
-C {devices/lab_pin.sym} 950 290 0 0 {name=l38 sig_type=std_logic lab=vss}
-N 920 260 950 260 {lab=vss}
-C {devices/lab_pin.sym} 950 260 0 0 {name=l39 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 260 0 0 {name=M21
-W=2
-L=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 1220 230 1250 230 {lab=foldl}
-C {devices/lab_pin.sym} 1250 230 0 0 {name=l40 sig_type=std_logic lab=foldl}
-N 1180 260 1150 260 {lab=ib}
-C {devices/lab_pin.sym} 1150 260 0 1 {name=l41 sig_type=std_logic lab=ib}
-N 1220 290 1250 290 {lab=vss}
-C {devices/lab_pin.sym} 1250 290 0 0 {name=l42 sig_type=std_logic lab=vss}
-N 1220 260 1250 260 {lab=vss}
-C {devices/lab_pin.sym} 1250 260 0 0 {name=l43 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 260 0 0 {name=M22
-W=2
-L=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 1520 230 1550 230 {lab=foldr}
-C {devices/lab_pin.sym} 1550 230 0 0 {name=l44 sig_type=std_logic lab=foldr}
-N 1480 260 1450 260 {lab=ib}
-C {devices/lab_pin.sym} 1450 260 0 1 {name=l45 sig_type=std_logic lab=ib}
-N 1520 290 1550 290 {lab=vss}
-C {devices/lab_pin.sym} 1550 290 0 0 {name=l46 sig_type=std_logic lab=vss}
-N 1520 260 1550 260 {lab=vss}
-C {devices/lab_pin.sym} 1550 260 0 0 {name=l47 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=M23
-W=2
-L=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 20 490 50 490 {lab=foldr}
-C {devices/lab_pin.sym} 50 490 0 0 {name=l48 sig_type=std_logic lab=foldr}
-N -20 520 -50 520 {lab=ib}
-C {devices/lab_pin.sym} -50 520 0 1 {name=l49 sig_type=std_logic lab=ib}
-N 20 550 50 550 {lab=vss}
-C {devices/lab_pin.sym} 50 550 0 0 {name=l50 sig_type=std_logic lab=vss}
-N 20 520 50 520 {lab=vss}
-C {devices/lab_pin.sym} 50 520 0 0 {name=l51 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 520 0 0 {name=M24
-W=2
-L=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 320 490 350 490 {lab=foldr}
-C {devices/lab_pin.sym} 350 490 0 0 {name=l52 sig_type=std_logic lab=foldr}
-N 280 520 250 520 {lab=ib}
-C {devices/lab_pin.sym} 250 520 0 1 {name=l53 sig_type=std_logic lab=ib}
-N 320 550 350 550 {lab=vss}
-C {devices/lab_pin.sym} 350 550 0 0 {name=l54 sig_type=std_logic lab=vss}
-N 320 520 350 520 {lab=vss}
-C {devices/lab_pin.sym} 350 520 0 0 {name=l55 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 600 520 0 0 {name=M12
+C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=M10
 W=4
 L=1
 nf=1
@@ -340,332 +160,17 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 620 550 650 550 {lab=vcas}
-C {devices/lab_pin.sym} 650 550 0 0 {name=l56 sig_type=std_logic lab=vcas}
-N 580 520 550 520 {lab=pbias}
-C {devices/lab_pin.sym} 550 520 0 1 {name=l57 sig_type=std_logic lab=pbias}
-N 620 490 650 490 {lab=vdd}
-C {devices/lab_pin.sym} 650 490 0 0 {name=l58 sig_type=std_logic lab=vdd}
-N 620 520 650 520 {lab=vdd}
-C {devices/lab_pin.sym} 650 520 0 0 {name=l59 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 900 520 0 0 {name=M13
-W=2
-L=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 920 490 950 490 {lab=vcas}
-C {devices/lab_pin.sym} 950 490 0 0 {name=l60 sig_type=std_logic lab=vcas}
-N 880 520 850 520 {lab=vcas}
-C {devices/lab_pin.sym} 850 520 0 1 {name=l61 sig_type=std_logic lab=vcas}
-N 920 550 950 550 {lab=vss}
-C {devices/lab_pin.sym} 950 550 0 0 {name=l62 sig_type=std_logic lab=vss}
-N 920 520 950 520 {lab=vss}
-C {devices/lab_pin.sym} 950 520 0 0 {name=l63 sig_type=std_logic lab=vss}
-T {cascode bias, one sink vgs, fold nodes near 0.2 v} 840 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 520 0 0 {name=M3
-W=5
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-N 1220 490 1250 490 {lab=left}
-C {devices/lab_pin.sym} 1250 490 0 0 {name=l64 sig_type=std_logic lab=left}
-N 1180 520 1150 520 {lab=vcas}
-C {devices/lab_pin.sym} 1150 520 0 1 {name=l65 sig_type=std_logic lab=vcas}
-N 1220 550 1250 550 {lab=foldl}
-C {devices/lab_pin.sym} 1250 550 0 0 {name=l66 sig_type=std_logic lab=foldl}
-N 1220 520 1250 520 {lab=vss}
-C {devices/lab_pin.sym} 1250 520 0 0 {name=l67 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 520 0 0 {name=M4
-W=5
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-N 1520 490 1550 490 {lab=right}
-C {devices/lab_pin.sym} 1550 490 0 0 {name=l68 sig_type=std_logic lab=right}
-N 1480 520 1450 520 {lab=vcas}
-C {devices/lab_pin.sym} 1450 520 0 1 {name=l69 sig_type=std_logic lab=vcas}
-N 1520 550 1550 550 {lab=foldr}
-C {devices/lab_pin.sym} 1550 550 0 0 {name=l70 sig_type=std_logic lab=foldr}
-N 1520 520 1550 520 {lab=vss}
-C {devices/lab_pin.sym} 1550 520 0 0 {name=l71 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 780 0 0 {name=M16
-W=2
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-N 20 810 50 810 {lab=left}
-C {devices/lab_pin.sym} 50 810 0 0 {name=l72 sig_type=std_logic lab=left}
-N -20 780 -50 780 {lab=left}
-C {devices/lab_pin.sym} -50 780 0 1 {name=l73 sig_type=std_logic lab=left}
-N 20 750 50 750 {lab=vdd}
-C {devices/lab_pin.sym} 50 750 0 0 {name=l74 sig_type=std_logic lab=vdd}
-N 20 780 50 780 {lab=vdd}
-C {devices/lab_pin.sym} 50 780 0 0 {name=l75 sig_type=std_logic lab=vdd}
-T {diode loads hold the preamp swing near 0.1 v} -60 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 780 0 0 {name=M17
-W=2
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-N 320 810 350 810 {lab=right}
-C {devices/lab_pin.sym} 350 810 0 0 {name=l76 sig_type=std_logic lab=right}
-N 280 780 250 780 {lab=right}
-C {devices/lab_pin.sym} 250 780 0 1 {name=l77 sig_type=std_logic lab=right}
-N 320 750 350 750 {lab=vdd}
-C {devices/lab_pin.sym} 350 750 0 0 {name=l78 sig_type=std_logic lab=vdd}
-N 320 780 350 780 {lab=vdd}
-C {devices/lab_pin.sym} 350 780 0 0 {name=l79 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 780 0 0 {name=M27
-W=1
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-N 620 810 650 810 {lab=left}
-C {devices/lab_pin.sym} 650 810 0 0 {name=l80 sig_type=std_logic lab=left}
-N 580 780 550 780 {lab=right}
-C {devices/lab_pin.sym} 550 780 0 1 {name=l81 sig_type=std_logic lab=right}
-N 620 750 650 750 {lab=vdd}
-C {devices/lab_pin.sym} 650 750 0 0 {name=l82 sig_type=std_logic lab=vdd}
-N 620 780 650 780 {lab=vdd}
-C {devices/lab_pin.sym} 650 780 0 0 {name=l83 sig_type=std_logic lab=vdd}
-T {cross pair at half the diode doubles the preamp gain} 540 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 780 0 0 {name=M28
-W=1
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-N 920 810 950 810 {lab=right}
-C {devices/lab_pin.sym} 950 810 0 0 {name=l84 sig_type=std_logic lab=right}
-N 880 780 850 780 {lab=left}
-C {devices/lab_pin.sym} 850 780 0 1 {name=l85 sig_type=std_logic lab=left}
-N 920 750 950 750 {lab=vdd}
-C {devices/lab_pin.sym} 950 750 0 0 {name=l86 sig_type=std_logic lab=vdd}
-N 920 780 950 780 {lab=vdd}
-C {devices/lab_pin.sym} 950 780 0 0 {name=l87 sig_type=std_logic lab=vdd}
-T {and stays short of latching} 840 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 780 0 0 {name=M18
-W=2
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-N 1220 810 1250 810 {lab=outb}
-C {devices/lab_pin.sym} 1250 810 0 0 {name=l88 sig_type=std_logic lab=outb}
-N 1180 780 1150 780 {lab=left}
-C {devices/lab_pin.sym} 1150 780 0 1 {name=l89 sig_type=std_logic lab=left}
-N 1220 750 1250 750 {lab=vdd}
-C {devices/lab_pin.sym} 1250 750 0 0 {name=l90 sig_type=std_logic lab=vdd}
-N 1220 780 1250 780 {lab=vdd}
-C {devices/lab_pin.sym} 1250 780 0 0 {name=l91 sig_type=std_logic lab=vdd}
-T {second stage copies both diode currents twice} 1140 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 780 0 0 {name=M29
-W=2
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-N 1520 810 1550 810 {lab=outb}
-C {devices/lab_pin.sym} 1550 810 0 0 {name=l92 sig_type=std_logic lab=outb}
-N 1480 780 1450 780 {lab=left}
-C {devices/lab_pin.sym} 1450 780 0 1 {name=l93 sig_type=std_logic lab=left}
-N 1520 750 1550 750 {lab=vdd}
-C {devices/lab_pin.sym} 1550 750 0 0 {name=l94 sig_type=std_logic lab=vdd}
-N 1520 780 1550 780 {lab=vdd}
-C {devices/lab_pin.sym} 1550 780 0 0 {name=l95 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1040 0 0 {name=M19
-W=2
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-N 20 1070 50 1070 {lab=nd}
-C {devices/lab_pin.sym} 50 1070 0 0 {name=l96 sig_type=std_logic lab=nd}
-N -20 1040 -50 1040 {lab=right}
-C {devices/lab_pin.sym} -50 1040 0 1 {name=l97 sig_type=std_logic lab=right}
-N 20 1010 50 1010 {lab=vdd}
-C {devices/lab_pin.sym} 50 1010 0 0 {name=l98 sig_type=std_logic lab=vdd}
-N 20 1040 50 1040 {lab=vdd}
-C {devices/lab_pin.sym} 50 1040 0 0 {name=l99 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1040 0 0 {name=M30
-W=2
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-N 320 1070 350 1070 {lab=nd}
-C {devices/lab_pin.sym} 350 1070 0 0 {name=l100 sig_type=std_logic lab=nd}
-N 280 1040 250 1040 {lab=right}
-C {devices/lab_pin.sym} 250 1040 0 1 {name=l101 sig_type=std_logic lab=right}
-N 320 1010 350 1010 {lab=vdd}
-C {devices/lab_pin.sym} 350 1010 0 0 {name=l102 sig_type=std_logic lab=vdd}
-N 320 1040 350 1040 {lab=vdd}
-C {devices/lab_pin.sym} 350 1040 0 0 {name=l103 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1040 0 0 {name=M25
-W=2
+N 20 290 50 290 {lab=tail}
+C {devices/lab_pin.sym} 50 290 0 0 {name=l24 sig_type=std_logic lab=tail}
+N -20 260 -50 260 {lab=pbias}
+C {devices/lab_pin.sym} -50 260 0 1 {name=l25 sig_type=std_logic lab=pbias}
+N 20 230 50 230 {lab=vdd}
+C {devices/lab_pin.sym} 50 230 0 0 {name=l26 sig_type=std_logic lab=vdd}
+N 20 260 50 260 {lab=vdd}
+C {devices/lab_pin.sym} 50 260 0 0 {name=l27 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 300 260 0 0 {name=M11
+W=4
 L=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 620 1010 650 1010 {lab=nd}
-C {devices/lab_pin.sym} 650 1010 0 0 {name=l104 sig_type=std_logic lab=nd}
-N 580 1040 550 1040 {lab=nd}
-C {devices/lab_pin.sym} 550 1040 0 1 {name=l105 sig_type=std_logic lab=nd}
-N 620 1070 650 1070 {lab=vss}
-C {devices/lab_pin.sym} 650 1070 0 0 {name=l106 sig_type=std_logic lab=vss}
-N 620 1040 650 1040 {lab=vss}
-C {devices/lab_pin.sym} 650 1040 0 0 {name=l107 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1040 0 0 {name=M26
-W=2
-L=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 920 1010 950 1010 {lab=outb}
-C {devices/lab_pin.sym} 950 1010 0 0 {name=l108 sig_type=std_logic lab=outb}
-N 880 1040 850 1040 {lab=nd}
-C {devices/lab_pin.sym} 850 1040 0 1 {name=l109 sig_type=std_logic lab=nd}
-N 920 1070 950 1070 {lab=vss}
-C {devices/lab_pin.sym} 950 1070 0 0 {name=l110 sig_type=std_logic lab=vss}
-N 920 1040 950 1040 {lab=vss}
-C {devices/lab_pin.sym} 950 1040 0 0 {name=l111 sig_type=std_logic lab=vss}
-T {outb carries the branch difference} 840 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1040 0 0 {name=M31
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 1220 1010 1250 1010 {lab=outi}
-C {devices/lab_pin.sym} 1250 1010 0 0 {name=l112 sig_type=std_logic lab=outi}
-N 1180 1040 1150 1040 {lab=outb}
-C {devices/lab_pin.sym} 1150 1040 0 1 {name=l113 sig_type=std_logic lab=outb}
-N 1220 1070 1250 1070 {lab=vss}
-C {devices/lab_pin.sym} 1250 1070 0 0 {name=l114 sig_type=std_logic lab=vss}
-N 1220 1040 1250 1040 {lab=vss}
-C {devices/lab_pin.sym} 1250 1040 0 0 {name=l115 sig_type=std_logic lab=vss}
-T {small first inverter keeps outb light} 1140 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 1040 0 0 {name=M32
-W=1
-L=0.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -677,15 +182,197 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 1520 1070 1550 1070 {lab=outi}
-C {devices/lab_pin.sym} 1550 1070 0 0 {name=l116 sig_type=std_logic lab=outi}
-N 1480 1040 1450 1040 {lab=outb}
-C {devices/lab_pin.sym} 1450 1040 0 1 {name=l117 sig_type=std_logic lab=outb}
-N 1520 1010 1550 1010 {lab=vdd}
-C {devices/lab_pin.sym} 1550 1010 0 0 {name=l118 sig_type=std_logic lab=vdd}
-N 1520 1040 1550 1040 {lab=vdd}
-C {devices/lab_pin.sym} 1550 1040 0 0 {name=l119 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1300 0 0 {name=M14
+N 320 290 350 290 {lab=tail}
+C {devices/lab_pin.sym} 350 290 0 0 {name=l28 sig_type=std_logic lab=tail}
+N 280 260 250 260 {lab=pbias}
+C {devices/lab_pin.sym} 250 260 0 1 {name=l29 sig_type=std_logic lab=pbias}
+N 320 230 350 230 {lab=vdd}
+C {devices/lab_pin.sym} 350 230 0 0 {name=l30 sig_type=std_logic lab=vdd}
+N 320 260 350 260 {lab=vdd}
+C {devices/lab_pin.sym} 350 260 0 0 {name=l31 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 600 260 0 0 {name=M17
+W=4
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 620 290 650 290 {lab=tail}
+C {devices/lab_pin.sym} 650 290 0 0 {name=l32 sig_type=std_logic lab=tail}
+N 580 260 550 260 {lab=pbias}
+C {devices/lab_pin.sym} 550 260 0 1 {name=l33 sig_type=std_logic lab=pbias}
+N 620 230 650 230 {lab=vdd}
+C {devices/lab_pin.sym} 650 230 0 0 {name=l34 sig_type=std_logic lab=vdd}
+N 620 260 650 260 {lab=vdd}
+C {devices/lab_pin.sym} 650 260 0 0 {name=l35 sig_type=std_logic lab=vdd}
+T {60 ua tail sets the 10 mv delay} 540 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 260 0 0 {name=M1
+W=20
+L=0.5
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N 920 290 950 290 {lab=left}
+C {devices/lab_pin.sym} 950 290 0 0 {name=l36 sig_type=std_logic lab=left}
+N 880 260 850 260 {lab=inp}
+C {devices/lab_pin.sym} 850 260 0 1 {name=l37 sig_type=std_logic lab=inp}
+N 920 230 950 230 {lab=tail}
+C {devices/lab_pin.sym} 950 230 0 0 {name=l38 sig_type=std_logic lab=tail}
+N 920 260 950 260 {lab=tail}
+C {devices/lab_pin.sym} 950 260 0 0 {name=l39 sig_type=std_logic lab=tail}
+T {lvt pair keeps 0.65 v cm at ss} 840 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 260 0 0 {name=M2
+W=20
+L=0.5
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N 1220 290 1250 290 {lab=stage}
+C {devices/lab_pin.sym} 1250 290 0 0 {name=l40 sig_type=std_logic lab=stage}
+N 1180 260 1150 260 {lab=inn}
+C {devices/lab_pin.sym} 1150 260 0 1 {name=l41 sig_type=std_logic lab=inn}
+N 1220 230 1250 230 {lab=tail}
+C {devices/lab_pin.sym} 1250 230 0 0 {name=l42 sig_type=std_logic lab=tail}
+N 1220 260 1250 260 {lab=tail}
+C {devices/lab_pin.sym} 1250 260 0 0 {name=l43 sig_type=std_logic lab=tail}
+T {w for offset near 1 mv} 1140 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 260 0 0 {name=M3
+W=6
+L=0.25
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 1520 230 1550 230 {lab=left}
+C {devices/lab_pin.sym} 1550 230 0 0 {name=l44 sig_type=std_logic lab=left}
+N 1480 260 1450 260 {lab=left}
+C {devices/lab_pin.sym} 1450 260 0 1 {name=l45 sig_type=std_logic lab=left}
+N 1520 290 1550 290 {lab=vss}
+C {devices/lab_pin.sym} 1550 290 0 0 {name=l46 sig_type=std_logic lab=vss}
+N 1520 260 1550 260 {lab=vss}
+C {devices/lab_pin.sym} 1550 260 0 0 {name=l47 sig_type=std_logic lab=vss}
+T {lvt load leaves drain room at 0.1 v cm} 1440 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 520 0 0 {name=M4
+W=6
+L=0.25
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 20 490 50 490 {lab=stage}
+C {devices/lab_pin.sym} 50 490 0 0 {name=l48 sig_type=std_logic lab=stage}
+N -20 520 -50 520 {lab=left}
+C {devices/lab_pin.sym} -50 520 0 1 {name=l49 sig_type=std_logic lab=left}
+N 20 550 50 550 {lab=vss}
+C {devices/lab_pin.sym} 50 550 0 0 {name=l50 sig_type=std_logic lab=vss}
+N 20 520 50 520 {lab=vss}
+C {devices/lab_pin.sym} 50 520 0 0 {name=l51 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 520 0 0 {name=M12
+W=4
+L=0.25
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 320 490 350 490 {lab=outb}
+C {devices/lab_pin.sym} 350 490 0 0 {name=l52 sig_type=std_logic lab=outb}
+N 280 520 250 520 {lab=stage}
+C {devices/lab_pin.sym} 250 520 0 1 {name=l53 sig_type=std_logic lab=stage}
+N 320 550 350 550 {lab=vss}
+C {devices/lab_pin.sym} 350 550 0 0 {name=l54 sig_type=std_logic lab=vss}
+N 320 520 350 520 {lab=vss}
+C {devices/lab_pin.sym} 350 520 0 0 {name=l55 sig_type=std_logic lab=vss}
+T {gain stage, trips at the load's own vgs} 240 570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 520 0 0 {name=M13
+W=4
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 620 550 650 550 {lab=outb}
+C {devices/lab_pin.sym} 650 550 0 0 {name=l56 sig_type=std_logic lab=outb}
+N 580 520 550 520 {lab=pbias}
+C {devices/lab_pin.sym} 550 520 0 1 {name=l57 sig_type=std_logic lab=pbias}
+N 620 490 650 490 {lab=vdd}
+C {devices/lab_pin.sym} 650 490 0 0 {name=l58 sig_type=std_logic lab=vdd}
+N 620 520 650 520 {lab=vdd}
+C {devices/lab_pin.sym} 650 520 0 0 {name=l59 sig_type=std_logic lab=vdd}
+T {10 ua pull-up, one of two} 540 570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 520 0 0 {name=M16
+W=4
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 920 550 950 550 {lab=outb}
+C {devices/lab_pin.sym} 950 550 0 0 {name=l60 sig_type=std_logic lab=outb}
+N 880 520 850 520 {lab=pbias}
+C {devices/lab_pin.sym} 850 520 0 1 {name=l61 sig_type=std_logic lab=pbias}
+N 920 490 950 490 {lab=vdd}
+C {devices/lab_pin.sym} 950 490 0 0 {name=l62 sig_type=std_logic lab=vdd}
+N 920 520 950 520 {lab=vdd}
+C {devices/lab_pin.sym} 950 520 0 0 {name=l63 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 520 0 0 {name=M14
 W=1
 L=0.15
 nf=1
@@ -699,16 +386,16 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 20 1270 50 1270 {lab=out}
-C {devices/lab_pin.sym} 50 1270 0 0 {name=l120 sig_type=std_logic lab=out}
-N -20 1300 -50 1300 {lab=outi}
-C {devices/lab_pin.sym} -50 1300 0 1 {name=l121 sig_type=std_logic lab=outi}
-N 20 1330 50 1330 {lab=vss}
-C {devices/lab_pin.sym} 50 1330 0 0 {name=l122 sig_type=std_logic lab=vss}
-N 20 1300 50 1300 {lab=vss}
-C {devices/lab_pin.sym} 50 1300 0 0 {name=l123 sig_type=std_logic lab=vss}
-T {drives kit inverter, 20 ff and the hold gate} -60 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1300 0 0 {name=M15
+N 1220 490 1250 490 {lab=out}
+C {devices/lab_pin.sym} 1250 490 0 0 {name=l64 sig_type=std_logic lab=out}
+N 1180 520 1150 520 {lab=outb}
+C {devices/lab_pin.sym} 1150 520 0 1 {name=l65 sig_type=std_logic lab=outb}
+N 1220 550 1250 550 {lab=vss}
+C {devices/lab_pin.sym} 1250 550 0 0 {name=l66 sig_type=std_logic lab=vss}
+N 1220 520 1250 520 {lab=vss}
+C {devices/lab_pin.sym} 1250 520 0 0 {name=l67 sig_type=std_logic lab=vss}
+T {drives kit inverter, 20 ff and the hold gate} 1140 570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 520 0 0 {name=M15
 W=2.5
 L=0.15
 nf=1
@@ -722,11 +409,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 320 1330 350 1330 {lab=out}
-C {devices/lab_pin.sym} 350 1330 0 0 {name=l124 sig_type=std_logic lab=out}
-N 280 1300 250 1300 {lab=outi}
-C {devices/lab_pin.sym} 250 1300 0 1 {name=l125 sig_type=std_logic lab=outi}
-N 320 1270 350 1270 {lab=vdd}
-C {devices/lab_pin.sym} 350 1270 0 0 {name=l126 sig_type=std_logic lab=vdd}
-N 320 1300 350 1300 {lab=vdd}
-C {devices/lab_pin.sym} 350 1300 0 0 {name=l127 sig_type=std_logic lab=vdd}
+N 1520 550 1550 550 {lab=out}
+C {devices/lab_pin.sym} 1550 550 0 0 {name=l68 sig_type=std_logic lab=out}
+N 1480 520 1450 520 {lab=outb}
+C {devices/lab_pin.sym} 1450 520 0 1 {name=l69 sig_type=std_logic lab=outb}
+N 1520 490 1550 490 {lab=vdd}
+C {devices/lab_pin.sym} 1550 490 0 0 {name=l70 sig_type=std_logic lab=vdd}
+N 1520 520 1550 520 {lab=vdd}
+C {devices/lab_pin.sym} 1550 520 0 0 {name=l71 sig_type=std_logic lab=vdd}
