@@ -12,6 +12,8 @@ iibm vdd ibm 10u
 ribm vdd ibm 10meg
 iibp vdd ibp 10u
 ribp vdd ibp 10meg
+iibb vdd ibb 10u
+ribb vdd ibb 10meg
 
 * stage-2 output estimate: 400 ohm a side at a 1.2 v common mode
 benv env 0 v = pwl(time, 0, 0, 200n, 0,
@@ -28,8 +30,8 @@ xrect vdd vss inp inn rect rect_idle ibr rect
 xmain vdd vss rect det zb ibm pkdet
 xrep vdd vss rect_idle rep zb ibp pkdet
 
-* ideal unity buffer in place of ota_buf
-ezb zb 0 rep 0 1
+* zero bus
+xbuf vdd vss rep zb ibb ota_buf
 
 * hold ota and data slicer inputs on det
 cdet det 0 20f

@@ -11,9 +11,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* ramp from -46 dBm, below the upper threshold at every corner; a ramp that never trips gives no value
+* ramp from -46 to -31 dBm, below the upper threshold at every corner at first; a ramp that never trips gives
+* no value
 let ramp_start = -46
-let ramp_rate = 4
+let ramp_rate = 6
 alterparam ramp_start_dbm = $&ramp_start
 alterparam ramp_db_per_us = $&ramp_rate
 reset

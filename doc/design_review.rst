@@ -125,3 +125,48 @@ Second review
      - blocks
      - Separate clr and fast outputs from agc_ctrl: clr for 3 clocks, fast for the next 10, then slow.
      - prbs48 and agcstep, which run the controller's RTL.
+
+Findings from the first simulations
+-----------------------------------
+
+The first transistor runs changed the plan in four places. They are kept here with the same columns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The follower recovers the rect peak less a log loss of M*UT times the logarithm of the peak factor and of
+       the charge-to-idle current ratio, so the detector law is nearly square at small swings. The upper tap trips
+       at about -39.5 dBm at the 40 dB setting and the lower tap releases at about -32.4 dBm at the 20 dB setting
+       (tt), a window of about 13 dB against a 20 dB step, so a signal just above the upper tap steps down into
+       the lower tap and can hunt.
+     - blocks
+     - None yet. A detector law that stays linear over 24 dB of AGC output is needed, for example a rectifier
+       that spreads its gain over the window, or taps set from a law with less loss.
+     - hi40 prints trip_dbm and ripple prints release_dbm at every corner. The hunting run at ss_cold is pending.
+   * - S2
+     - Native follower and diode stacks put rect_idle below 0 V at the planned zb, and two stacked lvt devices
+       leave no headroom for a 400 mV step at ss_cold.
+     - blocks
+     - The follower is an nfet_01v8_lvt with its body at vss, and the rectifier's own bias loop sets rep at
+       0.13 V. The stacked diode is not in the first cut (see S4).
+     - prbs48 step_mv at every corner.
+   * - S3
+     - The rectifier's idle current against its replica's carries the output device's mismatch (rect against
+       rect_idle about 11 mV sigma), which the follower turns into a large spread of the zero level and of the
+       step.
+     - blocks
+     - None yet. Larger output devices, or AC coupling of rect with a correction for its signal-dependent shift.
+     - offset over 30 samples at tt.
+   * - S4
+     - A stacked lvt diode raises M from 1.57 to 3.22 but tops the law out at a 0.355 V step at tt and 0.151 V at
+       ss_cold, below the upper tap, so the AGC could never step down.
+     - blocks
+     - Not adopted in the first cut; the stacked diode stays on the pending list with a native-diode variant.
+     - Block runs of the law at tt, ss_cold and ff_hot.

@@ -30,7 +30,7 @@ C {devices/lab_pin.sym} 20 30 0 0 {name=l9 sel=true lab=vss}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l10 sel=true lab=vss}
 T {diode takes ib} 40 20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2
-W=0.5
+W=4
 L=5
 nf=1
 mult=1
@@ -47,11 +47,11 @@ C {devices/lab_pin.sym} 320 -30 0 0 {name=l11 sel=true lab=hold}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l12 sel=true lab=ib}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l13 sel=true lab=vss}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l14 sel=true lab=vss}
-T {idle sink, ib / 20} 340 20 0 0 0.25 0.25 {}
+T {idle sink, 0.4 x ib} 340 20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -600 0 0 {name=M3
-W=60
+W=120
 L=0.15
-nf=6
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -64,31 +64,62 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 620 -630 0 0 {name=l15 sel=true lab=vdd}
 C {devices/lab_pin.sym} 580 -600 0 0 {name=l16 sel=true lab=in}
-C {devices/lab_pin.sym} 620 -570 0 0 {name=l17 sel=true lab=hold}
+C {devices/lab_pin.sym} 620 -570 0 0 {name=l17 sel=true lab=stack}
 C {devices/lab_pin.sym} 620 -600 0 0 {name=l18 sel=true lab=vss}
-T {lvt follower, weak inversion at idle} 640 -580 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 0 0 0 {name=C1 model=cap_mim_m3_1 W=19 L=19 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 900 -30 0 0 {name=l19 sel=true lab=hold}
-C {devices/lab_pin.sym} 900 30 0 0 {name=l20 sel=true lab=vss}
-T {storage, rc near 6.5 ns with the second pole} 920 20 0 0 0.25 0.25 {}
+T {lvt follower, w held down by its load on rect} 640 -580 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 600 -300 0 0 {name=M4
+W=60
+L=0.9
+nf=6
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_03v3_nvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 -330 0 0 {name=l19 sel=true lab=stack}
+C {devices/lab_pin.sym} 580 -300 0 0 {name=l20 sel=true lab=stack}
+C {devices/lab_pin.sym} 620 -270 0 0 {name=l21 sel=true lab=hold}
+C {devices/lab_pin.sym} 620 -300 0 0 {name=l22 sel=true lab=vss}
+T {native diode adds its own slope with little drop, l 0.9 gives more slope than l 0.5} 640 -280 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 0 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 900 -30 0 0 {name=l23 sel=true lab=hold}
+C {devices/lab_pin.sym} 900 30 0 0 {name=l24 sel=true lab=vss}
+T {storage, the stack node adds about as much again} 920 20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1200 0 0 0 {name=R1
-L=5.6
+L=10
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1200 -30 0 0 {name=l21 sel=true lab=hold}
-C {devices/lab_pin.sym} 1200 30 0 0 {name=l22 sel=true lab=zb}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l23 sel=true lab=vss}
+C {devices/lab_pin.sym} 1200 -30 0 0 {name=l25 sel=true lab=hold}
+C {devices/lab_pin.sym} 1200 30 0 0 {name=l26 sel=true lab=zb}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l27 sel=true lab=vss}
 T {discharge to zb} 1220 20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1500 0 0 0 {name=R2
 L=4.6
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1500 -30 0 0 {name=l24 sel=true lab=hold}
-C {devices/lab_pin.sym} 1500 30 0 0 {name=l25 sel=true lab=out}
-C {devices/lab_pin.sym} 1480 0 0 0 {name=l26 sel=true lab=vss}
-T {second pole near 1 ns filters the ripple} 1520 20 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 0 0 0 {name=C2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1800 -30 0 0 {name=l27 sel=true lab=out}
-C {devices/lab_pin.sym} 1800 30 0 0 {name=l28 sel=true lab=vss}
+C {devices/lab_pin.sym} 1500 -30 0 0 {name=l28 sel=true lab=hold}
+C {devices/lab_pin.sym} 1500 30 0 0 {name=l29 sel=true lab=filt}
+C {devices/lab_pin.sym} 1480 0 0 0 {name=l30 sel=true lab=vss}
+T {second pole near 1.2 ns filters the ripple} 1520 20 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 0 0 0 {name=C2 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1800 -30 0 0 {name=l31 sel=true lab=filt}
+C {devices/lab_pin.sym} 1800 30 0 0 {name=l32 sel=true lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2100 0 0 0 {name=R3
+L=6
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2100 -30 0 0 {name=l33 sel=true lab=filt}
+C {devices/lab_pin.sym} 2100 30 0 0 {name=l34 sel=true lab=out}
+C {devices/lab_pin.sym} 2080 0 0 0 {name=l35 sel=true lab=vss}
+T {third pole, more ripple cut per ns of fall} 2120 20 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 0 0 0 {name=C3 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2400 -30 0 0 {name=l36 sel=true lab=out}
+C {devices/lab_pin.sym} 2400 30 0 0 {name=l37 sel=true lab=vss}

@@ -223,7 +223,7 @@ C {devices/lab_pin.sym} 750 930 0 0 {name=l58 sel=true lab=tailn}
 C {devices/lab_pin.sym} 730 900 0 0 {name=l59 sel=true lab=vss}
 T {light degeneration} 770 920 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 600 300 0 0 {name=R5
-L=12
+L=15
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
@@ -232,22 +232,13 @@ C {devices/lab_pin.sym} 600 330 0 0 {name=l61 sel=true lab=dp}
 C {devices/lab_pin.sym} 580 300 0 0 {name=l62 sel=true lab=vss}
 T {load} 620 320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 900 300 0 0 {name=R6
-L=12
+L=15
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 900 270 0 0 {name=l63 sel=true lab=vdd}
 C {devices/lab_pin.sym} 900 330 0 0 {name=l64 sel=true lab=dn}
 C {devices/lab_pin.sym} 880 300 0 0 {name=l65 sel=true lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 2100 -600 0 0 {name=R8
-L=0.9
-model=res_high_po_2p85
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 2100 -630 0 0 {name=l66 sel=true lab=vdd}
-C {devices/lab_pin.sym} 2100 -570 0 0 {name=l67 sel=true lab=so}
-C {devices/lab_pin.sym} 2080 -600 0 0 {name=l68 sel=true lab=vss}
-T {output degeneration} 2120 -580 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 -300 0 0 {name=M12
 W=40
 L=0.15
@@ -262,41 +253,33 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2120 -270 0 0 {name=l69 sel=true lab=rect}
-C {devices/lab_pin.sym} 2080 -300 0 0 {name=l70 sel=true lab=go}
-C {devices/lab_pin.sym} 2120 -330 0 0 {name=l71 sel=true lab=so}
-C {devices/lab_pin.sym} 2120 -300 0 0 {name=l72 sel=true lab=vdd}
-T {output, class a near 0.2 ma} 2140 -280 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 2120 -270 0 0 {name=l66 sel=true lab=rect}
+C {devices/lab_pin.sym} 2080 -300 0 0 {name=l67 sel=true lab=go}
+C {devices/lab_pin.sym} 2120 -330 0 0 {name=l68 sel=true lab=vdd}
+C {devices/lab_pin.sym} 2120 -300 0 0 {name=l69 sel=true lab=vdd}
+T {output, class a near 0.3 ma} 2140 -280 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 0 0 0 {name=C3 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2100 -30 0 0 {name=l73 sel=true lab=dp}
-C {devices/lab_pin.sym} 2100 30 0 0 {name=l74 sel=true lab=go}
+C {devices/lab_pin.sym} 2100 -30 0 0 {name=l70 sel=true lab=dp}
+C {devices/lab_pin.sym} 2100 30 0 0 {name=l71 sel=true lab=go}
 T {gate coupling} 2120 20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2100 300 0 0 {name=R9
 L=90
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 2100 270 0 0 {name=l75 sel=true lab=vgb}
-C {devices/lab_pin.sym} 2100 330 0 0 {name=l76 sel=true lab=go}
-C {devices/lab_pin.sym} 2080 300 0 0 {name=l77 sel=true lab=vss}
+C {devices/lab_pin.sym} 2100 270 0 0 {name=l72 sel=true lab=vgb}
+C {devices/lab_pin.sym} 2100 330 0 0 {name=l73 sel=true lab=go}
+C {devices/lab_pin.sym} 2080 300 0 0 {name=l74 sel=true lab=vss}
 T {gate bias} 2120 320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 2100 600 0 0 {name=R10
 L=17
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 2100 570 0 0 {name=l78 sel=true lab=rect}
-C {devices/lab_pin.sym} 2100 630 0 0 {name=l79 sel=true lab=vss}
-C {devices/lab_pin.sym} 2080 600 0 0 {name=l80 sel=true lab=vss}
+C {devices/lab_pin.sym} 2100 570 0 0 {name=l75 sel=true lab=rect}
+C {devices/lab_pin.sym} 2100 630 0 0 {name=l76 sel=true lab=vss}
+C {devices/lab_pin.sym} 2080 600 0 0 {name=l77 sel=true lab=vss}
 T {r_in} 2120 620 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_2p85.sym} 2500 -600 0 0 {name=R11
-L=0.9
-model=res_high_po_2p85
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 2500 -630 0 0 {name=l81 sel=true lab=vdd}
-C {devices/lab_pin.sym} 2500 -570 0 0 {name=l82 sel=true lab=soi}
-C {devices/lab_pin.sym} 2480 -600 0 0 {name=l83 sel=true lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2500 -300 0 0 {name=M13
 W=40
 L=0.15
@@ -311,30 +294,30 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2520 -270 0 0 {name=l84 sel=true lab=rect_idle}
-C {devices/lab_pin.sym} 2480 -300 0 0 {name=l85 sel=true lab=goi}
-C {devices/lab_pin.sym} 2520 -330 0 0 {name=l86 sel=true lab=soi}
-C {devices/lab_pin.sym} 2520 -300 0 0 {name=l87 sel=true lab=vdd}
+C {devices/lab_pin.sym} 2520 -270 0 0 {name=l78 sel=true lab=rect_idle}
+C {devices/lab_pin.sym} 2480 -300 0 0 {name=l79 sel=true lab=goi}
+C {devices/lab_pin.sym} 2520 -330 0 0 {name=l80 sel=true lab=vdd}
+C {devices/lab_pin.sym} 2520 -300 0 0 {name=l81 sel=true lab=vdd}
 T {idle copy of the output} 2540 -280 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 0 0 0 {name=C4 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2500 -30 0 0 {name=l88 sel=true lab=vdd}
-C {devices/lab_pin.sym} 2500 30 0 0 {name=l89 sel=true lab=goi}
+C {devices/lab_pin.sym} 2500 -30 0 0 {name=l82 sel=true lab=vdd}
+C {devices/lab_pin.sym} 2500 30 0 0 {name=l83 sel=true lab=goi}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2500 300 0 0 {name=R12
 L=90
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 2500 270 0 0 {name=l90 sel=true lab=vgb}
-C {devices/lab_pin.sym} 2500 330 0 0 {name=l91 sel=true lab=goi}
-C {devices/lab_pin.sym} 2480 300 0 0 {name=l92 sel=true lab=vss}
+C {devices/lab_pin.sym} 2500 270 0 0 {name=l84 sel=true lab=vgb}
+C {devices/lab_pin.sym} 2500 330 0 0 {name=l85 sel=true lab=goi}
+C {devices/lab_pin.sym} 2480 300 0 0 {name=l86 sel=true lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 2500 600 0 0 {name=R13
 L=17
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 2500 570 0 0 {name=l93 sel=true lab=rect_idle}
-C {devices/lab_pin.sym} 2500 630 0 0 {name=l94 sel=true lab=vss}
-C {devices/lab_pin.sym} 2480 600 0 0 {name=l95 sel=true lab=vss}
+C {devices/lab_pin.sym} 2500 570 0 0 {name=l87 sel=true lab=rect_idle}
+C {devices/lab_pin.sym} 2500 630 0 0 {name=l88 sel=true lab=vss}
+C {devices/lab_pin.sym} 2480 600 0 0 {name=l89 sel=true lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 900 0 0 {name=M24
 W=20
 L=1
@@ -349,10 +332,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2120 870 0 0 {name=l96 sel=true lab=rect}
-C {devices/lab_pin.sym} 2080 900 0 0 {name=l97 sel=true lab=ib}
-C {devices/lab_pin.sym} 2120 930 0 0 {name=l98 sel=true lab=vss}
-C {devices/lab_pin.sym} 2120 900 0 0 {name=l99 sel=true lab=vss}
+C {devices/lab_pin.sym} 2120 870 0 0 {name=l90 sel=true lab=rect}
+C {devices/lab_pin.sym} 2080 900 0 0 {name=l91 sel=true lab=ib}
+C {devices/lab_pin.sym} 2120 930 0 0 {name=l92 sel=true lab=vss}
+C {devices/lab_pin.sym} 2120 900 0 0 {name=l93 sel=true lab=vss}
 T {sink holds the output gm when rect idle is low} 2140 920 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2500 900 0 0 {name=M25
 W=20
@@ -368,19 +351,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2520 870 0 0 {name=l100 sel=true lab=rect_idle}
-C {devices/lab_pin.sym} 2480 900 0 0 {name=l101 sel=true lab=ib}
-C {devices/lab_pin.sym} 2520 930 0 0 {name=l102 sel=true lab=vss}
-C {devices/lab_pin.sym} 2520 900 0 0 {name=l103 sel=true lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 1800 -600 0 0 {name=R7
-L=7.2
-model=res_high_po_2p85
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1800 -630 0 0 {name=l104 sel=true lab=vdd}
-C {devices/lab_pin.sym} 1800 -570 0 0 {name=l105 sel=true lab=sb}
-C {devices/lab_pin.sym} 1780 -600 0 0 {name=l106 sel=true lab=vss}
-T {eighth copy of the output} 1820 -580 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 2520 870 0 0 {name=l94 sel=true lab=rect_idle}
+C {devices/lab_pin.sym} 2480 900 0 0 {name=l95 sel=true lab=ib}
+C {devices/lab_pin.sym} 2520 930 0 0 {name=l96 sel=true lab=vss}
+C {devices/lab_pin.sym} 2520 900 0 0 {name=l97 sel=true lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 -300 0 0 {name=M11
 W=5
 L=0.15
@@ -395,10 +369,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1820 -270 0 0 {name=l107 sel=true lab=vgb}
-C {devices/lab_pin.sym} 1780 -300 0 0 {name=l108 sel=true lab=vgb}
-C {devices/lab_pin.sym} 1820 -330 0 0 {name=l109 sel=true lab=sb}
-C {devices/lab_pin.sym} 1820 -300 0 0 {name=l110 sel=true lab=vdd}
+C {devices/lab_pin.sym} 1820 -270 0 0 {name=l98 sel=true lab=vgb}
+C {devices/lab_pin.sym} 1780 -300 0 0 {name=l99 sel=true lab=vgb}
+C {devices/lab_pin.sym} 1820 -330 0 0 {name=l100 sel=true lab=vdd}
+C {devices/lab_pin.sym} 1820 -300 0 0 {name=l101 sel=true lab=vdd}
+T {eighth copy of the output} 1840 -280 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 0 0 0 {name=M4
 W=20
 L=0.5
@@ -413,15 +388,15 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 -30 0 0 {name=l111 sel=true lab=vgb}
-C {devices/lab_pin.sym} 880 0 0 0 {name=l112 sel=true lab=ctl}
-C {devices/lab_pin.sym} 920 30 0 0 {name=l113 sel=true lab=vss}
-C {devices/lab_pin.sym} 920 0 0 0 {name=l114 sel=true lab=vss}
+C {devices/lab_pin.sym} 920 -30 0 0 {name=l102 sel=true lab=vgb}
+C {devices/lab_pin.sym} 880 0 0 0 {name=l103 sel=true lab=ctl}
+C {devices/lab_pin.sym} 920 30 0 0 {name=l104 sel=true lab=vss}
+C {devices/lab_pin.sym} 920 0 0 0 {name=l105 sel=true lab=vss}
 T {loop sets the output idle current} 940 20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3300 -600 0 0 {name=M15
-W=60
+W=120
 L=0.15
-nf=6
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -432,13 +407,32 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3320 -630 0 0 {name=l115 sel=true lab=vdd}
-C {devices/lab_pin.sym} 3280 -600 0 0 {name=l116 sel=true lab=rect_idle}
-C {devices/lab_pin.sym} 3320 -570 0 0 {name=l117 sel=true lab=rz}
-C {devices/lab_pin.sym} 3320 -600 0 0 {name=l118 sel=true lab=vss}
+C {devices/lab_pin.sym} 3320 -630 0 0 {name=l106 sel=true lab=vdd}
+C {devices/lab_pin.sym} 3280 -600 0 0 {name=l107 sel=true lab=rect_idle}
+C {devices/lab_pin.sym} 3320 -570 0 0 {name=l108 sel=true lab=rzs}
+C {devices/lab_pin.sym} 3320 -600 0 0 {name=l109 sel=true lab=vss}
 T {copy of the pkdet follower} 3340 -580 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 3300 -300 0 0 {name=M16
+W=60
+L=0.9
+nf=6
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_03v3_nvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3320 -330 0 0 {name=l110 sel=true lab=rzs}
+C {devices/lab_pin.sym} 3280 -300 0 0 {name=l111 sel=true lab=rzs}
+C {devices/lab_pin.sym} 3320 -270 0 0 {name=l112 sel=true lab=rz}
+C {devices/lab_pin.sym} 3320 -300 0 0 {name=l113 sel=true lab=vss}
+T {copy of the pkdet stacked diode, keeps rep on zb} 3340 -280 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3300 0 0 0 {name=M17
-W=0.5
+W=4
 L=5
 nf=1
 mult=1
@@ -451,11 +445,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3320 -30 0 0 {name=l119 sel=true lab=rz}
-C {devices/lab_pin.sym} 3280 0 0 0 {name=l120 sel=true lab=ib}
-C {devices/lab_pin.sym} 3320 30 0 0 {name=l121 sel=true lab=vss}
-C {devices/lab_pin.sym} 3320 0 0 0 {name=l122 sel=true lab=vss}
-T {idle sink, ib / 20} 3340 20 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 3320 -30 0 0 {name=l114 sel=true lab=rz}
+C {devices/lab_pin.sym} 3280 0 0 0 {name=l115 sel=true lab=ib}
+C {devices/lab_pin.sym} 3320 30 0 0 {name=l116 sel=true lab=vss}
+C {devices/lab_pin.sym} 3320 0 0 0 {name=l117 sel=true lab=vss}
+T {idle sink, 0.4 x ib} 3340 20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3600 -300 0 0 {name=M18
 W=4
 L=1
@@ -470,19 +464,19 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3620 -270 0 0 {name=l123 sel=true lab=vref}
-C {devices/lab_pin.sym} 3580 -300 0 0 {name=l124 sel=true lab=pcm}
-C {devices/lab_pin.sym} 3620 -330 0 0 {name=l125 sel=true lab=vdd}
-C {devices/lab_pin.sym} 3620 -300 0 0 {name=l126 sel=true lab=vdd}
+C {devices/lab_pin.sym} 3620 -270 0 0 {name=l118 sel=true lab=vref}
+C {devices/lab_pin.sym} 3580 -300 0 0 {name=l119 sel=true lab=pcm}
+C {devices/lab_pin.sym} 3620 -330 0 0 {name=l120 sel=true lab=vdd}
+C {devices/lab_pin.sym} 3620 -300 0 0 {name=l121 sel=true lab=vdd}
 C {sky130_fd_pr/res_high_po_0p35.sym} 3600 0 0 0 {name=R16
-L=12
+L=8.7
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 3600 -30 0 0 {name=l127 sel=true lab=vref}
-C {devices/lab_pin.sym} 3600 30 0 0 {name=l128 sel=true lab=vss}
-C {devices/lab_pin.sym} 3580 0 0 0 {name=l129 sel=true lab=vss}
-T {zero level target, 0.13 v at tt} 3620 20 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 3600 -30 0 0 {name=l122 sel=true lab=vref}
+C {devices/lab_pin.sym} 3600 30 0 0 {name=l123 sel=true lab=vss}
+C {devices/lab_pin.sym} 3580 0 0 0 {name=l124 sel=true lab=vss}
+T {zero level target, 0.1 v at tt} 3620 20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3900 -600 0 0 {name=M19
 W=4
 L=1
@@ -497,10 +491,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3920 -570 0 0 {name=l130 sel=true lab=ot}
-C {devices/lab_pin.sym} 3880 -600 0 0 {name=l131 sel=true lab=pcm}
-C {devices/lab_pin.sym} 3920 -630 0 0 {name=l132 sel=true lab=vdd}
-C {devices/lab_pin.sym} 3920 -600 0 0 {name=l133 sel=true lab=vdd}
+C {devices/lab_pin.sym} 3920 -570 0 0 {name=l125 sel=true lab=ot}
+C {devices/lab_pin.sym} 3880 -600 0 0 {name=l126 sel=true lab=pcm}
+C {devices/lab_pin.sym} 3920 -630 0 0 {name=l127 sel=true lab=vdd}
+C {devices/lab_pin.sym} 3920 -600 0 0 {name=l128 sel=true lab=vdd}
 T {ota tail} 3940 -580 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3900 -300 0 0 {name=M20
 W=4
@@ -516,10 +510,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3920 -270 0 0 {name=l134 sel=true lab=ctl}
-C {devices/lab_pin.sym} 3880 -300 0 0 {name=l135 sel=true lab=rz}
-C {devices/lab_pin.sym} 3920 -330 0 0 {name=l136 sel=true lab=ot}
-C {devices/lab_pin.sym} 3920 -300 0 0 {name=l137 sel=true lab=vdd}
+C {devices/lab_pin.sym} 3920 -270 0 0 {name=l129 sel=true lab=ctl}
+C {devices/lab_pin.sym} 3880 -300 0 0 {name=l130 sel=true lab=rz}
+C {devices/lab_pin.sym} 3920 -330 0 0 {name=l131 sel=true lab=ot}
+C {devices/lab_pin.sym} 3920 -300 0 0 {name=l132 sel=true lab=vdd}
 T {standard vt keeps the pair saturated with ctl near 0.5 v} 3940 -280 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4200 -300 0 0 {name=M21
 W=4
@@ -535,10 +529,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 4220 -270 0 0 {name=l138 sel=true lab=om}
-C {devices/lab_pin.sym} 4180 -300 0 0 {name=l139 sel=true lab=vref}
-C {devices/lab_pin.sym} 4220 -330 0 0 {name=l140 sel=true lab=ot}
-C {devices/lab_pin.sym} 4220 -300 0 0 {name=l141 sel=true lab=vdd}
+C {devices/lab_pin.sym} 4220 -270 0 0 {name=l133 sel=true lab=om}
+C {devices/lab_pin.sym} 4180 -300 0 0 {name=l134 sel=true lab=vref}
+C {devices/lab_pin.sym} 4220 -330 0 0 {name=l135 sel=true lab=ot}
+C {devices/lab_pin.sym} 4220 -300 0 0 {name=l136 sel=true lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 3900 0 0 0 {name=M22
 W=2
 L=2
@@ -553,10 +547,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3920 -30 0 0 {name=l142 sel=true lab=ctl}
-C {devices/lab_pin.sym} 3880 0 0 0 {name=l143 sel=true lab=om}
-C {devices/lab_pin.sym} 3920 30 0 0 {name=l144 sel=true lab=vss}
-C {devices/lab_pin.sym} 3920 0 0 0 {name=l145 sel=true lab=vss}
+C {devices/lab_pin.sym} 3920 -30 0 0 {name=l137 sel=true lab=ctl}
+C {devices/lab_pin.sym} 3880 0 0 0 {name=l138 sel=true lab=om}
+C {devices/lab_pin.sym} 3920 30 0 0 {name=l139 sel=true lab=vss}
+C {devices/lab_pin.sym} 3920 0 0 0 {name=l140 sel=true lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 4200 0 0 0 {name=M23
 W=2
 L=2
@@ -571,11 +565,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 4220 -30 0 0 {name=l146 sel=true lab=om}
-C {devices/lab_pin.sym} 4180 0 0 0 {name=l147 sel=true lab=om}
-C {devices/lab_pin.sym} 4220 30 0 0 {name=l148 sel=true lab=vss}
-C {devices/lab_pin.sym} 4220 0 0 0 {name=l149 sel=true lab=vss}
+C {devices/lab_pin.sym} 4220 -30 0 0 {name=l141 sel=true lab=om}
+C {devices/lab_pin.sym} 4180 0 0 0 {name=l142 sel=true lab=om}
+C {devices/lab_pin.sym} 4220 30 0 0 {name=l143 sel=true lab=vss}
+C {devices/lab_pin.sym} 4220 0 0 0 {name=l144 sel=true lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4500 0 0 0 {name=C5 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 4500 -30 0 0 {name=l150 sel=true lab=ctl}
-C {devices/lab_pin.sym} 4500 30 0 0 {name=l151 sel=true lab=vss}
+C {devices/lab_pin.sym} 4500 -30 0 0 {name=l145 sel=true lab=ctl}
+C {devices/lab_pin.sym} 4500 30 0 0 {name=l146 sel=true lab=vss}
 T {dominant pole of the bias loop} 4520 20 0 0 0.25 0.25 {}
