@@ -31,21 +31,44 @@ Rectifier and detector
 ----------------------
 
 Native threshold against the level plan
-   At L = 0.5 um the native nfet_03v3_nvt conducts 1 uA at about -0.2 V of Vgs, so the follower and diode stack
-   put zb well below the plan. L = 0.9 um brings the stack near 0 V at tt.
+   At L = 0.5 um the native nfet_03v3_nvt conducts 1 uA at about -0.2 V of Vgs, so a follower and diode of two
+   natives needed rect_idle below 0 V to hold zb near 0.1 V. The follower is an nfet_01v8_lvt with its body at vss.
 
 Square-law detection at small swings
    The follower recovers the rect peak less a log loss of M*UT times the logarithm of the peak factor and of the
    charge-to-idle current ratio, 60 to 200 mV in the first cut, so a 100 mV input gave a 12.6 mV step. The
-   rectifier's conversion gain was raised and the idle sink times R was cut well under the smallest step.
+   rectifier's conversion gain was raised with 10 x ib sinks on rect and rect_idle, and its output degeneration
+   was removed.
 
 Idle sink against ripple
-   A 2 uA idle sink into 20 kohm (40 mV) exceeded the 28 mV step at the lower threshold, so the constant-current
-   droop set the ripple (0.445 of the step). The sink was reduced so that the RC droop over the off-time sets it.
+   A 2 uA idle sink into 20 kohm (40 mV) exceeded the 28 mV step at the lower tap, so the constant-current droop
+   set the ripple (0.445 of the step). The RC droop now sets it, and three RC sections after the follower give
+   more ripple cut for each nanosecond of fall than one larger section.
 
 zb following the native threshold
-   With a fixed idle current into the rectifier load, rep moved from 0.21 V to 0.52 V over the corners. The
-   rectifier's idle bias now sets rep near the planned level (see the datasheet for the figures per corner).
+   With a fixed idle current into the rectifier load, rep moved from 0.21 V to 0.52 V over the corners. A bias
+   loop in rect sets the driver's idle current so that a copy of the follower stack, driven from rect_idle, sits
+   at ib times the reference resistor. A quarter-size replica for that loop put zb 60 mV off, because its current
+   was a small difference of large currents, so the loop senses rect_idle itself.
+
+Stacked lvt diode
+   A second lvt device raised M from 1.57 to 3.22 but doubled the log loss and took 0.76 V of headroom at tt and
+   0.97 V at ss_cold, so the step topped out at 0.355 V and 0.151 V. The stacked diode is a native device at
+   L = 0.9 um, which stays in subthreshold near 0 V of Vgs. At L = 0.5 um it was well on and raised M by only 2 to
+   7 %.
+
+Small-signal gain at ff_hot with the native diode
+   The -48 dBm step fell to 9 mV at ff_hot, because the detector's small-signal output scales as the rect swing
+   squared over M*UT. A 4 uA idle sink with a 10 kohm discharge resistor and a larger rect load brought it back to
+   54 mV (block run). The idle sink is above the 2 uA of the plan.
+
+Stack node capacitance and the fall
+   The stack's middle node adds about as much capacitance as the storage capacitor, which stretched the fall to
+   14 to 16 ns. The discharge resistor was lowered to hold the fall under 12.5 ns.
+
+Bias-loop amplifier in triode
+   An lvt PMOS pair in the rectifier's bias-loop amplifier ran in triode with its output at 0.4 to 0.6 V, leaving
+   a 49 mV loop error at ff_hot. A standard-Vt pair keeps it saturated.
 
 Hold OTA, zero-level buffer and slicer
 --------------------------------------
@@ -93,7 +116,7 @@ Slicer kickback onto mid
 Chain
 -----
 
-Hold overshoot before the mid filter
-   Without the bleed and the mid capacitor in ook_core, held rose to twice the step during fast mode and mid sat
-   above the one level, so the first ones of the segment were lost (36 of 40 bits at tt). With the hold cell's
-   own bleed and the mid capacitor placed, prbs48 decodes 40 of 40 bits at tt.
+Hold parts missing from ook_core
+   ook_core was first written without the fast-mode bleed and the mid capacitor that the hold cell was designed
+   with. held rose to twice the step in fast mode and mid sat above the one level, so the first ones of the
+   segment were lost (36 of 40 bits at tt). With both placed, prbs48 decodes 40 of 40 bits at every corner.

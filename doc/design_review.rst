@@ -151,22 +151,26 @@ The first transistor runs changed the plan in four places. They are kept here wi
        that spreads its gain over the window, or taps set from a law with less loss.
      - hi40 prints trip_dbm and ripple prints release_dbm at every corner. The hunting run at ss_cold is pending.
    * - S2
-     - Native follower and diode stacks put rect_idle below 0 V at the planned zb, and two stacked lvt devices
-       leave no headroom for a 400 mV step at ss_cold.
+     - A follower and diode stack of two natives puts rect_idle below 0 V at the planned zb, and two stacked lvt
+       devices leave no headroom for a 400 mV step at ss_cold (the law topped out at a 0.355 V step at tt and
+       0.151 V at ss_cold, below the upper tap, so the AGC could never step down).
      - blocks
-     - The follower is an nfet_01v8_lvt with its body at vss, and the rectifier's own bias loop sets rep at
-       0.13 V. The stacked diode is not in the first cut (see S4).
-     - prbs48 step_mv at every corner.
+     - An nfet_01v8_lvt follower with its body at vss over a stacked native nfet_03v3_nvt diode at L = 0.9 um,
+       which stays in subthreshold and adds its own slope with little drop. The rectifier's own bias loop sets
+       rep near 0.1 V.
+     - prbs48 step_mv and hi40 trip_dbm at every corner. At ss_cold the law reaches the upper tap only near the
+       top, so hi40 can find no trip there.
    * - S3
      - The rectifier's idle current against its replica's carries the output device's mismatch (rect against
-       rect_idle about 11 mV sigma), which the follower turns into a large spread of the zero level and of the
-       step.
+       rect_idle about 11 mV sigma in the first detector), which the follower turns into a spread of the zero
+       level and of the step.
      - blocks
      - None yet. Larger output devices, or AC coupling of rect with a correction for its signal-dependent shift.
      - offset over 30 samples at tt.
    * - S4
-     - A stacked lvt diode raises M from 1.57 to 3.22 but tops the law out at a 0.355 V step at tt and 0.151 V at
-       ss_cold, below the upper tap, so the AGC could never step down.
+     - The fast hold mode charges held even while held is above det, because the frozen first stage dumps its
+       pair current and pulls charge from the fold nodes when it is enabled again. After the last gain step held
+       ends far above the one level and the next bits are lost.
      - blocks
-     - Not adopted in the first cut; the stacked diode stays on the pending list with a native-diode variant.
-     - Block runs of the law at tt, ss_cold and ff_hot.
+     - Freeze the first stage into a node near the fold level and drive the cascode bias from a low impedance.
+     - agcstep (correct_bits after the step) at every corner.
