@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 STIMULI := $(addprefix build/stim/,prbs48.spice prbs54.spice agcstep.spice unit_prbs.spice)
 DEMO := build/signoff/ook.sim.prbs48/spec/prbs48/tt
 
-.PHONY: all netlists rtl stimuli demo test test-measure signoff clean
+.PHONY: all netlists rtl stimuli demo plots test test-measure signoff clean
 .DELETE_ON_ERROR:
 
 all: netlists rtl stimuli
@@ -33,6 +33,17 @@ $(STIMULI) &: tools/stimulus.tcl benches/lib/ook.tcl
 demo: all
 	signoff sim signoff/ook.toml prbs48 --corner tt
 	tclsh tools/plot_link.tcl $(DEMO)/prbs48.txt build/demo/prbs48.png
+
+# datasheet curves: the detector law at the three corners and the -48 dBm link at tt
+plots: demo
+	mkdir -p build/plots; for corner in tt ss_cold ff_hot; do \
+		signoff sim signoff/ook.toml det_law --corner $$corner || exit 1; \
+		cp build/signoff/ook.sim.det_law/spec/det_law/$$corner/run.log build/plots/det_law_$$corner.log || exit 1; \
+	done
+	tclsh tools/plot_law.tcl build/plots/det_law.png tt=build/plots/det_law_tt.log \
+		ss_cold=build/plots/det_law_ss_cold.log ff_hot=build/plots/det_law_ff_hot.log
+	cp build/plots/det_law.png doc/det_law.png
+	cp build/demo/prbs48.png doc/prbs48_tt.png
 
 test-measure:
 	tclsh tests/run.tcl

@@ -83,11 +83,129 @@ Detector
 
 The rectifier is a differential pair whose output is AC-coupled into a PMOS driver biased near cut-off, which
 pushes one half-wave of current into its load at node rect. A bias loop inside the cell sets the driver's idle
-current so that a copy of the detector's follower, driven from rect_idle, sits at ib times 12 kohm (0.13 V at
-tt). The detector is an nfet_01v8_lvt follower charging a 0.7 pF MIM capacitor that discharges through about
-6.1 kohm of res_high_po into zb, with a 0.5 uA idle sink and a second pole of about 1 ns before det.
+current so that a copy of the detector's follower stack, driven from rect_idle, sits near 0.1 V, so the zero level
+stays put over the corners although the follower's threshold does not.
 
-DETECTOR_SECTION
+The detector is an nfet_01v8_lvt follower with its body at vss, over a stacked diode-connected native
+nfet_03v3_nvt at L = 0.9 um. The native device stays in subthreshold near 0 V of Vgs, so it adds its own slope in
+series, which raises the ideality factor M, while it costs little headroom. The storage node is a cap_mim_m3_1
+capacitor discharged through res_high_po into zb, so the fall is exponential at any amplitude, with a 4 uA idle
+sink and two more RC sections before det that cut the carrier ripple.
+
+.. list-table:: Ideality factor M from the follower I-V between 0.5 uA and 5 uA (schematic block runs made during design; no committed bench repeats them yet)
+   :header-rows: 1
+
+   * - Corner
+     - Follower alone
+     - With the stacked diode
+     - Widening of the ripple bound
+   * - tt
+     - 1.60
+     - 1.93
+     - 1.21
+   * - ss_cold
+     - 1.56
+     - 2.38
+     - 1.53
+   * - ff_hot
+     - 1.65
+     - 1.77
+     - 1.07
+
+The ripple bound on Io/C of "A Wideband OOK Receiver for Wireless Capsule Endoscope" (Section III.B, equation 3)
+is proportional to M, so the last column is the factor by which the stacked diode widens the allowed range of the
+storage capacitor on the ripple side. The bound on the fall side (equation 4) does not depend on M.
+
+The detector law below is the det step (det minus zb) against the differential peak at the rect pins, from
+``signoff sim signoff/ook.toml det_law`` at each corner (schematic, ib of 10 uA, the rect pins driven through
+400 ohm a side, zb from ota_buf).
+
+.. list-table:: Detector law, step in mV
+   :header-rows: 1
+
+   * - Input (mV)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 20
+     - 11
+     - 21
+     - 4
+   * - 30
+     - 24
+     - 44
+     - 9
+   * - 49
+     - 61
+     - 108
+     - 24
+   * - 99
+     - 203
+     - 302
+     - 90
+   * - 148
+     - 369
+     - 374
+     - 177
+   * - 198
+     - 479
+     - 401
+     - 272
+   * - 297
+     - 551
+     - 426
+     - 450
+   * - 495
+     - 593
+     - 445
+     - 616
+   * - zb (V)
+     - 0.098
+     - 0.101
+     - 0.093
+
+The law is nearly square at small inputs and compresses near the top, where rect reaches its ceiling (1.72 V at
+tt, 1.55 V at ss_cold). At ss_cold it reaches the window's upper tap only close to that ceiling.
+
+AGC stages
+----------
+
+Each stage is an nfet_01v8 pair at L = 0.25 um with res_high_po loads, running at the current density of the bias
+core's reference transistor, so gm times R_load follows the resistor corner. A switched degeneration resistor
+between the split tails gives the 20 dB step without moving the operating point, and cross-coupled MOS
+capacitors neutralise Cgd. The inputs are AC-coupled, and each stage's offset loop returns its own output to its
+own gate bias, so the correction is input-referred and holds across a gain switch.
+
+.. list-table:: AGC gain at 480 MHz in dB, stage 2 loaded by the rectifier (``signoff sim signoff/ook.toml agc_ac``)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - stage 1 high gain
+     - 17.70
+     - 16.80
+     - 17.24
+   * - stage 1 step
+     - 20.43
+     - 19.28
+     - 19.80
+   * - stage 2 high gain
+     - 17.96
+     - 17.39
+     - 17.91
+   * - stage 2 step
+     - 20.45
+     - 19.02
+     - 20.78
+   * - 40 dB setting
+     - 35.66
+     - 34.19
+     - 35.15
+
+Neither stage reaches the planned 18 dB at every corner, and the low-gain state is about -2.5 dB rather than 0 dB.
+The rectifier's gain makes up the level, so the -48 dBm step stays between about 50 and 130 mV.
 
 Results
 -------
