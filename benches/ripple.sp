@@ -13,9 +13,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* ramp from -42 dBm, below the lower threshold at every corner; a ramp that never releases gives no value
-let ramp_start = -42
-let ramp_rate = 7.2
+* ramp from -50 dBm, below the lower threshold at every corner; a ramp that never releases gives no value
+let ramp_start = -50
+let ramp_rate = 10.4
 alterparam ramp_start_dbm = $&ramp_start
 alterparam ramp_db_per_us = $&ramp_rate
 alterparam fast_start = 475n

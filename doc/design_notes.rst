@@ -113,6 +113,35 @@ Slicer kickback onto mid
    mid comes from a 312 kohm source, so the data slicer kicked it by 13 mV on every edge. A 1 pF MIM capacitor now
    holds mid.
 
+Hold offset at ff_hot
+   The cascode bias diode put the fold nodes at 0.37 V, next to the tail at 0.376 V, so the input pair had 9 mV
+   across it and held sat 8.5 to 9.5 mV below det. A lower cascode bias in slow mode, with extra current only
+   during clr and fast, brings the offset under 1.6 mV at every corner.
+
+Fold nodes on the rail in fast mode
+   The first lower cascode bias put the fold nodes at 30 to 50 mV in fast mode, so the fold sinks ran in triode
+   and the pair barely steered the charger gate. A narrower bias diode restored the fold headroom.
+
+Charger gate walking while frozen
+   With the first stage frozen during zeros and its pair current dumped to vss, the charger gate relaxed towards
+   the mirror's diode and charged held during zeros, by 0.26 V in 1 us with no carrier at tt. After an AGC step
+   the gate also kept the strong charging level of the previous setting, so held stayed above twice det and the
+   bits after the step were lost (23 of 40 at ff_hot). The pair now dumps into a node held at the fold level, the
+   gate is cut off the fold output while frozen, and both chargers are switched off at their sources. held then
+   droops through the fast-mode bleed during runs of zeros in fast mode.
+
+Folded slicer and the chain's operating point
+   A folded slicer that switches at 0.1 V common mode at ff_hot was designed, but with it the whole chain's
+   initial operating point fails at ss_cold, so the first-pass slicer stays in. That slicer does not switch at
+   ff_hot with both inputs at 0.1 V, which is close to where the below slicer works at ff_hot (zb is 0.09 V).
+
+AGC stages, second pass
+   A resistor from stage 2's output straight to its own gate made stage 2's input look like Rb/(1+A), about
+   1.8 kohm, which cost stage 1 about 3.5 dB. Stage 2's offset loop is now a T network with a MIM capacitor to
+   vss. Neutralising MOS capacitors with drain and source on the output sat near threshold and spread the gain by
+   over 2 dB over the corners; with the gate on the output only the overlap capacitance remains, which tracks Cgd.
+   A gate lift of 0.4 of the load drop starved the pair's Vds at ff_hot, so it is now about a third.
+
 Chain
 -----
 

@@ -172,5 +172,6 @@ The first transistor runs changed the plan in four places. They are kept here wi
        pair current and pulls charge from the fold nodes when it is enabled again. After the last gain step held
        ends far above the one level and the next bits are lost.
      - blocks
-     - Freeze the first stage into a node near the fold level and drive the cascode bias from a low impedance.
+     - The frozen first stage dumps into a node held at the fold level, the charger gate is isolated while
+       frozen, and both chargers are switched off at their sources.
      - agcstep (correct_bits after the step) at every corner.
