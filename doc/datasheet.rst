@@ -210,4 +210,84 @@ The rectifier's gain makes up the level, so the -48 dBm step stays between about
 Results
 -------
 
-RESULTS_SECTION
+The figures below come from the full ``signoff run signoff/ook.toml`` at commit 8a08f84, on the schematic. The
+README holds the row-by-row table of that run against the specification's limits.
+
+.. list-table:: Chain figures per corner
+   :header-rows: 1
+
+   * - Figure (bench)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - bits right of 40 at -48 dBm (prbs48)
+     - 40
+     - 40
+     - 40
+   * - AGC output at -48 dBm, differential peak, mV (prbs48)
+     - 76.0
+     - 68.5
+     - 67.7
+   * - det step at -48 dBm, mV (prbs48)
+     - 131.9
+     - 146.6
+     - 56.1
+   * - supply current over the segment, mA (prbs48)
+     - 3.79
+     - 3.02
+     - 5.02
+   * - bits from the -48 to -8 dBm step to the final code (agcstep)
+     - 12
+     - 20
+     - 11
+   * - bits right of 40 after the step (agcstep)
+     - 40
+     - 40
+     - 40
+   * - upper tap trip at the 40 dB setting, dBm (hi40)
+     - -37.2
+     - -34.7
+     - -41.2
+   * - bits right of 40, 0.5 dB below the trip (hi40)
+     - 40
+     - 40
+     - 40
+   * - fall to 30 % of the step, ns (hi40)
+     - 9.53
+     - 13.43
+     - 7.91
+   * - lower tap release at the 20 dB setting, dBm (ripple)
+     - -33.0
+     - not found
+     - -37.4
+   * - ripple over the step, 0.5 dB above the release (ripple)
+     - 0.121
+     - not measured
+     - 0.074
+
+The fall at ss_cold misses the 12.5 ns limit. At ss_cold the ripple bench of that run found no release, because
+held overshoots in fast mode and releases the lower tap before the ramp is searched. With the ramp moved to start
+at -50 dBm, ``signoff sim signoff/ook.toml ripple --corner ss_cold`` found the release at -46.4 dBm and a ripple of
+0.077, an early release that comes from the same overshoot.
+
+The AGC window is about 16 dB wide at tt (the upper tap at -37.2 dBm at 40 dB, the lower at -33.0 dBm at 20 dB),
+narrower than the 20 dB gain step, because the detector law is steeper than linear at small inputs. A signal just
+above the upper tap therefore lands below the lower tap after the step and can hunt. No run of this yet exists.
+
+Offset over mismatch (offset bench, 30 samples at tt): the residual offset at the data decision, referred to det,
+has a mean of -0.070 and a sigma of 0.139 of the -48 dBm step, so mean plus and minus 3 sigma spans -0.488 to
+0.348 against the limit of plus and minus 0.1666. In block runs of an earlier detector the rectifier's idle
+current against its replica's dominated the spread; this run does not split the contributions.
+The same run put held 400 mV (sigma 13 mV) above zb where above trips.
+
+The hold settles low after acquisition. In the prbs48 run at tt held sits about 63 % of the step above zb after
+fast mode, because fast mode droops through its bleed during runs of zeros and the slow loop takes microseconds to
+recover. mid is then near 30 % of the step, which still decodes every corner at -48 dBm.
+
+.. image:: prbs48_tt.png
+
+The plot shows the prbs48 bench at tt (``make plots``): det, held, mid and zb above, the sliced data below.
+
+.. image:: det_law.png
+
+The detector law at the three corners (``make plots``, det_law bench).

@@ -21,7 +21,46 @@ measurements in Tcl under `benches/post/` and `benches/lib/`. The datasheet is `
 
 ## Results
 
-RESULTS_TABLE
+The table is `spec/table.md` of a full `signoff run signoff/ook.toml` at commit 8a08f84. Every figure in it is
+from the schematic netlists (no layout exists yet), so the rows that ask for the extracted core are held to the
+schematic for now and their extracted form is on the pending list. In that run the ripple bench found no release
+of the lower tap at ss_cold, because the hold's fast-mode overshoot released it before the ramp was searched; its
+ramp now starts at -50 dBm, and `signoff sim signoff/ook.toml ripple --corner ss_cold` then gave 0.0773 (release
+at -46.4 dBm at the 20 dB setting). The other corners gave 0.1205 (tt) and 0.0738 (ff_hot).
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Bits decoded right of the 40-bit PRBS7 segment at -48 dBm, typical corner | at least 40 | 40 |  | tt | 40 | 40 | met on the schematic |
+| Bits decoded right of the 40-bit PRBS7 segment at -48 dBm, every corner, on transistors | at least 40 | 40 |  | tt | 40 | 40 | met on the schematic |
+| Bits decoded right of the 40-bit PRBS7 segment (runs of 7 ones and 6 zeros) at -48 dBm, core extracted | at least 40 | 40 |  | tt | 40 | 40 | met on the schematic |
+| Bits from a -48 to -8 dBm step until the AGC code is final, on transistors with the logic acting | at most 32 | 20 |  | ss_cold | 11 | 20 | met on the schematic |
+| Bits decoded right of the 40-bit segment after the AGC has settled at -8 dBm, logic acting | at least 40 | 40 |  | tt | 40 | 40 | met on the schematic |
+| Bits decoded right of the segment at the strongest input that the 40 dB setting accepts, on transistors | at least 40 | 40 |  | tt | 40 | 40 | met on the schematic |
+| Fall from the one level to within 30% of the zero level at that input, extracted | at most 12.5 | 13.434 | ns | ss_cold | 7.911 | 13.434 | missed on the schematic |
+| Carrier ripple over the step at the weakest amplitude that any gain setting passes, extracted | at most 0.25 |  |  |  |  |  | not measured |
+| Residual offset at the slicer over the -48 dBm step, referred to the detector output, mean and 3 sigma, after cancellation, untrimmed | at least -0.1666, at most 0.1666 | -0.48829 |  | tt, 3sigma of 30 samples | -0.48829 | 0.34809 | missed on the schematic |
+| Mean supply current over the -48 dBm segment, typical corner | at most 8 | 3.7851 | mA | tt | 3.7851 | 3.7851 | met on the schematic |
+| Largest difference of the detector step between the Verilog-A model and the transistors, -48 to -8 dBm | at most 1 |  | dB |  |  |  | not measured |
+| Phase margin of each OTA in its own loop (peak hold, zero-level buffer) | at least 60 | 73.983 | deg | ss_cold | 73.983 | 99.335 | met on the schematic |
+| Phase margin of each AGC stage's offset-cancelling DC loop, at every gain setting | at least 60 | 78.882 | deg | ss_cold | 78.882 | 180 | met on the schematic |
+| Time from the supply reaching 90 % to every bias branch within 5 % of its final current, after a 10 us supply ramp | at most 2 | 0.59817 | us | ss_cold | 0.56091 | 0.59817 | met on the schematic |
+| Failures of the controller's self-checking bench around the chain's model | at most 0 |  |  |  |  |  | not measured |
+| Controller outputs unknown after reset, in Icarus | at most 0 |  |  |  |  |  | not measured |
+| Routing violations after the kit's stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
+| On-chip-variation derate applied in the flow's slow and fast timing | at least 5 |  | % |  |  |  | not measured |
+| Worst setup or hold slack at the slow corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst setup or hold slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Bits decoded right of the segment at -54 dBm, typical corner, extracted | at least 40 | 40 |  | tt | 40 | 40 | met on the schematic (stretch) |
+| Sensitivity estimated from .noise (an estimate, not a simulation of errors) | at most -54 |  | dBm |  |  |  | not measured (stretch) |
+
+What is not met or not built stands in `signoff/pending`, which every run prints. The main gaps are the core
+layout and everything extracted, the detector model, the controller's bench and flow, the planted faults, the
+offset over mismatch, the fall at ss_cold, and an AGC window narrower than the gain step.
+
+![the -48 dBm link at tt](doc/prbs48_tt.png)
+
+The plot is `make plots` output of the `prbs48` bench at tt (schematic): det, held, mid and zb above, the sliced
+data below.
 
 ## Use
 
