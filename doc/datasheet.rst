@@ -210,8 +210,8 @@ The rectifier's gain makes up the level, so the -48 dBm step stays between about
 Results
 -------
 
-The figures below come from the full ``signoff run signoff/ook.toml`` at commit 8a08f84, on the schematic. The
-README holds the row-by-row table of that run against the specification's limits.
+The figures below come from the ``signoff run signoff/ook.toml`` that ``.ci/run`` made on a clean clone of commit
+3cb4399, on the schematic. The README holds the row-by-row table of that run against the specification's limits.
 
 .. list-table:: Chain figures per corner
    :header-rows: 1
@@ -245,9 +245,9 @@ README holds the row-by-row table of that run against the specification's limits
      - 40
      - 40
    * - upper tap trip at the 40 dB setting, dBm (hi40)
-     - -37.2
-     - -34.7
      - -41.2
+     - -34.7
+     - -37.2
    * - bits right of 40, 0.5 dB below the trip (hi40)
      - 40
      - 40
@@ -257,22 +257,21 @@ README holds the row-by-row table of that run against the specification's limits
      - 13.43
      - 7.91
    * - lower tap release at the 20 dB setting, dBm (ripple)
-     - -33.0
-     - not found
-     - -37.4
+     - -37.2
+     - -46.4
+     - -32.8
    * - ripple over the step, 0.5 dB above the release (ripple)
-     - 0.121
-     - not measured
-     - 0.074
+     - 0.072
+     - 0.077
+     - 0.119
 
-The fall at ss_cold misses the 12.5 ns limit. At ss_cold the ripple bench of that run found no release, because
-held overshoots in fast mode and releases the lower tap before the ramp is searched. With the ramp moved to start
-at -50 dBm, ``signoff sim signoff/ook.toml ripple --corner ss_cold`` found the release at -46.4 dBm and a ripple of
-0.077, an early release that comes from the same overshoot.
+The fall at ss_cold misses the 12.5 ns limit. At ss_cold the lower tap releases early, at -46.4 dBm, because held
+overshoots in fast mode during acquisition and crosses the tap before det does.
 
-The AGC window is about 16 dB wide at tt (the upper tap at -37.2 dBm at 40 dB, the lower at -33.0 dBm at 20 dB),
-narrower than the 20 dB gain step, because the detector law is steeper than linear at small inputs. A signal just
-above the upper tap therefore lands below the lower tap after the step and can hunt. No run of this yet exists.
+The AGC window is about 16 dB wide at tt (the upper tap at -41.2 dBm at 40 dB, the lower at -37.2 dBm at 20 dB)
+and at ff_hot, narrower than the 20 dB gain step, because the detector law is steeper than linear at small
+inputs. A signal just above the upper tap therefore lands below the lower tap after the step and can hunt. No run
+of this yet exists.
 
 Offset over mismatch (offset bench, 30 samples at tt): the residual offset at the data decision, referred to det,
 has a mean of -0.070 and a sigma of 0.139 of the -48 dBm step, so mean plus and minus 3 sigma spans -0.488 to

@@ -104,7 +104,8 @@ Second review
        and mid falls to about 27 % of the step.
      - blocks
      - The data slicer's output gates the hold OTA's first stage, which integrates only while data is one.
-     - A 10 us PRBS run of the hold cell. The recorded chain run with 10 us of PRBS before the segment is pending.
+     - A 10 us PRBS block run of the first hold cell made during design, not a committed bench. The recorded chain
+       run with 10 us of PRBS before the segment is pending.
    * - 2
      - A -48 to -8 dBm step has to be seen through the slow hold loop, which needs microseconds.
      - blocks
@@ -142,10 +143,10 @@ The first transistor runs changed the plan in four places. They are kept here wi
      - Covered by
    * - S1
      - The follower recovers the rect peak less a log loss of M*UT times the logarithm of the peak factor and of
-       the charge-to-idle current ratio, so the detector law is nearly square at small swings. The upper tap trips
-       at about -39.5 dBm at the 40 dB setting and the lower tap releases at about -32.4 dBm at the 20 dB setting
-       (tt), a window of about 13 dB against a 20 dB step, so a signal just above the upper tap steps down into
-       the lower tap and can hunt.
+       the charge-to-idle current ratio, so the detector law is nearly square at small swings. With the final
+       detector the upper tap trips at -41.2 dBm at the 40 dB setting and the lower tap releases at -37.2 dBm at
+       the 20 dB setting (tt), a window of about 16 dB against a 20 dB step, so a signal just above the upper tap
+       steps down below the lower tap and can hunt.
      - blocks
      - None yet. A detector law that stays linear over 24 dB of AGC output is needed, for example a rectifier
        that spreads its gain over the window, or taps set from a law with less loss.

@@ -21,12 +21,9 @@ measurements in Tcl under `benches/post/` and `benches/lib/`. The datasheet is `
 
 ## Results
 
-The table is `spec/table.md` of a full `signoff run signoff/ook.toml` at commit 8a08f84. Every figure in it is
-from the schematic netlists (no layout exists yet), so the rows that ask for the extracted core are held to the
-schematic for now and their extracted form is on the pending list. In that run the ripple bench found no release
-of the lower tap at ss_cold, because the hold's fast-mode overshoot released it before the ramp was searched; its
-ramp now starts at -50 dBm, and `signoff sim signoff/ook.toml ripple --corner ss_cold` then gave 0.0773 (release
-at -46.4 dBm at the 20 dB setting). The other corners gave 0.1205 (tt) and 0.0738 (ff_hot).
+The table is `spec/table.md` of the `signoff run signoff/ook.toml` that `.ci/run` made on a clean clone of
+commit 3cb4399. Every figure in it is from the schematic netlists (no layout exists yet), so the rows that ask for the
+extracted core are held to the schematic for now and their extracted form is on the pending list.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -37,7 +34,7 @@ at -46.4 dBm at the 20 dB setting). The other corners gave 0.1205 (tt) and 0.073
 | Bits decoded right of the 40-bit segment after the AGC has settled at -8 dBm, logic acting | at least 40 | 40 |  | tt | 40 | 40 | met on the schematic |
 | Bits decoded right of the segment at the strongest input that the 40 dB setting accepts, on transistors | at least 40 | 40 |  | tt | 40 | 40 | met on the schematic |
 | Fall from the one level to within 30% of the zero level at that input, extracted | at most 12.5 | 13.434 | ns | ss_cold | 7.911 | 13.434 | missed on the schematic |
-| Carrier ripple over the step at the weakest amplitude that any gain setting passes, extracted | at most 0.25 |  |  |  |  |  | not measured |
+| Carrier ripple over the step at the weakest amplitude that any gain setting passes, extracted | at most 0.25 | 0.1187 |  | ff_hot | 0.0724 | 0.1187 | met on the schematic |
 | Residual offset at the slicer over the -48 dBm step, referred to the detector output, mean and 3 sigma, after cancellation, untrimmed | at least -0.1666, at most 0.1666 | -0.48829 |  | tt, 3sigma of 30 samples | -0.48829 | 0.34809 | missed on the schematic |
 | Mean supply current over the -48 dBm segment, typical corner | at most 8 | 3.7851 | mA | tt | 3.7851 | 3.7851 | met on the schematic |
 | Largest difference of the detector step between the Verilog-A model and the transistors, -48 to -8 dBm | at most 1 |  | dB |  |  |  | not measured |
@@ -68,6 +65,9 @@ Two commands do all the set-up on a fresh machine with the EDA tools of this pro
 
     make demo    # the -48 dBm link at typical, plotted to build/demo/prbs48.png
     make test    # the measurement tests, then the sign-off of every configuration in signoff/
+
+A whole `.ci/run` on a clean clone took 529 s of `make test` (8 min 52 s in all, with the package install) on
+this machine's 8 cores; the sign-off run alone takes about 8 minutes.
 
 `make test` needs `signoff`, the sign-off command installed on the machine, besides ngspice 45, xschem, Icarus
 Verilog, tclsh and gnuplot (`.ci/run` installs gnuplot from Debian's packages). Only a last line of
