@@ -23,15 +23,7 @@ xrtermn in1n vss sky130_fd_pr__res_generic_po W=4 L=4.1 m=1
 xstage1 vdd vss rfin in1n o1p o1n lo1 ib1 agc_stage1
 xstage2 vdd vss o1p o1n o2p o2n lo2 ib2 agc_stage2
 
-* rectifier with both detectors as its load
-xrect vdd vss o2p o2n rect rect_idle ibr rect
-xdet vdd vss rect det zdet ibd pkdet
-xrep vdd vss rect_idle rep zdet ibp pkdet
-vzdet zdet vss 0.13
-* wire estimate
-cdet det vss 20f
-* wire estimate
-crep rep vss 20f
+.include $ROOT/benches/lib/stage2_load.spice
 
 .control
 set num_threads=1

@@ -43,7 +43,7 @@ save v(det) v(zb) v(rect) v(inp) v(inn) i(vsup)
 tran 5p 1400n 0 20p
 let vd = v(inp) - v(inn)
 meas tran idle_supply avg i(vsup) from=160n to=199n
-echo "idle supply current with the three ib sources" $&idle_supply
+echo "idle supply current with the four ib sources" $&idle_supply
 let amps = vector(10)
 compose amps values 0.02 0.03 0.05 0.1 0.15 0.2 0.25 0.3 0.4 0.5
 let i = 0

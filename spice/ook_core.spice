@@ -11,7 +11,7 @@ xrep vdd vss rect_idle rep zb ib_rep pkdet
 * zero bus
 xbuf vdd vss rep zb ib_buf ota_buf
 
-* peak hold, preset to zb by clr; its only leak is the divider (2.5 us at tt)
+* peak hold, preset to zb by clr; in slow mode its only leak is the divider (2.5 us at tt)
 xhold vdd vss det held clr fast gate ib_hold ota_hold
 xchold held vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 m=1
 xmclr held clr zb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29

@@ -1,0 +1,11 @@
+* stage 2's real load: the rectifier on o2p and o2n with both detectors on its outputs
+* the deck feeds ibr, ibd and ibp from the bias cell
+
+xrect vdd vss o2p o2n rect rect_idle ibr rect
+xdet vdd vss rect det zdet ibd pkdet
+xrep vdd vss rect_idle rep zdet ibp pkdet
+vzdet zdet vss 0.13
+
+* wire estimates
+cdet det vss 20f
+crep rep vss 20f
