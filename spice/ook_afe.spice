@@ -21,4 +21,37 @@ xsl vdd vss tap_lo held below ib_sl slicer
 
 xbias vdd vss iref iw ib_agc1 ib_agc2 ib_rect ib_det ib_rep ib_hold ib_buf ib_sd ib_sh ib_sl bias
 
+* wire-load estimates (plain capacitors) for the routing between the cells of this level
+cw_rfin rfin vss 20f
+cw_rfin_n rfin_n vss 10f
+cw_o1p o1p vss 10f
+cw_o1n o1n vss 10f
+cw_o2p o2p vss 10f
+cw_o2n o2n vss 10f
+cw_det det vss 5f
+cw_held held vss 5f
+cw_mid mid vss 5f
+cw_zb zb vss 10f
+cw_tap_hi tap_hi vss 5f
+cw_tap_lo tap_lo vss 5f
+cw_data data vss 10f
+cw_above above vss 10f
+cw_below below vss 10f
+cw_lo1 lo1 vss 20f
+cw_lo2 lo2 vss 20f
+cw_clr clr vss 10f
+cw_fast fast vss 10f
+cw_iref iref vss 20f
+cw_iw iw vss 20f
+cw_ib_agc1 ib_agc1 vss 20f
+cw_ib_agc2 ib_agc2 vss 20f
+cw_ib_rect ib_rect vss 20f
+cw_ib_det ib_det vss 20f
+cw_ib_rep ib_rep vss 20f
+cw_ib_hold ib_hold vss 20f
+cw_ib_buf ib_buf vss 20f
+cw_ib_sd ib_sd vss 20f
+cw_ib_sh ib_sh vss 20f
+cw_ib_sl ib_sl vss 20f
+
 .ends ook_afe

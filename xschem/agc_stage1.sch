@@ -263,3 +263,45 @@ C {devices/lab_pin.sym} 700 430 0 0 {name=l70 lab=lob}
 C {devices/lab_pin.sym} 660 400 0 0 {name=l71 lab=lo}
 C {devices/lab_pin.sym} 700 370 0 0 {name=l72 lab=vdd}
 C {devices/lab_pin.sym} 700 400 0 0 {name=l73 lab=vdd}
+C {devices/capa.sym} 0 800 0 0 {name=Cw1
+m=1
+value=10f
+footprint=1206
+device="wire-load estimate"}
+C {devices/lab_pin.sym} 0 770 0 0 {name=lwCw11 sel=true lab=outp}
+C {devices/lab_pin.sym} 0 830 0 0 {name=lwCw12 sel=true lab=vss}
+C {devices/capa.sym} 200 800 0 0 {name=Cw2
+m=1
+value=10f
+footprint=1206
+device="wire-load estimate"}
+C {devices/lab_pin.sym} 200 770 0 0 {name=lwCw21 sel=true lab=outn}
+C {devices/lab_pin.sym} 200 830 0 0 {name=lwCw22 sel=true lab=vss}
+C {devices/capa.sym} 400 800 0 0 {name=Cw3
+m=1
+value=10f
+footprint=1206
+device="wire-load estimate"}
+C {devices/lab_pin.sym} 400 770 0 0 {name=lwCw31 sel=true lab=sp}
+C {devices/lab_pin.sym} 400 830 0 0 {name=lwCw32 sel=true lab=vss}
+C {devices/capa.sym} 600 800 0 0 {name=Cw4
+m=1
+value=10f
+footprint=1206
+device="wire-load estimate"}
+C {devices/lab_pin.sym} 600 770 0 0 {name=lwCw41 sel=true lab=sn}
+C {devices/lab_pin.sym} 600 830 0 0 {name=lwCw42 sel=true lab=vss}
+C {devices/capa.sym} 800 800 0 0 {name=Cw5
+m=1
+value=5f
+footprint=1206
+device="wire-load estimate"}
+C {devices/lab_pin.sym} 800 770 0 0 {name=lwCw51 sel=true lab=gp}
+C {devices/lab_pin.sym} 800 830 0 0 {name=lwCw52 sel=true lab=vss}
+C {devices/capa.sym} 1000 800 0 0 {name=Cw6
+m=1
+value=5f
+footprint=1206
+device="wire-load estimate"}
+C {devices/lab_pin.sym} 1000 770 0 0 {name=lwCw61 sel=true lab=gn}
+C {devices/lab_pin.sym} 1000 830 0 0 {name=lwCw62 sel=true lab=vss}

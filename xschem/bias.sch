@@ -510,3 +510,17 @@ C {devices/lab_pin.sym} 1620 600 0 0 {name=l119 lab=pw}
 C {devices/lab_pin.sym} 1660 570 0 0 {name=l120 lab=vdd}
 C {devices/lab_pin.sym} 1660 600 0 0 {name=l121 lab=vdd}
 T {sources 10 uA into the ladder} 1580 650 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 1500 0 0 {name=Cw1
+m=1
+value=20f
+footprint=1206
+device="wire-load estimate"}
+C {devices/lab_pin.sym} 0 1470 0 0 {name=lwCw11 sel=true lab=pb}
+C {devices/lab_pin.sym} 0 1530 0 0 {name=lwCw12 sel=true lab=vss}
+C {devices/capa.sym} 200 1500 0 0 {name=Cw2
+m=1
+value=10f
+footprint=1206
+device="wire-load estimate"}
+C {devices/lab_pin.sym} 200 1470 0 0 {name=lwCw21 sel=true lab=nb}
+C {devices/lab_pin.sym} 200 1530 0 0 {name=lwCw22 sel=true lab=vss}
