@@ -176,3 +176,76 @@ The first transistor runs changed the plan in four places. They are kept here wi
      - The frozen first stage dumps into a node held at the fold level, the charger gate is isolated while
        frozen, and both chargers are switched off at their sources.
      - agcstep (correct_bits after the step) at every corner.
+
+Review of the first cut
+-----------------------
+
+The landed chain was run from reset and across the input range, and its netlists, benches and plots were read.
+Each finding has its failing case, and the bench or recorded run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - From reset at a level between the 40 dB upper trip and the 20 dB lower release (tt), the gain stepped once to
+       20 dB, then held sat 37 to 49 mV above zb for 8 us against a 19 mV one level. Data stayed low on most ones,
+       so the data-gated hold was frozen and held never fell, and below never fired. 15 of 40 bits were lost.
+     - blocks
+     - @R1_FIX@
+     - @R1_COVER@
+   * - R2
+     - The window (upper trip of a setting to the lower release of the next) was about 16 dB against the 20 dB step
+       at tt, so the hunt margin was about -4 dB, and a level in the gap steps down below the next lower tap or
+       hunts. The law is near square at small swings and spreads four times between ss_cold and ff_hot.
+     - blocks
+     - @R2_FIX@
+     - @R2_COVER@
+   * - R3
+     - From reset in the middle of the 20 dB range (tt), the gain went 40, 20 and 0 dB within 150 ns, with held
+       305 mV above zb at the second step, and stepped back up 2.3 us later. 12 bits of the segment were lost.
+     - blocks
+     - @R3_FIX@
+     - @R3_COVER@
+   * - R4
+     - After a burst near the top of the 0 dB range, a level near its bottom gave a 9.5 mV det step while held
+       decayed from 80 mV over microseconds. 23 of 40 bits were right at every corner.
+     - degrades
+     - @R4_FIX@
+     - @R4_COVER@
+   * - R5
+     - Offset at the slicer over 30 samples at tt spanned -0.488 to 0.348 of the -48 dBm step (mean -0.070), three
+       times the limit. The rectifier output devices ran at L = 0.15 um in weak inversion, and the bench took the
+       zero level 100 to 190 ns after power-up.
+     - blocks
+     - @R5_FIX@
+     - @R5_COVER@
+   * - R6
+     - zb carried about 7 mV of 480 MHz ripple during ones at -48 dBm (tt) and drooped after each burst, because the
+       main detector's discharge current returned through ota_buf. mid and both taps ride on zb.
+     - degrades
+     - @R6_FIX@
+     - @R6_COVER@
+   * - R7
+     - No netlist had an estimated wire load, though the datasheet said the figures included them.
+     - degrades
+     - Plain capacitors named cw_* (SPICE levels) and Cw* (cells), marked as wire-load estimates, on every net
+       between cells and on the long inner nets of the AGC stages and the bias cell. With them the -48 dBm step
+       at tt fell from 132 to 110 mV and prbs48 still decodes 40 of 40 at tt.
+     - @R7_COVER@
+   * - R8
+     - fall_hi40 was 13.43 ns at ss_cold against 12.5 ns, while ripple_lo at ff_hot was 0.119 of the 0.25 allowed.
+     - blocks
+     - @R8_FIX@
+     - @R8_COVER@
+   * - R9
+     - The below slicer did not switch with both inputs near 0.1 V at ff_hot, where zb is 0.09 V, so the gain could
+       not step up there. The folded slicer that did switch broke the chain's operating point at ss_cold.
+     - blocks
+     - @R9_FIX@
+     - @R9_COVER@
