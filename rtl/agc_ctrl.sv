@@ -1,15 +1,17 @@
 `timescale 1ns / 1ps
 
 module agc_ctrl #(
-    parameter int CLEAR_CLOCKS = 3,
-    parameter int FAST_CLOCKS  = 10,
-    parameter int REARM_CLOCKS = 2,
-    parameter int BELOW_CLOCKS = 80
+    parameter int CLEAR_CLOCKS   = 3,
+    parameter int FAST_CLOCKS    = 10,
+    parameter int REARM_CLOCKS   = 2,
+    parameter int BELOW_CLOCKS   = 80,
+    parameter int RELEASE_CLOCKS = 10
 ) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       above,
     input  logic       below,
+    input  logic       data,
     output logic [1:0] gain,
     output logic       lo1,
     output logic       lo2,
@@ -25,24 +27,30 @@ module agc_ctrl #(
 
     logic [1:0] above_sync;
     logic [1:0] below_sync;
+    logic [1:0] data_sync;
     phase_t     phase;
     phase_t     phase_next;
     logic [3:0] phase_count;
     logic [3:0] count_next;
     logic [1:0] gain_next;
     logic [6:0] below_count;
+    logic [3:0] low_count;
+    logic       release_armed;
     logic       armed;
     logic       step_down;
     logic       step_up;
+    logic       reacquire;
 
     // two-flop synchronisers
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             above_sync <= 2'b00;
             below_sync <= 2'b00;
+            data_sync  <= 2'b00;
         end else begin
             above_sync <= {above_sync[0], above};
             below_sync <= {below_sync[0], below};
+            data_sync  <= {data_sync[0], data};
         end
     end
 
@@ -52,13 +60,22 @@ module agc_ctrl #(
     assign step_up   = !step_down && phase == TRACK && below_sync[1]
                        && below_count == 7'(BELOW_CLOCKS - 1) && gain != 2'd0;
 
-    // every gain change restarts the clear and acquisition sequence
+    // data low for longer than any run of zeros of the line code means held sits above the one level, so
+    // the hold is cleared and acquired again at the same gain; one release per return of data, so that
+    // silence cannot restart the sequence and below can still persist
+    assign reacquire = !step_down && !step_up && phase == TRACK && release_armed
+                       && low_count == 4'(RELEASE_CLOCKS - 1);
+
+    // every gain change and every release restarts the clear and acquisition sequence
     always_comb begin
         gain_next  = gain;
         phase_next = phase;
         count_next = phase_count + 4'd1;
         if (step_down || step_up) begin
             gain_next  = step_down ? gain + 2'd1 : gain - 2'd1;
+            phase_next = CLEAR;
+            count_next = '0;
+        end else if (reacquire) begin
             phase_next = CLEAR;
             count_next = '0;
         end else if (phase == CLEAR && phase_count == 4'(CLEAR_CLOCKS - 1)) begin
@@ -100,6 +117,25 @@ module agc_ctrl #(
             below_count <= '0;
         end else if (below_count != 7'(BELOW_CLOCKS - 1)) begin
             below_count <= below_count + 7'd1;
+        end
+    end
+
+    // length of the present run of low data in tracking, and the release that data being high re-arms
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            low_count     <= '0;
+            release_armed <= 1'b0;
+        end else begin
+            if (phase != TRACK || data_sync[1] || reacquire) begin
+                low_count <= '0;
+            end else if (low_count != 4'(RELEASE_CLOCKS - 1)) begin
+                low_count <= low_count + 4'd1;
+            end
+            if (reacquire || step_down || step_up) begin
+                release_armed <= 1'b0;
+            end else if (phase != CLEAR && data_sync[1]) begin
+                release_armed <= 1'b1;
+            end
         end
     end
 

@@ -27,6 +27,11 @@ xrdiv1 held mid vss sky130_fd_pr__res_high_po_0p35 l=622 mult=1 m=1
 xrdiv2 mid zb vss sky130_fd_pr__res_high_po_0p35 l=622 mult=1 m=1
 xcmid mid vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 m=1
 
+* clr also presets mid, because its 0.3 us time constant would otherwise keep the previous level on the data
+* slicer through the whole fast mode; l=0.5 keeps its leak off mid at ff_hot
+xmclrm mid clr zb vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
++ sa=0 sb=0 sd=0
+
 * window ladder, iw runs down from tap_hi to zb
 xrlad1 tap_hi tap_lo vss sky130_fd_pr__res_high_po_0p35 l=35 mult=1 m=1
 xrlad2 tap_lo zb vss sky130_fd_pr__res_high_po_0p35 l=2.6 mult=1 m=1

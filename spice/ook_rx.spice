@@ -6,9 +6,9 @@
 
 xafe vdd vss rfin iref lo1 lo2 clr fast data above below ook_afe
 
-* controller, with bridges whose delays are set
-aadc [clk rst_n above below] [dclk drst_n dabove dbelow] ctrl_in
-actrl [dclk drst_n dabove dbelow] [dgain1 dgain0 dlo1 dlo2 dclr dfast] agc_ctrl_rtl
+* controller, with bridges whose delays are set; data goes to its release synchroniser
+aadc [clk rst_n above below data] [dclk drst_n dabove dbelow ddata] ctrl_in
+actrl [dclk drst_n dabove dbelow ddata] [dgain1 dgain0 dlo1 dlo2 dclr dfast] agc_ctrl_rtl
 adac [dgain1 dgain0 dlo1 dlo2 dclr dfast] [again1 again0 alo1 alo2 aclr afast] ctrl_out
 .model ctrl_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 .model ctrl_out dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)

@@ -83,3 +83,7 @@ write_source [file join $outdir agcstep.spice] env \
 # hi40 second pass: preamble and segment at unit amplitude, scaled in the deck
 write_source [file join $outdir unit_prbs.spice] envu \
     [envelope $start $edge [list [list 1.0 [concat $preamble $segment {0 0}]]]]
+
+# acquire and drop: unit amplitude, scaled in the deck
+write_source [file join $outdir acquire.spice] envp [envelope $start $edge [list [list 1.0 [ook::acquire_pattern]]]]
+write_source [file join $outdir drop.spice] envp [envelope $start $edge [list [list 1.0 [ook::drop_pattern]]]]

@@ -5,6 +5,9 @@ namespace eval ook {
     variable carrier_start_s 200e-9
     variable preamble_bits 20
     variable segment_bits 40
+    variable acquire_bits 64
+    variable drop_bits 64
+    variable after_drop_bits 176
 }
 
 # prbs7 (x^7 + x^6 + 1) from a nonzero 7-bit seed, first output bit first
@@ -249,4 +252,76 @@ proc ook::supply {} {
         error "SIGNOFF_VDD is not set"
     }
     return $::env(SIGNOFF_VDD)
+}
+
+# carrier pattern of the acquire bench: prbs7 filler from the carrier start, then the checked segment
+proc ook::acquire_pattern {} {
+    return [concat [ook::prbs7 $ook::acquire_bits 0x35] [ook::segment] {0 0}]
+}
+
+# carrier pattern of the drop bench; the long runs of seven ones and six zeros come 20 bits after the drop
+proc ook::drop_pattern {} {
+    return [concat [ook::prbs7 $ook::drop_bits 0x35] [ook::after_drop] {0 0}]
+}
+
+proc ook::after_drop {} {
+    set sequence [ook::prbs7 [expr {2 * 127 + $ook::after_drop_bits}]]
+    set start [expr {[string first "1111111000000" [join $sequence ""]] + 127 - 20}]
+    return [lrange $sequence $start [expr {$start + $ook::after_drop_bits - 1}]]
+}
+
+# gain code of gain1 and gain0 at each time
+proc ook::codes {times gain1 gain0 sample_times threshold} {
+    set codes {}
+    foreach t $sample_times {
+        set high [expr {[ook::value_at $times $gain1 $t] > $threshold}]
+        set low [expr {[ook::value_at $times $gain0 $t] > $threshold}]
+        lappend codes [expr {2 * $high + $low}]
+    }
+    return $codes
+}
+
+# changes of a code sampled finely; a value seen in one sample alone is the skew between the two gain bits
+proc ook::code_changes {codes} {
+    if {[llength $codes] < 2} {
+        error "too few code samples"
+    }
+    set changes 0
+    set present [lindex $codes 0]
+    set count [llength $codes]
+    for {set i 1} {$i < $count} {incr i} {
+        set code [lindex $codes $i]
+        if {$code == $present} {
+            continue
+        }
+        if {$i + 1 < $count && [lindex $codes [expr {$i + 1}]] != $code} {
+            continue
+        }
+        incr changes
+        set present $code
+    }
+    return $changes
+}
+
+# bits from the first bit sampled to the first one that opens a window of right bits, or the run's length
+proc ook::recover_bits {expected observed window} {
+    set count [llength $expected]
+    if {$count != [llength $observed]} {
+        error "expected $count bits, sampled [llength $observed]"
+    }
+    if {$window < 1 || $window > $count} {
+        error "window of $window bits does not fit $count bits"
+    }
+    set run 0
+    for {set i 0} {$i < $count} {incr i} {
+        if {[lindex $expected $i] == [lindex $observed $i]} {
+            incr run
+            if {$run == $window} {
+                return [expr {$i + 1 - $window}]
+            }
+        } else {
+            set run 0
+        }
+    }
+    return $count
 }
