@@ -28,12 +28,19 @@ proc data_changes {bits start_s vdd} {
     return $changes
 }
 
-# table on a 1 ns grid
+# table with rows at each change only, 0.2 ns edges
 proc write_table {path end_s columns} {
+    set times [list 0.0 $end_s]
+    dict for {name changes} $columns {
+        foreach {time value} $changes {
+            if {$time > 0} {
+                lappend times [expr {$time - 0.1e-9}] [expr {$time + 0.1e-9}]
+            }
+        }
+    }
     set handle [open $path w]
     puts $handle "time [dict keys $columns]"
-    for {set i 0} {$i * 1e-9 <= $end_s} {incr i} {
-        set t [expr {$i * 1e-9}]
+    foreach t [lsort -real -unique $times] {
         set row [format %.6e $t]
         dict for {name changes} $columns {
             append row " " [format %.4f [level_at $changes $t]]
