@@ -11,7 +11,7 @@ benv env 0 v = v(envp) * 0.632456 * pow(10, (time < 1.8u ? {level_dbm} : {drop_d
 
 * bits simulated after the drop; a step up between settings needs more than a drop within one
 .param after_bits=80
-.csparam stop_s={1.8u + (after_bits + 1) * 25n}
+.csparam run_bits={after_bits}
 
 .control
 set num_threads=1
@@ -19,6 +19,7 @@ set wr_singlescale
 set wr_vecnames
 save v(data) v(gain1) v(gain0) v(xrx.xafe.det) v(xrx.xafe.zb) v(xrx.xafe.held) v(xrx.xafe.mid)
 + v(xrx.clr) v(xrx.fast) v(xrx.above) v(xrx.below)
+let stop_s = 1.8u + (run_bits + 1) * 25n
 tran 20p $&stop_s 0 50p
 wrdata drop.txt v(data) v(gain1) v(gain0) v(xrx.xafe.det) v(xrx.xafe.zb) v(xrx.xafe.held) v(xrx.xafe.mid)
 + v(xrx.clr) v(xrx.fast) v(xrx.above) v(xrx.below)

@@ -14,14 +14,14 @@ vdeta deta 0 dc 0.2 ac 1
 vclra clra 0 0
 vfasta fasta 0 0
 vgatea gatea 0 {vdd}
-xha vdd 0 deta helda clra fasta gatea iba ota_hold
+xha vdd 0 deta helda clra fasta gatea iba bleeda ota_hold
 xcha helda 0 sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 MF=1 m=1
 xmclra helda clra zba 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xr1a helda mida 0 sky130_fd_pr__res_high_po_0p35 L=622 mult=1 m=1
 xr2a mida zba 0 sky130_fd_pr__res_high_po_0p35 L=622 mult=1 m=1
 xcma mida 0 sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1 m=1
 xrba helda hba 0 sky130_fd_pr__res_high_po_0p35 L=4.3 mult=1 m=1
-xmba hba fasta zba 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmba hba bleeda zba 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ota_hold at the t_lo level (step 28 mV)
 iibb vdd ibb 10u
@@ -31,14 +31,14 @@ vdetb detb 0 dc 0.128 ac 1
 vclrb clrb 0 0
 vfastb fastb 0 0
 vgateb gateb 0 {vdd}
-xhb vdd 0 detb heldb clrb fastb gateb ibb ota_hold
+xhb vdd 0 detb heldb clrb fastb gateb ibb bleedb ota_hold
 xchb heldb 0 sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 MF=1 m=1
 xmclrb heldb clrb zbb 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xr1b heldb midb 0 sky130_fd_pr__res_high_po_0p35 L=622 mult=1 m=1
 xr2b midb zbb 0 sky130_fd_pr__res_high_po_0p35 L=622 mult=1 m=1
 xcmb midb 0 sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1 m=1
 xrbb heldb hbb 0 sky130_fd_pr__res_high_po_0p35 L=4.3 mult=1 m=1
-xmbb hbb fastb zbb 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbb hbb bleedb zbb 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ota_hold in fast mode at the -48 dBm level, bleed to zb switched in
 iibd vdd ibd 10u
@@ -48,14 +48,14 @@ vdetd detd 0 dc 0.2 ac 1
 vclrd clrd 0 0
 vfastd fastd 0 {vdd}
 vgated gated 0 {vdd}
-xhd vdd 0 detd heldd clrd fastd gated ibd ota_hold
+xhd vdd 0 detd heldd clrd fastd gated ibd bleedd ota_hold
 xchd heldd 0 sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 MF=1 m=1
 xmclrd heldd clrd zbd 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xr1d heldd midd 0 sky130_fd_pr__res_high_po_0p35 L=622 mult=1 m=1
 xr2d midd zbd 0 sky130_fd_pr__res_high_po_0p35 L=622 mult=1 m=1
 xcmd midd 0 sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1 m=1
 xrbd heldd hbd 0 sky130_fd_pr__res_high_po_0p35 L=4.3 mult=1 m=1
-xmbd hbd fastd zbd 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbd hbd bleedd zbd 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ota_hold in fast mode at the t_lo level
 iibe vdd ibe 10u
@@ -65,14 +65,14 @@ vdete dete 0 dc 0.128 ac 1
 vclre clre 0 0
 vfaste faste 0 {vdd}
 vgatee gatee 0 {vdd}
-xhe vdd 0 dete helde clre faste gatee ibe ota_hold
+xhe vdd 0 dete helde clre faste gatee ibe bleede ota_hold
 xche helde 0 sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 MF=1 m=1
 xmclre helde clre zbe 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xr1e helde mide 0 sky130_fd_pr__res_high_po_0p35 L=622 mult=1 m=1
 xr2e mide zbe 0 sky130_fd_pr__res_high_po_0p35 L=622 mult=1 m=1
 xcme mide 0 sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1 m=1
 xrbe helde hbe 0 sky130_fd_pr__res_high_po_0p35 L=4.3 mult=1 m=1
-xmbe hbe faste zbe 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbe hbe bleede zbe 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ota_buf on zb with the detector resistors, the ladder current and the hold divider
 iibc vdd ibc 10u

@@ -12,14 +12,15 @@ xrep vdd vss rect_idle rep zb ib_rep pkdet
 xbuf vdd vss rep zb ib_buf ota_buf
 
 * peak hold, preset to zb by clr; in slow mode its only leak is the divider (2.5 us at tt)
-xhold vdd vss det held clr fast gate ib_hold ota_hold
+xhold vdd vss det held clr fast gate ib_hold bleed_on ota_hold
 xchold held vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 m=1
 xmclr held clr zb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 + sa=0 sb=0 sd=0
 
-* fast-mode bleed to zb, 1/255 of the divider, ratioed to the fast charger inside ota_hold
+* fast-mode bleed to zb, 1/255 of the divider, ratioed to the fast charger inside ota_hold; ota_hold switches it
+* with that charger, both on until its first stage has left fast mode
 xrbleed held hold_bleed vss sky130_fd_pr__res_high_po_0p35 l=4.3 mult=1 m=1
-xmbleed hold_bleed fast zb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145
+xmbleed hold_bleed bleed_on zb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145
 + nrs=0.145 sa=0 sb=0 sd=0
 
 * threshold divider; the mid capacitor absorbs the data slicer's kickback
@@ -51,6 +52,7 @@ cw_tap_lo tap_lo vss 5f
 cw_bleed hold_bleed vss 5f
 cw_clr clr vss 10f
 cw_fast fast vss 10f
+cw_bleed_on bleed_on vss 5f
 cw_gate gate vss 10f
 cw_ib_rect ib_rect vss 10f
 cw_ib_det ib_det vss 10f
