@@ -19,7 +19,8 @@ xmclr held clr zb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd
 
 * fast-mode bleed to zb, 1/255 of the divider, ratioed to the fast charger inside ota_hold; ota_hold switches it
 * with that charger, both on until its first stage has left fast mode
-xrbleed held hold_bleed vss sky130_fd_pr__res_high_po_0p35 l=4.3 mult=1 m=1
+xrbleed1 held bleed_mid vss sky130_fd_pr__res_high_po_0p35 l=2.265 mult=1 m=1
+xrbleed2 bleed_mid hold_bleed vss sky130_fd_pr__res_high_po_0p35 l=2.035 mult=1 m=1
 xmbleed hold_bleed bleed_on zb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145
 + nrs=0.145 sa=0 sb=0 sd=0
 
@@ -27,6 +28,11 @@ xmbleed hold_bleed bleed_on zb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.
 xrdiv1 held mid vss sky130_fd_pr__res_high_po_0p35 l=622 mult=1 m=1
 xrdiv2 mid zb vss sky130_fd_pr__res_high_po_0p35 l=622 mult=1 m=1
 xcmid mid vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 m=1
+
+* while the bleed runs, mid follows the bleed's midpoint (the lower half is shorter by the switch), so the data
+* slicer that gates the hold sees half of held within ns instead of after the divider's 0.3 us
+xmmidf mid bleed_on bleed_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
++ nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 
 * clr also presets mid, because its 0.3 us time constant would otherwise keep the previous level on the data
 * slicer through the whole fast mode; l=0.5 keeps its leak off mid at ff_hot
@@ -50,6 +56,7 @@ cw_mid mid vss 10f
 cw_tap_hi tap_hi vss 5f
 cw_tap_lo tap_lo vss 5f
 cw_bleed hold_bleed vss 5f
+cw_bleed_mid bleed_mid vss 5f
 cw_clr clr vss 10f
 cw_fast fast vss 10f
 cw_bleed_on bleed_on vss 5f
