@@ -12,20 +12,32 @@ xrep vdd vss rect_idle rep zb ib_rep pkdet
 xbuf vdd vss rep zb ib_buf ota_buf
 
 * peak hold, preset to zb by clr; in slow mode its only leak is the divider (2.5 us at tt)
-xhold vdd vss det held clr fast gate ib_hold ota_hold
+xhold vdd vss det held clr fast gate ib_hold bleed_on ota_hold
 xchold held vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 m=1
 xmclr held clr zb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 + sa=0 sb=0 sd=0
 
-* fast-mode bleed to zb, 1/255 of the divider, ratioed to the fast charger inside ota_hold
-xrbleed held hold_bleed vss sky130_fd_pr__res_high_po_0p35 l=4.3 mult=1 m=1
-xmbleed hold_bleed fast zb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145
+* fast-mode bleed to zb, 1/255 of the divider, ratioed to the fast charger inside ota_hold; ota_hold switches it
+* with that charger, both on until its first stage has left fast mode
+xrbleed1 held bleed_mid vss sky130_fd_pr__res_high_po_0p35 l=2.265 mult=1 m=1
+xrbleed2 bleed_mid hold_bleed vss sky130_fd_pr__res_high_po_0p35 l=2.035 mult=1 m=1
+xmbleed hold_bleed bleed_on zb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145
 + nrs=0.145 sa=0 sb=0 sd=0
 
 * threshold divider; the mid capacitor absorbs the data slicer's kickback
 xrdiv1 held mid vss sky130_fd_pr__res_high_po_0p35 l=622 mult=1 m=1
 xrdiv2 mid zb vss sky130_fd_pr__res_high_po_0p35 l=622 mult=1 m=1
 xcmid mid vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 m=1
+
+* while the bleed runs, mid follows the bleed's midpoint (the lower half is shorter by the switch), so the data
+* slicer that gates the hold sees half of held within ns instead of after the divider's 0.3 us
+xmmidf mid bleed_on bleed_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
++ nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+
+* clr also presets mid, because its 0.3 us time constant would otherwise keep the previous level on the data
+* slicer through the whole fast mode; l=0.5 keeps its leak off mid at ff_hot
+xmclrm mid clr zb vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
++ sa=0 sb=0 sd=0
 
 * window ladder, iw runs down from tap_hi to zb
 xrlad1 tap_hi tap_lo vss sky130_fd_pr__res_high_po_0p35 l=35 mult=1 m=1
@@ -44,8 +56,10 @@ cw_mid mid vss 10f
 cw_tap_hi tap_hi vss 5f
 cw_tap_lo tap_lo vss 5f
 cw_bleed hold_bleed vss 5f
+cw_bleed_mid bleed_mid vss 5f
 cw_clr clr vss 10f
 cw_fast fast vss 10f
+cw_bleed_on bleed_on vss 5f
 cw_gate gate vss 10f
 cw_ib_rect ib_rect vss 10f
 cw_ib_det ib_det vss 10f
