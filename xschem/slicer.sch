@@ -233,8 +233,8 @@ N 880 260 850 260 {lab=inp}
 C {devices/lab_pin.sym} 850 260 0 1 {name=l37 sig_type=std_logic lab=inp}
 N 920 230 950 230 {lab=tail}
 C {devices/lab_pin.sym} 950 230 0 0 {name=l38 sig_type=std_logic lab=tail}
-N 920 260 950 260 {lab=tail}
-C {devices/lab_pin.sym} 950 260 0 0 {name=l39 sig_type=std_logic lab=tail}
+N 920 260 950 260 {lab=vdd}
+C {devices/lab_pin.sym} 950 260 0 0 {name=l39 sig_type=std_logic lab=vdd}
 T {lvt pair keeps 0.65 v cm at ss} 840 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 260 0 0 {name=M2
 W=20
@@ -256,9 +256,11 @@ N 1180 260 1150 260 {lab=inn}
 C {devices/lab_pin.sym} 1150 260 0 1 {name=l41 sig_type=std_logic lab=inn}
 N 1220 230 1250 230 {lab=tail}
 C {devices/lab_pin.sym} 1250 230 0 0 {name=l42 sig_type=std_logic lab=tail}
-N 1220 260 1250 260 {lab=tail}
-C {devices/lab_pin.sym} 1250 260 0 0 {name=l43 sig_type=std_logic lab=tail}
+N 1220 260 1250 260 {lab=vdd}
+C {devices/lab_pin.sym} 1250 260 0 0 {name=l43 sig_type=std_logic lab=vdd}
 T {w for offset near 1 mv} 1140 310 0 0 0.2 0.2 {}
+T {pair bodies on vdd: the body effect lifts the pair's vt by about 0.25 v at 0.1 v common mode, which keeps its
+drains saturated above the load's vgs at ff_hot, and by only 0.02 v at 0.65 v, where the tail needs the room} 840 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 260 0 0 {name=M3
 W=6
 L=0.25
@@ -417,3 +419,38 @@ N 1520 490 1550 490 {lab=vdd}
 C {devices/lab_pin.sym} 1550 490 0 0 {name=l70 sig_type=std_logic lab=vdd}
 N 1520 520 1550 520 {lab=vdd}
 C {devices/lab_pin.sym} 1550 520 0 0 {name=l71 sig_type=std_logic lab=vdd}
+C {devices/capa.sym} 0 800 0 0 {name=Cw1
+m=1
+value=5f
+footprint=1206
+device="wire-load estimate"}
+C {devices/lab_pin.sym} 0 770 0 0 {name=lwCw11 sel=true lab=tail}
+C {devices/lab_pin.sym} 0 830 0 0 {name=lwCw12 sel=true lab=vss}
+C {devices/capa.sym} 200 800 0 0 {name=Cw2
+m=1
+value=5f
+footprint=1206
+device="wire-load estimate"}
+C {devices/lab_pin.sym} 200 770 0 0 {name=lwCw21 sel=true lab=left}
+C {devices/lab_pin.sym} 200 830 0 0 {name=lwCw22 sel=true lab=vss}
+C {devices/capa.sym} 400 800 0 0 {name=Cw3
+m=1
+value=5f
+footprint=1206
+device="wire-load estimate"}
+C {devices/lab_pin.sym} 400 770 0 0 {name=lwCw31 sel=true lab=stage}
+C {devices/lab_pin.sym} 400 830 0 0 {name=lwCw32 sel=true lab=vss}
+C {devices/capa.sym} 600 800 0 0 {name=Cw4
+m=1
+value=5f
+footprint=1206
+device="wire-load estimate"}
+C {devices/lab_pin.sym} 600 770 0 0 {name=lwCw41 sel=true lab=outb}
+C {devices/lab_pin.sym} 600 830 0 0 {name=lwCw42 sel=true lab=vss}
+C {devices/capa.sym} 800 800 0 0 {name=Cw5
+m=1
+value=10f
+footprint=1206
+device="wire-load estimate"}
+C {devices/lab_pin.sym} 800 770 0 0 {name=lwCw51 sel=true lab=pbias}
+C {devices/lab_pin.sym} 800 830 0 0 {name=lwCw52 sel=true lab=vss}
