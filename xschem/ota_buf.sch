@@ -482,10 +482,59 @@ C {devices/lab_pin.sym} 650 810 0 0 {name=l82 sig_type=std_logic lab=x2}
 N 620 780 650 780 {lab=vss}
 C {devices/lab_pin.sym} 650 780 0 0 {name=l83 sig_type=std_logic lab=vss}
 T {nulling resistor} 540 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 780 0 0 {name=C1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 780 0 0 {name=C1 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X
 }
 N 900 750 900 730 {lab=cz}
 C {devices/lab_pin.sym} 900 730 0 1 {name=l84 sig_type=std_logic lab=cz}
 N 900 810 900 830 {lab=out}
 C {devices/lab_pin.sym} 900 830 0 1 {name=l85 sig_type=std_logic lab=out}
-T {miller cap 0.8 pf} 840 830 0 0 0.2 0.2 {}
+T {miller cap 0.4 pf: twice the loop bandwidth, with 72 deg or more left against the 1.6 pf on zb} 840 830 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 1040 0 0 {name=Cw1
+m=1
+value=5f
+footprint=1206
+device="wire-load estimate"}
+C {devices/lab_pin.sym} 0 1010 0 0 {name=lwCw11 sel=true lab=tail}
+C {devices/lab_pin.sym} 0 1070 0 0 {name=lwCw12 sel=true lab=vss}
+C {devices/capa.sym} 200 1040 0 0 {name=Cw2
+m=1
+value=5f
+footprint=1206
+device="wire-load estimate"}
+C {devices/lab_pin.sym} 200 1010 0 0 {name=lwCw21 sel=true lab=a}
+C {devices/lab_pin.sym} 200 1070 0 0 {name=lwCw22 sel=true lab=vss}
+C {devices/capa.sym} 400 1040 0 0 {name=Cw3
+m=1
+value=5f
+footprint=1206
+device="wire-load estimate"}
+C {devices/lab_pin.sym} 400 1010 0 0 {name=lwCw31 sel=true lab=b}
+C {devices/lab_pin.sym} 400 1070 0 0 {name=lwCw32 sel=true lab=vss}
+C {devices/capa.sym} 600 1040 0 0 {name=Cw4
+m=1
+value=5f
+footprint=1206
+device="wire-load estimate"}
+C {devices/lab_pin.sym} 600 1010 0 0 {name=lwCw41 sel=true lab=x1}
+C {devices/lab_pin.sym} 600 1070 0 0 {name=lwCw42 sel=true lab=vss}
+C {devices/capa.sym} 800 1040 0 0 {name=Cw5
+m=1
+value=5f
+footprint=1206
+device="wire-load estimate"}
+C {devices/lab_pin.sym} 800 1010 0 0 {name=lwCw51 sel=true lab=x2}
+C {devices/lab_pin.sym} 800 1070 0 0 {name=lwCw52 sel=true lab=vss}
+C {devices/capa.sym} 1000 1040 0 0 {name=Cw6
+m=1
+value=5f
+footprint=1206
+device="wire-load estimate"}
+C {devices/lab_pin.sym} 1000 1010 0 0 {name=lwCw61 sel=true lab=vcas}
+C {devices/lab_pin.sym} 1000 1070 0 0 {name=lwCw62 sel=true lab=vss}
+C {devices/capa.sym} 1200 1040 0 0 {name=Cw7
+m=1
+value=10f
+footprint=1206
+device="wire-load estimate"}
+C {devices/lab_pin.sym} 1200 1010 0 0 {name=lwCw71 sel=true lab=pb}
+C {devices/lab_pin.sym} 1200 1070 0 0 {name=lwCw72 sel=true lab=vss}

@@ -250,3 +250,23 @@ proc ook::supply {} {
     }
     return $::env(SIGNOFF_VDD)
 }
+
+# step of a detector above its zero bus: the difference averaged over a window of ones less that over zeros
+proc ook::step {times det zb one_from one_to zero_from zero_to} {
+    set one [expr {[ook::mean $times $det $one_from $one_to] - [ook::mean $times $zb $one_from $one_to]}]
+    set zero [expr {[ook::mean $times $det $zero_from $zero_to] - [ook::mean $times $zb $zero_from $zero_to]}]
+    set step [expr {$one - $zero}]
+    if {$step <= 0} {
+        error "no step: ones sit [format %.4g $step] V above zeros"
+    }
+    return $step
+}
+
+# peak-to-peak of a signal over a window, over a step
+proc ook::pp_ratio {times values from to step} {
+    if {$step <= 0} {
+        error "step $step is not positive"
+    }
+    lassign [ook::extremes $times $values $from $to] low high
+    return [expr {($high - $low) / $step}]
+}

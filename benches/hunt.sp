@@ -1,0 +1,118 @@
+hunt: upper trip of each setting and lower release of the next setting, in one run, for the 40/20 and 20/0 dB pairs
+.include $ROOT/spice/ook_core.spice
+.include $ROOT/spice/ook_afe.spice
+.include $ROOT/benches/lib/afe_fixture.spice
+.include $ROOT/benches/lib/ramp.spice
+.param lo1_on=0 lo2_on=0 fast_start=475.4n fast_stop=10u
+venvu envu 0 0
+
+* search stops: each flag over the supply, held at its idle value through the clear and preset
+bup up_flag 0 v = time > 500n ? v(above) / v(vdd) : 0
+bdown down_flag 0 v = time > 500n ? v(below) / v(vdd) : 1
+
+.control
+set num_threads=1
+
+* Every search holds fast mode through a 10 dB/us ramp so that held follows it, and stops once its flag has
+* switched. A search that never switches gives no level, and a margin needs both of its levels. Results are
+* kept in variables, because each transient opens a new plot.
+set ramp_rate = 10
+alterparam ramp_db_per_us = $ramp_rate
+set found_up40 = 0
+set found_lo20 = 0
+set found_up20 = 0
+set found_lo0 = 0
+
+* upper trip at 40 dB
+alterparam lo1_on = 0
+alterparam lo2_on = 0
+alterparam ramp_start_dbm = -50
+reset
+save v(above) v(below) v(half) v(up_flag) v(down_flag)
+stop when v(up_flag) > 0.9
+tran 50p 2.2u 0 50p
+delete all
+let t_switch = -1
+meas tran t_switch when v(above)=v(half) rise=1 from=500n
+if t_switch > 0
+  let level = -50 + $ramp_rate * (t_switch - 200e-9) * 1e6
+  echo "up40_dbm = $&level"
+  set up40 = "$&level"
+  set found_up40 = 1
+else
+  echo "hunt: above never tripped at 40 dB"
+end
+
+* lower release at 20 dB
+alterparam lo1_on = 1
+alterparam lo2_on = 0
+alterparam ramp_start_dbm = -50
+reset
+save v(above) v(below) v(half) v(up_flag) v(down_flag)
+stop when v(down_flag) < 0.1
+tran 50p 2.2u 0 50p
+delete all
+let t_switch = -1
+meas tran t_switch when v(below)=v(half) fall=1 from=500n
+if t_switch > 0
+  let level = -50 + $ramp_rate * (t_switch - 200e-9) * 1e6
+  echo "lo20_dbm = $&level"
+  set lo20 = "$&level"
+  set found_lo20 = 1
+else
+  echo "hunt: below never released at 20 dB"
+end
+
+* upper trip at 20 dB
+alterparam lo1_on = 1
+alterparam lo2_on = 0
+alterparam ramp_start_dbm = -30
+reset
+save v(above) v(below) v(half) v(up_flag) v(down_flag)
+stop when v(up_flag) > 0.9
+tran 50p 2.2u 0 50p
+delete all
+let t_switch = -1
+meas tran t_switch when v(above)=v(half) rise=1 from=500n
+if t_switch > 0
+  let level = -30 + $ramp_rate * (t_switch - 200e-9) * 1e6
+  echo "up20_dbm = $&level"
+  set up20 = "$&level"
+  set found_up20 = 1
+else
+  echo "hunt: above never tripped at 20 dB"
+end
+
+* lower release at 0 dB
+alterparam lo1_on = 1
+alterparam lo2_on = 1
+alterparam ramp_start_dbm = -30
+reset
+save v(above) v(below) v(half) v(up_flag) v(down_flag)
+stop when v(down_flag) < 0.1
+tran 50p 2.2u 0 50p
+delete all
+let t_switch = -1
+meas tran t_switch when v(below)=v(half) fall=1 from=500n
+if t_switch > 0
+  let level = -30 + $ramp_rate * (t_switch - 200e-9) * 1e6
+  echo "lo0_dbm = $&level"
+  set lo0 = "$&level"
+  set found_lo0 = 1
+else
+  echo "hunt: below never released at 0 dB"
+end
+
+* margins, each also under the pair's own name for the mismatch rows
+if $found_up40 * $found_lo20 > 0
+  let margin = $up40 - $lo20
+  echo "hunt_margin_db = $&margin"
+  echo "margin_40_20_db = $&margin"
+end
+if $found_up20 * $found_lo0 > 0
+  let margin = $up20 - $lo0
+  echo "hunt_margin_db = $&margin"
+  echo "margin_20_0_db = $&margin"
+end
+.endc
+.end
