@@ -6,15 +6,21 @@ hunt: upper trip of each setting and lower release of the next setting, in one r
 .param lo1_on=0 lo2_on=0 fast_start=475.4n fast_stop=10u
 venvu envu 0 0
 
-* search stops: each flag over the supply, held at its idle value through the clear and preset
+* Each flag over the supply, held at its idle value through the clear and preset, and a 100 ns low-pass copy
+* of it. A switch counts once the copy crosses half, so a pulse shorter than about 70 ns (the hold's fast-mode
+* bursts at ss_cold) is no trip, and the level is taken at the flag's last switch before that crossing.
 bup up_flag 0 v = time > 500n ? v(above) / v(vdd) : 0
+rup up_flag up_slow 100k
+cup up_slow 0 1p
 bdown down_flag 0 v = time > 500n ? v(below) / v(vdd) : 1
+rdown down_flag down_slow 100k
+cdown down_slow 0 1p
 
 .control
 set num_threads=1
 
 * Every search holds fast mode through a 10 dB/us ramp so that held follows it, and stops once its flag has
-* switched. A search that never switches gives no level, and a margin needs both of its levels. Results are
+* switched for good. A search that never switches gives no level, and a margin needs both of its levels. Results are
 * kept in variables, because each transient opens a new plot.
 set ramp_rate = 10
 alterparam ramp_db_per_us = $ramp_rate
@@ -28,12 +34,16 @@ alterparam lo1_on = 0
 alterparam lo2_on = 0
 alterparam ramp_start_dbm = -50
 reset
-save v(above) v(below) v(half) v(up_flag) v(down_flag)
-stop when v(up_flag) > 0.9
+save v(above) v(below) v(half) v(up_slow) v(down_slow)
+stop when v(up_slow) > 0.6
 tran 50p 2.2u 0 50p
 delete all
+let t_slow = -1
 let t_switch = -1
-meas tran t_switch when v(above)=v(half) rise=1 from=500n
+meas tran t_slow when v(up_slow)=0.5 rise=1 from=500n
+if t_slow > 0
+  meas tran t_switch when v(above)=v(half) rise=LAST from=500n to=$&t_slow
+end
 if t_switch > 0
   let level = -50 + $ramp_rate * (t_switch - 200e-9) * 1e6
   echo "up40_dbm = $&level"
@@ -48,12 +58,16 @@ alterparam lo1_on = 1
 alterparam lo2_on = 0
 alterparam ramp_start_dbm = -50
 reset
-save v(above) v(below) v(half) v(up_flag) v(down_flag)
-stop when v(down_flag) < 0.1
+save v(above) v(below) v(half) v(up_slow) v(down_slow)
+stop when v(down_slow) < 0.4
 tran 50p 2.2u 0 50p
 delete all
+let t_slow = -1
 let t_switch = -1
-meas tran t_switch when v(below)=v(half) fall=1 from=500n
+meas tran t_slow when v(down_slow)=0.5 fall=1 from=500n
+if t_slow > 0
+  meas tran t_switch when v(below)=v(half) fall=LAST from=500n to=$&t_slow
+end
 if t_switch > 0
   let level = -50 + $ramp_rate * (t_switch - 200e-9) * 1e6
   echo "lo20_dbm = $&level"
@@ -68,12 +82,16 @@ alterparam lo1_on = 1
 alterparam lo2_on = 0
 alterparam ramp_start_dbm = -30
 reset
-save v(above) v(below) v(half) v(up_flag) v(down_flag)
-stop when v(up_flag) > 0.9
+save v(above) v(below) v(half) v(up_slow) v(down_slow)
+stop when v(up_slow) > 0.6
 tran 50p 2.2u 0 50p
 delete all
+let t_slow = -1
 let t_switch = -1
-meas tran t_switch when v(above)=v(half) rise=1 from=500n
+meas tran t_slow when v(up_slow)=0.5 rise=1 from=500n
+if t_slow > 0
+  meas tran t_switch when v(above)=v(half) rise=LAST from=500n to=$&t_slow
+end
 if t_switch > 0
   let level = -30 + $ramp_rate * (t_switch - 200e-9) * 1e6
   echo "up20_dbm = $&level"
@@ -88,12 +106,16 @@ alterparam lo1_on = 1
 alterparam lo2_on = 1
 alterparam ramp_start_dbm = -30
 reset
-save v(above) v(below) v(half) v(up_flag) v(down_flag)
-stop when v(down_flag) < 0.1
+save v(above) v(below) v(half) v(up_slow) v(down_slow)
+stop when v(down_slow) < 0.4
 tran 50p 2.2u 0 50p
 delete all
+let t_slow = -1
 let t_switch = -1
-meas tran t_switch when v(below)=v(half) fall=1 from=500n
+meas tran t_slow when v(down_slow)=0.5 fall=1 from=500n
+if t_slow > 0
+  meas tran t_switch when v(below)=v(half) fall=LAST from=500n to=$&t_slow
+end
 if t_switch > 0
   let level = -30 + $ramp_rate * (t_switch - 200e-9) * 1e6
   echo "lo0_dbm = $&level"

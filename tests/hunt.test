@@ -5,8 +5,9 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 
 # runs the hunt deck with ook_afe replaced by a stand-in whose window slicers switch at known input levels, one
-# pair of levels per gain setting; an empty level never switches
-proc hunt_run {up40 lo20 up20 lo0} {
+# pair of levels per gain setting; an empty level never switches, and bursts adds 40 ns pulses every 300 ns to
+# both flags, above switching on and below switching off
+proc hunt_run {up40 lo20 up20 lo0 {bursts 0}} {
     set handle [open [file join $::root benches hunt.sp] r]
     set text [read $handle]
     close $handle
@@ -19,8 +20,9 @@ proc hunt_run {up40 lo20 up20 lo0} {
     }
     set fixture ".param vdd=1.8
 vdd vdd 0 {vdd}
-babove above 0 v = v(vdd) * u(v(env) - ({lo1_on} > 0.5 ? ({lo2_on} > 0.5 ? 1e3 : $up20) : $up40))
-bbelow below 0 v = v(vdd) * u(({lo1_on} > 0.5 ? ({lo2_on} > 0.5 ? $lo0 : $lo20) : 1e3) - v(env))"
+vburst burst 0 pulse(0 $bursts 650n 1n 1n 40n 300n)
+babove above 0 v = v(vdd) * max(u(v(env) - ({lo1_on} > 0.5 ? ({lo2_on} > 0.5 ? 1e3 : $up20) : $up40)), v(burst))
+bbelow below 0 v = v(vdd) * u(({lo1_on} > 0.5 ? ({lo2_on} > 0.5 ? $lo0 : $lo20) : 1e3) - v(env)) * (1 - v(burst))"
     set lines {}
     foreach line [split $text "\n"] {
         if {[string match {.include $ROOT/spice/*} $line]} {
@@ -90,5 +92,15 @@ test hunt-early-release {a below that is already released when the search starts
     set output [hunt_run -41.0 -60.0 -22.0 -16.5]
     list [figures $output lo20_dbm] [figures $output margin_40_20_db]
 } -result {{} {}}
+
+test hunt-bursts {short pulses on both flags before the real switches are no trips} -body {
+    set output [hunt_run -38.0 -36.0 -18.0 -16.0 1]
+    list [near [figures $output up40_dbm] -38.0] [near [figures $output lo20_dbm] -36.0] \
+        [near [figures $output up20_dbm] -18.0] [near [figures $output lo0_dbm] -16.0]
+} -result {1 1 1 1}
+test hunt-bursts-only {a flag that only pulses and never switches for good gives no level} -body {
+    set output [hunt_run {} {} -18.0 -16.0 1]
+    list [figures $output up40_dbm] [figures $output lo20_dbm] [figures $output margin_40_20_db]
+} -result {{} {} {}}
 
 cleanupTests
