@@ -32,8 +32,8 @@ xrlad1 tap_hi tap_lo vss sky130_fd_pr__res_high_po_0p35 l=35 mult=1 m=1
 xrlad2 tap_lo zb vss sky130_fd_pr__res_high_po_0p35 l=2.6 mult=1 m=1
 vwin iw tap_hi 0
 
-* zb decoupling against the carrier ripple of the detector return current
-xczb zb vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28 m=1
+* zb decoupling, 6.3 pF, against the carrier ripple of the main detector's return current
+xczb zb vss sky130_fd_pr__cap_mim_m3_1 w=56 l=56 m=1
 
 * wire-load estimates (plain capacitors, dropped once the core is drawn): 5 fF for a net between neighbouring
 * devices, 10 to 20 fF for the nets that cross the core

@@ -482,13 +482,13 @@ C {devices/lab_pin.sym} 650 810 0 0 {name=l82 sig_type=std_logic lab=x2}
 N 620 780 650 780 {lab=vss}
 C {devices/lab_pin.sym} 650 780 0 0 {name=l83 sig_type=std_logic lab=vss}
 T {nulling resistor} 540 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 780 0 0 {name=C1 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 780 0 0 {name=C1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X
 }
 N 900 750 900 730 {lab=cz}
 C {devices/lab_pin.sym} 900 730 0 1 {name=l84 sig_type=std_logic lab=cz}
 N 900 810 900 830 {lab=out}
 C {devices/lab_pin.sym} 900 830 0 1 {name=l85 sig_type=std_logic lab=out}
-T {miller cap 0.4 pf: twice the loop bandwidth, with 72 deg or more left against the 1.6 pf on zb} 840 830 0 0 0.2 0.2 {}
+T {miller cap 0.8 pf, 68 deg or more with the 6.3 pf on zb} 840 830 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 1040 0 0 {name=Cw1
 m=1
 value=5f
