@@ -20,8 +20,10 @@ cdown down_slow 0 1p
 set num_threads=1
 
 * Every search holds fast mode through a 10 dB/us ramp so that held follows it, and stops once its flag has
-* switched for good. A search that never switches gives no level, and a margin needs both of its levels. Results are
-* kept in variables, because each transient opens a new plot.
+* switched for good. A switch counts only where held lies within 30 % of det's step (and 2 mV) of det, because
+* a fast mode that does not follow det (bursts at ss_cold) switches the flags at no level of the input. A search
+* without such a switch gives no level, and a margin needs both of its levels. Results are kept in variables,
+* because each transient opens a new plot.
 set ramp_rate = 10
 alterparam ramp_db_per_us = $ramp_rate
 set found_up40 = 0
@@ -34,7 +36,7 @@ alterparam lo1_on = 0
 alterparam lo2_on = 0
 alterparam ramp_start_dbm = -50
 reset
-save v(above) v(below) v(half) v(up_slow) v(down_slow)
+save v(above) v(below) v(half) v(up_slow) v(down_slow) v(xafe.det) v(xafe.held) v(xafe.zb)
 stop when v(up_slow) > 0.6
 tran 50p 2.2u 0 50p
 delete all
@@ -44,13 +46,20 @@ meas tran t_slow when v(up_slow)=0.5 rise=1 from=500n
 if t_slow > 0
   meas tran t_switch when v(above)=v(half) rise=LAST from=500n to=$&t_slow
 end
+let follows = 0
 if t_switch > 0
+  meas tran det_at find v(xafe.det) at=$&t_switch
+  meas tran held_at find v(xafe.held) at=$&t_switch
+  meas tran zb_at find v(xafe.zb) at=$&t_switch
+  let follows = abs(held_at - det_at) <= 0.3 * abs(det_at - zb_at) + 2m
+end
+if follows
   let level = -50 + $ramp_rate * (t_switch - 200e-9) * 1e6
   echo "up40_dbm = $&level"
   set up40 = "$&level"
   set found_up40 = 1
 else
-  echo "hunt: above never tripped at 40 dB"
+  echo "hunt: no lasting trip of above at 40 dB with held on det"
 end
 
 * lower release at 20 dB
@@ -58,7 +67,7 @@ alterparam lo1_on = 1
 alterparam lo2_on = 0
 alterparam ramp_start_dbm = -50
 reset
-save v(above) v(below) v(half) v(up_slow) v(down_slow)
+save v(above) v(below) v(half) v(up_slow) v(down_slow) v(xafe.det) v(xafe.held) v(xafe.zb)
 stop when v(down_slow) < 0.4
 tran 50p 2.2u 0 50p
 delete all
@@ -68,13 +77,20 @@ meas tran t_slow when v(down_slow)=0.5 fall=1 from=500n
 if t_slow > 0
   meas tran t_switch when v(below)=v(half) fall=LAST from=500n to=$&t_slow
 end
+let follows = 0
 if t_switch > 0
+  meas tran det_at find v(xafe.det) at=$&t_switch
+  meas tran held_at find v(xafe.held) at=$&t_switch
+  meas tran zb_at find v(xafe.zb) at=$&t_switch
+  let follows = abs(held_at - det_at) <= 0.3 * abs(det_at - zb_at) + 2m
+end
+if follows
   let level = -50 + $ramp_rate * (t_switch - 200e-9) * 1e6
   echo "lo20_dbm = $&level"
   set lo20 = "$&level"
   set found_lo20 = 1
 else
-  echo "hunt: below never released at 20 dB"
+  echo "hunt: no lasting release of below at 20 dB with held on det"
 end
 
 * upper trip at 20 dB
@@ -82,7 +98,7 @@ alterparam lo1_on = 1
 alterparam lo2_on = 0
 alterparam ramp_start_dbm = -30
 reset
-save v(above) v(below) v(half) v(up_slow) v(down_slow)
+save v(above) v(below) v(half) v(up_slow) v(down_slow) v(xafe.det) v(xafe.held) v(xafe.zb)
 stop when v(up_slow) > 0.6
 tran 50p 2.2u 0 50p
 delete all
@@ -92,13 +108,20 @@ meas tran t_slow when v(up_slow)=0.5 rise=1 from=500n
 if t_slow > 0
   meas tran t_switch when v(above)=v(half) rise=LAST from=500n to=$&t_slow
 end
+let follows = 0
 if t_switch > 0
+  meas tran det_at find v(xafe.det) at=$&t_switch
+  meas tran held_at find v(xafe.held) at=$&t_switch
+  meas tran zb_at find v(xafe.zb) at=$&t_switch
+  let follows = abs(held_at - det_at) <= 0.3 * abs(det_at - zb_at) + 2m
+end
+if follows
   let level = -30 + $ramp_rate * (t_switch - 200e-9) * 1e6
   echo "up20_dbm = $&level"
   set up20 = "$&level"
   set found_up20 = 1
 else
-  echo "hunt: above never tripped at 20 dB"
+  echo "hunt: no lasting trip of above at 20 dB with held on det"
 end
 
 * lower release at 0 dB
@@ -106,7 +129,7 @@ alterparam lo1_on = 1
 alterparam lo2_on = 1
 alterparam ramp_start_dbm = -30
 reset
-save v(above) v(below) v(half) v(up_slow) v(down_slow)
+save v(above) v(below) v(half) v(up_slow) v(down_slow) v(xafe.det) v(xafe.held) v(xafe.zb)
 stop when v(down_slow) < 0.4
 tran 50p 2.2u 0 50p
 delete all
@@ -116,13 +139,20 @@ meas tran t_slow when v(down_slow)=0.5 fall=1 from=500n
 if t_slow > 0
   meas tran t_switch when v(below)=v(half) fall=LAST from=500n to=$&t_slow
 end
+let follows = 0
 if t_switch > 0
+  meas tran det_at find v(xafe.det) at=$&t_switch
+  meas tran held_at find v(xafe.held) at=$&t_switch
+  meas tran zb_at find v(xafe.zb) at=$&t_switch
+  let follows = abs(held_at - det_at) <= 0.3 * abs(det_at - zb_at) + 2m
+end
+if follows
   let level = -30 + $ramp_rate * (t_switch - 200e-9) * 1e6
   echo "lo0_dbm = $&level"
   set lo0 = "$&level"
   set found_lo0 = 1
 else
-  echo "hunt: below never released at 0 dB"
+  echo "hunt: no lasting release of below at 0 dB with held on det"
 end
 
 * margins, each also under the pair's own name for the mismatch rows

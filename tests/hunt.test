@@ -5,9 +5,9 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 
 # runs the hunt deck with ook_afe replaced by a stand-in whose window slicers switch at known input levels, one
-# pair of levels per gain setting; an empty level never switches, and bursts adds 40 ns pulses every 300 ns to
-# both flags, above switching on and below switching off
-proc hunt_run {up40 lo20 up20 lo0 {bursts 0}} {
+# pair of levels per gain setting; an empty level never switches, bursts adds 40 ns pulses every 300 ns to both
+# flags (above switching on, below switching off), and held sits stray volts above det, which is 50 mV above zb
+proc hunt_run {up40 lo20 up20 lo0 {bursts 0} {stray 0}} {
     set handle [open [file join $::root benches hunt.sp] r]
     set text [read $handle]
     close $handle
@@ -21,8 +21,14 @@ proc hunt_run {up40 lo20 up20 lo0 {bursts 0}} {
     set fixture ".param vdd=1.8
 vdd vdd 0 {vdd}
 vburst burst 0 pulse(0 $bursts 650n 1n 1n 40n 300n)
+.subckt stand_in env vdd burst above below
 babove above 0 v = v(vdd) * max(u(v(env) - ({lo1_on} > 0.5 ? ({lo2_on} > 0.5 ? 1e3 : $up20) : $up40)), v(burst))
-bbelow below 0 v = v(vdd) * u(({lo1_on} > 0.5 ? ({lo2_on} > 0.5 ? $lo0 : $lo20) : 1e3) - v(env)) * (1 - v(burst))"
+bbelow below 0 v = v(vdd) * u(({lo1_on} > 0.5 ? ({lo2_on} > 0.5 ? $lo0 : $lo20) : 1e3) - v(env)) * (1 - v(burst))
+bzb zb 0 v = 0.1
+bdet det 0 v = 0.15
+bheld held 0 v = 0.15 + $stray
+.ends
+xafe env vdd burst above below stand_in"
     set lines {}
     foreach line [split $text "\n"] {
         if {[string match {.include $ROOT/spice/*} $line]} {
@@ -102,5 +108,14 @@ test hunt-bursts-only {a flag that only pulses and never switches for good gives
     set output [hunt_run {} {} -18.0 -16.0 1]
     list [figures $output up40_dbm] [figures $output lo20_dbm] [figures $output margin_40_20_db]
 } -result {{} {} {}}
+
+test hunt-stray {a held level far from det gives no level, the margins with it} -body {
+    set output [hunt_run -41.0 -37.5 -22.0 -16.5 0 0.1]
+    list [figures $output up40_dbm] [figures $output lo0_dbm] [figures $output hunt_margin_db]
+} -result {{} {} {}}
+test hunt-near {a held level within the tolerance of det still gives the levels} -body {
+    set output [hunt_run -41.0 -37.5 -22.0 -16.5 0 0.01]
+    near [figures $output hunt_margin_db] {-3.5 -5.5}
+} -result 1
 
 cleanupTests
