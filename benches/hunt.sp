@@ -20,10 +20,11 @@ cdown down_slow 0 1p
 set num_threads=1
 
 * Every search holds fast mode through a 10 dB/us ramp so that held follows it, and stops once its flag has
-* switched for good. A switch counts only where held lies within 30 % of det's step (and 2 mV) of det, because
-* a fast mode that does not follow det (bursts at ss_cold) switches the flags at no level of the input. A search
-* without such a switch gives no level, and a margin needs both of its levels. Results are kept in variables,
-* because each transient opens a new plot.
+* switched for good. A switch counts only where held lies within half of det's step (and 2 mV) of det, because
+* a fast mode that does not follow det (bursts at ss_cold) switches the flags at no level of the input. Note
+* that fast mode leaves held near 63 % of the step at tt, which the levels carry. A search without such a
+* switch gives no level, and a margin needs both of its levels. Results are kept in variables, because each
+* transient opens a new plot.
 set ramp_rate = 10
 alterparam ramp_db_per_us = $ramp_rate
 set found_up40 = 0
@@ -51,7 +52,7 @@ if t_switch > 0
   meas tran det_at find v(xafe.det) at=$&t_switch
   meas tran held_at find v(xafe.held) at=$&t_switch
   meas tran zb_at find v(xafe.zb) at=$&t_switch
-  let follows = abs(held_at - det_at) <= 0.3 * abs(det_at - zb_at) + 2m
+  let follows = abs(held_at - det_at) <= 0.5 * abs(det_at - zb_at) + 2m
 end
 if follows
   let level = -50 + $ramp_rate * (t_switch - 200e-9) * 1e6
@@ -82,7 +83,7 @@ if t_switch > 0
   meas tran det_at find v(xafe.det) at=$&t_switch
   meas tran held_at find v(xafe.held) at=$&t_switch
   meas tran zb_at find v(xafe.zb) at=$&t_switch
-  let follows = abs(held_at - det_at) <= 0.3 * abs(det_at - zb_at) + 2m
+  let follows = abs(held_at - det_at) <= 0.5 * abs(det_at - zb_at) + 2m
 end
 if follows
   let level = -50 + $ramp_rate * (t_switch - 200e-9) * 1e6
@@ -113,7 +114,7 @@ if t_switch > 0
   meas tran det_at find v(xafe.det) at=$&t_switch
   meas tran held_at find v(xafe.held) at=$&t_switch
   meas tran zb_at find v(xafe.zb) at=$&t_switch
-  let follows = abs(held_at - det_at) <= 0.3 * abs(det_at - zb_at) + 2m
+  let follows = abs(held_at - det_at) <= 0.5 * abs(det_at - zb_at) + 2m
 end
 if follows
   let level = -30 + $ramp_rate * (t_switch - 200e-9) * 1e6
@@ -144,7 +145,7 @@ if t_switch > 0
   meas tran det_at find v(xafe.det) at=$&t_switch
   meas tran held_at find v(xafe.held) at=$&t_switch
   meas tran zb_at find v(xafe.zb) at=$&t_switch
-  let follows = abs(held_at - det_at) <= 0.3 * abs(det_at - zb_at) + 2m
+  let follows = abs(held_at - det_at) <= 0.5 * abs(det_at - zb_at) + 2m
 end
 if follows
   let level = -30 + $ramp_rate * (t_switch - 200e-9) * 1e6

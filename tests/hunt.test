@@ -110,11 +110,11 @@ test hunt-bursts-only {a flag that only pulses and never switches for good gives
 } -result {{} {} {}}
 
 test hunt-stray {a held level far from det gives no level, the margins with it} -body {
-    set output [hunt_run -41.0 -37.5 -22.0 -16.5 0 0.1]
+    set output [hunt_run -41.0 -37.5 -22.0 -16.5 0 0.03]
     list [figures $output up40_dbm] [figures $output lo0_dbm] [figures $output hunt_margin_db]
 } -result {{} {} {}}
 test hunt-near {a held level within the tolerance of det still gives the levels} -body {
-    set output [hunt_run -41.0 -37.5 -22.0 -16.5 0 0.01]
+    set output [hunt_run -41.0 -37.5 -22.0 -16.5 0 0.02]
     near [figures $output hunt_margin_db] {-3.5 -5.5}
 } -result 1
 
