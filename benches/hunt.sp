@@ -22,8 +22,8 @@ set num_threads=1
 * Every search holds fast mode through a 10 dB/us ramp so that held follows it, and stops once its flag has
 * switched for good. A switch counts only where held lies within half of det's step (and 2 mV) of det, because
 * a fast mode that does not follow det (bursts at ss_cold) switches the flags at no level of the input. Note
-* that fast mode leaves held near 63 % of the step at tt, which the levels carry. A search without such a
-* switch gives no level, and a margin needs both of its levels. Results are kept in variables, because each
+* that the levels carry the fast mode's own error (held 10 mV above det at the lower tap at tt). A search
+* without such a switch gives no level, and a margin needs both of its levels. Results are kept in variables, because each
 * transient opens a new plot.
 set ramp_rate = 10
 alterparam ramp_db_per_us = $ramp_rate
