@@ -26,7 +26,7 @@ bsn srcn 0 v = 1.2 - 0.5 * v(env) * sin(2 * pi * 480e6 * time)
 rsp srcp inp 400
 rsn srcn inn 400
 
-xrect vdd vss inp inn rect rect_idle ibr rect
+xrect vdd vss inp inn rect rect_idle ibr rect_idle rect
 xmain vdd vss rect det zb ibm pkdet
 xrep vdd vss rect_idle rep zb ibp pkdet
 

@@ -4,7 +4,7 @@
 + ib_rect ib_det ib_rep ib_hold ib_buf
 
 * rectifier and detectors
-xrect vdd vss inp inn rect rect_idle ib_rect rect
+xrect vdd vss inp inn rect rect_idle ib_rect rect_idle rect
 xdet vdd vss rect det zb ib_det pkdet
 xrep vdd vss rect_idle rep zb ib_rep pkdet
 
@@ -28,7 +28,7 @@ xrdiv2 mid zb vss sky130_fd_pr__res_high_po_0p35 l=622 mult=1 m=1
 xcmid mid vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 m=1
 
 * window ladder, iw runs down from tap_hi to zb
-xrlad1 tap_hi tap_lo vss sky130_fd_pr__res_high_po_0p35 l=35 mult=1 m=1
+xrlad1 tap_hi tap_lo vss sky130_fd_pr__res_high_po_0p35 l=23.7 mult=1 m=1
 xrlad2 tap_lo zb vss sky130_fd_pr__res_high_po_0p35 l=2.6 mult=1 m=1
 vwin iw tap_hi 0
 

@@ -123,3 +123,24 @@ T {third pole, more ripple cut per ns of fall} 2120 20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 0 0 0 {name=C3 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 -30 0 0 {name=l36 sel=true lab=out}
 C {devices/lab_pin.sym} 2400 30 0 0 {name=l37 sel=true lab=vss}
+C {devices/capa.sym} 0 600 0 0 {name=Cw1
+m=1
+value=5f
+footprint=1206
+device="wire-load estimate"}
+C {devices/lab_pin.sym} 0 570 0 0 {name=lwCw11 sel=true lab=stack}
+C {devices/lab_pin.sym} 0 630 0 0 {name=lwCw12 sel=true lab=vss}
+C {devices/capa.sym} 200 600 0 0 {name=Cw2
+m=1
+value=5f
+footprint=1206
+device="wire-load estimate"}
+C {devices/lab_pin.sym} 200 570 0 0 {name=lwCw21 sel=true lab=hold}
+C {devices/lab_pin.sym} 200 630 0 0 {name=lwCw22 sel=true lab=vss}
+C {devices/capa.sym} 400 600 0 0 {name=Cw3
+m=1
+value=5f
+footprint=1206
+device="wire-load estimate"}
+C {devices/lab_pin.sym} 400 570 0 0 {name=lwCw31 sel=true lab=filt}
+C {devices/lab_pin.sym} 400 630 0 0 {name=lwCw32 sel=true lab=vss}

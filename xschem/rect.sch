@@ -11,6 +11,7 @@ C {devices/ipin.sym} -400 120 0 0 {name=p4 lab=inn}
 C {devices/opin.sym} -400 160 0 0 {name=p5 lab=rect}
 C {devices/opin.sym} -400 200 0 0 {name=p6 lab=rect_idle}
 C {devices/ipin.sym} -400 240 0 0 {name=p7 lab=ib}
+C {devices/ipin.sym} -400 280 0 0 {name=p8 lab=sense}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1
 W=2
 L=1
@@ -263,23 +264,23 @@ C {devices/lab_pin.sym} 2100 -30 0 0 {name=l70 sel=true lab=dp}
 C {devices/lab_pin.sym} 2100 30 0 0 {name=l71 sel=true lab=go}
 T {gate coupling} 2120 20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2100 300 0 0 {name=R9
-L=90
+L=20
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2100 270 0 0 {name=l72 sel=true lab=vgb}
 C {devices/lab_pin.sym} 2100 330 0 0 {name=l73 sel=true lab=go}
 C {devices/lab_pin.sym} 2080 300 0 0 {name=l74 sel=true lab=vss}
-T {gate bias} 2120 320 0 0 0.25 0.25 {}
+T {gate bias, short so that the gate-line pole sits above the bias loop's crossover} 2120 320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 2100 600 0 0 {name=R10
-L=17
+L=40
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2100 570 0 0 {name=l75 sel=true lab=rect}
 C {devices/lab_pin.sym} 2100 630 0 0 {name=l76 sel=true lab=vss}
 C {devices/lab_pin.sym} 2080 600 0 0 {name=l77 sel=true lab=vss}
-T {r_in} 2120 620 0 0 0.25 0.25 {}
+T {r_in, raised with the diode load below for more swing at small inputs} 2120 620 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2500 -300 0 0 {name=M13
 W=40
 L=0.15
@@ -303,7 +304,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 0 0 0 {name=C4 model=cap_mim_m3_1 W=14 L=
 C {devices/lab_pin.sym} 2500 -30 0 0 {name=l82 sel=true lab=vdd}
 C {devices/lab_pin.sym} 2500 30 0 0 {name=l83 sel=true lab=goi}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2500 300 0 0 {name=R12
-L=90
+L=20
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -311,7 +312,7 @@ C {devices/lab_pin.sym} 2500 270 0 0 {name=l84 sel=true lab=vgb}
 C {devices/lab_pin.sym} 2500 330 0 0 {name=l85 sel=true lab=goi}
 C {devices/lab_pin.sym} 2480 300 0 0 {name=l86 sel=true lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 2500 600 0 0 {name=R13
-L=17
+L=40
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
@@ -408,10 +409,10 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 3320 -630 0 0 {name=l106 sel=true lab=vdd}
-C {devices/lab_pin.sym} 3280 -600 0 0 {name=l107 sel=true lab=rect_idle}
+C {devices/lab_pin.sym} 3280 -600 0 0 {name=l107 sel=true lab=sense}
 C {devices/lab_pin.sym} 3320 -570 0 0 {name=l108 sel=true lab=rzs}
 C {devices/lab_pin.sym} 3320 -600 0 0 {name=l109 sel=true lab=vss}
-T {copy of the pkdet follower} 3340 -580 0 0 0.25 0.25 {}
+T {copy of the pkdet follower, gate on sense so that a bench can break the loop} 3340 -580 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 3300 -300 0 0 {name=M16
 W=60
 L=0.9
@@ -478,7 +479,7 @@ C {devices/lab_pin.sym} 3600 30 0 0 {name=l123 sel=true lab=vss}
 C {devices/lab_pin.sym} 3580 0 0 0 {name=l124 sel=true lab=vss}
 T {zero level target, 0.1 v at tt} 3620 20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3900 -600 0 0 {name=M19
-W=4
+W=1
 L=1
 nf=1
 mult=1
@@ -495,7 +496,7 @@ C {devices/lab_pin.sym} 3920 -570 0 0 {name=l125 sel=true lab=ot}
 C {devices/lab_pin.sym} 3880 -600 0 0 {name=l126 sel=true lab=pcm}
 C {devices/lab_pin.sym} 3920 -630 0 0 {name=l127 sel=true lab=vdd}
 C {devices/lab_pin.sym} 3920 -600 0 0 {name=l128 sel=true lab=vdd}
-T {ota tail} 3940 -580 0 0 0.25 0.25 {}
+T {ota tail, quarter of ib to slow the bias loop} 3940 -580 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3900 -300 0 0 {name=M20
 W=4
 L=1
@@ -569,7 +570,116 @@ C {devices/lab_pin.sym} 4220 -30 0 0 {name=l141 sel=true lab=om}
 C {devices/lab_pin.sym} 4180 0 0 0 {name=l142 sel=true lab=om}
 C {devices/lab_pin.sym} 4220 30 0 0 {name=l143 sel=true lab=vss}
 C {devices/lab_pin.sym} 4220 0 0 0 {name=l144 sel=true lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4500 0 0 0 {name=C5 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 4500 -30 0 0 {name=l145 sel=true lab=ctl}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4500 0 0 0 {name=C5 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 4500 -30 0 0 {name=l145 sel=true lab=ctlz}
 C {devices/lab_pin.sym} 4500 30 0 0 {name=l146 sel=true lab=vss}
 T {dominant pole of the bias loop} 4520 20 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 4500 -300 0 0 {name=R17
+L=8
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 4500 -330 0 0 {name=l208 sel=true lab=ctl}
+C {devices/lab_pin.sym} 4500 -270 0 0 {name=l209 sel=true lab=ctlz}
+C {devices/lab_pin.sym} 4480 -300 0 0 {name=l210 sel=true lab=vss}
+T {zero near crossover, holds the margin at ff_hot where the rect_idle pole comes down} 4520 -280 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1200 0 0 {name=M26
+W=8
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2120 1170 0 0 {name=l200 sel=true lab=rect}
+C {devices/lab_pin.sym} 2080 1200 0 0 {name=l201 sel=true lab=rect}
+C {devices/lab_pin.sym} 2120 1230 0 0 {name=l202 sel=true lab=vss}
+C {devices/lab_pin.sym} 2120 1200 0 0 {name=l203 sel=true lab=vss}
+T {square-law diode load compresses large swings, so the window spans more input} 2140 1220 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 1200 0 0 {name=M27
+W=8
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2520 1170 0 0 {name=l204 sel=true lab=rect_idle}
+C {devices/lab_pin.sym} 2480 1200 0 0 {name=l205 sel=true lab=rect_idle}
+C {devices/lab_pin.sym} 2520 1230 0 0 {name=l206 sel=true lab=vss}
+C {devices/lab_pin.sym} 2520 1200 0 0 {name=l207 sel=true lab=vss}
+C {devices/capa.sym} 0 1200 0 0 {name=Cw1
+m=1
+value=5f
+footprint=1206
+device="wire-load estimate"}
+C {devices/lab_pin.sym} 0 1170 0 0 {name=lwCw11 sel=true lab=dp}
+C {devices/lab_pin.sym} 0 1230 0 0 {name=lwCw12 sel=true lab=vss}
+C {devices/capa.sym} 200 1200 0 0 {name=Cw2
+m=1
+value=5f
+footprint=1206
+device="wire-load estimate"}
+C {devices/lab_pin.sym} 200 1170 0 0 {name=lwCw21 sel=true lab=dn}
+C {devices/lab_pin.sym} 200 1230 0 0 {name=lwCw22 sel=true lab=vss}
+C {devices/capa.sym} 400 1200 0 0 {name=Cw3
+m=1
+value=5f
+footprint=1206
+device="wire-load estimate"}
+C {devices/lab_pin.sym} 400 1170 0 0 {name=lwCw31 sel=true lab=go}
+C {devices/lab_pin.sym} 400 1230 0 0 {name=lwCw32 sel=true lab=vss}
+C {devices/capa.sym} 600 1200 0 0 {name=Cw4
+m=1
+value=5f
+footprint=1206
+device="wire-load estimate"}
+C {devices/lab_pin.sym} 600 1170 0 0 {name=lwCw41 sel=true lab=goi}
+C {devices/lab_pin.sym} 600 1230 0 0 {name=lwCw42 sel=true lab=vss}
+C {devices/capa.sym} 800 1200 0 0 {name=Cw5
+m=1
+value=10f
+footprint=1206
+device="wire-load estimate"}
+C {devices/lab_pin.sym} 800 1170 0 0 {name=lwCw51 sel=true lab=vgb}
+C {devices/lab_pin.sym} 800 1230 0 0 {name=lwCw52 sel=true lab=vss}
+C {devices/capa.sym} 1000 1200 0 0 {name=Cw6
+m=1
+value=10f
+footprint=1206
+device="wire-load estimate"}
+C {devices/lab_pin.sym} 1000 1170 0 0 {name=lwCw61 sel=true lab=pcm}
+C {devices/lab_pin.sym} 1000 1230 0 0 {name=lwCw62 sel=true lab=vss}
+C {devices/capa.sym} 1200 1200 0 0 {name=Cw7
+m=1
+value=5f
+footprint=1206
+device="wire-load estimate"}
+C {devices/lab_pin.sym} 1200 1170 0 0 {name=lwCw71 sel=true lab=ctl}
+C {devices/lab_pin.sym} 1200 1230 0 0 {name=lwCw72 sel=true lab=vss}
+C {devices/capa.sym} 1400 1200 0 0 {name=Cw8
+m=1
+value=5f
+footprint=1206
+device="wire-load estimate"}
+C {devices/lab_pin.sym} 1400 1170 0 0 {name=lwCw81 sel=true lab=rzs}
+C {devices/lab_pin.sym} 1400 1230 0 0 {name=lwCw82 sel=true lab=vss}
+C {devices/capa.sym} 1600 1200 0 0 {name=Cw9
+m=1
+value=5f
+footprint=1206
+device="wire-load estimate"}
+C {devices/lab_pin.sym} 1600 1170 0 0 {name=lwCw91 sel=true lab=rz}
+C {devices/lab_pin.sym} 1600 1230 0 0 {name=lwCw92 sel=true lab=vss}

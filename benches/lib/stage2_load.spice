@@ -1,7 +1,7 @@
 * stage 2's real load: the rectifier on o2p and o2n with both detectors on its outputs
 * the deck feeds ibr, ibd and ibp from the bias cell
 
-xrect vdd vss o2p o2n rect rect_idle ibr rect
+xrect vdd vss o2p o2n rect rect_idle ibr rect_idle rect
 xdet vdd vss rect det zdet ibd pkdet
 xrep vdd vss rect_idle rep zdet ibp pkdet
 vzdet zdet vss 0.13

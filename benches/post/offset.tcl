@@ -4,6 +4,24 @@
 
 source [file join [file dirname [info script]] .. lib ook.tcl]
 
+# a level counts as settled when its drift, carried on for one divider time constant, stays under this part
+# of the step
+set settle_tau_s 2.5e-6
+set settle_part 0.02
+
+# mean over a window, after checking that the two halves agree
+proc settled_mean {label times values from to step} {
+    set middle [expr {0.5 * ($from + $to)}]
+    set early [ook::mean $times $values $from $middle]
+    set late [ook::mean $times $values $middle $to]
+    set drift [expr {($late - $early) / (0.5 * ($to - $from)) * $::settle_tau_s / $step}]
+    puts "${label}_drift = [format %.5f $drift]"
+    if {abs($drift) > $::settle_part} {
+        error "$label is not settled between [format %.3g $from] and [format %.3g $to] s"
+    }
+    return [expr {0.5 * ($early + $late)}]
+}
+
 set table [ook::read_table [ook::run_file [lindex $argv 0]]]
 set times [ook::column $table time]
 set det [ook::column $table v(xafe.det)]
@@ -12,24 +30,32 @@ set mid [ook::column $table v(xafe.mid)]
 set held [ook::column $table v(xafe.held)]
 set threshold [expr {0.5 * [ook::supply]}]
 
-# idle and -48 dBm levels
-set zero [ook::mean $times $det 100e-9 190e-9]
-set one [ook::mean $times $det 0.8e-6 1.0e-6]
-set mid_steady [ook::mean $times $mid 0.8e-6 1.0e-6]
-set step [expr {$one - $zero}]
+# idle and -48 dBm levels; the zero level before the carrier must match the one after it
+set zero_before [ook::mean $times $det 100e-9 190e-9]
+set one [ook::mean $times $det 2.9e-6 3.2e-6]
+set step [expr {$one - $zero_before}]
 if {$step <= 0} {
     error "no detector step at -48 dBm"
 }
+set zero [settled_mean zero $times $det 100e-9 190e-9 $step]
+set zero_after [ook::mean $times $det 3.65e-6 3.75e-6]
+if {abs($zero_after - $zero) > $settle_part * $step} {
+    error "zero level moved by [format %.2f [expr {1e3 * ($zero_after - $zero)}]] mV over the burst"
+}
+set one [settled_mean one $times $det 2.9e-6 3.2e-6 $step]
+set mid_steady [settled_mean mid $times $mid 2.9e-6 3.2e-6 $step]
 
 # static error of mid, and the slicer's own offset where data falls on the linear fall
-set trip [ook::first_below $times [ook::column $table v(data)] 1.0e-6 $threshold]
+set trip [ook::first_below $times [ook::column $table v(data)] 3.2e-6 $threshold]
 set slicer [expr {[ook::value_at $times $det $trip] - [ook::value_at $times $mid $trip]}]
 set offset [expr {$mid_steady - 0.5 * ($one + $zero) + $slicer}]
 puts "offset_ratio = [format %.5f [expr {$offset / $step}]]"
 puts "step_mv = [format %.2f [expr {1e3 * $step}]]"
+puts "held_error_mv = [format %.2f [expr {1e3 * ([ook::mean $times $held 2.9e-6 3.2e-6] - $one)}]]"
+puts "zero_bus_error_mv = [format %.2f [expr {1e3 * ([ook::mean $times $zb 2.9e-6 3.2e-6] - $zero)}]]"
 
 # held above zb where the window slicers switch on the rising ramp
-set release [ook::first_below $times [ook::column $table v(below)] 1.5e-6 $threshold]
-set trip_above [ook::first_above $times [ook::column $table v(above)] 1.5e-6 $threshold]
+set release [ook::first_below $times [ook::column $table v(below)] 3.8e-6 $threshold]
+set trip_above [ook::first_above $times [ook::column $table v(above)] 3.8e-6 $threshold]
 puts "below_release_mv = [format %.2f [expr {1e3 * ([ook::value_at $times $held $release] - [ook::value_at $times $zb $release])}]]"
 puts "above_trip_mv = [format %.2f [expr {1e3 * ([ook::value_at $times $held $trip_above] - [ook::value_at $times $zb $trip_above])}]]"
