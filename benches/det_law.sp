@@ -17,10 +17,10 @@ ribb vdd ibb 10meg
 
 * stage-2 output estimate: 400 ohm a side at a 1.2 v common mode
 benv env 0 v = pwl(time, 0, 0, 200n, 0,
-+ 200.5n, 0.02, 320n, 0.02, 320.5n, 0.03, 440n, 0.03, 440.5n, 0.05, 560n, 0.05,
-+ 560.5n, 0.1, 680n, 0.1, 680.5n, 0.15, 800n, 0.15, 800.5n, 0.2, 920n, 0.2,
-+ 920.5n, 0.25, 1040n, 0.25, 1040.5n, 0.3, 1160n, 0.3, 1160.5n, 0.4, 1280n, 0.4,
-+ 1280.5n, 0.5, 1400n, 0.5)
++ 200.5n, 0.01, 320n, 0.01, 320.5n, 0.015, 440n, 0.015, 440.5n, 0.02, 560n, 0.02,
++ 560.5n, 0.03, 680n, 0.03, 680.5n, 0.05, 800n, 0.05, 800.5n, 0.1, 920n, 0.1,
++ 920.5n, 0.15, 1040n, 0.15, 1040.5n, 0.2, 1160n, 0.2, 1160.5n, 0.25, 1280n, 0.25,
++ 1280.5n, 0.3, 1400n, 0.3, 1400.5n, 0.4, 1520n, 0.4, 1520.5n, 0.5, 1640n, 0.5)
 bsp srcp 0 v = 1.2 + 0.5 * v(env) * sin(2 * pi * 480e6 * time)
 bsn srcn 0 v = 1.2 - 0.5 * v(env) * sin(2 * pi * 480e6 * time)
 rsp srcp inp 400
@@ -40,14 +40,14 @@ crep rep 0 20f
 .control
 set num_threads=1
 save v(det) v(zb) v(rect) v(inp) v(inn) i(vsup)
-tran 5p 1400n 0 20p
+tran 5p 1640n 0 20p
 let vd = v(inp) - v(inn)
 meas tran idle_supply avg i(vsup) from=160n to=199n
 echo "idle supply current with the four ib sources" $&idle_supply
-let amps = vector(10)
-compose amps values 0.02 0.03 0.05 0.1 0.15 0.2 0.25 0.3 0.4 0.5
+let amps = vector(12)
+compose amps values 0.01 0.015 0.02 0.03 0.05 0.1 0.15 0.2 0.25 0.3 0.4 0.5
 let i = 0
-while i < 10
+while i < 12
   let t1 = 320e-9 + i * 120e-9
   let t0 = t1 - 40e-9
   meas tran det_avg avg v(det) from=$&t0 to=$&t1

@@ -100,19 +100,19 @@ C {devices/lab_pin.sym} 1200 30 0 0 {name=l26 sel=true lab=zb}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l27 sel=true lab=vss}
 T {discharge to zb} 1220 20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1500 0 0 0 {name=R2
-L=4.6
+L=3
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1500 -30 0 0 {name=l28 sel=true lab=hold}
 C {devices/lab_pin.sym} 1500 30 0 0 {name=l29 sel=true lab=filt}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l30 sel=true lab=vss}
-T {second pole near 1.2 ns filters the ripple} 1520 20 0 0 0.25 0.25 {}
+T {second pole near 0.8 ns filters the ripple, shortened to bring the fall under 12.5 ns at ss_cold} 1520 20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 0 0 0 {name=C2 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 -30 0 0 {name=l31 sel=true lab=filt}
 C {devices/lab_pin.sym} 1800 30 0 0 {name=l32 sel=true lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2100 0 0 0 {name=R3
-L=6
+L=4
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}

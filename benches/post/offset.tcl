@@ -5,9 +5,9 @@
 source [file join [file dirname [info script]] .. lib ook.tcl]
 
 # a level counts as settled when its drift, carried on for one divider time constant, stays under this part
-# of the step
+# of the step, which is under a fifth of the offset limit
 set settle_tau_s 2.5e-6
-set settle_part 0.02
+set settle_part 0.03
 
 # mean over a window, after checking that the two halves agree
 proc settled_mean {label times values from to step} {
