@@ -27,7 +27,7 @@ xrdiv1 held mid vss sky130_fd_pr__res_high_po_0p35 l=622 mult=1 m=1
 xrdiv2 mid zb vss sky130_fd_pr__res_high_po_0p35 l=622 mult=1 m=1
 xcmid mid vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 m=1
 
-* window ladder, iw runs down from tap_hi to zb; taps 35.5 and 250 mV above zb at tt (10 uA)
+* window ladder, iw runs down from tap_hi to zb; taps 35.5 and 248 mV above zb at tt (10 uA)
 xrlad1 tap_hi tap_lo vss sky130_fd_pr__res_high_po_0p35 l=20.4 mult=1 m=1
 xrlad2 tap_lo zb vss sky130_fd_pr__res_high_po_0p35 l=2.6 mult=1 m=1
 vwin iw tap_hi 0
