@@ -4,7 +4,7 @@
 + ib_rect ib_det ib_rep ib_hold ib_buf
 
 * rectifier and detectors
-xrect vdd vss inp inn rect rect_idle ib_rect rect
+xrect vdd vss inp inn rect rect_idle ib_rect rect_idle rect
 xdet vdd vss rect det zb ib_det pkdet
 xrep vdd vss rect_idle rep zb ib_rep pkdet
 
@@ -39,8 +39,8 @@ xmmidf mid bleed_on bleed_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.2
 xmclrm mid clr zb vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 + sa=0 sb=0 sd=0
 
-* window ladder, iw runs down from tap_hi to zb
-xrlad1 tap_hi tap_lo vss sky130_fd_pr__res_high_po_0p35 l=35 mult=1 m=1
+* window ladder, iw runs down from tap_hi to zb; taps 35.5 and 248 mV above zb at tt (10 uA)
+xrlad1 tap_hi tap_lo vss sky130_fd_pr__res_high_po_0p35 l=20.4 mult=1 m=1
 xrlad2 tap_lo zb vss sky130_fd_pr__res_high_po_0p35 l=2.6 mult=1 m=1
 vwin iw tap_hi 0
 

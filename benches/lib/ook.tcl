@@ -324,6 +324,7 @@ proc ook::recover_bits {expected observed window} {
         }
     }
     return $count
+}
 
 # step of a detector above its zero bus: the difference averaged over a window of ones less that over zeros
 proc ook::step {times det zb one_from one_to zero_from zero_to} {
