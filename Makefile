@@ -2,7 +2,8 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := agc_stage1 agc_stage2 bias rect pkdet ota_hold ota_buf slicer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-STIMULI := $(addprefix build/stim/,prbs48.spice prbs54.spice agcstep.spice unit_prbs.spice)
+STIMULI := $(addprefix build/stim/,prbs48.spice prbs54.spice agcstep.spice unit_prbs.spice acquire.spice drop.spice \
+	long_prbs.spice)
 DEMO := build/signoff/ook.sim.prbs48/spec/prbs48/tt
 
 .PHONY: all netlists rtl stimuli demo plots test test-measure signoff clean

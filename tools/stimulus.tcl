@@ -87,3 +87,7 @@ write_source [file join $outdir unit_prbs.spice] envu \
 # acquire and drop: unit amplitude, scaled in the deck
 write_source [file join $outdir acquire.spice] envp [envelope $start $edge [list [list 1.0 [ook::acquire_pattern]]]]
 write_source [file join $outdir drop.spice] envp [envelope $start $edge [list [list 1.0 [ook::drop_pattern]]]]
+
+# long records: 400 bits of prbs7 filler (10 us) before the checked segment, unit amplitude
+write_source [file join $outdir long_prbs.spice] envp \
+    [envelope $start $edge [list [list 1.0 [concat [ook::prbs7 400 0x35] $segment {0 0}]]]]

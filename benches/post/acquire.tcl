@@ -1,6 +1,6 @@
 # acquisition from reset: the segment 64 bits after the carrier start, and the gain changes on the way
 #
-# usage: tclsh benches/post/acquire.tcl WAVEFORM
+# usage: tclsh benches/post/acquire.tcl WAVEFORM [FILLER_BITS]
 
 source [file join [file dirname [info script]] .. lib ook.tcl]
 
@@ -14,7 +14,16 @@ set gain1 [ook::column $table v(gain1)]
 set gain0 [ook::column $table v(gain0)]
 set threshold [expr {0.5 * [ook::supply]}]
 set period [expr {$ook::bit_ns * 1e-9}]
-set segment_s [expr {$ook::carrier_start_s + $ook::acquire_bits * $period}]
+
+# the long records run the same measure after more filler
+set filler_bits $ook::acquire_bits
+if {[llength $argv] > 1} {
+    set filler_bits [lindex $argv 1]
+    if {![string is integer -strict $filler_bits] || $filler_bits < 1} {
+        error "filler of '$filler_bits' bits is not a positive whole number"
+    }
+}
+set segment_s [expr {$ook::carrier_start_s + $filler_bits * $period}]
 set segment_end_s [expr {$segment_s + $ook::segment_bits * $period}]
 
 # code from the carrier start to the end of the segment, finely sampled
