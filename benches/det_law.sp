@@ -27,8 +27,8 @@ rsp srcp inp 400
 rsn srcn inn 400
 
 xrect vdd vss inp inn rect rect_idle ibr rect_idle rect
-xmain vdd vss rect det zb ibm pkdet
-xrep vdd vss rect_idle rep zb ibp pkdet
+xmain vdd vss rect det vss ibm pkdet
+xrep vdd vss rect_idle rep vss ibp pkdet
 
 * zero bus
 xbuf vdd vss rep zb ibb ota_buf

@@ -74,18 +74,14 @@ xcme mide 0 sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1 m=1
 xrbe helde hbe 0 sky130_fd_pr__res_high_po_0p35 L=4.3 mult=1 m=1
 xmbe hbe bleede zbe 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ota_buf on zb with the detector resistors, the ladder current and the hold divider
+* ota_buf on zb with its decoupling, the ladder current and the hold divider
 iibc vdd ibc 10u
 ribc vdd ibc 10meg
 vrep reps 0 dc 0.1 ac 1
 rrep reps rep 2k
 xcrep rep 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
 xbuf vdd 0 rep zb ibc ota_buf
-vdetc detcs 0 0.5
-rdetc detcs detc 2k
-xcdetc detc 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
-xrdc detc zb 0 sky130_fd_pr__res_high_po_0p35 L=8 mult=1 m=1
-xrrc rep zb 0 sky130_fd_pr__res_high_po_0p35 L=8 mult=1 m=1
+xczbc zb 0 sky130_fd_pr__cap_mim_m3_1 W=56 L=56 MF=1 m=1
 iwc vdd zb 10u
 vheldc heldc 0 0.5
 xr1c heldc midc 0 sky130_fd_pr__res_high_po_0p35 L=622 mult=1 m=1

@@ -27,8 +27,8 @@ rsn src inn 400
 vbreak rect_idle sense dc 0 ac 1
 
 xrect vdd vss inp inn rect rect_idle ibr sense rect
-xmain vdd vss rect det zb ibm pkdet
-xrep vdd vss rect_idle rep zb ibp pkdet
+xmain vdd vss rect det vss ibm pkdet
+xrep vdd vss rect_idle rep vss ibp pkdet
 xbuf vdd vss rep zb ibb ota_buf
 cdet det 0 20f
 crep rep 0 20f

@@ -3,10 +3,11 @@
 .subckt ook_core vdd vss inp inn clr fast gate iw det held mid zb tap_lo tap_hi
 + ib_rect ib_det ib_rep ib_hold ib_buf
 
-* rectifier and detectors
+* rectifier and detectors; both discharge resistors return to vss, so the main detector's signal current
+* stays off zb and the replica's level shifts with it
 xrect vdd vss inp inn rect rect_idle ib_rect rect_idle rect
-xdet vdd vss rect det zb ib_det pkdet
-xrep vdd vss rect_idle rep zb ib_rep pkdet
+xdet vdd vss rect det vss ib_det pkdet
+xrep vdd vss rect_idle rep vss ib_rep pkdet
 
 * zero bus
 xbuf vdd vss rep zb ib_buf ota_buf

@@ -8,7 +8,7 @@ C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=in}
 C {devices/opin.sym} -400 120 0 0 {name=p4 lab=out}
-C {devices/ipin.sym} -400 160 0 0 {name=p5 lab=zb}
+C {devices/ipin.sym} -400 160 0 0 {name=p5 lab=ret}
 C {devices/ipin.sym} -400 200 0 0 {name=p6 lab=ib}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1
 W=2
@@ -96,7 +96,7 @@ model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1200 -30 0 0 {name=l25 sel=true lab=hold}
-C {devices/lab_pin.sym} 1200 30 0 0 {name=l26 sel=true lab=zb}
+C {devices/lab_pin.sym} 1200 30 0 0 {name=l26 sel=true lab=ret}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l27 sel=true lab=vss}
 T {discharge to zb} 1220 20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1500 0 0 0 {name=R2

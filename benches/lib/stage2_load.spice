@@ -2,9 +2,8 @@
 * the deck feeds ibr, ibd and ibp from the bias cell
 
 xrect vdd vss o2p o2n rect rect_idle ibr rect_idle rect
-xdet vdd vss rect det zdet ibd pkdet
-xrep vdd vss rect_idle rep zdet ibp pkdet
-vzdet zdet vss 0.13
+xdet vdd vss rect det vss ibd pkdet
+xrep vdd vss rect_idle rep vss ibp pkdet
 
 * wire estimates
 cdet det vss 20f
