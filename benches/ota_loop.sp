@@ -81,7 +81,8 @@ vrep reps 0 dc 0.1 ac 1
 rrep reps rep 2k
 xcrep rep 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
 xbuf vdd 0 rep zb ibc ota_buf
-xczbc zb 0 sky130_fd_pr__cap_mim_m3_1 W=56 L=56 MF=1 m=1
+xczbc zbc 0 sky130_fd_pr__cap_mim_m3_1 W=56 L=56 MF=1 m=1
+xrzbc zb zbc 0 sky130_fd_pr__res_high_po_0p35 L=1.5 mult=1 m=1
 iwc vdd zb 10u
 vheldc heldc 0 0.5
 xr1c heldc midc 0 sky130_fd_pr__res_high_po_0p35 L=622 mult=1 m=1

@@ -45,8 +45,9 @@ xrlad1 tap_hi tap_lo vss sky130_fd_pr__res_high_po_0p35 l=20.4 mult=1 m=1
 xrlad2 tap_lo zb vss sky130_fd_pr__res_high_po_0p35 l=2.6 mult=1 m=1
 vwin iw tap_hi 0
 
-* zb decoupling, 6.3 pF, against the carrier ripple of the main detector's return current
-xczb zb vss sky130_fd_pr__cap_mim_m3_1 w=56 l=56 m=1
+* zb decoupling, 6.3 pF behind about 1.4 kohm, which keeps ota_buf's phase margin above 70 deg
+xczb zb_dec vss sky130_fd_pr__cap_mim_m3_1 w=56 l=56 m=1
+xrzb zb zb_dec vss sky130_fd_pr__res_high_po_0p35 l=1.5 mult=1 m=1
 
 * wire-load estimates (plain capacitors, dropped once the core is drawn): 5 fF for a net between neighbouring
 * devices, 10 to 20 fF for the nets that cross the core
