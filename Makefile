@@ -6,7 +6,8 @@ STIMULI := $(addprefix build/stim/,prbs48.spice prbs54.spice agcstep.spice unit_
 	long_prbs.spice)
 DEMO := build/signoff/ook.sim.prbs48/spec/prbs48/tt
 
-.PHONY: all netlists rtl stimuli demo plots test test-measure signoff clean
+.PHONY: all netlists rtl stimuli demo plots test test-measure signoff clean records record-long-prbs record-hunting \
+	record-tlo record-one-step crossings
 .DELETE_ON_ERROR:
 
 all: netlists rtl stimuli
@@ -53,6 +54,25 @@ signoff: all
 	signoff run signoff/ook.toml
 
 test: all test-measure signoff
+
+# long records and crossings, outside ci; doc/records.rst keeps their results
+records: record-long-prbs record-hunting record-tlo record-one-step
+
+record-long-prbs: all
+	signoff sim records/records.toml long_prbs --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/records/long_prbs
+
+record-hunting: all
+	tclsh tools/hunting.tcl build/records/hunting
+
+record-tlo: all
+	signoff sim records/records.toml tlo_prbs --corner tt --samples 30 --out build/records/tlo
+
+record-one-step: all
+	signoff sim records/records.toml acquire --corner tt --samples 30 --at level_dbm=-30 --out build/records/one_step
+
+crossings: all
+	signoff sim records/crossings.toml agc_ac det_law ota_loop agc_loop startup slicer rect_loop \
+		--corner ss_cold_hv,ff_hot_lv,ss_passive_low,ff_passive_high --samples 0 --out build/records/crossings
 
 clean:
 	rm -rf build spec

@@ -46,7 +46,7 @@ Ports
 Gain control
 ------------
 
-agc_ctrl synchronises above and below through two flip-flops each. A step down is taken when above is seen and
+agc_ctrl synchronises above, below and data through two flip-flops each. A step down is taken when above is seen and
 the hold is armed. A step up is taken when below has persisted for 80 clocks of tracking. Stage 1 steps down
 first and stage 2 steps up first, so lo1 is asserted for codes 1 and 2 and lo2 for code 2 only. Every gain change,
 and the release of reset, runs the same hold sequence:
@@ -63,7 +63,7 @@ and the release of reset, runs the same hold sequence:
      - 3
      - 1
      - 0
-     - held is preset to zb and the charger is off, while the AGC offset loops settle
+     - held and mid are preset to zb and the charger gate is parked, while the AGC offset loops settle
    * - acquire
      - 10
      - 0
@@ -76,7 +76,10 @@ and the release of reset, runs the same hold sequence:
      - the hold integrates only while data is one; a fast-attack path still charges held when det exceeds it by
        a margin, so a strong step is seen within a few bits
 
-The below timer restarts after every gain change.
+The below timer restarts after every gain change. When data stays low for 9 clocks of tracking (225 ns, longer
+than the code's longest run of six zeros), held must sit above the one level, so the controller reruns clear and
+acquire at the same gain. This release is armed again only once data has been high, so silence cannot restart
+the sequence and below can still persist.
 
 Detector
 --------
@@ -84,12 +87,15 @@ Detector
 The rectifier is a differential pair whose output is AC-coupled into a PMOS driver biased near cut-off, which
 pushes one half-wave of current into its load at node rect. A bias loop inside the cell sets the driver's idle
 current so that a copy of the detector's follower stack, driven from rect_idle, sits near 0.1 V, so the zero level
-stays put over the corners although the follower's threshold does not.
+stays put over the corners although the follower's threshold does not. Both detectors' resistors return to
+vss, so the follower also carries their current and zb sits near 60 mV at tt (rect_loop bench).
 
 The detector is an nfet_01v8_lvt follower with its body at vss, over a stacked diode-connected native
 nfet_03v3_nvt at L = 0.9 um. The native device stays in subthreshold near 0 V of Vgs, so it adds its own slope in
 series, which raises the ideality factor M, while it costs little headroom. The storage node is a cap_mim_m3_1
-capacitor discharged through res_high_po into zb, so the fall is exponential at any amplitude, with a 4 uA idle
+capacitor discharged through res_high_po into vss, so the fall is exponential at any amplitude and the
+detector's signal current stays off zb (the replica's resistor returns to vss too, so the zero level moves with
+it), with a 4 uA idle
 sink and two more RC sections before det that cut the carrier ripple.
 
 .. list-table:: Ideality factor M from the follower I-V between 0.5 uA and 5 uA (schematic block runs made during design; no committed bench repeats them yet)
@@ -117,8 +123,8 @@ is proportional to M, so the last column is the factor by which the stacked diod
 storage capacitor on the ripple side. The bound on the fall side (equation 4) does not depend on M.
 
 The detector law below is the det step (det minus zb) against the differential peak at the rect pins, from
-``signoff sim signoff/ook.toml det_law`` at each corner (schematic, ib of 10 uA, the rect pins driven through
-400 ohm a side, zb from ota_buf).
+``signoff sim signoff/ook.toml det_law`` at each corner (``make plots``, schematic, ib of 10 uA, the rect pins
+driven through 400 ohm a side, zb from ota_buf, both discharge resistors to vss).
 
 .. list-table:: Detector law, step in mV
    :header-rows: 1
@@ -127,45 +133,62 @@ The detector law below is the det step (det minus zb) against the differential p
      - tt
      - ss_cold
      - ff_hot
+   * - 10
+     - 3.0
+     - 3.9
+     - 1.6
+   * - 15
+     - 6.2
+     - 7.9
+     - 3.0
    * - 20
-     - 11
-     - 21
-     - 4
+     - 10.6
+     - 12.8
+     - 4.9
    * - 30
-     - 24
-     - 44
-     - 9
+     - 22.2
+     - 24.1
+     - 10.3
    * - 49
-     - 61
-     - 108
-     - 24
+     - 50.9
+     - 48.4
+     - 26.7
    * - 99
-     - 203
-     - 302
-     - 90
+     - 116.8
+     - 112.6
+     - 90.0
    * - 148
-     - 369
-     - 374
-     - 177
+     - 176.7
+     - 178.7
+     - 154.3
    * - 198
-     - 479
-     - 401
-     - 272
+     - 233.4
+     - 236.8
+     - 203.6
+   * - 247
+     - 285.2
+     - 276.2
+     - 243.9
    * - 297
-     - 551
-     - 426
-     - 450
+     - 330.3
+     - 299.3
+     - 278.4
+   * - 396
+     - 391.8
+     - 324.3
+     - 329.4
    * - 495
-     - 593
-     - 445
-     - 616
+     - 420.0
+     - 338.1
+     - 357.6
    * - zb (V)
-     - 0.098
-     - 0.101
-     - 0.093
+     - 0.057
+     - 0.062
+     - 0.045
 
-The law is nearly square at small inputs and compresses near the top, where rect reaches its ceiling (1.72 V at
-tt, 1.55 V at ss_cold). At ss_cold it reaches the window's upper tap only close to that ceiling.
+The law is nearly square at small inputs and compresses near the top, where the diode load on the rectifier
+output holds rect to 1.46 V at tt, 1.39 V at ss_cold and 1.18 V at ff_hot at the largest input. The upper tap
+(248 mV above zb) lies below the top of the law at every corner.
 
 AGC stages
 ----------
@@ -204,84 +227,29 @@ own gate bias, so the correction is input-referred and holds across a gain switc
      - 34.19
      - 35.15
 
-Neither stage reaches the planned 18 dB at every corner, and the low-gain state is about -2.5 dB rather than 0 dB.
+These figures are from the first cut, before the estimated wire loads (a later ss_cold run gave a stage 2 step of
+18.95 dB and 33.64 dB for the 40 dB setting). Neither stage reaches the planned 18 dB at every corner, and the low-gain state is about -2.5 dB rather than 0 dB.
 The rectifier's gain makes up the level, so the -48 dBm step stays between about 50 and 130 mV.
 
 Results
 -------
 
-The figures below come from the ``signoff run signoff/ook.toml`` that ``.ci/run`` made on a clean clone of commit
-3cb4399, on the schematic. The README holds the row-by-row table of that run against the specification's limits.
+The chain and block figures per corner are in ``doc/records.rst`` (Chain runs at the corners), from one
+``signoff sim`` run of every bench with ``--samples 0`` on the schematic, and the README holds the row-by-row
+table of that run against the specification's limits. In short, -48 dBm decodes 40 of 40 bits at every corner
+with a step of 78, 61 and 51 mV at tt, ss_cold and ff_hot, the -48 to -8 dBm step settles in 11 to 17 bits, the
+fall at the upper trip is at most 10.84 ns (ss_cold) and the ripple at the lower release at most 0.203 (ff_hot).
 
-.. list-table:: Chain figures per corner
-   :header-rows: 1
+The AGC window is still narrower than the 20 dB gain step. The hunt bench puts the 40 dB setting's upper trip
+3.9, 2.2 and 5.2 dB below the 20 dB setting's lower release at tt, ss_cold and ff_hot, so a level in that gap
+steps down and back up (acquire from reset at -37.4 dBm at tt). The detector law is near square at the lower
+tap (slope 1.4 to 1.9), which no choice of taps can close; ``doc/design_notes.rst`` gives the closure.
 
-   * - Figure (bench)
-     - tt
-     - ss_cold
-     - ff_hot
-   * - bits right of 40 at -48 dBm (prbs48)
-     - 40
-     - 40
-     - 40
-   * - AGC output at -48 dBm, differential peak, mV (prbs48)
-     - 76.0
-     - 68.5
-     - 67.7
-   * - det step at -48 dBm, mV (prbs48)
-     - 131.9
-     - 146.6
-     - 56.1
-   * - supply current over the segment, mA (prbs48)
-     - 3.79
-     - 3.02
-     - 5.02
-   * - bits from the -48 to -8 dBm step to the final code (agcstep)
-     - 12
-     - 20
-     - 11
-   * - bits right of 40 after the step (agcstep)
-     - 40
-     - 40
-     - 40
-   * - upper tap trip at the 40 dB setting, dBm (hi40)
-     - -41.2
-     - -34.7
-     - -37.2
-   * - bits right of 40, 0.5 dB below the trip (hi40)
-     - 40
-     - 40
-     - 40
-   * - fall to 30 % of the step, ns (hi40)
-     - 9.53
-     - 13.43
-     - 7.91
-   * - lower tap release at the 20 dB setting, dBm (ripple)
-     - -37.2
-     - -46.4
-     - -32.8
-   * - ripple over the step, 0.5 dB above the release (ripple)
-     - 0.072
-     - 0.077
-     - 0.119
+The offset row over 30 mismatch samples has no settled figure yet. The detector's own budget is 5.9 mV sigma
+between main and replica, of which the rectifier's output devices carry about 94 %.
 
-The fall at ss_cold misses the 12.5 ns limit. At ss_cold the lower tap releases early, at -46.4 dBm, because held
-overshoots in fast mode during acquisition and crosses the tap before det does.
-
-The AGC window is about 16 dB wide at tt (the upper tap at -41.2 dBm at 40 dB, the lower at -37.2 dBm at 20 dB)
-and at ff_hot, narrower than the 20 dB gain step, because the detector law is steeper than linear at small
-inputs. A signal just above the upper tap therefore lands below the lower tap after the step and can hunt. No run
-of this yet exists.
-
-Offset over mismatch (offset bench, 30 samples at tt): the residual offset at the data decision, referred to det,
-has a mean of -0.070 and a sigma of 0.139 of the -48 dBm step, so mean plus and minus 3 sigma spans -0.488 to
-0.348 against the limit of plus and minus 0.1666. In block runs of an earlier detector the rectifier's idle
-current against its replica's dominated the spread; this run does not split the contributions.
-The same run put held 400 mV (sigma 13 mV) above zb where above trips.
-
-The hold settles low after acquisition. In the prbs48 run at tt held sits about 63 % of the step above zb after
-fast mode, because fast mode droops through its bleed during runs of zeros and the slow loop takes microseconds to
-recover. mid is then near 30 % of the step, which still decodes every corner at -48 dBm.
+zb's peak-to-peak during the -48 dBm segment is 0.031 of the step at tt and 0.011 at ss_cold, and 0.091 at
+ff_hot against the 0.05 allowed.
 
 .. image:: prbs48_tt.png
 

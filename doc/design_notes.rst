@@ -149,3 +149,191 @@ Hold parts missing from ook_core
    ook_core was first written without the fast-mode bleed and the mid capacitor that the hold cell was designed
    with. held rose to twice the step in fast mode and mid sat above the one level, so the first ones of the
    segment were lost (36 of 40 bits at tt). With both placed, prbs48 decodes 40 of 40 bits at every corner.
+
+Loop over the input range
+-------------------------
+
+Wire loads
+   The first netlists had no wire capacitance. Estimated loads (plain capacitors named cw_* and Cw*) on every
+   net between cells and on the long inner nets of the larger cells lowered the -48 dBm step at tt from 132 to
+   110 mV on the first-cut detector.
+
+held locked above the one level
+   With the first stage gated by data, held could sit above twice det's one level with data low on every one, so
+   the hold never fell. agc_ctrl now synchronises data, and when it stays low for 9 clocks (225 ns, against the
+   code's longest run of six zeros) in tracking, it reruns clear and fast at the same gain. The release re-arms
+   only after data has been high, so silence cannot restart the sequence and below can still persist.
+
+mid stale after a clear
+   The divider's 0.3 us time constant kept the previous level on mid through fast mode, so the data slicer held
+   the hold frozen. clr now presets mid to zb, and mid follows the bleed's midpoint while the bleed runs.
+
+clr park too slow
+   A PMOS switch onto a nA diode left the charger gate at the previous setting's strong level, so fast mode
+   drove held to 394 mV at -28 dBm. clr now parks the gate on its own 2 uA diode through an NMOS switch, because
+   the PMOS switch could not pass the 0.8 V park level.
+
+Fold collapse in fast mode
+   The top mirror's cascode ran in triode (its drain at 0.39 V), which gave a +10 mV fast-mode offset. The mirror
+   was widened from W = 4 to 10 um and the fast fold sinks cut to 15 uA.
+
+Kicks at the end of fast mode
+   Dropping the fast currents in one step jumped the charger gate by 60 to 140 mV and pushed held up by 10 to
+   25 mV through the Miller capacitor. The first stage now fades out of fast mode (the fast tail first, then the
+   fold sinks) before the fast charger and the bleed drop together. Fading the fold sinks before the tail drove
+   the tail node up by 1 V and kicked det by 45 mV, and a three-stage fade kept the bleed on into the next zeros
+   at ss_cold (agcstep took 38 bits), so the fade is short and the tail goes first.
+
+Hold variants that were removed
+   A latch that ended fast mode while the first stage was frozen left the dump and fold states mismatched at
+   reconnection and made the operating point ambiguous. Gating the bleed with data made held overshoot at small
+   steps.
+
+Slicer pair in triode at ff_hot
+   With the pair's bodies on the tail, the lvt pair's threshold was 0.24 V, and at 0.1 V common mode the loads
+   held the drains at 0.61 V against a 0.70 V tail, so only 85 mV was left across the pair and it never switched.
+   With the bodies on vdd the pair has 0.17 V across it at 0.1 V, and at 0.65 V the tail stays at 1.37 V at
+   ss_cold. The folded slicer was not needed.
+
+zb moved by the detector's return current
+   The main detector's discharge resistor returned about 11 uA into zb at -48 dBm (tt), and ota_buf's output
+   impedance is 360 ohm at 10 MHz and 570 to 750 ohm from 30 to 480 MHz, so every burst edge moved zb by +7 to
+   -6 mV. A 6.3 pF capacitor on zb removed only the carrier part (zb peak-to-peak from 0.155 to 0.105 of the
+   step at tt). Both discharge resistors now return to vss, so the signal current stays off zb and the replica
+   level shifts with the main one; zb then sits near 60 mV instead of 100 mV.
+
+zb decoupling against the buffer's phase margin
+   With the detector resistors off zb, the bare 6.3 pF load left ota_buf with 48 to 53 deg of phase margin. A
+   series res_high_po of about 1.4 kohm with the capacitor gives 71 to 83 deg. With the resistors off zb the
+   capacitor's size no longer mattered much (zb peak-to-peak of 0.031 of the step at tt with 6.3 pF behind the
+   resistor, 0.032 with a bare 1.6 pF).
+
+False trips from the hold's fast-mode bursts at ss_cold
+   With fast mode held through a ramp, held burst to 0.17 to 0.21 V every 250 to 350 ns at ss_cold and released
+   below for about 50 ns each time, so the first hunt bench reported a release at -46.3 dBm wherever the ramp
+   started. A switch now counts only when the flag holds for about 70 ns on a 100 ns low-pass copy and held lies
+   within half of det's step of det.
+
+ngspice vectors between runs
+   Every transient opens a new plot, and vectors made by let before a tran are not visible after it, so the hunt
+   bench keeps its results in shell variables.
+
+Rectifier bias loop at 19 deg
+   The gate line's pole (82 kohm with about 0.45 pF, near 4 MHz) sat below the loop's 6.6 MHz crossover. Shorter
+   gate resistors, a quarter-size tail, a larger compensation capacitor and a lead zero give 71 to 110 deg. After
+   the rectifier load resistor was raised, ff_hot fell to 52 deg until the zero was added.
+
+Larger rectifier output devices raised the offset
+   At W = 80, L = 0.35 um, M12 and M13 gave 5.9 % of the step per sigma against 4.1 %, and 5.3 % with 20 x 20 um
+   coupling capacitors, because the capacitive gate node loses more swing than the threshold mismatch shrinks.
+
+Rectifier load resistor
+   Raising R10 added little small-signal gain, because M12's output resistance at L = 0.15 um lies in parallel,
+   and the larger gm times R raised M12's mismatch at det from 3.1 to 3.9 mV per sigma.
+
+Fall at ss_cold set by the filter sections
+   Cutting the storage capacitor's area by 28 % gained 0.3 ns. Shorter filter resistors (R2 from 4.6 to 3 um, R3
+   from 6 to 4 um) gained about 1 ns and brought fall_hi40 to 11.7 ns at ss_cold.
+
+Upper tap near the flat top at ss_cold
+   At 0.28 V (87 % of the 0.32 V largest step at ss_cold) a hi40 ramp to -31 dBm never tripped. The upper tap is
+   now 0.248 V above zb.
+
+Lower tap below six sigma
+   A lower tap of 27.5 mV lay below six sigma of the detector's own 5.9 mV and brought the hold's early release to
+   tt (-44.4 dBm, ripple 0.23). The lower tap is back at 35.5 mV.
+
+Budgets
+-------
+
+Window closure
+   With the taps at dVhi = 0.248 V and dVlo = 0.0355 V above zb and 3 sigma of the window path at 12 mV,
+   (dVhi - 3 sigma)/(dVlo + 3 sigma) is 4.97, or 13.9 dB of det. A 22 dB window of input needs this ratio to
+   reach 10^(s*22/20), so the law's local slope s at the lower tap would have to be 0.63 or less. The det_law
+   bench gives s = 1.69 at tt, 1.40 at ss_cold and 1.87 at ff_hot at the lower tap (the right side is then 72,
+   35 and 114), so no choice of taps closes the window with this law. The diode load on the rectifier output
+   compresses the top of the law, which is why the chain's window (hunt bench) is wider than this power-law
+   bound, but the bottom is still the follower's near-square law. Closing it needs s near 1 at the bottom of every
+   setting: a larger swing at the rect pins there, or a conversion that holds its shape over R and temperature.
+
+Attempts at the window
+   1. Taps alone on the first-cut law: block windows of 15.1, 18.3 and 15.1 dB at tt, ss_cold and ff_hot (20 and
+      380 mV taps), hunt margin -4.0 dB at tt.
+   2. A diode load (W = 4 um) on the rectifier output with a 30 um load resistor: block window 18.8 dB at tt.
+   3. Diode load W = 8 um with a 40 um load resistor and the upper tap at 248 mV (the present design): hunt
+      margin -1.7 dB at tt and -3.4 dB at ff_hot from the hi40 trip less the ripple release, and -4.2 dB (40/20)
+      and -7.4 dB (20/0) at tt from the hunt bench, which takes both trips in one run.
+   4. A doubled idle sink on top of 3: 0.5 to 1 dB more block window at the cost of current and droop, not kept.
+
+Offset budget
+   Each device's gate was shifted by one sigma of the kit's threshold mismatch in block runs with 0.07 V at the
+   rect pins (a 66.8 mV det step), one device at a time, and det - rep was read.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Device
+        - Threshold sigma (mV)
+        - det - rep per sigma (mV)
+        - Pair sigma (mV)
+      * - rectifier drivers M12, M13
+        - 2.39
+        - -3.89, +4.14
+        - 5.68
+      * - rectifier sinks M24, M25
+        - 0.75
+        - 0.75
+        - 1.06
+      * - follower M3
+        - 1.29
+        - 0.42
+        - 0.60
+      * - diode loads M26, M27
+        - 1.68
+        - under 0.01
+        - under 0.01
+
+   From the first-cut rectifier, M1, M4, M2 and R10 add 0.34, 0.15, 0.11 and about 0.4 mV of pair sigma. The
+   detector's total is about 5.9 mV, of which M12 and M13 carry about 94 % of the variance, so halved at mid the
+   detector alone gives 3 sigma of about 0.13 of the step against the 0.1666 allowed. In the chain, det - zb at
+   rest over 6 samples had a sigma of 7.8 mV, which includes ota_buf. The first cut's mean of -0.070 came from the
+   bench, which read mid while held was still decaying from its fast-mode overshoot.
+
+Attempts at the offset
+   1. M12 and M13 at W = 80, L = 0.35 um: 5.9 % of the step per sigma against 4.1 %.
+   2. The same with 20 x 20 um coupling capacitors: 5.3 %.
+   3. The present rectifier: 5.68 mV of pair sigma on a 66.8 mV step. The row gave no figure in 4 of 6 samples,
+      because held had not settled within the bench's 3.2 us burst (24 to 75 mV above det in five samples).
+
+Clock budget of the -48 to -8 dBm step
+   Times are in bits from the step, from agcstep at tt.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Event
+        - Bit
+      * - above trips through the attack path
+        - 0.7
+      * - first step down (two synchroniser clocks, one more clock, clock phase)
+        - 3.3
+      * - clear, 3 clocks
+        - 6.3
+      * - above re-armed, 2 clocks into fast mode
+        - 8.3
+      * - held reaches tap_hi
+        - 8.75
+      * - synchroniser and second step down
+        - 11.3
+
+   The code is final after 12 bits at tt and 21 at ss_cold, against 32.
+
+Open failures
+-------------
+
+Release against the below timer
+   After a -8 to -30 dBm drop the 0 dB setting leaves a det step near 1 mV. Data goes high now and then on it,
+   which re-arms the data-low release, and each release restarts clear and fast (every 0.78 us at tt), so below
+   never persists for its 80 clocks of tracking and the gain never steps up (drop_step_up). The release has no
+   purpose while below is asserted, because held then lies under the lower tap, so it must stay off then. This is
+   not yet changed in agc_ctrl.

@@ -197,55 +197,67 @@ Each finding has its failing case, and the bench or recorded run that covers it.
        20 dB, then held sat 37 to 49 mV above zb for 8 us against a 19 mV one level. Data stayed low on most ones,
        so the data-gated hold was frozen and held never fell, and below never fired. 15 of 40 bits were lost.
      - blocks
-     - @R1_FIX@
-     - @R1_COVER@
+     - agc_ctrl synchronises data and, after 9 clocks of low data in tracking, reruns clear and fast at the same
+       gain; the release re-arms only after data has been high. clr also presets mid.
+     - acquire at -39.5 and -37.4 dBm from reset (between the trips) at every corner, and the drop rows. At tt
+       -37.4 dBm still hunts across the window gap (R2), listed in signoff/pending.
    * - R2
      - The window (upper trip of a setting to the lower release of the next) was about 16 dB against the 20 dB step
        at tt, so the hunt margin was about -4 dB, and a level in the gap steps down below the next lower tap or
        hunts. The law is near square at small swings and spreads four times between ss_cold and ff_hot.
      - blocks
-     - @R2_FIX@
-     - @R2_COVER@
+     - Not closed. The upper tap is lowered to 248 mV and a diode load on the rectifier output compresses the top
+       of the law. The closure and three attempts are in doc/design_notes.rst; the bottom of the law is still
+       near square.
+     - hunt (hunt_margin at every corner, hunt_margin_mc_40 and _20 over 30 samples at tt), all listed as unmet
+       in signoff/pending with their figures.
    * - R3
      - From reset in the middle of the 20 dB range (tt), the gain went 40, 20 and 0 dB within 150 ns, with held
        305 mV above zb at the second step, and stepped back up 2.3 us later. 12 bits of the segment were lost.
      - blocks
-     - @R3_FIX@
-     - @R3_COVER@
+     - clr parks the charger gate on its own diode, the fold keeps its headroom in fast mode, and the first stage
+       fades out of fast mode before the fast charger and bleed drop. The fast-mode offset is 1.7 to 5.0 mV.
+     - acquire at -28.5 dBm from reset (one step at tt and ss_cold, a hunt at ff_hot that is listed), agcstep,
+       and the fast-mode pm_deg values of ota_loop.
    * - R4
      - After a burst near the top of the 0 dB range, a level near its bottom gave a 9.5 mV det step while held
        decayed from 80 mV over microseconds. 23 of 40 bits were right at every corner.
      - degrades
-     - @R4_FIX@
-     - @R4_COVER@
+     - The data-low release of R1 reacquires the hold at the same gain after a drop.
+     - drop_0db and drop_20db at every corner.
    * - R5
      - Offset at the slicer over 30 samples at tt spanned -0.488 to 0.348 of the -48 dBm step (mean -0.070), three
        times the limit. The rectifier output devices ran at L = 0.15 um in weak inversion, and the bench took the
        zero level 100 to 190 ns after power-up.
      - blocks
-     - @R5_FIX@
-     - @R5_COVER@
+     - The bench takes only settled levels. A mismatch budget by device puts 94 % of the detector's variance on
+       M12 and M13; resizing them made it worse, so the row is not closed.
+     - offset over 30 samples at tt, listed as unmet in signoff/pending.
    * - R6
      - zb carried about 7 mV of 480 MHz ripple during ones at -48 dBm (tt) and drooped after each burst, because the
        main detector's discharge current returned through ota_buf. mid and both taps ride on zb.
      - degrades
-     - @R6_FIX@
-     - @R6_COVER@
+     - Both detector discharge resistors return to vss, so the signal current stays off zb, and zb has 6.3 pF
+       behind about 1.4 kohm.
+     - prbs48 prints zb_pp_ratio (row zb_ripple, at most 0.05): 0.031 at tt, 0.011 at ss_cold, 0.091 at ff_hot,
+       the last listed as unmet.
    * - R7
      - No netlist had an estimated wire load, though the datasheet said the figures included them.
      - degrades
      - Plain capacitors named cw_* (SPICE levels) and Cw* (cells), marked as wire-load estimates, on every net
        between cells and on the long inner nets of the AGC stages and the bias cell. With them the -48 dBm step
        at tt fell from 132 to 110 mV and prbs48 still decodes 40 of 40 at tt.
-     - @R7_COVER@
+     - Every netlist that prbs48 builds (cells.spice of its run folder).
    * - R8
      - fall_hi40 was 13.43 ns at ss_cold against 12.5 ns, while ripple_lo at ff_hot was 0.119 of the 0.25 allowed.
      - blocks
-     - @R8_FIX@
-     - @R8_COVER@
+     - Shorter filter resistors in pkdet and the discharge return to vss.
+     - hi40 fall_ns at every corner: 8.75, 10.84 and 7.19 ns at tt, ss_cold and ff_hot, with ripple_lo at most
+       0.203 (ff_hot).
    * - R9
      - The below slicer did not switch with both inputs near 0.1 V at ff_hot, where zb is 0.09 V, so the gain could
        not step up there. The folded slicer that did switch broke the chain's operating point at ss_cold.
      - blocks
-     - @R9_FIX@
-     - @R9_COVER@
+     - The slicer pair's bodies go to vdd, so the pair stays saturated at 0.1 V common mode.
+     - slicer bench (slicer_delay_lo and slicer_delay_hi at most 3 ns, at 0.1 and 0.65 V common mode) at every
+       corner: at most 2.36 and 2.66 ns.

@@ -1,0 +1,238 @@
+Records
+=======
+
+These are the runs that are too long for CI or that check the design outside its corners. Each entry gives the
+command that made it, the commit of the design it ran on, and its result, failures included. Every figure here is
+from the schematic netlists with estimated wire loads. No layout exists yet, so nothing here is extracted.
+
+Long records
+------------
+
+The make targets ``record-long-prbs``, ``record-hunting``, ``record-tlo`` and ``record-one-step`` (all four are
+``make records``) run through ``records/records.toml``, which includes ``signoff/ook.toml``. None of them has been
+run on this design yet. The first three check the window, which is still narrower than the gain step (see
+``doc/design_notes.rst``), and their CPU time went to the chain runs below. The -8 to -30 dBm drop through a step
+up is the drop_step_up row of the drop bench, which CI runs at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Target
+     - What it runs
+     - Result
+   * - record-long-prbs
+     - ook_rx from reset through 400 bits (10 us) of prbs before the checked segment, -48 dBm, each corner
+     - not run
+   * - record-hunting
+     - hi40's upper trip at ss_cold, then ook_rx 0.5 dB above it for 10 us, counting gain changes
+     - not run
+   * - record-tlo
+     - the lower release at the 20 dB setting, then prbs 0.5 dB above it, 30 mismatch samples at tt
+     - not run
+   * - record-one-step
+     - ook_rx from reset at -30 dBm, 30 mismatch samples at tt, one gain change expected
+     - not run
+
+Crossings
+---------
+
+Each block's shortest bench ran once at four crossings of the specification's ranges, outside CI, through
+``records/crossings.toml`` (``make crossings``).
+
+.. list-table:: Crossing corners
+   :header-rows: 1
+
+   * - Name
+     - Process
+     - Supply (V)
+     - Temperature (C)
+     - Resistors and capacitors
+   * - ss_cold_hv
+     - ss
+     - 1.98
+     - 0
+     - high
+   * - ff_hot_lv
+     - ff
+     - 1.62
+     - 70
+     - low
+   * - ss_passive_low
+     - ss
+     - 1.62
+     - 0
+     - low
+   * - ff_passive_high
+     - ff
+     - 1.98
+     - 70
+     - high
+
+``make crossings`` runs agc_ac, det_law, ota_loop, agc_loop, startup, slicer and rect_loop at these four
+corners. It has not been run on this design yet.
+
+Chain runs at the corners
+-------------------------
+
+The figures below come from one ``signoff sim signoff/ook.toml`` run of every bench at its rows' corners with
+``--samples 0`` (so the rows with mismatch samples, offset and the two hunt_margin_mc rows, were not run there), on
+the schematic of the design that this file was committed with. The hunt bench's 20/0 dB search was stopped before
+it finished, so only the 40/20 dB pair has figures.
+
+.. list-table:: acquire from reset: bits right of 40, final code and extra gain changes
+   :header-rows: 1
+
+   * - Level (dBm)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - -48
+     - 40, code 0, 0 extra
+     - 40, code 0, 0 extra
+     - 40, code 0, 0 extra
+   * - -47
+     - 40, code 0, 0 extra
+     - 40, code 0, 0 extra
+     - 40, code 0, 0 extra
+   * - -42.2
+     - 40, code 0, 0 extra
+     - 40, code 0, 0 extra
+     - 40, code 0, 0 extra
+   * - -39.5
+     - 40, code 0, 0 extra
+     - 40, code 0, 0 extra
+     - 40, code 0, 0 extra
+   * - -37.4
+     - 39, code 0, 2 extra
+     - 40, code 0, 0 extra
+     - 40, code 0, 0 extra
+   * - -28.5
+     - 40, code 1, 0 extra
+     - 40, code 1, 0 extra
+     - 38, code 0, 2 extra
+   * - -19.5
+     - 36, code 2, 0 extra
+     - 40, code 1, 0 extra
+     - 40, code 1, 0 extra
+   * - -17.4
+     - 39, code 2, 0 extra
+     - 40, code 2, 0 extra
+     - 40, code 2, 0 extra
+   * - -14.2
+     - 39, code 1, 2 extra
+     - 40, code 2, 0 extra
+     - 40, code 2, 0 extra
+   * - -9
+     - 40, code 2, 0 extra
+     - 40, code 2, 0 extra
+     - 40, code 2, 0 extra
+   * - -8
+     - 40, code 2, 0 extra
+     - 40, code 2, 0 extra
+     - 40, code 2, 0 extra
+
+The misses are the window gap: -37.4 and -14.2 dBm at tt and -28.5 dBm at ff_hot step down and back up, and at
+-17.4 and -19.5 dBm at tt held settles 1.4 to 1.6 times the one level and the data slicer loses a few bits.
+
+.. list-table:: Other chain and block figures
+   :header-rows: 1
+
+   * - Figure (bench)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - bits right of 40 at -48 dBm (prbs48)
+     - 40
+     - 40
+     - 40
+   * - det step at -48 dBm, mV (prbs48)
+     - 78.0
+     - 61.1
+     - 51.1
+   * - zb peak-to-peak over the step (prbs48)
+     - 0.031
+     - 0.011
+     - 0.091
+   * - supply current, mA (prbs48)
+     - 3.67
+     - 2.89
+     - 4.88
+   * - bits to the final code after the -48 to -8 dBm step (agcstep)
+     - 11
+     - 17
+     - 11
+   * - bits right of 40 after the step (agcstep)
+     - 40
+     - 40
+     - 40
+   * - upper trip at 40 dB, dBm (hi40)
+     - -37.05
+     - -34.25
+     - -34.99
+   * - fall to 30 % of the step, ns (hi40)
+     - 8.75
+     - 10.84
+     - 7.19
+   * - lower release at 20 dB, dBm (ripple)
+     - -33.97
+     - -33.28
+     - -31.43
+   * - ripple over the step (ripple)
+     - 0.111
+     - 0.060
+     - 0.203
+   * - upper trip at 40 dB and lower release at 20 dB, dBm (hunt)
+     - -37.89, -34.00
+     - -35.52, -33.31
+     - -36.70, -31.46
+   * - hunt margin of the 40/20 dB pair, dB (hunt)
+     - -3.89
+     - -2.20
+     - -5.24
+   * - phase margin, deg: hold slow and fast at -48 dBm and T_lo, ota_buf (ota_loop)
+     - 77.3, 78.7, 76.4, 78.2, 75.7
+     - 73.7, 74.4, 76.9, 78.0, 82.9
+     - 78.4, 81.0, 77.6, 80.8, 71.0
+   * - rectifier bias loop phase margin, deg (rect_loop)
+     - 109.7
+     - 108.7
+     - 71.0
+   * - slicer delay at 10 mV overdrive, 0.1 and 0.65 V common mode, ns (slicer)
+     - 1.91, 2.14
+     - 2.26, 2.66
+     - 2.36, 1.78
+   * - bias start-up after the supply ramp, us (startup)
+     - 0.57
+     - 0.60
+     - 0.56
+   * - bits right of 40 at -54 dBm (prbs54, tt only)
+     - 40
+     - not run
+     - not run
+
+.. list-table:: drop: bits from the level change until 40 bits in a row decode right (the run's length when never)
+   :header-rows: 1
+
+   * - Case
+     - tt
+     - ss_cold
+     - ff_hot
+   * - -9 to -19.5 dBm, within the 0 dB setting (drop_0db)
+     - 23
+     - 10
+     - 80
+   * - -17.4 to -39.5 dBm (drop_20db); -17.4 dBm settles at the 0 dB setting
+     - 80
+     - 80
+     - 80
+   * - -8 to -30 dBm through a step up (drop_step_up)
+     - 160, no step up
+     - 160, no step up
+     - 160, no step up
+   * - -30 to -8 dBm through a step down (drop_step_down)
+     - 5
+     - 9
+     - 14
+
+The step up never comes because the data-low release keeps restarting clear and fast on the weak signal
+(``doc/design_notes.rst``, Release against the below timer).

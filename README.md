@@ -6,53 +6,67 @@ data at full swing, from one supply of 1.62 V to 1.98 V, at 0 to 70 C.
 
 ```
 rfin ──┬──[agc_stage1]──[agc_stage2]══[rect]══ rect ──[pkdet main]────── det ──┬──────────────[slicer]── data
- 50 Ω  │     lo1 │ dc loop   lo2 │ dc loop     ║                  R to zb      ├──[ota_hold]── held ──┐
+ 50 Ω  │     lo1 │ dc loop   lo2 │ dc loop     ║                  R to vss     ├──[ota_hold]── held ──┐
  term  │                                rect_idle ──[pkdet replica]── rep ──[ota_buf]── zb ───────────┤
        │                                                       mid = (held + zb) / 2 ─────────────────┘── slicer ref
        │    [bias] constant-gm core, start-up, mirrors   held vs tap_hi ──[slicer]── above
        │    iref 10 µA feeds the window ladder above zb  held vs tap_lo ──[slicer]── below
-       └── agc_ctrl (SystemVerilog, 40 MHz) reads above and below, drives lo1, lo2, clr, fast and gain[1:0]
+       └── agc_ctrl (SystemVerilog, 40 MHz) reads above, below and data, drives lo1, lo2, clr, fast and gain[1:0]
 ```
 
 The leaf cells are xschem schematics in `xschem/`. The levels above them are SPICE in `spice/` (`ook_core`,
 `ook_afe`, `ook_rx`). The controller is `rtl/agc_ctrl.sv`, which runs in ngspice through d_cosim and Icarus and
 drives the analog pins through kit buffer cells. The testbenches are plain ngspice decks in `benches/`, with their
-measurements in Tcl under `benches/post/` and `benches/lib/`. The datasheet is `doc/datasheet.rst`.
+measurements in Tcl under `benches/post/` and `benches/lib/`. The datasheet is `doc/datasheet.rst`. The design
+failures met so far and their fixes are in `doc/design_notes.rst`, the review findings in `doc/design_review.rst`,
+and the long records and crossing runs in `doc/records.rst`.
 
 ## Results
 
-The table is `spec/table.md` of the `signoff run signoff/ook.toml` that `.ci/run` made on a clean clone of
-commit 3cb4399. Every figure in it is from the schematic netlists (no layout exists yet), so the rows that ask for the
-extracted core are held to the schematic for now and their extracted form is on the pending list.
+The table comes from one `signoff sim signoff/ook.toml` run of every bench at its rows' corners with
+`--samples 0` on the schematic of this commit's design, so the rows with mismatch samples (offset and the two
+hunt-margin rows over 30 samples) were not run there; `signoff run` in CI runs them. Every figure is from the
+schematic netlists with estimated wire loads. No layout exists yet, so the rows that ask for the extracted core are
+held to the schematic for now and their extracted form is on the pending list. Rows marked (own) are the project's,
+in `signoff/ook.toml`; the others are the specification's, in the locked `signoff/ook.limits.toml`.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Bits decoded right of the 40-bit PRBS7 segment at -48 dBm, typical corner | at least 40 | 40 |  | tt | 40 | 40 | met on the schematic |
-| Bits decoded right of the 40-bit PRBS7 segment at -48 dBm, every corner, on transistors | at least 40 | 40 |  | tt | 40 | 40 | met on the schematic |
-| Bits decoded right of the 40-bit PRBS7 segment (runs of 7 ones and 6 zeros) at -48 dBm, core extracted | at least 40 | 40 |  | tt | 40 | 40 | met on the schematic |
-| Bits from a -48 to -8 dBm step until the AGC code is final, on transistors with the logic acting | at most 32 | 20 |  | ss_cold | 11 | 20 | met on the schematic |
-| Bits decoded right of the 40-bit segment after the AGC has settled at -8 dBm, logic acting | at least 40 | 40 |  | tt | 40 | 40 | met on the schematic |
-| Bits decoded right of the segment at the strongest input that the 40 dB setting accepts, on transistors | at least 40 | 40 |  | tt | 40 | 40 | met on the schematic |
-| Fall from the one level to within 30% of the zero level at that input, extracted | at most 12.5 | 13.434 | ns | ss_cold | 7.911 | 13.434 | missed on the schematic |
-| Carrier ripple over the step at the weakest amplitude that any gain setting passes, extracted | at most 0.25 | 0.1187 |  | ff_hot | 0.0724 | 0.1187 | met on the schematic |
-| Residual offset at the slicer over the -48 dBm step, referred to the detector output, mean and 3 sigma, after cancellation, untrimmed | at least -0.1666, at most 0.1666 | -0.48829 |  | tt, 3sigma of 30 samples | -0.48829 | 0.34809 | missed on the schematic |
-| Mean supply current over the -48 dBm segment, typical corner | at most 8 | 3.7851 | mA | tt | 3.7851 | 3.7851 | met on the schematic |
-| Largest difference of the detector step between the Verilog-A model and the transistors, -48 to -8 dBm | at most 1 |  | dB |  |  |  | not measured |
-| Phase margin of each OTA in its own loop (peak hold, zero-level buffer) | at least 60 | 73.983 | deg | ss_cold | 73.983 | 99.335 | met on the schematic |
-| Phase margin of each AGC stage's offset-cancelling DC loop, at every gain setting | at least 60 | 78.882 | deg | ss_cold | 78.882 | 180 | met on the schematic |
-| Time from the supply reaching 90 % to every bias branch within 5 % of its final current, after a 10 us supply ramp | at most 2 | 0.59817 | us | ss_cold | 0.56091 | 0.59817 | met on the schematic |
-| Failures of the controller's self-checking bench around the chain's model | at most 0 |  |  |  |  |  | not measured |
-| Controller outputs unknown after reset, in Icarus | at most 0 |  |  |  |  |  | not measured |
-| Routing violations after the kit's stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
-| On-chip-variation derate applied in the flow's slow and fast timing | at least 5 |  | % |  |  |  | not measured |
-| Worst setup or hold slack at the slow corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst setup or hold slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Bits decoded right of the segment at -54 dBm, typical corner, extracted | at least 40 | 40 |  | tt | 40 | 40 | met on the schematic (stretch) |
-| Sensitivity estimated from .noise (an estimate, not a simulation of errors) | at most -54 |  | dBm |  |  |  | not measured (stretch) |
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| main_tt: bits right of the -48 dBm segment, typical corner | at least 40 | 40 | | | met on the schematic |
+| main: the same at every corner | at least 40 | 40 | 40 | 40 | met on the schematic |
+| ber_m48: the same with the core extracted | at least 40 | 40 | 40 | 40 | met on the schematic, extraction pending |
+| agc_settle: bits from a -48 to -8 dBm step to the final code | at most 32 | 11 | 17 | 11 | met on the schematic |
+| agc_after_step: bits right of the segment after that step | at least 40 | 40 | 40 | 40 | met on the schematic |
+| ber_hi40: bits right at the 40 dB setting's strongest input | at least 40 | 40 | 40 | 40 | met on the schematic |
+| fall_hi40: fall to 30 % of the step there (ns) | at most 12.5 | 8.75 | 10.84 | 7.19 | met on the schematic, extraction pending |
+| ripple_lo: ripple over the step at the weakest input | at most 0.25 | 0.111 | 0.060 | 0.203 | met on the schematic, extraction pending |
+| offset: residual offset over the -48 dBm step, 3 sigma of 30 samples | -0.1666 to 0.1666 | not run here | | | pending |
+| supply: mean supply current (mA) | at most 8 | 3.67 | | | met on the schematic |
+| model_step: model against transistors (dB) | at most 1 | | | | not built |
+| ota_pm: each OTA in its own loop (deg) | at least 60 | 75.7 | 73.7 | 71.0 | met on the schematic |
+| agc_loop_pm: each AGC offset loop (deg) | at least 60 | 79.2 | 78.8 | 81.3 | met on the schematic |
+| startup: bias start-up after the supply ramp (us) | at most 2 | 0.57 | 0.60 | 0.56 | met on the schematic |
+| logic_bench, logic_reset, flow_route, flow_derate, slack_slow, slack_fast | | | | | not built |
+| sens_m54 (stretch): bits right at -54 dBm | at least 40 | 40 | | | met on the schematic |
+| sens_estimate (stretch): sensitivity from .noise | at most -54 dBm | | | | not built |
+| acquire_bits (own): bits right 64 bits after reset, 11 levels | at least 40 | 36 to 40 | 40 | 38 to 40 | missed at 4 levels at tt and 1 at ff_hot |
+| acquire_code_holds (own): code holds through that segment | 1 | 0 or 1 | 1 | 0 or 1 | missed at 2 levels at tt and 1 at ff_hot |
+| acquire_extra_changes (own): gain changes less the final code | at most 0 | 0 to 2 | 0 | 0 to 2 | missed at 2 levels at tt and 1 at ff_hot |
+| drop_0db (own): bits from a drop within the 0 dB setting to 40 right bits | at most 32 | 23 | 10 | 80 | missed at ff_hot |
+| drop_20db (own): the same for the drop from -17.4 to -39.5 dBm | at most 32 | 80 | 80 | 80 | missed (-17.4 dBm settles at 0 dB) |
+| drop_step_up (own): from a -8 to -30 dBm drop through one step up | at most 128 | 160 | 160 | 160 | missed (no step up) |
+| drop_step_down (own): from a -30 to -8 dBm rise through one step down | at most 32 | 5 | 9 | 14 | met on the schematic |
+| zb_ripple (own): zb peak-to-peak over the -48 dBm step | at most 0.05 | 0.031 | 0.011 | 0.091 | missed at ff_hot |
+| hunt_margin (own): upper trip less the next setting's lower release (dB) | at least 2 | -3.89 | -2.20 | -5.24 | missed (40/20 dB pair) |
+| hunt_margin_mc_40, hunt_margin_mc_20 (own): 3 sigma over 30 samples (dB) | at least 0 | not run here | | | pending |
+| slicer_delay_lo, slicer_delay_hi (own): at 0.1 and 0.65 V common mode (ns) | at most 3 | 1.91, 2.14 | 2.26, 2.66 | 2.36, 1.78 | met on the schematic |
+| slicer_supply (own): one slicer with its bias (uA) | at most 150 | 101 | 76 | 140 | met on the schematic |
+| rect_loop_pm (own): rectifier bias loop (deg) | at least 60 | 109.7 | 108.7 | 71.0 | met on the schematic |
 
-What is not met or not built stands in `signoff/pending`, which every run prints. The main gaps are the core
-layout and everything extracted, the detector model, the controller's bench and flow, the planted faults, the
-offset over mismatch, the fall at ss_cold, and an AGC window narrower than the gain step.
+What is not met or not built stands in `signoff/pending`, which every run prints. The main gaps are an AGC window
+that is still narrower than the 20 dB gain step (so levels in the gap hunt, and a drop can land outside a
+setting), the offset over mismatch, zb's ripple at ff_hot, the core layout and everything extracted, the detector
+model, and the controller's bench and flow. `doc/records.rst` holds the per-level figures and the long records.
 
 ![the -48 dBm link at tt](doc/prbs48_tt.png)
 
@@ -66,8 +80,9 @@ Two commands do all the set-up on a fresh machine with the EDA tools of this pro
     make demo    # the -48 dBm link at typical, plotted to build/demo/prbs48.png
     make test    # the measurement tests, then the sign-off of every configuration in signoff/
 
-A whole `.ci/run` on a clean clone took 529 s of `make test` (8 min 52 s in all, with the package install) on
-this machine's 8 cores; the sign-off run alone takes about 8 minutes.
+The sign-off run has grown with the acquisition, drop and hunt-margin benches. The `signoff sim` run of the table
+above (no mismatch samples) took about 58 minutes on this machine's 8 cores, while other runs shared them, and the mismatch rows add about
+250 CPU-minutes more. `make records` and `make crossings` run the long records and the crossing corners outside CI.
 
 `make test` needs `signoff`, the sign-off command installed on the machine, besides ngspice 45, xschem, Icarus
 Verilog, tclsh and gnuplot (`.ci/run` installs gnuplot from Debian's packages). Only a last line of
