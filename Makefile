@@ -7,7 +7,7 @@ STIMULI := $(addprefix build/stim/,prbs48.spice prbs54.spice agcstep.spice unit_
 DEMO := build/signoff/ook.sim.prbs48/spec/prbs48/tt
 
 .PHONY: all netlists rtl stimuli demo plots test test-measure signoff clean records record-long-prbs record-hunting \
-	record-tlo record-one-step crossings
+	record-tlo record-one-step record-hunt-mc crossings
 .DELETE_ON_ERROR:
 
 all: netlists rtl stimuli
@@ -56,7 +56,7 @@ signoff: all
 test: all test-measure signoff
 
 # long records and crossings, outside ci; doc/records.rst keeps their results
-records: record-long-prbs record-hunting record-tlo record-one-step
+records: record-long-prbs record-hunting record-tlo record-one-step record-hunt-mc
 
 record-long-prbs: all
 	signoff sim records/records.toml long_prbs --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/records/long_prbs
@@ -66,6 +66,9 @@ record-hunting: all
 
 record-tlo: all
 	signoff sim records/records.toml tlo_prbs --corner tt --samples 30 --out build/records/tlo
+
+record-hunt-mc: all
+	signoff sim records/records.toml hunt --corner tt --samples 30 --out build/records/hunt_mc
 
 record-one-step: all
 	signoff sim records/records.toml acquire --corner tt --samples 30 --at level_dbm=-30 --out build/records/one_step

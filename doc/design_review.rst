@@ -209,8 +209,8 @@ Each finding has its failing case, and the bench or recorded run that covers it.
      - Not closed. The upper tap is lowered to 248 mV and a diode load on the rectifier output compresses the top
        of the law. The closure and three attempts are in doc/design_notes.rst; the bottom of the law is still
        near square.
-     - hunt (hunt_margin at every corner, hunt_margin_mc_40 and _20 over 30 samples at tt), all listed as unmet
-       in signoff/pending with their figures.
+     - hunt (hunt_margin at every corner, listed as unmet in signoff/pending with its figures), and the same
+       margins over 30 samples at tt in records/records.toml (make record-hunt-mc), not run yet.
    * - R3
      - From reset in the middle of the 20 dB range (tt), the gain went 40, 20 and 0 dB within 150 ns, with held
        305 mV above zb at the second step, and stepped back up 2.3 us later. 12 bits of the segment were lost.

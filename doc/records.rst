@@ -8,8 +8,8 @@ from the schematic netlists with estimated wire loads. No layout exists yet, so 
 Long records
 ------------
 
-The make targets ``record-long-prbs``, ``record-hunting``, ``record-tlo`` and ``record-one-step`` (all four are
-``make records``) run through ``records/records.toml``, which includes ``signoff/ook.toml``. None of them has been
+The make targets ``record-long-prbs``, ``record-hunting``, ``record-tlo``, ``record-one-step`` and ``record-hunt-mc``
+(all five are ``make records``) run through ``records/records.toml``, which includes ``signoff/ook.toml``. None of them has been
 run on this design yet. The first three check the window, which is still narrower than the gain step (see
 ``doc/design_notes.rst``), and their CPU time went to the chain runs below. The -8 to -30 dBm drop through a step
 up is the drop_step_up row of the drop bench, which CI runs at every corner.
@@ -31,6 +31,10 @@ up is the drop_step_up row of the drop bench, which CI runs at every corner.
      - not run
    * - record-one-step
      - ook_rx from reset at -30 dBm, 30 mismatch samples at tt, one gain change expected
+     - not run
+   * - record-hunt-mc
+     - the hunt bench over 30 mismatch samples at tt, rows hunt_margin_mc_40 and hunt_margin_mc_20 (3 sigma
+       above 0 dB); about two and a half hours of CPU, so it runs outside CI
      - not run
 
 Crossings
@@ -75,7 +79,7 @@ Chain runs at the corners
 -------------------------
 
 The figures below come from one ``signoff sim signoff/ook.toml`` run of every bench at its rows' corners with
-``--samples 0`` (so the rows with mismatch samples, offset and the two hunt_margin_mc rows, were not run there), on
+``--samples 0`` (so the offset row's mismatch samples were not run there), on
 the schematic of the design that this file was committed with. The hunt bench's 20/0 dB search was stopped before
 it finished, so only the 40/20 dB pair has figures.
 

@@ -24,8 +24,8 @@ and the long records and crossing runs in `doc/records.rst`.
 ## Results
 
 The table comes from one `signoff sim signoff/ook.toml` run of every bench at its rows' corners with
-`--samples 0` on the schematic of this commit's design, so the rows with mismatch samples (offset and the two
-hunt-margin rows over 30 samples) were not run there; `signoff run` in CI runs them. Every figure is from the
+`--samples 0` on the schematic of this commit's design, so the offset row over 30 mismatch samples was not run
+there; `signoff run` in CI runs it. Every figure is from the
 schematic netlists with estimated wire loads. No layout exists yet, so the rows that ask for the extracted core are
 held to the schematic for now and their extracted form is on the pending list. Rows marked (own) are the project's,
 in `signoff/ook.toml`; the others are the specification's, in the locked `signoff/ook.limits.toml`.
@@ -58,7 +58,7 @@ in `signoff/ook.toml`; the others are the specification's, in the locked `signof
 | drop_step_down (own): from a -30 to -8 dBm rise through one step down | at most 32 | 5 | 9 | 14 | met on the schematic |
 | zb_ripple (own): zb peak-to-peak over the -48 dBm step | at most 0.05 | 0.031 | 0.011 | 0.091 | missed at ff_hot |
 | hunt_margin (own): upper trip less the next setting's lower release (dB) | at least 2 | -3.89 | -2.20 | -5.24 | missed (40/20 dB pair) |
-| hunt_margin_mc_40, hunt_margin_mc_20 (own): 3 sigma over 30 samples (dB) | at least 0 | not run here | | | pending |
+| hunt_margin_mc_40, hunt_margin_mc_20 (records): 3 sigma over 30 samples (dB) | at least 0 | not run | | | `make record-hunt-mc`, outside CI for its run time |
 | slicer_delay_lo, slicer_delay_hi (own): at 0.1 and 0.65 V common mode (ns) | at most 3 | 1.91, 2.14 | 2.26, 2.66 | 2.36, 1.78 | met on the schematic |
 | slicer_supply (own): one slicer with its bias (uA) | at most 150 | 101 | 76 | 140 | met on the schematic |
 | rect_loop_pm (own): rectifier bias loop (deg) | at least 60 | 109.7 | 108.7 | 71.0 | met on the schematic |
@@ -81,8 +81,8 @@ Two commands do all the set-up on a fresh machine with the EDA tools of this pro
     make test    # the measurement tests, then the sign-off of every configuration in signoff/
 
 The sign-off run has grown with the acquisition, drop and hunt-margin benches. The `signoff sim` run of the table
-above (no mismatch samples) took about 58 minutes on this machine's 8 cores, while other runs shared them, and the mismatch rows add about
-250 CPU-minutes more. `make records` and `make crossings` run the long records and the crossing corners outside CI.
+above (no mismatch samples) took about 58 minutes on this machine's 8 cores, while other runs shared them, and the offset row's 30
+mismatch samples add about 2 CPU-hours more. `make records` and `make crossings` run the long records and the crossing corners outside CI.
 
 `make test` needs `signoff`, the sign-off command installed on the machine, besides ngspice 45, xschem, Icarus
 Verilog, tclsh and gnuplot (`.ci/run` installs gnuplot from Debian's packages). Only a last line of
