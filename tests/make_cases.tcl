@@ -3,16 +3,8 @@
 # usage: tclsh tests/make_cases.tcl
 
 source [file join [file dirname [info script]] .. benches lib ook.tcl]
+source [file join [file dirname [info script]] case_writer.tcl]
 set cases [file join [file dirname [info script]] cases]
-
-proc write_case {path header rows} {
-    set handle [open $path w]
-    puts $handle $header
-    foreach row $rows {
-        puts $handle $row
-    }
-    close $handle
-}
 
 # data output of a perfect link: the segment after the preamble, delayed by 4 ns, 0.2 ns edges
 proc data_rows {bits delay_s vdd} {

@@ -3,6 +3,7 @@
 # usage: tclsh tests/make_zb_cases.tcl
 
 source [file join [file dirname [info script]] .. benches lib ook.tcl]
+source [file join [file dirname [info script]] case_writer.tcl]
 set cases [file join [file dirname [info script]] cases]
 
 # The link decodes every bit, det sits 100 mV above zb during ones, and zb is 0.1 V with a 1 mV bump at 800 ns
@@ -34,15 +35,6 @@ proc zb_rows {step bump dip} {
         lappend rows [format "%.6e %.4f %.6f %.6f" $t [expr {1.8 * $sampled}] $det $zb]
     }
     return $rows
-}
-
-proc write_case {path header rows} {
-    set handle [open $path w]
-    puts $handle $header
-    foreach row $rows {
-        puts $handle $row
-    }
-    close $handle
 }
 
 set header "time v(data) v(xrx.xafe.det) v(xrx.xafe.zb)"
