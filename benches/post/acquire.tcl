@@ -35,13 +35,12 @@ set codes [ook::codes $times $gain1 $gain0 $sample_times $threshold]
 set final_code [lindex $codes end]
 set changes [ook::code_changes $codes]
 
-set segment_times {}
-foreach t $sample_times {
+set segment_codes {}
+foreach t $sample_times code $codes {
     if {$t >= $segment_s} {
-        lappend segment_times $t
+        lappend segment_codes $code
     }
 }
-set segment_codes [ook::codes $times $gain1 $gain0 $segment_times $threshold]
 set code_holds [expr {[lsort -unique $segment_codes] eq $final_code ? 1 : 0}]
 
 set bits [ook::sample_bits $times [ook::column $table v(data)] $segment_s $ook::segment_bits $latency_s $threshold]
