@@ -62,8 +62,9 @@ module agc_ctrl #(
 
     // data low for longer than any run of zeros of the line code means held sits above the one level, so
     // the hold is cleared and acquired again at the same gain; one release per return of data, so that
-    // silence cannot restart the sequence and below can still persist
-    assign reacquire = !step_down && !step_up && phase == TRACK && release_armed
+    // silence cannot restart the sequence. While below is asserted held already lies under the lower tap,
+    // so the release stays off and below can persist to its step up
+    assign reacquire = !step_down && !step_up && phase == TRACK && release_armed && !below_sync[1]
                        && low_count == 4'(RELEASE_CLOCKS - 1);
 
     // every gain change and every release restarts the clear and acquisition sequence
