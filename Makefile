@@ -6,11 +6,11 @@ STIMULI := $(addprefix build/stim/,prbs48.spice prbs54.spice agcstep.spice unit_
 	long_prbs.spice)
 DEMO := build/signoff/ook.sim.prbs48/spec/prbs48/tt
 
-.PHONY: all netlists rtl stimuli demo plots test test-measure signoff clean records record-long-prbs record-hunting \
+.PHONY: all netlists lvs rtl stimuli demo plots test test-measure signoff clean records record-long-prbs record-hunting \
 	record-tlo record-one-step record-hunt-mc crossings
 .DELETE_ON_ERROR:
 
-all: netlists rtl stimuli
+all: netlists rtl stimuli lvs
 
 netlists: $(NETLISTS)
 
@@ -20,6 +20,13 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 		-o build/xschem -N $*.spice $<
 	grep -q '^\.subckt $* ' $@
+
+# ook_core with its leaf cells as one netlist for LVS and the core bench
+CORE_CELLS := rect pkdet ota_hold ota_buf
+lvs: build/lvs/ook_core.spice
+
+build/lvs/ook_core.spice: spice/ook_core.spice $(CORE_CELLS:%=build/xschem/%.spice) tools/lvs_netlist.tcl
+	tclsh tools/lvs_netlist.tcl $@ spice/ook_core.spice $(CORE_CELLS:%=build/xschem/%.spice)
 
 rtl: build/rtl/agc_ctrl.vvp
 

@@ -243,6 +243,16 @@ Lower tap below six sigma
    A lower tap of 27.5 mV lay below six sigma of the detector's own 5.9 mV and brought the hold's early release to
    tt (-44.4 dBm, ripple 0.23). The lower tap is back at 35.5 mV.
 
+Release against the below timer
+   After a -8 to -30 dBm drop the 0 dB setting leaves a det step near 1 mV. Data went high now and then on it,
+   which re-armed the data-low release, and each release restarted clear and fast (every 0.78 us at tt), so below
+   never persisted for its 80 clocks of tracking and the gain never stepped up (drop_step_up 160 at every corner).
+   While below is asserted held already lies under the lower tap, so agc_ctrl now keeps the release off then.
+   drop_step_up became 105, 105 and 51 bits at tt, ss_cold and ff_hot (drop bench, commit 44fdb0d). The same
+   change turned drop_0db at tt from 23 to 80 bits: -19.5 dBm lies under the 0 dB setting's lower release
+   (-12.2 dBm at tt), and the earlier 23 bits came from releases that kept the hold at a det step under the lower
+   tap, not from the window.
+
 Budgets
 -------
 
@@ -327,13 +337,3 @@ Clock budget of the -48 to -8 dBm step
         - 11.3
 
    The code is final after 12 bits at tt and 21 at ss_cold, against 32.
-
-Open failures
--------------
-
-Release against the below timer
-   After a -8 to -30 dBm drop the 0 dB setting leaves a det step near 1 mV. Data goes high now and then on it,
-   which re-arms the data-low release, and each release restarts clear and fast (every 0.78 us at tt), so below
-   never persists for its 80 clocks of tracking and the gain never steps up (drop_step_up). The release has no
-   purpose while below is asserted, because held then lies under the lower tap, so it must stay off then. This is
-   not yet changed in agc_ctrl.

@@ -9,10 +9,9 @@ Long records
 ------------
 
 The make targets ``record-long-prbs``, ``record-hunting``, ``record-tlo``, ``record-one-step`` and ``record-hunt-mc``
-(all five are ``make records``) run through ``records/records.toml``, which includes ``signoff/ook.toml``. None of them has been
-run on this design yet. The first three check the window, which is still narrower than the gain step (see
-``doc/design_notes.rst``), and their CPU time went to the chain runs below. The -8 to -30 dBm drop through a step
-up is the drop_step_up row of the drop bench, which CI runs at every corner.
+(all five are ``make records``) run through ``records/records.toml``, which includes ``signoff/ook.toml``. They ran
+on commit 44fdb0d from a separate checkout, each with the target's command and two cores (``-j 2``). The -8 to
+-30 dBm drop through a step up is the drop_step_up row of the drop bench, which CI runs at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -22,7 +21,7 @@ up is the drop_step_up row of the drop bench, which CI runs at every corner.
      - Result
    * - record-long-prbs
      - ook_rx from reset through 400 bits (10 us) of prbs before the checked segment, -48 dBm, each corner
-     - not run
+     - passed: 40 of 40 bits at tt, ss_cold and ff_hot, code 0 held, no gain change
    * - record-hunting
      - hi40's upper trip at ss_cold, then ook_rx 0.5 dB above it for 10 us, counting gain changes
      - not run
@@ -73,7 +72,73 @@ Each block's shortest bench ran once at four crossings of the specification's ra
      - high
 
 ``make crossings`` runs agc_ac, det_law, ota_loop, agc_loop, startup, slicer and rect_loop at these four
-corners. It has not been run on this design yet.
+corners. The table is from ``signoff sim records/crossings.toml agc_ac det_law ota_loop agc_loop startup slicer
+rect_loop --corner ss_cold_hv,ff_hot_lv,ss_passive_low,ff_passive_high --samples 0 -j 2 --out
+build/records/crossings`` (the target's command with two cores) on commit 44fdb0d, schematic. Every row that these
+benches carry was met at every crossing. agc_ac and det_law carry no row and are listed for their figures.
+
+.. list-table:: Crossings, schematic, commit 44fdb0d
+   :header-rows: 1
+
+   * - Figure (bench)
+     - ss_cold_hv
+     - ff_hot_lv
+     - ss_passive_low
+     - ff_passive_high
+   * - phase margin, lowest of the hold (slow and fast) and ota_buf, deg (ota_loop, ota_pm at least 60)
+     - 73.6
+     - 72.7
+     - 76.4
+     - 75.4
+   * - hold offset slow at -48 dBm, fast at -48 dBm, mV (ota_loop)
+     - -0.99, 2.03
+     - -2.00, 1.80
+     - -1.16, 3.38
+     - -1.76, 1.99
+   * - AGC offset loops, lowest phase margin, deg (agc_loop, agc_loop_pm at least 60)
+     - 77.6
+     - 81.8
+     - 79.0
+     - 80.8
+   * - bias start-up after the supply ramp, us (startup, at most 2)
+     - 0.57
+     - 0.57
+     - 0.60
+     - 0.56
+   * - slicer delay at 0.1 and 0.65 V common mode, ns (slicer, at most 3)
+     - 2.08, 2.38
+     - 2.44, 1.89
+     - 1.80, 2.12
+     - 2.89, 2.24
+   * - slicer supply, uA (slicer, at most 150)
+     - 87.7
+     - 122.3
+     - 103.9
+     - 101.4
+   * - rectifier bias loop phase margin, deg (rect_loop, at least 60)
+     - 104.9
+     - 92.2
+     - 112.0
+     - 78.9
+   * - gain steps of stage 1 and stage 2, dB (agc_ac)
+     - 21.3, 20.9
+     - 16.6, 16.7
+     - 18.1, 18.6
+     - 20.7, 20.6
+   * - chain gain at 40 dB and 0 dB, dB (agc_ac)
+     - 36.3, -5.9
+     - 33.1, -0.3
+     - 34.2, -2.5
+     - 34.8, -6.6
+   * - zb at rest, V (det_law)
+     - 0.068
+     - 0.050
+     - 0.041
+     - 0.082
+
+The gain step falls to 16.6 dB at ff_hot_lv, where the stages' high gain drops with the low supply and the low
+setting's loss shrinks. The slicer's delay at the low common mode comes closest to its bound at ff_passive_high
+(2.89 ns of 3).
 
 Chain runs at the corners
 -------------------------
@@ -222,21 +287,27 @@ The misses are the window gap: -37.4 and -14.2 dBm at tt and -28.5 dBm at ff_hot
      - ss_cold
      - ff_hot
    * - -9 to -19.5 dBm, within the 0 dB setting (drop_0db)
-     - 23
+     - 80, steps up
      - 10
-     - 80
+     - 80, steps up
    * - -17.4 to -39.5 dBm (drop_20db); -17.4 dBm settles at the 0 dB setting
      - 80
      - 80
      - 80
    * - -8 to -30 dBm through a step up (drop_step_up)
-     - 160, no step up
-     - 160, no step up
-     - 160, no step up
+     - 105
+     - 105
+     - 51
    * - -30 to -8 dBm through a step down (drop_step_down)
      - 5
      - 9
      - 14
 
-The step up never comes because the data-low release keeps restarting clear and fast on the weak signal
-(``doc/design_notes.rst``, Release against the below timer).
+The drop rows are from ``signoff sim signoff/ook.toml drop --corner tt --samples 0 -j 4`` and the same at
+ss_cold and ff_hot, on commit 44fdb0d, where the data-low release stays off while below is asserted. Before that
+change drop_step_up gave 160 (no step up) at every corner and drop_0db gave 23, 10 and 80. At -19.5 dBm the 0 dB
+setting's det step lies under its lower tap at tt and ff_hot, so below now persists and the gain steps up.
+
+The 20/0 dB pair of the hunt bench (``signoff sim signoff/ook.toml hunt --corner tt --samples 0 -j 1``, commit
+44fdb0d) gave an upper trip of -19.28 dBm at the 20 dB setting and a lower release of -12.22 dBm at the 0 dB
+setting, a hunt margin of -7.06 dB. Its 40/20 dB pair in the same run gave -3.89 dB, as before.

@@ -11,7 +11,7 @@ xs1 vdd vss rfin rfin_n o1p o1n lo1 ib_agc1 agc_stage1
 xs2 vdd vss o1p o1n o2p o2n lo2 ib_agc2 agc_stage2
 
 * detector core
-xcore vdd vss o2p o2n clr fast data iw det held mid zb tap_lo tap_hi
+xcore vdd vss o2p o2n clr fast data det held mid zb tap_lo tap_hi
 + ib_rect ib_det ib_rep ib_hold ib_buf ook_core
 
 * data and window slicers
@@ -19,7 +19,7 @@ xsd vdd vss det mid data ib_sd slicer
 xsh vdd vss held tap_hi above ib_sh slicer
 xsl vdd vss tap_lo held below ib_sl slicer
 
-xbias vdd vss iref iw ib_agc1 ib_agc2 ib_rect ib_det ib_rep ib_hold ib_buf ib_sd ib_sh ib_sl bias
+xbias vdd vss iref tap_hi ib_agc1 ib_agc2 ib_rect ib_det ib_rep ib_hold ib_buf ib_sd ib_sh ib_sl bias
 
 * wire-load estimates (plain capacitors) for the routing between the cells of this level
 cw_rfin rfin vss 20f
@@ -42,7 +42,7 @@ cw_lo2 lo2 vss 20f
 cw_clr clr vss 10f
 cw_fast fast vss 10f
 cw_iref iref vss 20f
-cw_iw iw vss 20f
+cw_iw tap_hi vss 20f
 cw_ib_agc1 ib_agc1 vss 20f
 cw_ib_agc2 ib_agc2 vss 20f
 cw_ib_rect ib_rect vss 20f

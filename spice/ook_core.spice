@@ -1,6 +1,6 @@
 * ook_core: rectifier, main and replica detectors, hold and zero-level loops, threshold divider, window ladder
 
-.subckt ook_core vdd vss inp inn clr fast gate iw det held mid zb tap_lo tap_hi
+.subckt ook_core vdd vss inp inn clr fast gate det held mid zb tap_lo tap_hi
 + ib_rect ib_det ib_rep ib_hold ib_buf
 
 * rectifier and detectors; both discharge resistors return to vss, so the main detector's signal current
@@ -40,10 +40,9 @@ xmmidf mid bleed_on bleed_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.2
 xmclrm mid clr zb vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 + sa=0 sb=0 sd=0
 
-* window ladder, iw runs down from tap_hi to zb; taps 35.5 and 248 mV above zb at tt (10 uA)
+* window ladder, the bias cell's iw runs into tap_hi and down to zb; taps 35.5 and 248 mV above zb at tt (10 uA)
 xrlad1 tap_hi tap_lo vss sky130_fd_pr__res_high_po_0p35 l=20.4 mult=1 m=1
 xrlad2 tap_lo zb vss sky130_fd_pr__res_high_po_0p35 l=2.6 mult=1 m=1
-vwin iw tap_hi 0
 
 * zb decoupling, 6.3 pF behind about 1.4 kohm, which keeps ota_buf's phase margin above 70 deg
 xczb zb_dec vss sky130_fd_pr__cap_mim_m3_1 w=56 l=56 m=1

@@ -48,3 +48,33 @@ for {set i 0} {$i <= 2000} {incr i} {
     lappend rows [format "%.6e %.6f" $t $v]
 }
 write_case [file join $cases ripple_20pct.txt] "time v(det)" $rows
+
+# a perfect link whose det falls from 0.3 V to 0.1 V with an 8 ns time constant once the opening run of seven
+# ones ends, with the chain's column names and with the core's
+proc link_fall_rows {} {
+    set period [expr {$ook::bit_ns * 1e-9}]
+    set start [expr {$ook::carrier_start_s + $ook::preamble_bits * $period}]
+    set off [expr {$start + 7 * $period}]
+    set bits [ook::segment]
+    set rows {}
+    for {set i 0} {$i <= 1800} {incr i} {
+        set t [expr {$i * 1e-9}]
+        if {$t >= $off && $t < $off + 100e-9} {
+            continue
+        }
+        lappend rows $t
+    }
+    for {set i 0} {$i < 2000} {incr i} {
+        lappend rows [expr {$off + $i * 0.05e-9}]
+    }
+    set out {}
+    foreach t [lsort -real $rows] {
+        set index [expr {int(floor(($t - $start - 4e-9) / $period))}]
+        set bit [expr {$index >= 0 && $index < [llength $bits] ? [lindex $bits $index] : 0}]
+        set det [expr {$t < $off ? 0.3 : 0.1 + 0.2 * exp(-($t - $off) / 8e-9)}]
+        lappend out [format "%.6e %.4f %.6f %.6f" $t [expr {1.8 * $bit}] $det 0.1]
+    }
+    return $out
+}
+write_case [file join $cases link_fall_core.txt] "time v(data) v(det) v(zb)" [link_fall_rows]
+write_case [file join $cases link_fall_chain.txt] "time v(data) v(xafe.det) v(xafe.zb)" [link_fall_rows]

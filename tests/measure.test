@@ -69,6 +69,23 @@ test bits-vdd {the threshold needs the corner's supply} -body {
     exec tclsh [file join $root benches post prbs.tcl] [case data_good.txt]
 } -returnCodes error -match glob -result "*SIGNOFF_VDD*"
 
+# the hi40 and core post: bits and fall after the opening run of ones, from the chain's or the core's nodes
+test post-fall-chain {the chain's columns give all bits and 8 ns times ln(1/0.3)} {
+    set text [post hi40.tcl [case link_fall_chain.txt]]
+    regexp {correct_bits = (\d+)} $text -> count
+    regexp {fall_ns = ([0-9.]+)} $text -> fall
+    list $count [expr {abs($fall - 8 * log(1 / 0.3)) < 0.1}]
+} {40 1}
+test post-fall-core {the core's own nodes give the same} {
+    set text [post hi40.tcl [case link_fall_core.txt] top]
+    regexp {correct_bits = (\d+)} $text -> count
+    regexp {fall_ns = ([0-9.]+)} $text -> fall
+    list $count [expr {abs($fall - 8 * log(1 / 0.3)) < 0.1}]
+} {40 1}
+test post-fall-names {the chain's names on the core's waveform fail} -body {
+    post hi40.tcl [case link_fall_core.txt]
+} -returnCodes error -match glob -result "*no column v(xafe.det)*"
+
 # fall and ripple
 test fall-8ns {an 8 ns exponential falls to 30 percent in 8 ns times ln(1/0.3)} {
     set table [ook::read_table [case fall_8ns.txt]]

@@ -1,16 +1,20 @@
 # bits of the segment at the strongest 40 dB input, and the detector's fall after the run of seven ones
 #
-# usage: tclsh benches/post/hi40.tcl WAVEFORM
+# usage: tclsh benches/post/hi40.tcl WAVEFORM ?INSTANCE?
+# INSTANCE holds det and zb (xafe in the chain benches, top for the core bench's own nodes)
 
 source [file join [file dirname [info script]] .. lib ook.tcl]
 
 # same latency as the prbs benches
 set latency_s 6e-9
 
+set instance [expr {[llength $argv] > 1 ? [lindex $argv 1] : "xafe"}]
+set prefix [expr {$instance eq "top" ? "" : "$instance."}]
+
 set table [ook::read_table [ook::run_file [lindex $argv 0]]]
 set times [ook::column $table time]
-set det [ook::column $table v(xafe.det)]
-set zb [ook::column $table v(xafe.zb)]
+set det [ook::column $table v(${prefix}det)]
+set zb [ook::column $table v(${prefix}zb)]
 set period [expr {$ook::bit_ns * 1e-9}]
 set start [expr {$ook::carrier_start_s + $ook::preamble_bits * $period}]
 
