@@ -248,8 +248,8 @@ tap (slope 1.4 to 1.9), which no choice of taps can close; ``doc/design_notes.rs
 The offset row over 30 mismatch samples has no settled figure yet. The detector's own budget is 5.9 mV sigma
 between main and replica, of which the rectifier's output devices carry about 94 %.
 
-zb's peak-to-peak during the -48 dBm segment is 0.031 of the step at tt and 0.011 at ss_cold, and 0.091 at
-ff_hot against the 0.05 allowed.
+zb's peak-to-peak during the -48 dBm segment is 0.0018, 0.0007 and 0.0082 of the step at tt, ss_cold and ff_hot
+against the 0.05 allowed (prbs48 at each corner on the schematic, with the rectifier's 100 um R9).
 
 .. image:: prbs48_tt.png
 

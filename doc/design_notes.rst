@@ -208,6 +208,47 @@ zb decoupling against the buffer's phase margin
    capacitor's size no longer mattered much (zb peak-to-peak of 0.031 of the step at tt with 6.3 pF behind the
    resistor, 0.032 with a bare 1.6 pF).
 
+zb moved by the carrier on the rectifier's gate line
+   At ff_hot zb's peak-to-peak over the -48 dBm segment was 0.091 of the 51.1 mV step (prbs48, schematic). A
+   copy of that run with a 0 V source in every branch into zb split it up. The ladder current moved by 48 nA,
+   the divider by 10 nA and the clr, bleed and mid-clear switches by under 0.5 nA, the taps moved exactly with zb
+   (no slicer kick), and zb's carrier content was 0.03 mV. zb followed rep, which moved 4.4 mV with the bursts
+   because rect_idle moved 10.5 mV (one-period averages). The output driver's gate go carries about 0.18 V
+   peak-to-peak of carrier, and its 20 um bias resistor R9 put 58 mV of it on vgb, the gate line that the idle
+   driver M13 shares through R12. vgb sits on the diode M11 at 1.7 uA (43 kohm), so M11 rectified the ripple and vgb
+   rose by about 1.7 mV in every burst, and M13's current fell with it. R9 is now 100 um, which leaves 16 mV of
+   carrier on vgb. Because go's gate branch then leaves vgb at a lower frequency, rect_loop_pm at ff_hot rises
+   from 71.0 to 74.5 deg, and go keeps more swing, so the -48 dBm step grows.
+
+   .. list-table:: prbs48 on the schematic, before and after the longer R9
+      :header-rows: 1
+
+      * - Corner
+        - zb_pp_ratio before
+        - zb_pp_ratio after
+        - det step after (mV)
+        - bits after
+      * - tt
+        - 0.031
+        - 0.0018
+        - 82.3
+        - 40
+      * - ss_cold
+        - 0.011
+        - 0.0007
+        - 64.4
+        - 40
+      * - ff_hot
+        - 0.091
+        - 0.0082
+        - 55.3
+        - 40
+
+   Two other cures were tried in the ff_hot copy. A 1 pF capacitor from vgb to vdd gave zb 0.43 mV, but vgb lies
+   inside the rectifier's bias loop, and rect_loop_pm at ff_hot fell to 53.4 deg (65.2 deg with 0.24 pF). Splitting
+   R9 with 1 pF to vdd at its midpoint gave zb 0.35 mV, but go lost swing into the 9 kohm half and the step fell
+   from 51.1 to 43.6 mV.
+
 False trips from the hold's fast-mode bursts at ss_cold
    With fast mode held through a ramp, held burst to 0.17 to 0.21 V every 250 to 350 ns at ss_cold and released
    below for about 50 ns each time, so the first hunt bench reported a release at -46.3 dBm wherever the ramp

@@ -264,14 +264,14 @@ C {devices/lab_pin.sym} 2100 -30 0 0 {name=l70 sel=true lab=dp}
 C {devices/lab_pin.sym} 2100 30 0 0 {name=l71 sel=true lab=go}
 T {gate coupling} 2120 20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2100 300 0 0 {name=R9
-L=20
+L=100
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2100 270 0 0 {name=l72 sel=true lab=vgb}
 C {devices/lab_pin.sym} 2100 330 0 0 {name=l73 sel=true lab=go}
 C {devices/lab_pin.sym} 2080 300 0 0 {name=l74 sel=true lab=vss}
-T {gate bias, short so that the gate-line pole sits above the bias loop's crossover} 2120 320 0 0 0.25 0.25 {}
+T {gate bias, long so that the carrier on go stays off vgb, which goi and the idle copy share} 2120 320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 2100 600 0 0 {name=R10
 L=40
 model=res_high_po_1p41
@@ -311,6 +311,7 @@ mult=1}
 C {devices/lab_pin.sym} 2500 270 0 0 {name=l84 sel=true lab=vgb}
 C {devices/lab_pin.sym} 2500 330 0 0 {name=l85 sel=true lab=goi}
 C {devices/lab_pin.sym} 2480 300 0 0 {name=l86 sel=true lab=vss}
+T {gate bias, short so that the gate-line pole sits above the bias loop's crossover} 2520 320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 2500 600 0 0 {name=R13
 L=40
 model=res_high_po_1p41
