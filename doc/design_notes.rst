@@ -244,6 +244,10 @@ zb moved by the carrier on the rectifier's gate line
         - 55.3
         - 40
 
+   At ff_hot the upper trip of hi40 moved from -34.99 to -35.49 dBm and the lower release of ripple from -31.43 to
+   -31.88 dBm, so the gap between them is unchanged, while fall_hi40 went from 7.19 to 6.89 ns and ripple_lo from
+   0.203 to 0.202 (schematic).
+
    Two other cures were tried in the ff_hot copy. A 1 pF capacitor from vgb to vdd gave zb 0.43 mV, but vgb lies
    inside the rectifier's bias loop, and rect_loop_pm at ff_hot fell to 53.4 deg (65.2 deg with 0.24 pF). Splitting
    R9 with 1 pF to vdd at its midpoint gave zb 0.35 mV, but go lost swing into the 9 kohm half and the step fell

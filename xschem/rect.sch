@@ -271,7 +271,7 @@ mult=1}
 C {devices/lab_pin.sym} 2100 270 0 0 {name=l72 sel=true lab=vgb}
 C {devices/lab_pin.sym} 2100 330 0 0 {name=l73 sel=true lab=go}
 C {devices/lab_pin.sym} 2080 300 0 0 {name=l74 sel=true lab=vss}
-T {gate bias, long so that the carrier on go stays off vgb, which goi and the idle copy share} 2120 320 0 0 0.25 0.25 {}
+T {gate bias, long so that the carrier on go stays off vgb and the idle copy's gate} 2120 320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 2100 600 0 0 {name=R10
 L=40
 model=res_high_po_1p41
