@@ -238,9 +238,18 @@ Each finding has its failing case, and the bench or recorded run that covers it.
        main detector's discharge current returned through ota_buf. mid and both taps ride on zb.
      - degrades
      - Both detector discharge resistors return to vss, so the signal current stays off zb, and zb has 6.3 pF
-       behind about 1.4 kohm.
-     - prbs48 prints zb_pp_ratio (row zb_ripple, at most 0.05): 0.031 at tt, 0.011 at ss_cold, 0.091 at ff_hot,
-       the last listed as unmet.
+       behind about 1.4 kohm. At ff_hot the rest came from the rectifier: the carrier on the output driver's gate
+       reached the shared gate-bias line through R9, its diode rectified it, and the idle level moved with the
+       data. R9 is now 100 um long.
+     - prbs48 prints zb_pp_ratio (row zb_ripple, at most 0.05): 0.0018 at tt, 0.0007 at ss_cold and 0.0082 at
+       ff_hot with the longer R9 (0.031, 0.011 and 0.091 before it).
+   * - R4 (after the release fix)
+     - After a -8 to -30 dBm drop the gain never stepped up, because each data-low release restarted the below
+       timer.
+     - blocks
+     - The release stays off while below is asserted.
+     - drop_step_up at every corner: 105, 105 and 51 bits. drop_0db now steps up at tt and ff_hot, because
+       -19.5 dBm lies under the 0 dB setting's lower release (R2), listed in signoff/pending.
    * - R7
      - No netlist had an estimated wire load, though the datasheet said the figures included them.
      - degrades
