@@ -223,8 +223,11 @@ Each finding has its failing case, and the bench or recorded run that covers it.
      - After a burst near the top of the 0 dB range, a level near its bottom gave a 9.5 mV det step while held
        decayed from 80 mV over microseconds. 23 of 40 bits were right at every corner.
      - degrades
-     - The data-low release of R1 reacquires the hold at the same gain after a drop.
-     - drop_0db and drop_20db at every corner.
+     - The data-low release of R1 reacquires the hold at the same gain after a drop. It stays off while below is
+       asserted, because it restarted the below timer and the gain never stepped up after a -8 to -30 dBm drop.
+     - drop_0db, drop_20db, drop_step_up and drop_step_down at every corner. drop_step_up gives 105, 105 and 51
+       bits. drop_0db steps up at tt and ff_hot, because -19.5 dBm lies under the 0 dB setting's lower release
+       (R2), and is listed in signoff/pending with drop_20db.
    * - R5
      - Offset at the slicer over 30 samples at tt spanned -0.488 to 0.348 of the -48 dBm step (mean -0.070), three
        times the limit. The rectifier output devices ran at L = 0.15 um in weak inversion, and the bench took the
@@ -243,13 +246,6 @@ Each finding has its failing case, and the bench or recorded run that covers it.
        data. R9 is now 100 um long.
      - prbs48 prints zb_pp_ratio (row zb_ripple, at most 0.05): 0.0018 at tt, 0.0007 at ss_cold and 0.0082 at
        ff_hot with the longer R9 (0.031, 0.011 and 0.091 before it).
-   * - R4 (after the release fix)
-     - After a -8 to -30 dBm drop the gain never stepped up, because each data-low release restarted the below
-       timer.
-     - blocks
-     - The release stays off while below is asserted.
-     - drop_step_up at every corner: 105, 105 and 51 bits. drop_0db now steps up at tt and ff_hot, because
-       -19.5 dBm lies under the 0 dB setting's lower release (R2), listed in signoff/pending.
    * - R7
      - No netlist had an estimated wire load, though the datasheet said the figures included them.
      - degrades
