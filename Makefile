@@ -59,6 +59,7 @@ test-measure:
 
 signoff: all
 	signoff run signoff/ook.toml
+	signoff run signoff/ook_core.toml
 
 test: all test-measure signoff
 
