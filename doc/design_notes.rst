@@ -189,6 +189,33 @@ Hold variants that were removed
    reconnection and made the operating point ambiguous. Gating the bleed with data made held overshoot at small
    steps.
 
+Charger source switches and the fast bleed in zeros
+   Both chargers were cut at their sources during zeros. The fast bleed (20 ns with the hold capacitor) then
+   drained held in every zero of fast mode, so in prbs48 at tt (run prbs48_base) held swung between 24 and 81 mV
+   through fast mode and was left at 34 mV (44 % of the 78 mV step) when it ended. Each source node also drained
+   its charge into held after its switch opened, about 4 mV per zero at a 10 mV step in the block run of the hold
+   with a modelled det (run blk/b0_0.01). The sources now sit on vdd and both chargers run through zeros at the
+   frozen g, which carries the leak, so held holds in zeros in either mode. held still falls when it lies above
+   twice the one level, because data then stays low and the controller's data-low release clears it.
+
+Fast-mode offset from the top mirror
+   With 15 uA fast fold sinks the top mirror carried 9 uA, and the difference between its diode voltage (0.61 V)
+   and o (0.91 V at a 10 mV step) gave held 3.9 mV above det in fast mode at tt (block op run blk/opf1). The fold
+   sinks are now 7.5 uA against the 12 uA fast tail, which gives 1.0 mV there and 0.2 to 0.9 mV at the -48 dBm and
+   T_lo levels over the corners (ota_loop, run ol1). An lvt top mirror put the diode at 1.13 V and gave -8 to
+   -27 mV, so it was not kept.
+
+Park level above the weakest one level
+   The 2 uA park diode left the fast charger at about 3 uA after clr, and with the fast bleed that holds held at
+   15 to 18 mV, above a 10 mV one level. At a 10 mV step held then settled at 150 % of the one level in slow mode
+   (block run blk/u2_0.01). A 0.5 uA park current starts held near 4 mV, and held then settles at 96 to 106 %
+   (block run blk/u3_0.01).
+
+Gating the bleed with data, second attempt
+   A bleed switched off in zeros (a behavioural gate in the block run blk/g1_0.01) took held to 275 % of a 10 mV
+   step in fast mode, because the source-switch charge then stayed on held. With the chargers running through
+   zeros the bleed no longer needs the gate.
+
 Slicer pair in triode at ff_hot
    With the pair's bodies on the tail, the lvt pair's threshold was 0.24 V, and at 0.1 V common mode the loads
    held the drains at 0.61 V against a 0.70 V tail, so only 85 mV was left across the pair and it never switched.
@@ -337,3 +364,16 @@ Release against the below timer
    never persists for its 80 clocks of tracking and the gain never steps up (drop_step_up). The release has no
    purpose while below is asserted, because held then lies under the lower tap, so it must stay off then. This is
    not yet changed in agc_ctrl.
+
+Held drop at the end of fast mode
+   In prbs48 at tt (run prbs48_c1) held rises to 66 mV by the end of fast mode and then falls to 48 mV over the
+   25 ns fade while data is high and det sits at 80 mV. The fast tail fades first while the fast charger and the
+   bleed are still on, so the top mirror's error moves g without a pair to correct it, and held follows g through
+   the bleed. held then creeps to 59 mV (76 % of the step) by 1.7 us, and mid sits at 31 to 36 % of the step. The
+   fold sinks must fade with the tail, or the bleed and fast charger must drop before the tail fades with the
+   Miller kick taken some other way. This is not yet changed.
+
+Gated mean below the one level
+   The first stage integrates det - held for as long as data is high, and data falls about 7 ns after det starts
+   to fall, so every falling edge counts against held. In the block run at 80 mV (run blk/u3_0.08) held settles
+   near 86 % of the one level through the 1010 preamble in fast mode and 95 % after 2.5 us of PRBS in slow mode.
