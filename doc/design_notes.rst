@@ -377,3 +377,10 @@ Gated mean below the one level
    The first stage integrates det - held for as long as data is high, and data falls about 7 ns after det starts
    to fall, so every falling edge counts against held. In the block run at 80 mV (run blk/u3_0.08) held settles
    near 86 % of the one level through the 1010 preamble in fast mode and 95 % after 2.5 us of PRBS in slow mode.
+
+held above the one level at the weakest levels
+   In acquire at -19.5 dBm at tt (run acq195_c1) the 0 dB setting gives a 9.2 mV det step, and held ends fast
+   mode near 16 mV and stays at 15.3 to 17 mV, about 1.7 times the one level, so mid lies at 85 % of it. All 40
+   bits still decode there, but the block run of the same step with a modelled det settles at 96 to 106 %, so
+   the chain adds an error that the block does not have (det's ripple at the weakest level and the data
+   slicer's offset are the suspects). This is not yet found.
