@@ -384,3 +384,11 @@ held above the one level at the weakest levels
    bits still decode there, but the block run of the same step with a modelled det settles at 96 to 106 %, so
    the chain adds an error that the block does not have (det's ripple at the weakest level and the data
    slicer's offset are the suspects). This is not yet found.
+
+held still rising in the offset bench
+   In two mismatch samples of the offset bench at tt (run offset_c1) held lies 2 to 10 mV above det 0.5 us into
+   the burst and keeps rising by 3 to 4 mV per microsecond with data high, to 10.4 and 22.1 mV above det at
+   3.1 us, so mid is not settled and the row gives no figure. Before the charger change held was 24 to 75 mV above
+   det there. The slow loop's error with data high is under 2 mV in ota_loop, so a charge into held that the slow
+   charger cannot take back (leakage through the fast charger's drain switch, or the attack charger) is the
+   suspect. This is not yet found.
