@@ -24,7 +24,8 @@ on commit 44fdb0d from a separate checkout, each with the target's command and t
      - passed: 40 of 40 bits at tt, ss_cold and ff_hot, code 0 held, no gain change
    * - record-hunting
      - hi40's upper trip at ss_cold, then ook_rx 0.5 dB above it for 10 us, counting gain changes
-     - not run
+     - failed: upper trip -34.25 dBm, and at -33.75 dBm the gain changed 8 times in the 10 us (hunting across
+       the window gap), 39 of 40 bits, code not held; the target exits with the failed row
    * - record-tlo
      - the lower release at the 20 dB setting, then prbs 0.5 dB above it, 30 mismatch samples at tt
      - not run
