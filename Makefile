@@ -7,7 +7,7 @@ STIMULI := $(addprefix build/stim/,prbs48.spice prbs54.spice agcstep.spice unit_
 DEMO := build/signoff/ook.sim.prbs48/spec/prbs48/tt
 
 .PHONY: all netlists rtl stimuli demo plots test test-measure signoff clean records record-long-prbs record-hunting \
-	record-tlo record-one-step record-hunt-mc crossings
+	record-tlo record-one-step record-hunt-mc crossings layout
 .DELETE_ON_ERROR:
 
 all: netlists rtl stimuli
@@ -20,6 +20,27 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 		-o build/xschem -N $*.spice $<
 	grep -q '^\.subckt $* ' $@
+
+# core layout, for now the detector block as its own top cell
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DET_PORTS := vdd vss rect rect_idle det rep ib_det ib_rep
+DET_INSTANCES := xdet xrep
+
+layout: build/layout/ook_det.gds build/layout/ook_det.spice
+
+build/layout/ook_det.gds: layout/ook_core.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ook_core.tcl > build/layout/magic.log 2>&1 \
+		|| (tail -20 build/layout/magic.log; exit 1)
+	! grep -q '^Error' build/layout/magic.log
+	test -s $@
+
+# lvs schematic: the leaf netlists less their wire-load estimates
+build/layout/ook_det.spice: layout/det_netlist.tcl spice/ook_core.spice build/xschem/rect.spice \
+		build/xschem/pkdet.spice
+	@mkdir -p build/layout
+	tclsh layout/det_netlist.tcl $@ "$(DET_PORTS)" $(DET_INSTANCES)
 
 rtl: build/rtl/agc_ctrl.vvp
 

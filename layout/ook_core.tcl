@@ -1,0 +1,545 @@
+set out_dir [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
+file mkdir $out_dir
+snap internal
+drc off
+
+# units and paint
+
+proc u {x} {expr {int(round($x * 200.0))}}
+
+proc paint_box {layer x0 y0 x1 y1} {
+    if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
+    if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
+    box values [u $x0] [u $y0] [u $x1] [u $y1]
+    paint $layer
+}
+
+set wire_width {li 0.17 m1 0.26 m2 0.3 m3 0.4 m4 0.4}
+set layer_order {li m1 m2 m3 m4}
+
+# straight or bent wire through a list of points (x y x y ...), square ends
+proc wire {layer points {width {}}} {
+    global wire_width
+    if {$width eq {}} {set width [dict get $wire_width $layer]}
+    set half [expr {$width / 2.0}]
+    foreach {x0 y0} [lrange $points 0 end-2] {x1 y1} [lrange $points 2 end] {
+        if {$x1 eq {}} break
+        paint_box $layer [expr {min($x0, $x1) - $half}] [expr {min($y0, $y1) - $half}] \
+            [expr {max($x0, $x1) + $half}] [expr {max($y0, $y1) + $half}]
+    }
+}
+
+# L-shaped wire, horizontal first unless told otherwise
+proc wire_l {layer x0 y0 x1 y1 {first h} {width {}}} {
+    if {$first eq "h"} {
+        wire $layer [list $x0 $y0 $x1 $y0 $x1 $y1] $width
+    } else {
+        wire $layer [list $x0 $y0 $x0 $y1 $x1 $y1] $width
+    }
+}
+
+# via stack between two layers at one point; each cut gets square landings
+proc via {x y from to} {
+    global layer_order
+    set cuts {li,m1 {mcon 0.17 0.33 0.29} m1,m2 {via1 0.26 0.36 0.36} m2,m3 {via2 0.28 0.38 0.5} \
+        m3,m4 {via3 0.32 0.5 0.42}}
+    set i [lsearch $layer_order $from]
+    set j [lsearch $layer_order $to]
+    if {$i > $j} {lassign [list $j $i] i j}
+    for {set k $i} {$k < $j} {incr k} {
+        set lower [lindex $layer_order $k]
+        set upper [lindex $layer_order [expr {$k + 1}]]
+        lassign [dict get $cuts $lower,$upper] cut size below above
+        foreach {layer pad} [list $lower $below $upper $above] {
+            set h [expr {$pad / 2.0}]
+            paint_box $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+        }
+        set h [expr {$size / 2.0}]
+        paint_box $cut [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    }
+}
+
+# port label on metal; index sets the port order
+proc port_label {name layer x y index} {
+    set magic_layer [dict get {li locali m1 metal1 m2 metal2 m3 metal3 m4 metal4} $layer]
+    box values [u [expr {$x - 0.1}]] [u [expr {$y - 0.1}]] [u [expr {$x + 0.1}]] [u [expr {$y + 0.1}]]
+    label $name c $magic_layer
+    port make $index
+    port use [expr {$name in {vdd} ? "power" : ($name in {vss} ? "ground" : "signal")}]
+}
+
+# substrate or well tap strip with li, contacts and m1 over its length
+proc tap_row {kind x0 y0 x1 y1} {
+    set diff [dict get {p psubdiff n nsubdiff} $kind]
+    set cont [dict get {p psubdiffcont n nsubdiffcont} $kind]
+    paint_box $diff $x0 $y0 $x1 $y1
+    paint_box $cont [expr {$x0 + 0.06}] [expr {$y0 + 0.06}] [expr {$x1 - 0.06}] [expr {$y1 - 0.06}]
+    paint_box m1 [expr {$x0 + 0.03}] [expr {$y0 + 0.06}] [expr {$x1 - 0.03}] [expr {$y1 - 0.06}]
+    set ym [expr {($y0 + $y1) / 2.0}]
+    for {set x [expr {$x0 + 0.3}]} {$x < $x1 - 0.25} {set x [expr {$x + 0.36}]} {
+        paint_box mcon [expr {$x - 0.085}] [expr {$ym - 0.085}] [expr {$x + 0.085}] [expr {$ym + 0.085}]
+    }
+}
+
+# kit generators, one cell per parameter set
+
+set gen_cache {}
+
+proc selected_bbox {types} {
+    foreach t $types {
+        select clear
+        select area $t
+        if {[catch {select bbox} b] == 0 && [llength $b] == 4 && [lindex $b 2] - [lindex $b 0] > 1} {
+            select clear
+            return [lmap v $b {expr {$v / 200.0}}]
+        }
+    }
+    select clear
+    return {}
+}
+
+# the generated cell is loaded on its own and read back by layer
+proc gen_cell {device params} {
+    global gen_cache
+    set key [list $device $params]
+    if {[dict exists $gen_cache $key]} {return [dict get $gen_cache $key]}
+    set parent [cellname list self]
+    set cell [magic::gencell_makecell sky130::$device {*}$params]
+    load $cell
+    select top cell
+    box values -200000 -200000 200000 200000
+    set info [dict create cell $cell]
+    dict set info fixed [lmap v [property FIXED_BBOX] {expr {$v / 200.0}}]
+    foreach {name types} {diffc {ndiffc pdiffc mvndiffc mvpdiffc} polyc {polycont} resc {xpolycontact}
+                          resbody {ppolyres xpolyres} mim {mimcap} mimc {mimcapcontact} m3 {metal3}} {
+        dict set info $name [selected_bbox $types]
+    }
+    load $parent
+    dict set gen_cache $key $info
+    return $info
+}
+
+proc place_cell {name cell x y} {
+    set inst [getcell $cell child 0 0 parent [u $x] [u $y]]
+    select cell $inst
+    identify $name
+    select clear
+}
+
+# mos: w is per finger; contacts alternate top and bottom below l = 0.26 (kit rule)
+proc mos {name device x y params} {
+    set params [dict merge {guard 1 viagt 100 viagb 0 viagl 0 viagr 0} $params]
+    set info [gen_cell $device $params]
+    place_cell $name [dict get $info cell] $x $y
+    set nf [dict get $params nf]
+    set l [dict get $params l]
+    lassign [dict get $info diffc] cx0 cy0 cx1 cy1
+    set pitch [expr {($cx1 - $cx0 - 0.17) / $nf}]
+    set strips {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend strips [expr {$x + $cx0 + 0.085 + $k * $pitch}]
+    }
+    lassign [dict get $info polyc] px0 py0 px1 py1
+    set top [expr {$y + $py1 - 0.085}]
+    set bottom [expr {$y + $py0 + 0.085}]
+    set pads {}
+    for {set k 0} {$k < $nf} {incr k} {
+        set xg [expr {([lindex $strips $k] + [lindex $strips [expr {$k + 1}]]) / 2.0}]
+        if {$nf > 1 && $l < 0.26} {
+            lappend pads $xg [expr {$k % 2 ? $top : $bottom}]
+        } else {
+            if {[dict get [dict merge {topc 1} $params] topc]} {lappend pads $xg $top}
+            if {[dict get [dict merge {botc 1} $params] botc]} {lappend pads $xg $bottom}
+        }
+    }
+    lassign [dict get $info fixed] fx0 fy0 fx1 fy1
+    return [dict create strips $strips sy0 [expr {$y + $cy0 - 0.06}] sy1 [expr {$y + $cy1 + 0.06}] \
+        pads $pads ring [list [expr {$x + $fx0}] [expr {$y + $fy0}] [expr {$x + $fx1}] [expr {$y + $fy1}]] \
+        pitch $pitch]
+}
+
+# poly resistor stripes; ends are m1 pads above and below the body
+proc res {name device x y params} {
+    set params [dict merge {guard 1 viagt 0 viagb 0 viagl 0 viagr 0} $params]
+    set info [gen_cell $device $params]
+    place_cell $name [dict get $info cell] $x $y
+    set nx [dict get $params nx]
+    lassign [dict get $info resc] rx0 ry0 rx1 ry1
+    lassign [dict get $info resbody] bx0 by0 bx1 by1
+    set w [dict get [dict merge [sky130::${device}_defaults] $params] w]
+    set pitch [expr {$nx > 1 ? ($rx1 - $rx0 - $w) / ($nx - 1) : 0}]
+    set ends {}
+    for {set k 0} {$k < $nx} {incr k} {
+        set xs [expr {$x + $rx0 + $w / 2.0 + $k * $pitch}]
+        lappend ends [list $xs [expr {$y + ($by1 + $ry1) / 2.0}] $xs [expr {$y + ($by0 + $ry0) / 2.0}]]
+    }
+    lassign [dict get $info fixed] fx0 fy0 fx1 fy1
+    return [dict create ends $ends ring [list [expr {$x + $fx0}] [expr {$y + $fy0}] [expr {$x + $fx1}] \
+        [expr {$y + $fy1}]]]
+}
+
+# mim capacitor: top plate on m4 over the contact, bottom plate on m3
+proc mim {name x y params} {
+    set info [gen_cell sky130_fd_pr__cap_mim_m3_1 $params]
+    place_cell $name [dict get $info cell] $x $y
+    lassign [dict get $info mimc] tx0 ty0 tx1 ty1
+    lassign [dict get $info m3] bx0 by0 bx1 by1
+    return [dict create top [list [expr {$x + ($tx0 + $tx1) / 2.0}] [expr {$y + ($ty0 + $ty1) / 2.0}]] \
+        top_box [list [expr {$x + $tx0}] [expr {$y + $ty0}] [expr {$x + $tx1}] [expr {$y + $ty1}]] \
+        bottom_box [list [expr {$x + $bx0}] [expr {$y + $by0}] [expr {$x + $bx1}] [expr {$y + $by1}]]]
+}
+
+# spine routing: every net runs on an m2 bus to its own m3 track on the left, vss on an m1 track
+
+proc spine_setup {nets x0} {
+    global spine
+    set spine [dict create vss [list $x0 {}]]
+    set x [expr {$x0 + 1.5}]
+    foreach net $nets {
+        dict set spine $net [list $x {}]
+        set x [expr {$x + 1.0}]
+    }
+    return [expr {$x + 0.5}]
+}
+
+proc spine_x {net} {
+    global spine
+    lindex [dict get $spine $net] 0
+}
+
+proc spine_mark {net y} {
+    global spine
+    lassign [dict get $spine $net] x ys
+    dict set spine $net [list $x [concat $ys $y]]
+}
+
+# m2 bus at y from x to the net's track
+proc bus {net y x} {
+    set xs [spine_x $net]
+    wire m2 [list $x $y $xs $y]
+    if {$net eq "vss"} {via $xs $y m2 m1} else {via $xs $y m2 m3}
+    spine_mark $net $y
+}
+
+# m1 drop from (x, y0) to a bus at y1
+proc drop {x y0 y1} {
+    wire m1 [list $x $y0 $x $y1]
+    via $x $y1 m1 m2
+}
+
+proc spine_draw {} {
+    global spine
+    set ports {}
+    dict for {net entry} $spine {
+        lassign $entry x ys
+        if {[llength $ys] == 0} continue
+        set y0 [tcl::mathfunc::min {*}$ys]
+        set y1 [tcl::mathfunc::max {*}$ys]
+        if {$net eq "vss"} {
+            wire m1 [list $x $y0 $x $y1] 0.6
+            dict set ports $net [list m1 $x $y1]
+        } else {
+            wire m3 [list $x $y0 $x $y1]
+            dict set ports $net [list m3 $x $y1]
+        }
+    }
+    return $ports
+}
+
+# a row of generator units whose guard rings overlap on their shared bars
+proc mos_row {x y units {gap 0}} {
+    set placed {}
+    set ring_y {}
+    foreach unit $units {
+        lassign $unit name device params
+        set params [dict merge {guard 1 viagt 100 viagb 0 viagl 0 viagr 0} $params]
+        lassign [dict get [gen_cell $device $params] fixed] fx0 fy0 fx1 fy1
+        if {$ring_y eq {}} {
+            set ring_y [list $fy0 $fy1]
+            set xc [expr {$x - $fx0}]
+        } else {
+            if {$ring_y ne [list $fy0 $fy1]} {error "unit $name breaks the ring height of its row"}
+            set xc [expr {$xc + $gap - $fx0}]
+        }
+        dict set placed $name [mos $name $device $xc $y $params]
+        set xc [expr {$xc + $fx1}]
+    }
+    return $placed
+}
+
+proc row_span {placed} {
+    set first [dict get [lindex [dict values $placed] 0] ring]
+    set last [dict get [lindex [dict values $placed] end] ring]
+    list [lindex $first 0] [lindex $first 1] [lindex $last 2] [lindex $last 3]
+}
+
+# the ring's top bar carries vss on m1; the generator leaves gaps where rings meet
+proc ring_to_vss {placed} {
+    lassign [row_span $placed] x0 y0 x1 y1
+    wire m1 [list [spine_x vss] $y1 $x1 $y1] 0.23
+    spine_mark vss $y1
+}
+
+# dummy: strips and gate tied to the ring
+proc mos_dummy {dev} {
+    set strips [dict get $dev strips]
+    set xl [expr {[lindex $strips 0] - 0.115}]
+    set xr [expr {[lindex $strips end] + 0.115}]
+    set ytop [lindex [dict get $dev ring] 3]
+    paint_box m1 $xl [dict get $dev sy1] $xr $ytop
+    foreach {xg yg} [dict get $dev pads] {
+        if {$yg < [dict get $dev sy0]} {paint_box m1 $xl [expr {$yg - 0.115}] $xr [dict get $dev sy0]}
+    }
+}
+
+proc strip_to_ring {dev k} {
+    set xs [lindex [dict get $dev strips] $k]
+    paint_box m1 [expr {$xs - 0.115}] [dict get $dev sy1] [expr {$xs + 0.115}] [lindex [dict get $dev ring] 3]
+}
+
+# gate of a unit gathered into one m1 point below its pads
+proc mos_gate {dev} {
+    set pads [dict get $dev pads]
+    set strips [dict get $dev strips]
+    set ys [lmap {xg yg} $pads {set yg}]
+    set bottom [tcl::mathfunc::min {*}$ys]
+    set top [tcl::mathfunc::max {*}$ys]
+    if {$top == $bottom} {
+        wire m1 [list [lindex $pads 0] $bottom [lindex $pads end-1] $bottom] 0.23
+        return [list [lindex $pads 0] $bottom]
+    }
+    # alternating contacts: a strap beside the last strip, clear of its via landing
+    set xstrap [expr {[lindex $strips end] + 0.42}]
+    foreach {xg yg} $pads {wire m1 [list $xg $yg $xstrap $yg] 0.23}
+    wire m1 [list $xstrap $bottom $xstrap $top] 0.16
+    return [list $xstrap $bottom]
+}
+
+# strips to an m2 bus across the device
+proc strips_to_bus {dev ks y} {
+    foreach k $ks {via [lindex [dict get $dev strips] $k] $y m1 m2}
+}
+
+# detector: rectifier, main and replica peak detectors
+
+proc det_rows {x} {
+    set lvt sky130_fd_pr__nfet_01v8_lvt
+    set nvt sky130_fd_pr__nfet_03v3_nvt
+    set nfet sky130_fd_pr__nfet_01v8
+    set y 0.0
+
+    # followers M3, main a against replica b
+    set unit {w 10 l 0.15 nf 2}
+    set units [list [list d3l $lvt {w 10 l 0.15 nf 1}]]
+    foreach k {1 2 3 4 5 6} {
+        lappend units [list m3a$k $lvt $unit] [list m3b$k $lvt $unit]
+    }
+    lappend units [list d3r $lvt {w 10 l 0.15 nf 1}]
+    set half [expr {[lindex [dict get [gen_cell $lvt [dict merge $unit {guard 1 viagt 100 viagb 0 viagl 0 viagr 0}]] \
+        fixed] 3]}]
+    set yc [expr {$y + 2.0 + $half}]
+    set row [mos_row $x $yc $units]
+    lassign [row_span $row] rx0 ry0 rx1 ry1
+    mos_dummy [dict get $row d3l]
+    mos_dummy [dict get $row d3r]
+    set dev [dict get $row m3a1]
+    set y_vdd [expr {[dict get $dev sy1] - 0.6}]
+    set y_sa [expr {[dict get $dev sy0] + 0.6}]
+    set y_sb [expr {[dict get $dev sy0] + 1.4}]
+    foreach side {a b} in {rect rect_idle} ybus [list [expr {$ry0 - 0.7}] [expr {$ry0 - 1.5}]] ystack [list $y_sa $y_sb] {
+        foreach k {1 2 3 4 5 6} {
+            set dev [dict get $row m3$side$k]
+            strips_to_bus $dev {0 2} $y_vdd
+            strips_to_bus $dev {1} $ystack
+            lassign [mos_gate $dev] xg yg
+            drop $xg $yg $ybus
+        }
+        bus $in $ybus $rx1
+        bus stack_$side $ystack $rx1
+    }
+    bus vdd $y_vdd $rx1
+    ring_to_vss $row
+    set y $ry1
+
+    # stacked diodes M4
+    set unit {w 10 l 0.9 nf 2 topc 0 botc 1}
+    set dummy {w 10 l 0.9 nf 1 topc 0 botc 1}
+    set units [list [list d4l $nvt $dummy]]
+    foreach k {1 2 3} {lappend units [list m4a$k $nvt $unit] [list m4b$k $nvt $unit]}
+    lappend units [list d4r $nvt $dummy]
+    lassign [dict get [gen_cell $nvt [dict merge $unit {guard 1 viagt 100 viagb 0 viagl 0 viagr 0}]] fixed] \
+        - fy0 - fy1
+    set yc [expr {$y + 2.4 - $fy0}]
+    # native tip implant must not be split by a shared tap bar, so the bars stand apart
+    set row [mos_row $x $yc $units 0.6]
+    lassign [row_span $row] rx0 ry0 rx1 ry1
+    mos_dummy [dict get $row d4l]
+    mos_dummy [dict get $row d4r]
+    set dev [dict get $row m4a1]
+    set y_st [list [expr {[dict get $dev sy1] - 0.6}] [expr {[dict get $dev sy1] - 1.4}]]
+    set y_hold [list [expr {[dict get $dev sy0] + 0.6}] [expr {[dict get $dev sy0] + 1.4}]]
+    foreach side {a b} ybus [list [expr {$ry0 - 0.7}] [expr {$ry0 - 1.5}]] ys $y_st yh $y_hold {
+        foreach k {1 2 3} {
+            set dev [dict get $row m4$side$k]
+            strips_to_bus $dev {0 2} $ys
+            strips_to_bus $dev {1} $yh
+            lassign [mos_gate $dev] xg yg
+            drop $xg $yg $ybus
+        }
+        bus stack_$side $ybus $rx1
+        bus stack_$side $ys $rx1
+        bus hold_$side $yh $rx1
+    }
+    ring_to_vss $row
+    set y $ry1
+
+    # sinks M2 (each split in two, common centroid) and their mirror inputs M1
+    set sink {w 2 l 5 nf 1 topc 0 botc 1}
+    set ref {w 2 l 1 nf 1 topc 0 botc 1}
+    set units [list [list d2l $nfet $ref] [list m2a1 $nfet $sink] [list m2b1 $nfet $sink] [list m1a $nfet $ref] \
+        [list m1b $nfet $ref] [list m2b2 $nfet $sink] [list m2a2 $nfet $sink] [list d2r $nfet $ref]]
+    lassign [dict get [gen_cell $nfet [dict merge $sink {guard 1 viagt 100 viagb 0 viagl 0 viagr 0}]] fixed] \
+        - fy0 - fy1
+    set yc [expr {$y + 2.4 - $fy0}]
+    set row [mos_row $x $yc $units]
+    lassign [row_span $row] rx0 ry0 rx1 ry1
+    mos_dummy [dict get $row d2l]
+    mos_dummy [dict get $row d2r]
+    set dev [dict get $row m1a]
+    set y_hold [list [expr {[dict get $dev sy0] + 0.45}] [expr {[dict get $dev sy1] - 0.45}]]
+    foreach side {a b} ib {ib_det ib_rep} ybus [list [expr {$ry0 - 0.7}] [expr {$ry0 - 1.5}]] yh $y_hold {
+        foreach name [list m2${side}1 m2${side}2 m1$side] {
+            set dev [dict get $row $name]
+            strip_to_ring $dev 1
+            lassign [mos_gate $dev] xg yg
+            drop $xg $yg $ybus
+        }
+        foreach name [list m2${side}1 m2${side}2] {strips_to_bus [dict get $row $name] {0} $yh}
+        # diode: drain strip joined to its own gate pad
+        set dev [dict get $row m1$side]
+        set xs [lindex [dict get $dev strips] 0]
+        lassign [dict get $dev pads] xg yg
+        paint_box m1 [expr {$xs - 0.115}] [expr {$yg - 0.115}] [expr {$xg + 0.145}] [dict get $dev sy0]
+        bus $ib $ybus $rx1
+        bus hold_$side $yh $rx1
+    }
+    ring_to_vss $row
+    set y $ry1
+
+    return [list $y $rx1]
+}
+
+# discharge resistors R1 with end dummies, filter sections R2 and R3, then the hold and filter capacitors
+proc det_passives {x y} {
+    set po sky130_fd_pr__res_high_po_0p35
+    set ring {guard 1 viagl 100 viagr 100}
+    set arrays [list r1 [list l 10 nx 4] r2 [list l 3 nx 2] r3 [list l 4 nx 2]]
+    set below [list [expr {$y + 0.7}] [expr {$y + 1.5}] [expr {$y + 2.3}] [expr {$y + 3.1}]]
+    set y_ring [expr {$y + 4.2}]
+    set placed {}
+    set xr $x
+    set ytop 0
+    foreach {name params} $arrays {
+        set params [dict merge $ring $params]
+        lassign [dict get [gen_cell $po [dict merge {guard 1 viagt 0 viagb 0 viagl 0 viagr 0} $params]] fixed] \
+            fx0 fy0 fx1 fy1
+        set dev [res $name $po [expr {$xr - $fx0}] [expr {$y_ring - $fy0}] $params]
+        dict set placed $name $dev
+        set xr [expr {[lindex [dict get $dev ring] 2] + 1.5}]
+        set ytop [expr {max($ytop, [lindex [dict get $dev ring] 3])}]
+    }
+    set above [list [expr {$ytop + 0.9}] [expr {$ytop + 1.7}] [expr {$ytop + 2.5}] [expr {$ytop + 3.3}]]
+    set xend [expr {$xr - 1.5}]
+
+    # r1: dummies and every lower end to the ring
+    set r1 [dict get $placed r1]
+    lassign [dict get $r1 ring] gx0 gy0 gx1 gy1
+    set ends [dict get $r1 ends]
+    lassign [lindex $ends 0] xt yt xb yb
+    wire m1 [list $gx0 $yb [lindex $ends end 0] $yb] 0.23
+    wire m1 [list $gx0 $yt $xt $yt] 0.23
+    lassign [lindex $ends end] xt yt
+    wire m1 [list $xt $yt $gx1 $yt] 0.23
+    foreach k {1 2} net {hold_a hold_b} ybus [lrange $above 0 1] {
+        lassign [lindex $ends $k] xt yt
+        drop $xt $yt $ybus
+    }
+
+    # r2: hold to filt, r3: filt to out
+    foreach {name top bottom} {r2 {hold_a hold_b} {filt_a filt_b} r3 {filt_a filt_b} {det rep}} {
+        foreach end [dict get [dict get $placed $name] ends] t $top b $bottom {
+            lassign $end xt yt xb yb
+            drop $xt $yt [lindex $above [dict get {hold_a 0 hold_b 1 filt_a 2 filt_b 3} $t]]
+            drop $xb $yb [lindex $below [dict get {filt_a 0 filt_b 1 det 2 rep 3} $b]]
+        }
+    }
+    foreach net {hold_a hold_b filt_a filt_b} yb $above {bus $net $yb $xend}
+    foreach net {filt_a filt_b det rep} yb $below {bus $net $yb $xend}
+
+    # rings on vss through their left bars
+    set y_vss [expr {$y_ring + 0.0}]
+    dict for {name dev} $placed {
+        lassign [dict get $dev ring] gx0 gy0 gx1 gy1
+        set y_vss [expr {($gy0 + $gy1) / 2.0}]
+        via $gx0 $y_vss m1 m2
+    }
+    bus vss $y_vss $xend
+
+    # capacitors, bottom plates on vss
+    set y_cap [expr {[lindex $above end] + 3.0}]
+    set y_vss [expr {[lindex $above end] + 1.2}]
+    set caps {c1a {10 10 hold_a} c1b {10 10 hold_b} c2a {11 11 filt_a} c2b {11 11 filt_b} c3a {6 6 det} c3b {6 6 rep}}
+    set xc $x
+    set tops {}
+    set ycap_top 0
+    foreach {name spec} $caps {
+        lassign $spec w l net
+        set info [gen_cell sky130_fd_pr__cap_mim_m3_1 [list w $w l $l]]
+        lassign [dict get $info m3] bx0 by0 bx1 by1
+        set cap [mim $name [expr {$xc - $bx0}] [expr {$y_cap - $by0}] [list w $w l $l]]
+        lassign [dict get $cap bottom_box] px0 py0 px1 py1
+        wire m3 [list [expr {$px0 + 1.0}] $py0 [expr {$px0 + 1.0}] $y_vss]
+        via [expr {$px0 + 1.0}] $y_vss m3 m2
+        lappend tops $net [dict get $cap top]
+        set ycap_top [expr {max($ycap_top, $py1)}]
+        set xc [expr {$px1 + 2.0}]
+    }
+    bus vss $y_vss [expr {$xc - 2.0}]
+    set k 0
+    foreach {net point} $tops {
+        lassign $point xt yt
+        set ybus [expr {$ycap_top + 1.2 + 0.8 * $k}]
+        wire m4 [list $xt $yt $xt $ybus]
+        via $xt $ybus m4 m2
+        bus $net $ybus $xt
+        incr k
+    }
+    return [expr {$ycap_top + 1.2 + 0.8 * $k}]
+}
+
+proc draw_det {} {
+    cellname create ook_det
+    load ook_det
+    set nets {vdd rect rect_idle ib_det ib_rep stack_a stack_b hold_a hold_b filt_a filt_b det rep}
+    set x [spine_setup $nets 0.5]
+    lassign [det_rows $x] y xr
+    set ytop [det_passives $x [expr {$y + 0.5}]]
+    set ports [spine_draw]
+    set order {vdd vss rect rect_idle det rep ib_det ib_rep}
+    set index 1
+    foreach net $order {
+        lassign [dict get $ports $net] layer px py
+        port_label $net $layer $px $py $index
+        incr index
+    }
+    return [dict filter $ports script {net v} {expr {$net in $order}}]
+}
+
+set det_ports [draw_det]
+select top cell
+set here [pwd]
+cd $out_dir
+gds write ook_det.gds
+cd $here
+puts "ook_det ports: $det_ports"
+quit -noprompt
