@@ -23,8 +23,8 @@ build/xschem/%.spice: xschem/%.sch
 
 # core layout, for now the detector block as its own top cell
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DET_PORTS := vdd vss rect rect_idle det rep ib_det ib_rep
-DET_INSTANCES := xdet xrep
+DET_PORTS := vdd vss inp inn rect rect_idle det rep ib_rect ib_det ib_rep
+DET_INSTANCES := xrect xdet xrep
 
 layout: build/layout/ook_det.gds build/layout/ook_det.spice
 

@@ -246,38 +246,8 @@ proc spine_draw {} {
     return $ports
 }
 
-# a row of generator units whose guard rings overlap on their shared bars
-proc mos_row {x y units {gap 0}} {
-    set placed {}
-    set ring_y {}
-    foreach unit $units {
-        lassign $unit name device params
-        set params [dict merge {guard 1 viagt 100 viagb 0 viagl 0 viagr 0} $params]
-        lassign [dict get [gen_cell $device $params] fixed] fx0 fy0 fx1 fy1
-        if {$ring_y eq {}} {
-            set ring_y [list $fy0 $fy1]
-            set xc [expr {$x - $fx0}]
-        } else {
-            if {$ring_y ne [list $fy0 $fy1]} {error "unit $name breaks the ring height of its row"}
-            set xc [expr {$xc + $gap - $fx0}]
-        }
-        dict set placed $name [mos $name $device $xc $y $params]
-        set xc [expr {$xc + $fx1}]
-    }
-    return $placed
-}
-
-proc row_span {placed} {
-    set first [dict get [lindex [dict values $placed] 0] ring]
-    set last [dict get [lindex [dict values $placed] end] ring]
-    list [lindex $first 0] [lindex $first 1] [lindex $last 2] [lindex $last 3]
-}
-
-# the ring's top bar carries vss on m1; the generator leaves gaps where rings meet
-proc ring_to_vss {placed} {
-    lassign [row_span $placed] x0 y0 x1 y1
-    wire m1 [list [spine_x vss] $y1 $x1 $y1] 0.23
-    spine_mark vss $y1
+proc ring_box {device params} {
+    dict get [gen_cell $device [dict merge {guard 1 viagt 100 viagb 0 viagl 0 viagr 0} $params]] fixed
 }
 
 # dummy: strips and gate tied to the ring
@@ -315,217 +285,311 @@ proc mos_gate {dev} {
     return [list $xstrap $bottom]
 }
 
-# strips to an m2 bus across the device
-proc strips_to_bus {dev ks y} {
-    foreach k $ks {via [lindex [dict get $dev strips] $k] $y m1 m2}
+proc has_top_pad {dev} {
+    foreach {xg yg} [dict get $dev pads] {if {$yg > [dict get $dev sy1]} {return 1}}
+    return 0
+}
+
+proc unique {items} {
+    set out {}
+    foreach item $items {if {$item ni $out} {lappend out $item}}
+    return $out
+}
+
+# one row of generator units, wired: strips to m2 buses inside the row, gates to m2 buses below it,
+# ring to ring_net over its top bar. A unit is {name device params strip_nets gate_net ?diode?},
+# with strip_nets "dummy" for a dummy. Rings overlap on their shared bars unless gap is given, and
+# units are aligned at their ring tops.
+proc device_row {x y ring_net units {gap 0}} {
+    set gates {}
+    set height 0
+    foreach unit $units {
+        lassign $unit name device params nets gate
+        if {$nets ne "dummy"} {lappend gates $gate}
+        lassign [ring_box $device $params] fx0 fy0 fx1 fy1
+        set height [expr {max($height, $fy1 - $fy0)}]
+    }
+    set gates [unique $gates]
+    set channel [expr {max(2.0, 1.5 + 0.8 * ([llength $gates] - 1))}]
+    set ytop [expr {$y + $channel + $height}]
+
+    # placement
+    set placed {}
+    set xc {}
+    foreach unit $units {
+        lassign $unit name device params
+        set params [dict merge {guard 1 viagt 100 viagb 0 viagl 0 viagr 0} $params]
+        lassign [ring_box $device $params] fx0 fy0 fx1 fy1
+        if {$gap == 0 && abs($fy1 - $fy0 - $height) > 0.001} {error "unit $name breaks the ring height of its row"}
+        set xc [expr {$xc eq {} ? $x - $fx0 : $xc + $gap - $fx0}]
+        dict set placed $name [mos $name $device $xc [expr {$ytop - $fy1}] $params]
+        set xc [expr {$xc + $fx1}]
+    }
+    set x1 [expr {$xc}]
+    set ybottom [tcl::mathfunc::min {*}[lmap dev [dict values $placed] {lindex [dict get $dev ring] 1}]]
+
+    # ring on its net; the generator leaves gaps in the m1 bar where rings meet
+    wire m1 [list [spine_x $ring_net] $ytop $x1 $ytop] 0.23
+    if {$ring_net ne "vss"} {via [spine_x $ring_net] $ytop m1 m3}
+    spine_mark $ring_net $ytop
+
+    # internal buses, inside the strip span common to the row
+    set inner {}
+    set lo -1e9
+    set hi 1e9
+    foreach unit $units {
+        lassign $unit name device params nets gate diode
+        if {$nets eq "dummy"} continue
+        set dev [dict get $placed $name]
+        set lo [expr {max($lo, [dict get $dev sy0])}]
+        set hi [expr {min($hi, [dict get $dev sy1])}]
+        foreach net $nets k [lsearch -all $nets *] {
+            if {$net eq $ring_net && ![has_top_pad $dev]} continue
+            if {$k == 0 && $diode eq "1"} continue
+            lappend inner $net
+        }
+    }
+    set inner [unique $inner]
+    if {[llength $inner] && $lo + 0.35 + 0.6 * ([llength $inner] - 1) > $hi - 0.35} {
+        error "row at $y: no room for buses $inner"
+    }
+    set bus_y {}
+    set bus_x {}
+    set gate_y {}
+    set gate_x {}
+    foreach net $inner k [lsearch -all $inner *] {dict set bus_y $net [expr {$lo + 0.35 + 0.6 * $k}]}
+    foreach net $gates k [lsearch -all $gates *] {dict set gate_y $net [expr {$ybottom - 0.7 - 0.8 * $k}]}
+
+    foreach unit $units {
+        lassign $unit name device params nets gate diode
+        set dev [dict get $placed $name]
+        if {$nets eq "dummy"} {
+            mos_dummy $dev
+            continue
+        }
+        set strips [dict get $dev strips]
+        foreach net $nets xs $strips k [lsearch -all $strips *] {
+            if {$net eq $ring_net && ![has_top_pad $dev]} {
+                strip_to_ring $dev $k
+            } elseif {!($k == 0 && $diode eq "1")} {
+                via $xs [dict get $bus_y $net] m1 m2
+                dict set bus_x $net $xs
+            }
+        }
+        if {$diode eq "1"} {
+            # diode: drain strip joined to its own gate pad
+            lassign [dict get $dev pads] xg yg
+            set xs [lindex $strips 0]
+            paint_box m1 [expr {$xs - 0.115}] [expr {$yg - 0.115}] [expr {$xg + 0.145}] [expr {$yg + 0.115}]
+            paint_box m1 [expr {$xs - 0.115}] [expr {$yg - 0.115}] [expr {$xs + 0.115}] [dict get $dev sy0]
+        }
+        lassign [mos_gate $dev] xg yg
+        drop $xg $yg [dict get $gate_y $gate]
+        dict set gate_x $gate $xg
+    }
+    dict for {net yb} $bus_y {bus $net $yb [dict get $bus_x $net]}
+    dict for {net yb} $gate_y {bus $net $yb [dict get $gate_x $net]}
+    return $ytop
+}
+
+# poly resistor arrays side by side, aligned at the bottom; every stripe is {top_net bottom_net}
+proc res_row {x y arrays} {
+    set below {}
+    set above {}
+    foreach array $arrays {
+        foreach stripe [lindex $array 4] {
+            lappend above [lindex $stripe 0]
+            lappend below [lindex $stripe 1]
+        }
+    }
+    set below [unique $below]
+    set above [unique $above]
+    set ybottom [expr {$y + 1.2 + 0.8 * [llength $below]}]
+    set xr $x
+    set ytop 0
+    set placed {}
+    foreach array $arrays {
+        lassign $array name device l nx nets
+        set params [list guard 1 viagt 0 viagb 0 viagl 100 viagr 100 l $l nx $nx]
+        lassign [dict get [gen_cell $device $params] fixed] fx0 fy0 fx1 fy1
+        set dev [res $name $device [expr {$xr - $fx0}] [expr {$ybottom - $fy0}] $params]
+        lappend placed $dev $nets
+        set xr [expr {[lindex [dict get $dev ring] 2] + 1.0}]
+        set ytop [expr {max($ytop, [lindex [dict get $dev ring] 3])}]
+    }
+    foreach net $below k [lsearch -all $below *] {dict set ybus_below $net [expr {$y + 0.7 + 0.8 * $k}]}
+    foreach net $above k [lsearch -all $above *] {dict set ybus_above $net [expr {$ytop + 0.9 + 0.8 * $k}]}
+    set y_tie [expr {$ybottom + 1.0}]
+    foreach {dev nets} $placed {
+        foreach end [dict get $dev ends] stripe $nets {
+            lassign $end xt yt xb yb
+            lassign $stripe top bottom
+            drop $xt $yt [dict get $ybus_above $top]
+            drop $xb $yb [dict get $ybus_below $bottom]
+            dict set xbus_above $top $xt
+            dict set xbus_below $bottom $xb
+        }
+        via [lindex [dict get $dev ring] 0] $y_tie m1 m2
+    }
+    dict for {net yb} $ybus_above {bus $net $yb [dict get $xbus_above $net]}
+    dict for {net yb} $ybus_below {bus $net $yb [dict get $xbus_below $net]}
+    bus vss $y_tie [lindex [dict get [lindex $placed end-1] ring] 0]
+    return [expr {$ytop + 0.9 + 0.8 * [llength $above]}]
+}
+
+# mim capacitors side by side: bottom plates down to buses below, top plates up on m4 to buses above
+proc cap_row {x y caps} {
+    set below [unique [lmap cap $caps {lindex $cap 4}]]
+    set ybottom [expr {$y + 1.5 + 0.8 * [llength $below]}]
+    foreach net $below k [lsearch -all $below *] {dict set ybus_below $net [expr {$y + 0.7 + 0.8 * $k}]}
+    set xc $x
+    set ytop 0
+    set tops {}
+    foreach cap $caps {
+        lassign $cap name w l top bottom
+        lassign [dict get [gen_cell sky130_fd_pr__cap_mim_m3_1 [list w $w l $l]] m3] bx0 by0 bx1 by1
+        set dev [mim $name [expr {$xc - $bx0}] [expr {$ybottom - $by0}] [list w $w l $l]]
+        lassign [dict get $dev bottom_box] px0 py0 px1 py1
+        set xs [expr {$px0 + 1.0}]
+        set yb [dict get $ybus_below $bottom]
+        wire m3 [list $xs $py0 $xs $yb]
+        via $xs $yb m3 m2
+        dict set xbus_below $bottom $xs
+        lappend tops $top [dict get $dev top]
+        set ytop [expr {max($ytop, $py1)}]
+        set xc [expr {$px1 + 2.0}]
+    }
+    dict for {net yb} $ybus_below {bus $net $yb [dict get $xbus_below $net]}
+    set k 0
+    foreach {net point} $tops {
+        lassign $point xt yt
+        set yb [expr {$ytop + 1.2 + 0.8 * $k}]
+        wire m4 [list $xt $yt $xt $yb]
+        via $xt $yb m4 m2
+        bus $net $yb $xt
+        incr k
+    }
+    return [expr {$ytop + 1.2 + 0.8 * $k}]
 }
 
 # detector: rectifier, main and replica peak detectors
 
-proc det_rows {x} {
-    set lvt sky130_fd_pr__nfet_01v8_lvt
-    set nvt sky130_fd_pr__nfet_03v3_nvt
-    set nfet sky130_fd_pr__nfet_01v8
-    set y 0.0
+set nfet sky130_fd_pr__nfet_01v8
+set lvt sky130_fd_pr__nfet_01v8_lvt
+set nvt sky130_fd_pr__nfet_03v3_nvt
+set pfet sky130_fd_pr__pfet_01v8
+set po sky130_fd_pr__res_high_po_0p35
+set po_wide sky130_fd_pr__res_high_po_1p41
 
-    # followers M3, main a against replica b
-    set unit {w 10 l 0.15 nf 2}
-    set units [list [list d3l $lvt {w 10 l 0.15 nf 1}]]
-    foreach k {1 2 3 4 5 6} {
-        lappend units [list m3a$k $lvt $unit] [list m3b$k $lvt $unit]
+# units named by pattern letters: a and b alternate in the order given, d at both ends
+proc matched {prefix device params dummy pattern nets_a gate_a nets_b gate_b {diode 0}} {
+    set units [list [list ${prefix}_dl $device $dummy dummy {}]]
+    set count {a 0 b 0}
+    foreach side [split $pattern {}] {
+        dict incr count $side
+        set nets [expr {$side eq "a" ? $nets_a : $nets_b}]
+        set gate [expr {$side eq "a" ? $gate_a : $gate_b}]
+        lappend units [list ${prefix}$side[dict get $count $side] $device $params $nets $gate $diode]
     }
-    lappend units [list d3r $lvt {w 10 l 0.15 nf 1}]
-    set half [expr {[lindex [dict get [gen_cell $lvt [dict merge $unit {guard 1 viagt 100 viagb 0 viagl 0 viagr 0}]] \
-        fixed] 3]}]
-    set yc [expr {$y + 2.0 + $half}]
-    set row [mos_row $x $yc $units]
-    lassign [row_span $row] rx0 ry0 rx1 ry1
-    mos_dummy [dict get $row d3l]
-    mos_dummy [dict get $row d3r]
-    set dev [dict get $row m3a1]
-    set y_vdd [expr {[dict get $dev sy1] - 0.6}]
-    set y_sa [expr {[dict get $dev sy0] + 0.6}]
-    set y_sb [expr {[dict get $dev sy0] + 1.4}]
-    foreach side {a b} in {rect rect_idle} ybus [list [expr {$ry0 - 0.7}] [expr {$ry0 - 1.5}]] ystack [list $y_sa $y_sb] {
-        foreach k {1 2 3 4 5 6} {
-            set dev [dict get $row m3$side$k]
-            strips_to_bus $dev {0 2} $y_vdd
-            strips_to_bus $dev {1} $ystack
-            lassign [mos_gate $dev] xg yg
-            drop $xg $yg $ybus
-        }
-        bus $in $ybus $rx1
-        bus stack_$side $ystack $rx1
-    }
-    bus vdd $y_vdd $rx1
-    ring_to_vss $row
-    set y $ry1
-
-    # stacked diodes M4
-    set unit {w 10 l 0.9 nf 2 topc 0 botc 1}
-    set dummy {w 10 l 0.9 nf 1 topc 0 botc 1}
-    set units [list [list d4l $nvt $dummy]]
-    foreach k {1 2 3} {lappend units [list m4a$k $nvt $unit] [list m4b$k $nvt $unit]}
-    lappend units [list d4r $nvt $dummy]
-    lassign [dict get [gen_cell $nvt [dict merge $unit {guard 1 viagt 100 viagb 0 viagl 0 viagr 0}]] fixed] \
-        - fy0 - fy1
-    set yc [expr {$y + 2.4 - $fy0}]
-    # native tip implant must not be split by a shared tap bar, so the bars stand apart
-    set row [mos_row $x $yc $units 0.6]
-    lassign [row_span $row] rx0 ry0 rx1 ry1
-    mos_dummy [dict get $row d4l]
-    mos_dummy [dict get $row d4r]
-    set dev [dict get $row m4a1]
-    set y_st [list [expr {[dict get $dev sy1] - 0.6}] [expr {[dict get $dev sy1] - 1.4}]]
-    set y_hold [list [expr {[dict get $dev sy0] + 0.6}] [expr {[dict get $dev sy0] + 1.4}]]
-    foreach side {a b} ybus [list [expr {$ry0 - 0.7}] [expr {$ry0 - 1.5}]] ys $y_st yh $y_hold {
-        foreach k {1 2 3} {
-            set dev [dict get $row m4$side$k]
-            strips_to_bus $dev {0 2} $ys
-            strips_to_bus $dev {1} $yh
-            lassign [mos_gate $dev] xg yg
-            drop $xg $yg $ybus
-        }
-        bus stack_$side $ybus $rx1
-        bus stack_$side $ys $rx1
-        bus hold_$side $yh $rx1
-    }
-    ring_to_vss $row
-    set y $ry1
-
-    # sinks M2 (each split in two, common centroid) and their mirror inputs M1
-    set sink {w 2 l 5 nf 1 topc 0 botc 1}
-    set ref {w 2 l 1 nf 1 topc 0 botc 1}
-    set units [list [list d2l $nfet $ref] [list m2a1 $nfet $sink] [list m2b1 $nfet $sink] [list m1a $nfet $ref] \
-        [list m1b $nfet $ref] [list m2b2 $nfet $sink] [list m2a2 $nfet $sink] [list d2r $nfet $ref]]
-    lassign [dict get [gen_cell $nfet [dict merge $sink {guard 1 viagt 100 viagb 0 viagl 0 viagr 0}]] fixed] \
-        - fy0 - fy1
-    set yc [expr {$y + 2.4 - $fy0}]
-    set row [mos_row $x $yc $units]
-    lassign [row_span $row] rx0 ry0 rx1 ry1
-    mos_dummy [dict get $row d2l]
-    mos_dummy [dict get $row d2r]
-    set dev [dict get $row m1a]
-    set y_hold [list [expr {[dict get $dev sy0] + 0.45}] [expr {[dict get $dev sy1] - 0.45}]]
-    foreach side {a b} ib {ib_det ib_rep} ybus [list [expr {$ry0 - 0.7}] [expr {$ry0 - 1.5}]] yh $y_hold {
-        foreach name [list m2${side}1 m2${side}2 m1$side] {
-            set dev [dict get $row $name]
-            strip_to_ring $dev 1
-            lassign [mos_gate $dev] xg yg
-            drop $xg $yg $ybus
-        }
-        foreach name [list m2${side}1 m2${side}2] {strips_to_bus [dict get $row $name] {0} $yh}
-        # diode: drain strip joined to its own gate pad
-        set dev [dict get $row m1$side]
-        set xs [lindex [dict get $dev strips] 0]
-        lassign [dict get $dev pads] xg yg
-        paint_box m1 [expr {$xs - 0.115}] [expr {$yg - 0.115}] [expr {$xg + 0.145}] [dict get $dev sy0]
-        bus $ib $ybus $rx1
-        bus hold_$side $yh $rx1
-    }
-    ring_to_vss $row
-    set y $ry1
-
-    return [list $y $rx1]
+    lappend units [list ${prefix}_dr $device $dummy dummy {}]
+    return $units
 }
 
-# discharge resistors R1 with end dummies, filter sections R2 and R3, then the hold and filter capacitors
+proc det_rows {x y} {
+    global nfet lvt nvt pfet
+
+    # rectifier bias loop: replica follower M15, stacked diode M16, amplifier M4
+    set y [device_row $x $y vss [matched m16 $nvt {w 10 l 0.9 nf 2 topc 0} {w 10 l 0.9 nf 1 topc 0} aaa \
+        {rzs rz rzs} rzs {} {}] 0.6]
+    set y [device_row $x $y vss [matched m15 $lvt {w 10 l 0.15 nf 2} {w 10 l 0.15 nf 1} aaaaaa \
+        {vdd rzs vdd} rect_idle {} {}]]
+    set y [device_row $x $y vss [list [list m4 $lvt {w 10 l 0.5 nf 2 topc 0} {vss vgb vss} ctl]]]
+
+    # rectifier drivers M12 (a) and M13 (b)
+    set y [device_row $x $y vdd [matched m12 $pfet {w 10 l 0.15 nf 2} {w 10 l 0.15 nf 1} abba \
+        {vdd rect vdd} go {vdd rect_idle vdd} goi]]
+
+    # sinks on ib: M24 (a) against M25 (b), then the tails M2 and M3
+    set unit {w 5 l 1 nf 2 topc 0}
+    set tail {w 5 l 1 nf 1 topc 0}
+    set units [lrange [matched m24 $nfet $unit {w 5 l 1 nf 1 topc 0} abba {vss rect vss} ib_rect \
+        {vss rect_idle vss} ib_rect] 0 end-1]
+    foreach k {1 2 3 4 5 6 7} {
+        lappend units [list m2_$k $nfet $tail {tailp vss} ib_rect] [list m3_$k $nfet $tail {tailn vss} ib_rect]
+    }
+    lappend units [list m24_dr $nfet $tail dummy {}]
+    set y [device_row $x $y vss $units]
+
+    set y [device_row $x $y vdd [list [list m11 $pfet {w 5 l 0.15 nf 1 topc 0} {vgb vdd} vgb 1]]]
+
+    # mirrors and the bias-loop amplifier
+    set w2 {w 2 l 1 nf 1 topc 0}
+    set w2l {w 2 l 2 nf 1 topc 0}
+    set y [device_row $x $y vss [list [list m1 $nfet $w2 {ib_rect vss} ib_rect 1] [list m5 $nfet $w2 {pcm vss} ib_rect] \
+        [list m22 $nfet $w2l {ctl vss} om] [list m23 $nfet $w2l {om vss} om 1]]]
+    set w4 {w 4 l 1 nf 1 topc 0}
+    set y [device_row $x $y vdd [list [list m6 $pfet $w4 {pcm vdd} pcm 1] [list m7 $pfet $w4 {vcm vdd} pcm] \
+        [list m18 $pfet $w4 {vref vdd} pcm] [list m20 $pfet $w4 {ctl ot} rz] [list m21 $pfet $w4 {om ot} vref]]]
+
+    # diode loads M26 (a) against M27 (b), each split in two, and the replica sink M17
+    set units [matched m26 $nfet {w 4 l 0.5 nf 1 topc 0} {w 4 l 0.5 nf 1 topc 0} abba {rect vss} rect \
+        {rect_idle vss} rect_idle 1]
+    lappend units [list m17 $nfet {w 4 l 5 nf 1 topc 0} {rz vss} ib_rect]
+    set y [device_row $x $y vss $units]
+
+    set y [device_row $x $y vdd [list [list m19 $pfet {w 1 l 1 nf 1 topc 0} {ot vdd} pcm]]]
+    set y [device_row $x $y vss [list [list m8 $nfet {w 1 l 1 nf 1 topc 0} {vcm cmb} vcm 1]]]
+
+    # input pair M9 (a) and M10 (b)
+    set y [device_row $x $y vss [matched m9 $nfet {w 5 l 0.15 nf 2} {w 5 l 0.15 nf 1} abba \
+        {tailp dp tailp} gp {tailn dn tailn} gn]]
+
+    # followers M3 and stacked diodes M4 of the main (a) and replica (b) detectors
+    set y [device_row $x $y vss [matched m3 $lvt {w 10 l 0.15 nf 2} {w 10 l 0.15 nf 1} abababababab \
+        {vdd stack_a vdd} rect {vdd stack_b vdd} rect_idle]]
+    set y [device_row $x $y vss [matched m4 $nvt {w 10 l 0.9 nf 2 topc 0} {w 10 l 0.9 nf 1 topc 0} ababab \
+        {stack_a hold_a stack_a} stack_a {stack_b hold_b stack_b} stack_b] 0.6]
+
+    # sinks M2, split in two about the mirror inputs M1
+    set sink {w 2 l 5 nf 1 topc 0}
+    set units [list [list ms_dl $nfet $w2 dummy {}] [list m2a1 $nfet $sink {hold_a vss} ib_det] \
+        [list m2b1 $nfet $sink {hold_b vss} ib_rep] [list m1a $nfet $w2 {ib_det vss} ib_det 1] \
+        [list m1b $nfet $w2 {ib_rep vss} ib_rep 1] [list m2b2 $nfet $sink {hold_b vss} ib_rep] \
+        [list m2a2 $nfet $sink {hold_a vss} ib_det] [list ms_dr $nfet $w2 dummy {}]]
+    set y [device_row $x $y vss $units]
+    return $y
+}
+
 proc det_passives {x y} {
-    set po sky130_fd_pr__res_high_po_0p35
-    set ring {guard 1 viagl 100 viagr 100}
-    set arrays [list r1 [list l 10 nx 4] r2 [list l 3 nx 2] r3 [list l 4 nx 2]]
-    set below [list [expr {$y + 0.7}] [expr {$y + 1.5}] [expr {$y + 2.3}] [expr {$y + 3.1}]]
-    set y_ring [expr {$y + 4.2}]
-    set placed {}
-    set xr $x
-    set ytop 0
-    foreach {name params} $arrays {
-        set params [dict merge $ring $params]
-        lassign [dict get [gen_cell $po [dict merge {guard 1 viagt 0 viagb 0 viagl 0 viagr 0} $params]] fixed] \
-            fx0 fy0 fx1 fy1
-        set dev [res $name $po [expr {$xr - $fx0}] [expr {$y_ring - $fy0}] $params]
-        dict set placed $name $dev
-        set xr [expr {[lindex [dict get $dev ring] 2] + 1.5}]
-        set ytop [expr {max($ytop, [lindex [dict get $dev ring] 3])}]
-    }
-    set above [list [expr {$ytop + 0.9}] [expr {$ytop + 1.7}] [expr {$ytop + 2.5}] [expr {$ytop + 3.3}]]
-    set xend [expr {$xr - 1.5}]
-
-    # r1: dummies and every lower end to the ring
-    set r1 [dict get $placed r1]
-    lassign [dict get $r1 ring] gx0 gy0 gx1 gy1
-    set ends [dict get $r1 ends]
-    lassign [lindex $ends 0] xt yt xb yb
-    wire m1 [list $gx0 $yb [lindex $ends end 0] $yb] 0.23
-    wire m1 [list $gx0 $yt $xt $yt] 0.23
-    lassign [lindex $ends end] xt yt
-    wire m1 [list $xt $yt $gx1 $yt] 0.23
-    foreach k {1 2} net {hold_a hold_b} ybus [lrange $above 0 1] {
-        lassign [lindex $ends $k] xt yt
-        drop $xt $yt $ybus
-    }
-
-    # r2: hold to filt, r3: filt to out
-    foreach {name top bottom} {r2 {hold_a hold_b} {filt_a filt_b} r3 {filt_a filt_b} {det rep}} {
-        foreach end [dict get [dict get $placed $name] ends] t $top b $bottom {
-            lassign $end xt yt xb yb
-            drop $xt $yt [lindex $above [dict get {hold_a 0 hold_b 1 filt_a 2 filt_b 3} $t]]
-            drop $xb $yb [lindex $below [dict get {filt_a 0 filt_b 1 det 2 rep 3} $b]]
-        }
-    }
-    foreach net {hold_a hold_b filt_a filt_b} yb $above {bus $net $yb $xend}
-    foreach net {filt_a filt_b det rep} yb $below {bus $net $yb $xend}
-
-    # rings on vss through their left bars
-    set y_vss [expr {$y_ring + 0.0}]
-    dict for {name dev} $placed {
-        lassign [dict get $dev ring] gx0 gy0 gx1 gy1
-        set y_vss [expr {($gy0 + $gy1) / 2.0}]
-        via $gx0 $y_vss m1 m2
-    }
-    bus vss $y_vss $xend
-
-    # capacitors, bottom plates on vss
-    set y_cap [expr {[lindex $above end] + 3.0}]
-    set y_vss [expr {[lindex $above end] + 1.2}]
-    set caps {c1a {10 10 hold_a} c1b {10 10 hold_b} c2a {11 11 filt_a} c2b {11 11 filt_b} c3a {6 6 det} c3b {6 6 rep}}
-    set xc $x
-    set tops {}
-    set ycap_top 0
-    foreach {name spec} $caps {
-        lassign $spec w l net
-        set info [gen_cell sky130_fd_pr__cap_mim_m3_1 [list w $w l $l]]
-        lassign [dict get $info m3] bx0 by0 bx1 by1
-        set cap [mim $name [expr {$xc - $bx0}] [expr {$y_cap - $by0}] [list w $w l $l]]
-        lassign [dict get $cap bottom_box] px0 py0 px1 py1
-        wire m3 [list [expr {$px0 + 1.0}] $py0 [expr {$px0 + 1.0}] $y_vss]
-        via [expr {$px0 + 1.0}] $y_vss m3 m2
-        lappend tops $net [dict get $cap top]
-        set ycap_top [expr {max($ycap_top, $py1)}]
-        set xc [expr {$px1 + 2.0}]
-    }
-    bus vss $y_vss [expr {$xc - 2.0}]
-    set k 0
-    foreach {net point} $tops {
-        lassign $point xt yt
-        set ybus [expr {$ycap_top + 1.2 + 0.8 * $k}]
-        wire m4 [list $xt $yt $xt $ybus]
-        via $xt $ybus m4 m2
-        bus $net $ybus $xt
-        incr k
-    }
-    return [expr {$ycap_top + 1.2 + 0.8 * $k}]
+    global po po_wide
+    set dummy {vss vss}
+    set y [res_row $x $y [list \
+        [list r23 $po 50 4 [list $dummy {gp vcm} {gn vcm} $dummy]] \
+        [list r912 $po 20 5 [list $dummy {go vgb} {goi vgb} {cmb vss} $dummy]] \
+        [list r16 $po 8.7 1 {{vref vss}}] \
+        [list r17 $po 8 1 {{ctlz ctl}}] \
+        [list r4 $po_wide 0.51 1 {{tailn tailp}}] \
+        [list r56 $po_wide 15 4 [list $dummy {dp vdd} {dn vdd} $dummy]] \
+        [list r1013 $po_wide 40 4 [list $dummy {rect vss} {rect_idle vss} $dummy]] \
+        [list r1 $po 10 4 [list $dummy {hold_a vss} {hold_b vss} $dummy]] \
+        [list r2 $po 3 2 {{hold_a filt_a} {hold_b filt_b}}] \
+        [list r3 $po 4 2 {{filt_a det} {filt_b rep}}]]]
+    set y [cap_row $x $y {{c1a 10 10 hold_a vss} {c1b 10 10 hold_b vss} {c2a 11 11 filt_a vss}
+        {c2b 11 11 filt_b vss} {c3a 6 6 det vss} {c3b 6 6 rep vss} {c1 12 12 inp gp} {c2 12 12 inn gn}}]
+    set y [cap_row $x $y {{c3 14 14 dp go} {c4 14 14 vdd goi} {c5 50 50 ctlz vss}}]
+    return $y
 }
 
 proc draw_det {} {
     cellname create ook_det
     load ook_det
-    set nets {vdd rect rect_idle ib_det ib_rep stack_a stack_b hold_a hold_b filt_a filt_b det rep}
-    set x [spine_setup $nets 0.5]
-    lassign [det_rows $x] y xr
-    set ytop [det_passives $x [expr {$y + 0.5}]]
+    set order {vdd vss inp inn rect rect_idle det rep ib_rect ib_det ib_rep}
+    set inner {tailp tailn pcm vcm cmb gp gn dp dn go goi vgb ctl ctlz rzs rz vref ot om stack_a stack_b hold_a
+        hold_b filt_a filt_b}
+    set x [spine_setup [concat [lrange $order 2 end] vdd $inner] 0.5]
+    set y [det_rows $x 0.0]
+    det_passives $x [expr {$y + 0.5}]
     set ports [spine_draw]
-    set order {vdd vss rect rect_idle det rep ib_det ib_rep}
     set index 1
     foreach net $order {
         lassign [dict get $ports $net] layer px py
