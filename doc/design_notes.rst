@@ -1,7 +1,8 @@
 Design notes
 ============
 
-Each entry is a failure met while designing, with its cause and the fix. All of them were found on the schematic.
+Each entry is a failure met while designing, with its cause and the fix. Those before the layout section were found
+on the schematic.
 
 AGC stages and bias
 -------------------
@@ -328,6 +329,59 @@ Clock budget of the -48 to -8 dBm step
 
    The code is final after 12 bits at tt and 21 at ss_cold, against 32.
 
+Layout
+------
+
+The detector block (ook_det: rect, the main detector xdet and the replica xrep) is drawn by
+``layout/ook_core.tcl`` from the kit's Magic generators and checked alone with ``make layout`` and signoff. Every
+transistor group is a row of generator units whose guard rings overlap on their shared bars, and every net runs
+on an m2 bus to its own m3 track at the left edge. The matched pairs alternate within their rows between end
+dummies (M12/M13, M24/M25, M26/M27, M9/M10, M3 and M4 of both detectors, R1, R2/R3, R9/R12, R5/R6, R10/R13), and
+the sinks M2 of both detectors are split in two about their mirror inputs M1.
+
+Empty selection read as a device
+   Magic returns a box of one internal unit for a selection that holds nothing, so the terminal read-back of the
+   native device took the empty ndiffc selection as its contact row and put every strip at the origin. A selection
+   now counts only when it is wider than one unit.
+
+Resistor ends at the array centre
+   The stripe width was taken from the bounding box of all the bodies, which made the pitch zero and put both ends
+   of R2a and R2b (and every other pair) on one drop, shorting main to replica. The width is the generator's own w.
+
+Native tip implant between units
+   HVNTM is cut back around every p+ tap, so two native units sharing one ring bar left 0.66 um between their
+   implants against the 0.7 um of hvntm.2. Bars that only abut fail instead, because Magic allows no contact to abut
+   across subcells. Native rings stand 0.6 um apart.
+
+Gaps in the ring's metal
+   The generator's m1 on a ring bar stops 0.05 um short of the bar's centre, so overlapped rings left m1 slots
+   between units. Each row draws its own m1 bar over the whole row.
+
+Gate strap against the via landing
+   With contacts alternating at L = 0.15 um, the strap that joins the top and bottom gate pads sat 0.075 um from the
+   via landing on the last strip. The strap is 0.42 um from that strip's centre.
+
+Diode join onto the next strip
+   One m1 box from the drain strip down to the gate pad also touched the lower end of the source strip at
+   L = 0.15 um, which shorted vgb to vdd at M11, and left 5 nm notches at L = 0.5 um. The join is two boxes, a column
+   under the drain strip and a row at the pad's height.
+
+Metal3 area at single landings
+   A 0.38 um square m3 landing under via2 is below the 0.24 um2 of met3.6. Landings on m3 are 0.5 um square.
+
+Gate pads alone
+   The generator's gate pads have 0.067 um2 of m1, so a generated cell checked on its own shows met1.6 errors. They
+   clear in the block, where every pad is wired.
+
+Top cell named by its path
+   Magic's save with a path renames the cell, and the GDS top cell came out as build/layout/ook_det. The GDS is
+   written from inside the output folder.
+
+R4 below the shortest drawable length
+   The generator draws a res_high_po body 0.16 um shorter than its l, and P+poly.1a needs a body of at least 0.35 um,
+   so R4 (res_high_po_1p41, L = 0.3 um) cannot be drawn. It is drawn at L = 0.51 um, the shortest that passes, and
+   LVS reports that one size until the schematic changes.
+
 Open failures
 -------------
 
@@ -337,3 +391,8 @@ Release against the below timer
    never persists for its 80 clocks of tracking and the gain never steps up (drop_step_up). The release has no
    purpose while below is asserted, because held then lies under the lower tap, so it must stay off then. This is
    not yet changed in agc_ctrl.
+
+R4 length in the layout
+   xrect/XR4 is L = 0.3 um in the schematic and 0.51 um in the layout (see R4 below the shortest drawable length).
+   The tail degeneration must be resized to a drawable length, or made of parallel stripes, and the rectifier rows
+   rerun. With R4 at 0.51 um in the schematic, LVS of the detector block matches.

@@ -1,4 +1,4 @@
-set out_dir [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
+set out_dir build/layout
 file mkdir $out_dir
 snap internal
 drc off
@@ -26,15 +26,6 @@ proc wire {layer points {width {}}} {
         if {$x1 eq {}} break
         paint_box $layer [expr {min($x0, $x1) - $half}] [expr {min($y0, $y1) - $half}] \
             [expr {max($x0, $x1) + $half}] [expr {max($y0, $y1) + $half}]
-    }
-}
-
-# L-shaped wire, horizontal first unless told otherwise
-proc wire_l {layer x0 y0 x1 y1 {first h} {width {}}} {
-    if {$first eq "h"} {
-        wire $layer [list $x0 $y0 $x1 $y0 $x1 $y1] $width
-    } else {
-        wire $layer [list $x0 $y0 $x0 $y1 $x1 $y1] $width
     }
 }
 
@@ -68,19 +59,6 @@ proc port_label {name layer x y index} {
     port use [expr {$name in {vdd} ? "power" : ($name in {vss} ? "ground" : "signal")}]
 }
 
-# substrate or well tap strip with li, contacts and m1 over its length
-proc tap_row {kind x0 y0 x1 y1} {
-    set diff [dict get {p psubdiff n nsubdiff} $kind]
-    set cont [dict get {p psubdiffcont n nsubdiffcont} $kind]
-    paint_box $diff $x0 $y0 $x1 $y1
-    paint_box $cont [expr {$x0 + 0.06}] [expr {$y0 + 0.06}] [expr {$x1 - 0.06}] [expr {$y1 - 0.06}]
-    paint_box m1 [expr {$x0 + 0.03}] [expr {$y0 + 0.06}] [expr {$x1 - 0.03}] [expr {$y1 - 0.06}]
-    set ym [expr {($y0 + $y1) / 2.0}]
-    for {set x [expr {$x0 + 0.3}]} {$x < $x1 - 0.25} {set x [expr {$x + 0.36}]} {
-        paint_box mcon [expr {$x - 0.085}] [expr {$ym - 0.085}] [expr {$x + 0.085}] [expr {$ym + 0.085}]
-    }
-}
-
 # kit generators, one cell per parameter set
 
 set gen_cache {}
@@ -111,7 +89,7 @@ proc gen_cell {device params} {
     set info [dict create cell $cell]
     dict set info fixed [lmap v [property FIXED_BBOX] {expr {$v / 200.0}}]
     foreach {name types} {diffc {ndiffc pdiffc mvndiffc mvpdiffc} polyc {polycont} resc {xpolycontact}
-                          resbody {ppolyres xpolyres} mim {mimcap} mimc {mimcapcontact} m3 {metal3}} {
+                          resbody {ppolyres xpolyres} mimc {mimcapcontact} m3 {metal3}} {
         dict set info $name [selected_bbox $types]
     }
     load $parent
@@ -154,8 +132,7 @@ proc mos {name device x y params} {
     }
     lassign [dict get $info fixed] fx0 fy0 fx1 fy1
     return [dict create strips $strips sy0 [expr {$y + $cy0 - 0.06}] sy1 [expr {$y + $cy1 + 0.06}] \
-        pads $pads ring [list [expr {$x + $fx0}] [expr {$y + $fy0}] [expr {$x + $fx1}] [expr {$y + $fy1}]] \
-        pitch $pitch]
+        pads $pads ring [list [expr {$x + $fx0}] [expr {$y + $fy0}] [expr {$x + $fx1}] [expr {$y + $fy1}]]]
 }
 
 # poly resistor stripes; ends are m1 pads above and below the body
@@ -185,7 +162,6 @@ proc mim {name x y params} {
     lassign [dict get $info mimc] tx0 ty0 tx1 ty1
     lassign [dict get $info m3] bx0 by0 bx1 by1
     return [dict create top [list [expr {$x + ($tx0 + $tx1) / 2.0}] [expr {$y + ($ty0 + $ty1) / 2.0}]] \
-        top_box [list [expr {$x + $tx0}] [expr {$y + $ty0}] [expr {$x + $tx1}] [expr {$y + $ty1}]] \
         bottom_box [list [expr {$x + $bx0}] [expr {$y + $by0}] [expr {$x + $bx1}] [expr {$y + $by1}]]]
 }
 
@@ -213,11 +189,22 @@ proc spine_mark {net y} {
     dict set spine $net [list $x [concat $ys $y]]
 }
 
-# m2 bus at y from x to the net's track
+# m2 bus at y from x to the net's track; beside other rows (bus_lift set to the left edge of the block)
+# it goes up to m4 there and crosses them on m4
+set bus_lift {}
+
 proc bus {net y x} {
+    global bus_lift
     set xs [spine_x $net]
-    wire m2 [list $x $y $xs $y]
-    if {$net eq "vss"} {via $xs $y m2 m1} else {via $xs $y m2 m3}
+    set layer m2
+    if {$bus_lift ne {}} {
+        wire m2 [list $x $y $bus_lift $y]
+        via $bus_lift $y m2 m4
+        set x $bus_lift
+        set layer m4
+    }
+    wire $layer [list $x $y $xs $y]
+    if {$net eq "vss"} {via $xs $y $layer m1} else {via $xs $y $layer m3}
     spine_mark $net $y
 }
 
@@ -326,6 +313,8 @@ proc device_row {x y ring_net units {gap 0}} {
         set xc [expr {$xc + $fx1}]
     }
     set x1 [expr {$xc}]
+    global row_right
+    set row_right [expr {max($row_right, $x1)}]
     set ybottom [tcl::mathfunc::min {*}[lmap dev [dict values $placed] {lindex [dict get $dev ring] 1}]]
 
     # ring on its net; the generator leaves gaps in the m1 bar where rings meet
@@ -587,8 +576,12 @@ proc draw_det {} {
     set inner {tailp tailn pcm vcm cmb gp gn dp dn go goi vgb ctl ctlz rzs rz vref ot om stack_a stack_b hold_a
         hold_b filt_a filt_b}
     set x [spine_setup [concat [lrange $order 2 end] vdd $inner] 0.5]
-    set y [det_rows $x 0.0]
-    det_passives $x [expr {$y + 0.5}]
+    global row_right bus_lift
+    set row_right $x
+    det_rows $x 0.0
+    set bus_lift [expr {$row_right + 2.0}]
+    det_passives [expr {$bus_lift + 1.5}] 0.0
+    set bus_lift {}
     set ports [spine_draw]
     set index 1
     foreach net $order {
