@@ -394,5 +394,5 @@ Release against the below timer
 
 R4 length in the layout
    xrect/XR4 is L = 0.3 um in the schematic and 0.51 um in the layout (see R4 below the shortest drawable length).
-   The tail degeneration must be resized to a drawable length, or made of parallel stripes, and the rectifier rows
-   rerun. With R4 at 0.51 um in the schematic, LVS of the detector block matches.
+   The tail degeneration must be resized to a drawable length and the rectifier benches rerun. With R4 at
+   0.51 um in the schematic, LVS of the detector block matches.
