@@ -288,6 +288,7 @@ proc unique {items} {
 # with strip_nets "dummy" for a dummy. Rings overlap on their shared bars unless gap is given, and
 # units are aligned at their ring tops.
 proc device_row {x y ring_net units {gap 0}} {
+    global row_right
     set gates {}
     set height 0
     foreach unit $units {
@@ -312,8 +313,7 @@ proc device_row {x y ring_net units {gap 0}} {
         dict set placed $name [mos $name $device $xc [expr {$ytop - $fy1}] $params]
         set xc [expr {$xc + $fx1}]
     }
-    set x1 [expr {$xc}]
-    global row_right
+    set x1 $xc
     set row_right [expr {max($row_right, $x1)}]
     set ybottom [tcl::mathfunc::min {*}[lmap dev [dict values $placed] {lindex [dict get $dev ring] 1}]]
 
