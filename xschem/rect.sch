@@ -215,14 +215,15 @@ C {devices/lab_pin.sym} 880 600 0 0 {name=l54 sel=true lab=gn}
 C {devices/lab_pin.sym} 920 630 0 0 {name=l55 sel=true lab=tailn}
 C {devices/lab_pin.sym} 920 600 0 0 {name=l56 sel=true lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 750 900 0 0 {name=R4
-L=0.3
+L=1.65
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 750 870 0 0 {name=l57 sel=true lab=tailp}
 C {devices/lab_pin.sym} 750 930 0 0 {name=l58 sel=true lab=tailn}
 C {devices/lab_pin.sym} 730 900 0 0 {name=l59 sel=true lab=vss}
-T {light degeneration} 770 920 0 0 0.25 0.25 {}
+T {light degeneration, about 700 ohm;
+L=1.65 is drawable (L=0.3 was not)} 770 920 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 600 300 0 0 {name=R5
 L=15
 model=res_high_po_1p41
