@@ -21,26 +21,35 @@ build/xschem/%.spice: xschem/%.sch
 		-o build/xschem -N $*.spice $<
 	grep -q '^\.subckt $* ' $@
 
-# core layout, for now the detector block as its own top cell
+# core layout, for now its sub-blocks as top cells of their own
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_CELLS := ook_det ota_buf ook_passives
 DET_PORTS := vdd vss rect rect_idle det rep ib_det ib_rep
 DET_INSTANCES := xdet xrep
+PASSIVE_PORTS := vss held mid zb clr bleed_on tap_hi tap_lo
+PASSIVE_INSTANCES := xchold xmclr xrbleed1 xrbleed2 xmbleed xrdiv1 xrdiv2 xcmid xmmidf xmclrm xrlad1 xrlad2 xczb xrzb
 
-layout: build/layout/ook_det.gds build/layout/ook_det.spice
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds) $(LAYOUT_CELLS:%=build/layout/%.spice)
 
-build/layout/ook_det.gds: layout/ook_core.tcl
+$(LAYOUT_CELLS:%=build/layout/%.gds) &: layout/ook_core.tcl
 	@mkdir -p build/layout
-	rm -f $@
+	rm -f $(LAYOUT_CELLS:%=build/layout/%.gds)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ook_core.tcl > build/layout/magic.log 2>&1 \
 		|| (tail -20 build/layout/magic.log; exit 1)
 	! grep -q '^Error' build/layout/magic.log
-	test -s $@
+	for cell in $(LAYOUT_CELLS); do test -s build/layout/$$cell.gds || exit 1; done
 
-# lvs schematic: the leaf netlists less their wire-load estimates
+# lvs schematics: the leaf netlists less their wire-load estimates
 build/layout/ook_det.spice: layout/det_netlist.tcl spice/ook_core.spice build/xschem/rect.spice \
 		build/xschem/pkdet.spice
 	@mkdir -p build/layout
 	tclsh layout/det_netlist.tcl $@ "$(DET_PORTS)" $(DET_INSTANCES)
+
+build/layout/ota_buf.spice: layout/block_netlist.tcl build/xschem/ota_buf.spice
+	tclsh layout/block_netlist.tcl $@ build/xschem/ota_buf.spice
+
+build/layout/ook_passives.spice: layout/block_netlist.tcl spice/ook_core.spice
+	tclsh layout/block_netlist.tcl $@ "" ook_passives "$(PASSIVE_PORTS)" $(PASSIVE_INSTANCES)
 
 rtl: build/rtl/agc_ctrl.vvp
 

@@ -1,7 +1,8 @@
 Design notes
 ============
 
-Each entry is a failure met while designing, with its cause and the fix. All of them were found on the schematic.
+Each entry is a failure met while designing, with its cause and the fix. The entries under Layout were found by
+the DRC and LVS of the drawn blocks, and all the others on the schematic.
 
 AGC stages and bias
 -------------------
@@ -327,6 +328,25 @@ Clock budget of the -48 to -8 dBm step
         - 11.3
 
    The code is final after 12 bits at tt and 21 at ss_cold, against 32.
+
+Layout
+------
+
+MIM spacing at a plate's via stack
+   The first ota_buf had 15 Magic errors (capm.11) and one KLayout error (capm.2b_a) at the Miller capacitor.
+   The m3 landings of the via stacks on its plates stood 1.0 um from the bottom plate and count as unrelated
+   metal3, although the bottom plate's own landing is on the same net. Both landings now stand 1.8 um from the
+   plate, as in the detector's capacitors.
+
+Ring tap beside a dummy tie
+   In the passives block the m1-m2 via on each resistor ring's left bar, 2 um above the ring's bottom, left a
+   notch under 0.14 um (met1.2, m1.2) against the m1 that ties the divider's lower dummy end to the same bar.
+   The via was moved to 3.4 um, which is over the body of every stripe, even the 1.5 um one.
+
+Divider stripe length read back
+   Magic writes resistor lengths to 0.01 um, so 16 stripes of 38.875 um came back as 622.08 um a half. LVS
+   passed, but the extracted netlist would simulate the rounded value. The halves are 20 stripes of 31.1 um,
+   which read back exactly.
 
 Open failures
 -------------

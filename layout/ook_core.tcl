@@ -535,11 +535,388 @@ proc draw_det {} {
     return [dict filter $ports script {net v} {expr {$net in $order}}]
 }
 
+# zero-level buffer ota_buf and the core's passives
+
+# a row above y that leaves room for its gate buses below it
+proc row_above {x y units below {gap 0}} {
+    lassign [lindex $units 0] name device params
+    set params [dict merge {guard 1 viagt 100 viagb 0 viagl 0 viagr 0} $params]
+    lassign [dict get [gen_cell $device $params] fixed] - fy0 - fy1
+    mos_row $x [expr {$y + 0.8 + 0.8 * $below - $fy0}] $units $gap
+}
+
+proc indices {n} {
+    set list {}
+    for {set k 0} {$k < $n} {incr k} {lappend list $k}
+    return $list
+}
+
+proc below_y {row k} {
+    expr {[lindex [row_span $row] 1] - 0.7 - 0.8 * $k}
+}
+
+# diode: a strip joined to the nearest gate pad below the strips
+proc strip_to_gate {dev k} {
+    set xs [lindex [dict get $dev strips] $k]
+    set best {}
+    foreach {xg yg} [dict get $dev pads] {
+        if {$best eq {} || abs($xg - $xs) < abs([lindex $best 0] - $xs)} {set best [list $xg $yg]}
+    }
+    lassign $best xg yg
+    paint_box m1 [expr {min($xs - 0.115, $xg - 0.145)}] [expr {$yg - 0.115}] \
+        [expr {max($xs + 0.115, $xg + 0.145)}] [dict get $dev sy0]
+}
+
+# a ring that is not on vss: its top bar joined on m1 and bussed from its right end
+proc ring_to_bus {placed net} {
+    lassign [row_span $placed] x0 y0 x1 y1
+    wire m1 [list $x0 $y1 $x1 $y1] 0.23
+    via [expr {$x1 - 0.3}] $y1 m1 m2
+    bus $net $y1 [expr {$x1 - 0.3}]
+}
+
+# strips of one unit by net; the unit's mirror image swaps its outer strips
+proc unit_strips {dev nets y_of {mirror 0}} {
+    if {$mirror} {set nets [lreverse $nets]}
+    set k -1
+    foreach net $nets {
+        incr k
+        if {$net eq "ring"} {
+            strip_to_ring $dev $k
+        } elseif {$net eq "gate"} {
+            strip_to_gate $dev $k
+        } elseif {$net ne "-"} {
+            strips_to_bus $dev [list $k] [dict get $y_of $net]
+        }
+    }
+}
+
+proc gate_to_bus {dev y} {
+    lassign [mos_gate $dev] xg yg
+    drop $xg $yg $y
+}
+
+proc in_row_buses {dev nets first pitch} {
+    set y_of {}
+    set y [expr {[dict get $dev sy0] + $first}]
+    foreach net $nets {
+        dict set y_of $net $y
+        set y [expr {$y + $pitch}]
+    }
+    return $y_of
+}
+
+proc draw_ota_buf {} {
+    cellname create ota_buf
+    load ota_buf
+    set nfet sky130_fd_pr__nfet_01v8
+    set nlvt sky130_fd_pr__nfet_01v8_lvt
+    set pfet sky130_fd_pr__pfet_01v8
+    set plvt sky130_fd_pr__pfet_01v8_lvt
+    set x [spine_setup {vdd in out ib pb tail a b vcas x1 x2 cz} 0.5]
+    set y 0.0
+
+    # bias mirror M0 M1 between dummies, cascode bias M8, zero resistor M18
+    set unit {w 2 l 2 nf 1 topc 0 botc 1}
+    set units [list [list d0l $nfet $unit] [list m0 $nfet $unit] [list m1 $nfet $unit] [list d0r $nfet $unit] \
+        [list m8 $nfet {w 2 l 1 nf 1 topc 0 botc 1}] [list m18 $nfet {w 2 l 0.5 nf 1 topc 0 botc 1}]]
+    set row [row_above $x $y $units 3]
+    lassign [row_span $row] rx0 ry0 rx1 ry1
+    foreach name {d0l d0r} {mos_dummy [dict get $row $name]}
+    set y_of [in_row_buses [dict get $row m0] {pb x2 cz} 0.4 0.6]
+    unit_strips [dict get $row m0] {gate ring} $y_of
+    unit_strips [dict get $row m1] {pb ring} $y_of
+    unit_strips [dict get $row m8] {gate ring} $y_of
+    unit_strips [dict get $row m18] {x2 cz} $y_of
+    foreach name {m0 m1 m8 m18} k {0 0 1 2} {gate_to_bus [dict get $row $name] [below_y $row $k]}
+    foreach net {ib vcas vdd} k {0 1 2} {bus $net [below_y $row $k] $rx1}
+    dict for {net yb} $y_of {bus $net $yb $rx1}
+    ring_to_vss $row
+    set y $ry1
+
+    # cascodes M11 M12 and mirror M13 M14, common centroid
+    set unit {w 5 l 1 nf 1 topc 0 botc 1}
+    set names {d2l m13a m14a m11a m12a m12b m11b m14b m13b d2r}
+    set row [row_above $x $y [lmap name $names {list $name $nlvt $unit}] 2]
+    lassign [row_span $row] rx0 ry0 rx1 ry1
+    foreach name {d2l d2r} {mos_dummy [dict get $row $name]}
+    set y_of [in_row_buses [dict get $row m13a] {a b x1 x2} 0.6 0.8]
+    foreach {name nets gate} {m13 {a ring} 0 m14 {b ring} 0 m11 {x1 a} 1 m12 {x2 b} 1} {
+        unit_strips [dict get $row ${name}a] $nets $y_of 0
+        unit_strips [dict get $row ${name}b] $nets $y_of 1
+        foreach half {a b} {gate_to_bus [dict get $row $name$half] [below_y $row $gate]}
+    }
+    foreach net {x1 vcas} k {0 1} {bus $net [below_y $row $k] $rx1}
+    dict for {net yb} $y_of {bus $net $yb $rx1}
+    ring_to_vss $row
+    set y $ry1
+
+    # output sink M15
+    set row [row_above $x $y [list [list m15 $nlvt {w 10 l 0.5 nf 20 topc 0 botc 1}]] 1]
+    lassign [row_span $row] rx0 ry0 rx1 ry1
+    set dev [dict get $row m15]
+    set nets [lrepeat 10 ring out]
+    lappend nets ring
+    set y_of [in_row_buses $dev {out} 1.0 0.8]
+    unit_strips $dev $nets $y_of
+    gate_to_bus $dev [below_y $row 0]
+    bus x2 [below_y $row 0] $rx1
+    bus out [dict get $y_of out] $rx1
+    ring_to_vss $row
+    set y $ry1
+
+    # current sources on pb around the diode M2
+    set unit {w 4 l 1 nf 1 topc 0 botc 1}
+    set order {d4l m7 m16 m17 m3 m9 m2 m10 m4 m19 m20 d4r}
+    set row [row_above $x $y [lmap name $order {list $name $pfet $unit}] 1]
+    lassign [row_span $row] rx0 ry0 rx1 ry1
+    foreach name {d4l d4r} {mos_dummy [dict get $row $name]}
+    set y_of [in_row_buses [dict get $row m2] {vcas out tail x1 x2} 0.4 0.75]
+    set right 0
+    foreach {name drain} {m7 vcas m16 out m17 out m3 tail m9 x1 m2 gate m10 x2 m4 tail m19 out m20 out} {
+        set dev [dict get $row $name]
+        unit_strips $dev [list $drain ring] $y_of $right
+        gate_to_bus $dev [below_y $row 0]
+        if {$name eq "m2"} {set right 1}
+    }
+    bus pb [below_y $row 0] $rx1
+    dict for {net yb} $y_of {bus $net $yb $rx1}
+    ring_to_bus $row vdd
+    set y $ry1
+
+    # input pair M5 (out) and M6 (in) in their own well on tail, ABBA twice
+    set unit {w 5 l 1 nf 2 topc 0 botc 1}
+    set dummy {w 5 l 1 nf 1 topc 0 botc 1}
+    set units [list [list d5l $plvt $dummy]]
+    foreach name {m5a m6a m6b m5b m5c m6c m6d m5d} {lappend units [list $name $plvt $unit]}
+    lappend units [list d5r $plvt $dummy]
+    set row [row_above $x $y $units 2]
+    lassign [row_span $row] rx0 ry0 rx1 ry1
+    foreach name {d5l d5r} {mos_dummy [dict get $row $name]}
+    set y_of [in_row_buses [dict get $row m5a] {a b} 1.8 0.8]
+    foreach name {m5a m5b m5c m5d m6a m6b m6c m6d} {
+        set dev [dict get $row $name]
+        set side [string index $name 1]
+        unit_strips $dev [list ring [dict get {5 a 6 b} $side] ring] $y_of
+        gate_to_bus $dev [below_y $row [dict get {5 0 6 1} $side]]
+    }
+    foreach net {out in} k {0 1} {bus $net [below_y $row $k] $rx1}
+    dict for {net yb} $y_of {bus $net $yb $rx1}
+    ring_to_bus $row tail
+    set y $ry1
+
+    # miller capacitor C1, top plate on cz, bottom plate on out
+    set params {w 20 l 20}
+    lassign [dict get [gen_cell sky130_fd_pr__cap_mim_m3_1 $params] m3] bx0 by0 bx1 by1
+    set y_out [expr {$y + 1.0}]
+    set cap [mim c1 [expr {$x - $bx0}] [expr {$y + 2.8 - $by0}] $params]
+    lassign [dict get $cap bottom_box] px0 py0 px1 py1
+    wire m3 [list [expr {$px0 + 1.0}] $py0 [expr {$px0 + 1.0}] $y_out]
+    via [expr {$px0 + 1.0}] $y_out m3 m2
+    bus out $y_out [expr {$px0 + 1.0}]
+    lassign [dict get $cap top] xt yt
+    set y_cz [expr {$py1 + 1.8}]
+    wire m4 [list $xt $yt $xt $y_cz]
+    via $xt $y_cz m4 m2
+    bus cz $y_cz $xt
+
+    set ports [spine_draw]
+    set order {vdd vss in out ib}
+    set index 1
+    foreach net $order {
+        lassign [dict get $ports $net] layer px py
+        port_label $net $layer $px $py $index
+        incr index
+    }
+    return [dict filter $ports script {net v} {expr {$net in $order}}]
+}
+
+# m1 up or down from an end to a track, m2 along it
+proc jump {x0 x1 y_end y_track} {
+    foreach xs [list $x0 $x1] {
+        wire m1 [list $xs $y_end $xs $y_track]
+        via $xs $y_track m1 m2
+    }
+    wire m2 [list $x0 $y_track $x1 $y_track]
+}
+
+# divider: xrdiv1 (a) and xrdiv2 (b) as n series stripes each (n even), interleaved abba, dummies at both ends
+proc divider_array {x y_ring length n} {
+    set po sky130_fd_pr__res_high_po_0p35
+    set last [expr {2 * $n + 1}]
+    set params [list guard 1 viagl 100 viagr 100 l $length nx [expr {$last + 1}]]
+    lassign [dict get [gen_cell $po [dict merge {guard 1 viagt 0 viagb 0 viagl 0 viagr 0} $params]] fixed] \
+        fx0 fy0 fx1 fy1
+    set dev [res rdiv $po [expr {$x - $fx0}] [expr {$y_ring - $fy0}] $params]
+    lassign [dict get $dev ring] gx0 gy0 gx1 gy1
+    set ends [dict get $dev ends]
+    set y_top [expr {$gy1 + 0.7}]
+    set y_bottom [expr {$gy0 - 0.7}]
+
+    # dummies to the ring
+    foreach k [list 0 $last] xg [list $gx0 $gx1] {
+        lassign [lindex $ends $k] xs yt - yb
+        foreach ye [list $yt $yb] {wire m1 [list $xg $ye $xs $ye] 0.23}
+    }
+
+    # chains: links alternate top and bottom, a's jumps at the top, b's at the bottom
+    set stripes {a {} b {}}
+    for {set k 0} {$k < 2 * $n} {incr k} {
+        dict lappend stripes [expr {$k % 4 in {0 3} ? "a" : "b"}] [expr {$k + 1}]
+    }
+    dict for {side list} $stripes {
+        for {set k 0} {$k < $n - 1} {incr k} {
+            lassign [lindex $ends [lindex $list $k]] x0 yt0 - yb0
+            lassign [lindex $ends [lindex $list [expr {$k + 1}]]] x1 yt1 - yb1
+            set top [expr {$k % 2 == 0}]
+            set y_end [expr {$top ? $yt0 : $yb0}]
+            if {[lindex $list [expr {$k + 1}]] - [lindex $list $k] == 1} {
+                wire m1 [list $x0 $y_end $x1 $y_end] 0.23
+            } else {
+                jump $x0 $x1 $y_end [expr {$top ? $y_top : $y_bottom}]
+            }
+        }
+    }
+
+    # free ends, all at the bottom: held and zb on the left, mid joined on the right
+    set terminals {}
+    foreach k [list 1 2 [expr {$last - 2}]] net {held zb mid} {
+        lassign [lindex $ends $k] xs - - yb
+        lappend terminals $net $xs $yb
+    }
+    lassign [lindex $ends [expr {$last - 2}]] x0 - - yb
+    lassign [lindex $ends [expr {$last - 1}]] x1
+    wire m1 [list $x0 $yb $x1 $yb] 0.23
+    return [dict create ring [list $gx0 $gy0 $gx1 $gy1] terminals $terminals]
+}
+
+proc draw_passives {} {
+    cellname create ook_passives
+    load ook_passives
+    set nfet sky130_fd_pr__nfet_01v8
+    set po sky130_fd_pr__res_high_po_0p35
+    set x [spine_setup {held mid zb clr bleed_on tap_hi tap_lo bleed_mid hold_bleed zb_dec} 0.5]
+    set y 0.0
+
+    # switches, one to a row
+    foreach {name params drain gate source} {
+        mclr {w 1 l 0.15} held clr zb
+        mclrm {w 1 l 0.5} mid clr zb
+        mmidf {w 1 l 0.15} mid bleed_on bleed_mid
+        mbleed {w 2 l 0.15} hold_bleed bleed_on zb
+    } {
+        set row [row_above $x $y [list [list $name $nfet [dict merge {nf 1 topc 0 botc 1} $params]]] 1]
+        lassign [row_span $row] rx0 ry0 rx1 ry1
+        set dev [dict get $row $name]
+        set y_of [in_row_buses $dev [list $drain $source] 0.25 0.5]
+        unit_strips $dev [list $drain $source] $y_of
+        gate_to_bus $dev [below_y $row 0]
+        bus $gate [below_y $row 0] $rx1
+        dict for {net yb} $y_of {bus $net $yb $rx1}
+        ring_to_vss $row
+        set y $ry1
+    }
+
+    # resistors on one baseline: the divider, then the single stripes
+    set below {held zb mid zb_dec tap_lo bleed_mid hold_bleed}
+    set above {zb tap_hi tap_lo held bleed_mid}
+    set y_ring [expr {$y + 1.5 + 0.8 * [llength $below]}]
+    set y_below {}
+    foreach net $below k [indices [llength $below]] {dict set y_below $net [expr {$y_ring - 1.5 - 0.8 * $k}]}
+    set divider [divider_array $x $y_ring [expr {622.0 / 20}] 20]
+    lassign [dict get $divider ring] gx0 gy0 gx1 gy1
+    set rings [list [dict get $divider ring]]
+    set xr [expr {$gx1 + 1.5}]
+    set ytop $gy1
+    set ends {}
+    foreach {name length top bottom} {
+        rzb 1.5 zb zb_dec
+        rlad1 20.4 tap_hi tap_lo
+        rlad2 2.6 tap_lo zb
+        rbleed1 2.265 held bleed_mid
+        rbleed2 2.035 bleed_mid hold_bleed
+    } {
+        set params [list guard 1 viagl 100 viagr 100 l $length nx 1]
+        lassign [dict get [gen_cell $po [dict merge {guard 1 viagt 0 viagb 0 viagl 0 viagr 0} $params]] fixed] \
+            fx0 fy0 fx1 fy1
+        set dev [res $name $po [expr {$xr - $fx0}] [expr {$y_ring - $fy0}] $params]
+        lappend rings [dict get $dev ring]
+        lappend ends [list $top $bottom {*}[lindex [dict get $dev ends] 0]]
+        set xr [expr {[lindex [dict get $dev ring] 2] + 1.5}]
+        set ytop [expr {max($ytop, [lindex [dict get $dev ring] 3])}]
+    }
+    set xend [expr {$xr - 1.5}]
+    set y_above {}
+    foreach net $above k [indices [llength $above]] {dict set y_above $net [expr {$ytop + 1.5 + 0.8 * $k}]}
+    foreach end $ends {
+        lassign $end top bottom xt yt xb yb
+        drop $xt $yt [dict get $y_above $top]
+        drop $xb $yb [dict get $y_below $bottom]
+    }
+    foreach {net xs yb} [dict get $divider terminals] {drop $xs $yb [dict get $y_below $net]}
+    dict for {net yb} $y_below {bus $net $yb $xend}
+    dict for {net yb} $y_above {bus $net $yb $xend}
+
+    # rings on vss through their left bars
+    set y_vss [expr {$y_ring + 3.4}]
+    foreach ring $rings {via [lindex $ring 0] $y_vss m1 m2}
+    bus vss $y_vss $xend
+    set y [expr {$ytop + 1.5 + 0.8 * [llength $above]}]
+
+    # capacitors, bottom plates on vss; hold and mid side by side, the zb decoupling above them
+    set x_cap [expr {$x + 1.0}]
+    foreach group {{chold 31.6 held cmid 22.4 mid} {czb 56 zb_dec}} {
+        set y_vss [expr {$y + 1.0}]
+        set y_cap [expr {$y + 2.8}]
+        set xc $x_cap
+        set tops {}
+        set ycap_top 0
+        foreach {name size net} $group {
+            set params [list w $size l $size]
+            lassign [dict get [gen_cell sky130_fd_pr__cap_mim_m3_1 $params] m3] bx0 by0 bx1 by1
+            set cap [mim $name [expr {$xc - $bx0}] [expr {$y_cap - $by0}] $params]
+            lassign [dict get $cap bottom_box] px0 py0 px1 py1
+            wire m3 [list [expr {$px0 + 1.0}] $py0 [expr {$px0 + 1.0}] $y_vss]
+            via [expr {$px0 + 1.0}] $y_vss m3 m2
+            lappend tops $net [dict get $cap top]
+            set ycap_top [expr {max($ycap_top, $py1)}]
+            set xc [expr {$px1 + 2.0}]
+        }
+        bus vss $y_vss [expr {$xc - 1.0}]
+        set ybus [expr {$ycap_top + 1.8}]
+        foreach {net point} $tops {
+            lassign $point xt yt
+            wire m4 [list $xt $yt $xt $ybus]
+            via $xt $ybus m4 m2
+            bus $net $ybus $xt
+            set ybus [expr {$ybus + 0.8}]
+        }
+        set y [expr {$ybus - 0.8}]
+    }
+
+    set ports [spine_draw]
+    set order {vss held mid zb clr bleed_on tap_hi tap_lo}
+    set index 1
+    foreach net $order {
+        lassign [dict get $ports $net] layer px py
+        port_label $net $layer $px $py $index
+        incr index
+    }
+    return [dict filter $ports script {net v} {expr {$net in $order}}]
+}
+
 set det_ports [draw_det]
-select top cell
+set buf_ports [draw_ota_buf]
+set passive_ports [draw_passives]
 set here [pwd]
 cd $out_dir
-gds write ook_det.gds
+foreach cell {ook_det ota_buf ook_passives} {
+    load $cell
+    select top cell
+    gds write $cell.gds
+}
 cd $here
 puts "ook_det ports: $det_ports"
+puts "ota_buf ports: $buf_ports"
+puts "ook_passives ports: $passive_ports"
 quit -noprompt
