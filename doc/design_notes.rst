@@ -1,8 +1,8 @@
 Design notes
 ============
 
-Each entry is a failure met while designing, with its cause and the fix. Those before the layout section were found
-on the schematic.
+Each entry is a failure met while designing, with its cause and the fix. The entries under Layout were found by
+the DRC and LVS of the drawn blocks, and all the others on the schematic.
 
 AGC stages and bias
 -------------------
@@ -414,8 +414,10 @@ Clock budget of the -48 to -8 dBm step
 Layout
 ------
 
-The detector block (ook_det: rect, the main detector xdet and the replica xrep) is drawn by
-``layout/ook_core.tcl`` from the kit's Magic generators and checked alone with ``make layout`` and signoff. Every
+Three sub-blocks of the core are drawn by ``layout/ook_core.tcl`` from the kit's Magic generators, each as a top
+cell of its own that ``make layout`` writes: the detector block (ook_det: rect, the main detector xdet and the
+replica xrep), ota_buf, and the passives and switches of ook_core (ook_passives). ota_hold and the assembly of the
+core are not drawn yet. Every
 transistor group is a row of generator units whose guard rings overlap on their shared bars, and every net runs
 on an m2 bus to its own m3 track at the left edge. The matched pairs alternate within their rows between end
 dummies (M12/M13, M24/M25, M26/M27, M9/M10, M3 and M4 of both detectors, R1, R2/R3, R9/R12, R5/R6, R10/R13), and
@@ -461,8 +463,25 @@ Top cell named by its path
 
 R4 below the shortest drawable length
    The generator draws a res_high_po body 0.16 um shorter than its l, and P+poly.1a needs a body of at least 0.35 um,
-   so R4 (res_high_po_1p41, L = 0.3 um) cannot be drawn. It is drawn at L = 0.51 um, the shortest that passes, and
-   LVS reports that one size until the schematic changes.
+   so R4 (res_high_po_1p41, L = 0.3 um) could not be drawn. The model's resistance is not monotonic in L at such
+   short lengths (705 ohm at 0.3 um, 596 at 0.51, 676 at 1.5, at tt), so R4 is now L = 1.65 um, which gives the
+   same 704 ohm, in the schematic and the layout. rect_loop's phase margins did not move (112.5, 112.4 and 74.5 deg).
+
+MIM spacing at a plate's via stack
+   The first ota_buf had 15 Magic errors (capm.11) and one KLayout error (capm.2b_a) at the Miller capacitor.
+   The m3 landings of the via stacks on its plates stood 1.0 um from the bottom plate and count as unrelated
+   metal3, although the bottom plate's own landing is on the same net. Both landings now stand 1.8 um from the
+   plate, as in the detector's capacitors.
+
+Ring tap beside a dummy tie
+   In the passives block the m1-m2 via on each resistor ring's left bar, 2 um above the ring's bottom, left a
+   notch under 0.14 um (met1.2, m1.2) against the m1 that ties the divider's lower dummy end to the same bar.
+   The via was moved to 3.4 um, which is over the body of every stripe, even the 1.5 um one.
+
+Divider stripe length read back
+   Magic writes resistor lengths to 0.01 um, so 16 stripes of 38.875 um came back as 622.08 um a half. LVS
+   passed, but the extracted netlist would simulate the rounded value. The halves are 20 stripes of 31.1 um,
+   which read back exactly.
 
 Open failures
 -------------
