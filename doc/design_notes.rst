@@ -421,6 +421,51 @@ Held drop at the end of fast mode
    fold sinks must fade with the tail, or the bleed and fast charger must drop before the tail fades with the
    Miller kick taken some other way. This is not yet changed.
 
+   A block run of ota_hold with det held 80 mV above zb and gate high (run blk_fade, tt, schematic) shows the same
+   drop, to 80 % of the step about 35 ns after fast falls. The tail fade is not what starts it. pfon drops the
+   cascode bias vcas as soon as fast falls, while the fast tail and fold sinks still run at full current, so the
+   fold nodes fall from 0.39 to 0.17 V, o and g step up by 15 to 30 mV, and the tail then fades before the loop
+   has brought held back. The attempts below are all block runs at tt on the schematic. None of them has been
+   run in prbs48 yet.
+
+   .. list-table:: held after fast mode in the block run, as a share of the step
+      :header-rows: 1
+
+      * - Change
+        - Lowest
+        - At 700 ns
+        - At 1.5 us
+      * - none
+        - 80 %
+        - 88 %
+        - 101 %
+      * - vcas switched by chgb, with the bleed
+        - 100 %
+        - 118 %
+        - 115 %
+      * - fast fold sinks biased from a one-eighth replica of the fast tail
+        - 83 %
+        - 86 %
+        - 103 %
+      * - both of the above
+        - 100 %
+        - 114 %
+        - 116 %
+      * - vcas switched by tg, with the tail
+        - 91 %
+        - 100 %
+        - 106 %
+      * - vcas switched by tg, with the replica
+        - 91 %
+        - 97 %
+        - 108 %
+
+   Switching vcas with chgb keeps held flat through the whole tail fade. The step then comes after the bleed
+   has dropped, g rises by about 50 mV, and held follows it up through the Miller capacitor. The replica alone
+   leaves the drop in place, and its diode keeps the fast sinks near 0.55 V for tens of ns after the tail is
+   off. Switching vcas with tg is the closest so far, but the fold nodes still reach 20 mV while the fast sinks
+   run, and in slow mode held is still rising 0.4 mV per 100 ns above det at 1.5 us.
+
 Gated mean below the one level
    The first stage integrates det - held for as long as data is high, and data falls about 7 ns after det starts
    to fall, so every falling edge counts against held. In the block run at 80 mV (run blk/u3_0.08) held settles
