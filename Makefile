@@ -10,7 +10,7 @@ DEMO := build/signoff/ook.sim.prbs48/spec/prbs48/tt
 	record-tlo record-one-step record-hunt-mc crossings layout
 .DELETE_ON_ERROR:
 
-all: netlists rtl stimuli lvs
+all: netlists rtl stimuli lvs layout
 
 netlists: $(NETLISTS)
 

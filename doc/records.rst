@@ -3,14 +3,17 @@ Records
 
 These are the runs that are too long for CI or that check the design outside its corners. Each entry gives the
 command that made it, the commit of the design it ran on, and its result, failures included. Every figure here is
-from the schematic netlists with estimated wire loads. No layout exists yet, so nothing here is extracted.
+from the schematic netlists with estimated wire loads, except the layout checks at the end. Nothing here is
+extracted.
 
 Long records
 ------------
 
 The make targets ``record-long-prbs``, ``record-hunting``, ``record-tlo``, ``record-one-step`` and ``record-hunt-mc``
 (all five are ``make records``) run through ``records/records.toml``, which includes ``signoff/ook.toml``. They ran
-on commit 44fdb0d from a separate checkout, each with the target's command and two cores (``-j 2``). The -8 to
+on commit 44fdb0d from a separate checkout, each with the target's command and two or three cores (``-j 2``,
+``-j 3`` for the hunt samples). That commit predates the rectifier's R9 and R4 changes and the hold's charger
+change. The -8 to
 -30 dBm drop through a step up is the drop_step_up row of the drop bench, which CI runs at every corner.
 
 .. list-table::
@@ -28,14 +31,17 @@ on commit 44fdb0d from a separate checkout, each with the target's command and t
        the window gap), 39 of 40 bits, code not held; the target exits with the failed row
    * - record-tlo
      - the lower release at the 20 dB setting, then prbs 0.5 dB above it, 30 mismatch samples at tt
-     - not run
+     - failed: 15 of 30 samples decoded fewer than 40 bits (17 to 40); the lower release itself spread from
+       -46.8 to -30.0 dBm over the samples (sigma 5.4 dB)
    * - record-one-step
      - ook_rx from reset at -30 dBm, 30 mismatch samples at tt, one gain change expected
-     - not run
+     - failed: 23 of 30 samples stepped once to code 1; 7 ended at code 0 after 2 extra gain changes
    * - record-hunt-mc
      - the hunt bench over 30 mismatch samples at tt, rows hunt_margin_mc_40 and hunt_margin_mc_20 (3 sigma
        above 0 dB); about two and a half hours of CPU, so it runs outside CI
-     - not run
+     - stopped after 13 of 30 samples to free the cores for CI: 40/20 dB margins -2.95 to -7.26 dB (13
+       samples), 20/0 dB margins -6.18 to -7.87 dB (8 samples), all below the 0 dB that the rows ask of the
+       mean less 3 sigma
 
 Crossings
 ---------
@@ -312,3 +318,36 @@ setting's det step lies under its lower tap at tt and ff_hot, so below now persi
 The 20/0 dB pair of the hunt bench (``signoff sim signoff/ook.toml hunt --corner tt --samples 0 -j 1``, commit
 44fdb0d) gave an upper trip of -19.28 dBm at the 20 dB setting and a lower release of -12.22 dBm at the 0 dB
 setting, a hunt margin of -7.06 dB. Its 40/20 dB pair in the same run gave -3.89 dB, as before.
+
+Layout checks
+-------------
+
+``make layout`` on commit 0be18f4 wrote three sub-blocks of the core as top cells of their own, and each was
+checked with ``signoff run build/priv/CELL.toml --only drc,lvs``, where ``build/priv/CELL.toml`` (not committed)
+holds ``kind = "analog"``, ``kit = "sky130"`` and a library of that one cell with ``layout =
+"build/layout/{cell}.gds"`` and ``schematic = "build/layout/{cell}.spice"`` (the LVS netlists that make writes).
+Antenna and density rules were not run. ota_hold and the assembly of ook_core are not drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Contents
+     - DRC (Magic and KLayout)
+     - LVS
+     - Area (um2)
+   * - ook_det
+     - rect, main detector xdet, replica xrep
+     - passed
+     - passed
+     - 33495
+   * - ota_buf
+     - zero-level buffer
+     - passed
+     - passed (22 devices)
+     - 3354
+   * - ook_passives
+     - hold, mid and zb capacitors, divider, ladder, bleed, zb resistor, clr, bleed and mid switches
+     - passed
+     - passed (14 devices)
+     - 12122
