@@ -74,7 +74,7 @@ test core-trip {the core's ramp finds the amplitude where above trips, in dB of 
     list [expr {abs([figure $output trip_db] + 18.0) < 0.05}] $wrote
 } -result {1 1}
 test core-no-trip {a core ramp that never trips gives no amplitude and no second pass} -body {
-    lassign [trip_run core -5.0 core_ramp.spice 1.0] output wrote
+    lassign [trip_run core 0.0 core_ramp.spice 1.0] output wrote
     list [figure $output trip_db] $wrote
 } -result {{} 0}
 
