@@ -463,9 +463,14 @@ Top cell named by its path
 
 R4 below the shortest drawable length
    The generator draws a res_high_po body 0.16 um shorter than its l, and P+poly.1a needs a body of at least 0.35 um,
-   so R4 (res_high_po_1p41, L = 0.3 um) could not be drawn. The model's resistance is not monotonic in L at such
-   short lengths (705 ohm at 0.3 um, 596 at 0.51, 676 at 1.5, at tt), so R4 is now L = 1.65 um, which gives the
-   same 704 ohm, in the schematic and the layout. rect_loop's phase margins did not move (112.5, 112.4 and 74.5 deg).
+   so R4 (res_high_po_1p41, L = 0.3 um) could not be drawn. At 0.1 V across it the model gives 705 ohm at
+   L = 0.3 um, 596 at 0.51 and 676 at 1.5 (tt), and L = 1.65 um matches the 705 ohm, so R4 became 1.65 um in the
+   schematic and the layout. rect_loop's phase margins did not move (112.5, 112.4 and 74.5 deg), but the -48 dBm
+   det step fell from 82.3 to 65.3 mV at tt, 50.5 at ss_cold and 41.2 at ff_hot (prbs48 in CI on commit
+   ae02378). The short bodies have a strong voltage coefficient in the model: with 0.5 V across them and at
+   480 MHz they show 361 ohm at L = 0.3 um, 384 at 0.51 and 633 at 1.65, so the 0.1 V match chose the wrong
+   length. With R4 at L = 0.51 um, the shortest drawable length, prbs48 at tt gave a 79.2 mV step (schematic,
+   separate run); the design still carries 1.65 um, and the change back to 0.51 um waits for a full rerun.
 
 MIM spacing at a plate's via stack
    The first ota_buf had 15 Magic errors (capm.11) and one KLayout error (capm.2b_a) at the Miller capacitor.

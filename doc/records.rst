@@ -351,3 +351,15 @@ Antenna and density rules were not run. ota_hold and the assembly of ook_core ar
      - passed
      - passed (14 devices)
      - 12122
+
+CI on commit ae02378
+--------------------
+
+A clean-clone ``.ci/run`` with an empty HOME took 4998 s: 82 measurement tests passed, and both sign-off runs
+ended SIGNOFF OPEN (schematic). Figures from its run folders: prbs48 40 of 40 bits at every corner with a
+-48 dBm step of 65.3, 50.5 and 41.2 mV and zb_pp_ratio 0.0014, 0.0008 and 0.0088 (tt, ss_cold, ff_hot);
+fall_hi40 8.57, 10.69 and 6.92 ns; ripple_lo 0.108, 0.059 and 0.192; agcstep 11, 17 and 11 bits; drop_step_up
+105, 107 and 82 bits; drop_0db 23, 10 and 80; drop_20db 80, 17 and 80; acquire 40 of 40 at every level at tt,
+with misses at ff_hot (23 bits at -17.4 dBm, code moving at -9 dBm); offset gave a value in 1 of 30 samples
+(0.091), the rest with mid not settled; the hunt bench printed no margin at ff_hot; core_fall 6.15 to 9.32 ns on
+the schematic core.

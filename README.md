@@ -26,8 +26,8 @@ and the long records and crossing runs in `doc/records.rst`.
 The table comes from one `signoff sim signoff/ook.toml` run of every bench at its rows' corners with
 `--samples 0` on the schematic of this commit's design, so the offset row over 30 mismatch samples was not run
 there; `signoff run` in CI runs it. Every figure is from the
-schematic netlists with estimated wire loads. No layout exists yet, so the rows that ask for the extracted core are
-held to the schematic for now and their extracted form is on the pending list. Rows marked (own) are the project's,
+schematic netlists with estimated wire loads. The core is not fully drawn yet, so the rows that ask for the
+extracted core are held to the schematic for now and their extracted form is on the pending list. Rows marked (own) are the project's,
 in `signoff/ook.toml`; the others are the specification's, in the locked `signoff/ook.limits.toml`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
@@ -65,8 +65,15 @@ in `signoff/ook.toml`; the others are the specification's, in the locked `signof
 
 What is not met or not built stands in `signoff/pending`, which every run prints. The main gaps are an AGC window
 that is still narrower than the 20 dB gain step (so levels in the gap hunt, and a drop can land outside a
-setting), the offset over mismatch, zb's ripple at ff_hot, the core layout and everything extracted, the detector
-model, and the controller's bench and flow. `doc/records.rst` holds the per-level figures and the long records.
+setting), the offset over mismatch, the hold's settling after fast mode, the rest of the core layout (ota_hold
+and the assembly) and everything extracted, the detector model, and the controller's bench and flow.
+`doc/records.rst` holds the per-level figures, the long records, the crossings and the layout checks.
+
+Three sub-blocks of the core are drawn by `layout/ook_core.tcl` from the PDK's Magic device generators: the
+detector block (rect with the main and replica detectors), ota_buf, and the core's capacitors, resistors and
+switches. `make layout` writes each as a top cell of its own under `build/layout/`, and each passed DRC (Magic
+and KLayout) and LVS through `signoff` on a configuration of its own (see `doc/records.rst`). These checks are not
+part of CI yet, because `signoff/ook_core.toml` judges the whole core, which is not drawn.
 
 ![the -48 dBm link at tt](doc/prbs48_tt.png)
 
@@ -84,7 +91,7 @@ The sign-off run has grown with the acquisition, drop and hunt-margin benches. T
 above (no mismatch samples) took about 58 minutes on this machine's 8 cores, while other runs shared them, and the offset row's 30
 mismatch samples add about 2 CPU-hours more. `make records` and `make crossings` run the long records and the crossing corners outside CI.
 
-`make test` needs `signoff`, the sign-off command installed on the machine, besides ngspice 45, xschem, Icarus
-Verilog, tclsh and gnuplot (`.ci/run` installs gnuplot from Debian's packages). Only a last line of
+`make test` needs `signoff`, the sign-off command installed on the machine, besides ngspice 45, xschem, Magic,
+Icarus Verilog, tclsh and gnuplot (`.ci/run` installs gnuplot from Debian's packages). Only a last line of
 `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`, which the run prints, with its reason.
