@@ -25,8 +25,8 @@ build/xschem/%.spice: xschem/%.sch
 CORE_CELLS := rect pkdet ota_hold ota_buf
 lvs: build/lvs/ook_core.spice
 
-build/lvs/ook_core.spice: spice/ook_core.spice $(CORE_CELLS:%=build/xschem/%.spice) tools/lvs_netlist.tcl
-	tclsh tools/lvs_netlist.tcl $@ spice/ook_core.spice $(CORE_CELLS:%=build/xschem/%.spice)
+build/lvs/ook_core.spice: spice/ook_core.spice $(CORE_CELLS:%=build/xschem/%.spice) layout/block_netlist.tcl
+	tclsh layout/block_netlist.tcl $@ "$(CORE_CELLS:%=build/xschem/%.spice) spice/ook_core.spice"
 
 # core layout, for now its sub-blocks as top cells of their own
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -47,10 +47,10 @@ $(LAYOUT_CELLS:%=build/layout/%.gds) &: layout/ook_core.tcl
 	for cell in $(LAYOUT_CELLS); do test -s build/layout/$$cell.gds || exit 1; done
 
 # lvs schematics: the leaf netlists less their wire-load estimates
-build/layout/ook_det.spice: layout/det_netlist.tcl spice/ook_core.spice build/xschem/rect.spice \
+build/layout/ook_det.spice: layout/block_netlist.tcl spice/ook_core.spice build/xschem/rect.spice \
 		build/xschem/pkdet.spice
-	@mkdir -p build/layout
-	tclsh layout/det_netlist.tcl $@ "$(DET_PORTS)" $(DET_INSTANCES)
+	tclsh layout/block_netlist.tcl $@ "build/xschem/rect.spice build/xschem/pkdet.spice" ook_det "$(DET_PORTS)" \
+		$(DET_INSTANCES)
 
 build/layout/ota_buf.spice: layout/block_netlist.tcl build/xschem/ota_buf.spice
 	tclsh layout/block_netlist.tcl $@ build/xschem/ota_buf.spice

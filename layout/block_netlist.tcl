@@ -1,5 +1,5 @@
-# lvs schematic of one drawn block: leaf netlists without their wire-load estimates, and optionally a cell that
-# holds the named instances of ook_core
+# lvs schematic of a drawn block or of the whole core: netlists without their wire-load estimates, and
+# optionally a cell that holds the named instances of ook_core
 #
 # usage: tclsh layout/block_netlist.tcl OUTPUT LEAVES [CELL PORTS INSTANCE...]
 

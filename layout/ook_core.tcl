@@ -233,6 +233,18 @@ proc spine_draw {} {
     return $ports
 }
 
+# the spine's tracks drawn, and the ports in order labelled at their tops
+proc label_ports {order} {
+    set ports [spine_draw]
+    set index 1
+    foreach net $order {
+        lassign [dict get $ports $net] layer px py
+        port_label $net $layer $px $py $index
+        incr index
+    }
+    return [dict filter $ports script {net v} {expr {$net in $order}}]
+}
+
 proc ring_box {device params} {
     dict get [gen_cell $device [dict merge {guard 1 viagt 100 viagb 0 viagl 0 viagr 0} $params]] fixed
 }
@@ -583,14 +595,7 @@ proc draw_det {} {
     set bus_lift [expr {$row_right + 2.0}]
     det_passives [expr {$bus_lift + 1.5}] 0.0
     set bus_lift {}
-    set ports [spine_draw]
-    set index 1
-    foreach net $order {
-        lassign [dict get $ports $net] layer px py
-        port_label $net $layer $px $py $index
-        incr index
-    }
-    return [dict filter $ports script {net v} {expr {$net in $order}}]
+    return [label_ports $order]
 }
 
 # zero-level buffer ota_buf and the core's passives
@@ -818,15 +823,8 @@ proc draw_ota_buf {} {
     via $xt $y_cz m4 m2
     bus cz $y_cz $xt
 
-    set ports [spine_draw]
     set order {vdd vss in out ib}
-    set index 1
-    foreach net $order {
-        lassign [dict get $ports $net] layer px py
-        port_label $net $layer $px $py $index
-        incr index
-    }
-    return [dict filter $ports script {net v} {expr {$net in $order}}]
+    return [label_ports $order]
 }
 
 # m1 up or down from an end to a track, m2 along it
@@ -992,15 +990,8 @@ proc draw_passives {} {
         set y [expr {$ybus - 0.8}]
     }
 
-    set ports [spine_draw]
     set order {vss held mid zb clr bleed_on tap_hi tap_lo}
-    set index 1
-    foreach net $order {
-        lassign [dict get $ports $net] layer px py
-        port_label $net $layer $px $py $index
-        incr index
-    }
-    return [dict filter $ports script {net v} {expr {$net in $order}}]
+    return [label_ports $order]
 }
 
 set det_ports [draw_det]
