@@ -570,7 +570,7 @@ proc det_passives {x y} {
             $dummy]] \
         [list r16 $po 8.7 1 {{vref vss}}] \
         [list r17 $po 8 1 {{ctlz ctl}}] \
-        [list r4 $po_wide 1.65 1 {{tailn tailp}}] \
+        [list r4 $po_wide 0.51 1 {{tailn tailp}}] \
         [list r56 $po_wide 15 4 [list $dummy {dp vdd} {dn vdd} $dummy]] \
         [list r1013 $po_wide 40 4 [list $dummy {rect vss} {rect_idle vss} $dummy]] \
         [list r1 $po 10 4 [list $dummy {hold_a vss} {hold_b vss} $dummy]] \

@@ -215,7 +215,7 @@ C {devices/lab_pin.sym} 880 600 0 0 {name=l54 sel=true lab=gn}
 C {devices/lab_pin.sym} 920 630 0 0 {name=l55 sel=true lab=tailn}
 C {devices/lab_pin.sym} 920 600 0 0 {name=l56 sel=true lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 750 900 0 0 {name=R4
-L=1.65
+L=0.51
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
