@@ -469,8 +469,8 @@ R4 below the shortest drawable length
    det step fell from 82.3 to 65.3 mV at tt, 50.5 at ss_cold and 41.2 at ff_hot (prbs48 in CI on commit
    ae02378). The short bodies have a strong voltage coefficient in the model: with 0.5 V across them and at
    480 MHz they show 361 ohm at L = 0.3 um, 384 at 0.51 and 633 at 1.65, so the 0.1 V match chose the wrong
-   length. With R4 at L = 0.51 um, the shortest drawable length, prbs48 at tt gave a 79.2 mV step (schematic,
-   separate run); the design still carries 1.65 um, and the change back to 0.51 um waits for a full rerun.
+   length. R4 is now 0.51 um, the shortest drawable length, in the schematic and the layout, and prbs48 at tt
+   gives a 79.2 mV step again (schematic, `signoff sim signoff/ook.toml prbs48 --corner tt` on commit 4de53de).
 
 MIM spacing at a plate's via stack
    The first ota_buf had 15 Magic errors (capm.11) and one KLayout error (capm.2b_a) at the Miller capacitor.
