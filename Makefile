@@ -30,7 +30,7 @@ build/lvs/ook_core.spice: spice/ook_core.spice $(CORE_CELLS:%=build/xschem/%.spi
 
 # core layout, for now its sub-blocks as top cells of their own
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_CELLS := ook_det ota_buf ook_passives
+LAYOUT_CELLS := ook_det ota_buf ook_passives ota_hold
 DET_PORTS := vdd vss inp inn rect rect_idle det rep ib_rect ib_det ib_rep
 DET_INSTANCES := xrect xdet xrep
 PASSIVE_PORTS := vss held mid zb clr bleed_on tap_hi tap_lo
@@ -54,6 +54,9 @@ build/layout/ook_det.spice: layout/block_netlist.tcl spice/ook_core.spice build/
 
 build/layout/ota_buf.spice: layout/block_netlist.tcl build/xschem/ota_buf.spice
 	tclsh layout/block_netlist.tcl $@ build/xschem/ota_buf.spice
+
+build/layout/ota_hold.spice: layout/block_netlist.tcl build/xschem/ota_hold.spice
+	tclsh layout/block_netlist.tcl $@ build/xschem/ota_hold.spice
 
 build/layout/ook_passives.spice: layout/block_netlist.tcl spice/ook_core.spice
 	tclsh layout/block_netlist.tcl $@ "" ook_passives "$(PASSIVE_PORTS)" $(PASSIVE_INSTANCES)

@@ -298,14 +298,17 @@ proc unique {items} {
 # one row of generator units, wired: strips to m2 buses inside the row, gates to m2 buses below it,
 # ring to ring_net over its top bar. A unit is {name device params strip_nets gate_net ?diode?},
 # with strip_nets "dummy" for a dummy. Rings overlap on their shared bars unless gap is given, and
-# units are aligned at their ring tops.
+# units are aligned at their ring tops. A unit too narrow for buses inside the row has "down" in
+# place of diode and its gate contact on top: its strips, and its gate beside its right ring bar,
+# run down on m1 to buses below the row.
 proc device_row {x y ring_net units {gap 0}} {
     global row_right
     set gates {}
     set height 0
     foreach unit $units {
-        lassign $unit name device params nets gate
+        lassign $unit name device params nets gate diode
         if {$nets ne "dummy"} {lappend gates $gate}
+        if {$diode eq "down"} {lappend gates {*}$nets}
         lassign [ring_box $device $params] fx0 fy0 fx1 fy1
         set height [expr {max($height, $fy1 - $fy0)}]
     }
@@ -340,7 +343,7 @@ proc device_row {x y ring_net units {gap 0}} {
     set hi 1e9
     foreach unit $units {
         lassign $unit name device params nets gate diode
-        if {$nets eq "dummy"} continue
+        if {$nets eq "dummy" || $diode eq "down"} continue
         set dev [dict get $placed $name]
         set lo [expr {max($lo, [dict get $dev sy0])}]
         set hi [expr {min($hi, [dict get $dev sy1])}]
@@ -369,6 +372,22 @@ proc device_row {x y ring_net units {gap 0}} {
             continue
         }
         set strips [dict get $dev strips]
+        if {$diode eq "down"} {
+            # lines 0.23 um wide: at L = 0.15 um a 0.26 um line comes 0.13 um from the next strip's via landing
+            foreach net $nets xs $strips {
+                set yb [dict get $gate_y $net]
+                wire m1 [list $xs [dict get $dev sy0] $xs $yb] 0.23
+                via $xs $yb m1 m2
+                dict set gate_x $net $xs
+            }
+            lassign [dict get $dev pads] xg yg
+            set xr [lindex [dict get $dev ring] 2]
+            set yb [dict get $gate_y $gate]
+            wire m1 [list $xg $yg $xr $yg $xr $yb] 0.23
+            via $xr $yb m1 m2
+            dict set gate_x $gate $xr
+            continue
+        }
         foreach net $nets xs $strips k [lsearch -all $strips *] {
             if {$net eq $ring_net && ![has_top_pad $dev]} {
                 strip_to_ring $dev $k
@@ -994,12 +1013,117 @@ proc draw_passives {} {
     return [label_ports $order]
 }
 
+# hold ota: logic and narrow devices in rows wired from below, then the stages and their capacitors
+
+# narrow units of one width
+proc narrow {device w spec} {
+    lmap {name l nets gate} $spec {list $name $device [list w $w l $l nf 1 topc 1 botc 0] $nets $gate down}
+}
+
+proc draw_ota_hold {} {
+    global nfet lvt pfet row_right
+    set plvt sky130_fd_pr__pfet_01v8_lvt
+    cellname create ota_hold
+    load ota_hold
+    set order {vdd vss det held clr fast gate ib bleed}
+    set inner {nref vcas pfon vslow vboost nsink tail t1 t2 t3 tailsw tg d1 d2 en f1 f2 enb dump s67 fd fon s16 s17
+        ff1 ff2 m1 o g chgb pfdrain park fat fn p clrb mid_nand pnor parkn tailoff pfonb}
+    set x [spine_setup [concat [lrange $order 2 end] vdd $inner] 0.5]
+    set row_right $x
+    set y 0.0
+
+    # fold switches, output gate, logic
+    set y [device_row $x $y vss [narrow $nfet 0.5 {m1 8 {nref vss} ib m12 0.15 {d1 f1} en m13 0.15 {d2 f2} en
+        m14 0.15 {d1 dump} enb m15 0.15 {d2 dump} enb m72 0.15 {g o} en}]]
+    set y [device_row $x $y vdd [narrow $pfet 0.42 {m7 10 {tail t1} nref m49 10 {t1 t2} nref m56 10 {t2 t3} nref
+        m57 10 {t3 vdd} nref m26 2 {held vdd} g m105 4 {tg vdd} pfonb}]]
+    set y [device_row $x $y vss [narrow $nfet 0.5 {m29 0.15 {g park} clr m39 0.15 {clrb vss} clr
+        m43 0.15 {enb mid_nand} gate m44 0.15 {mid_nand vss} clrb m47 0.15 {en vss} enb m50 0.15 {pfon vss} fast
+        m51 0.15 {pfon vss} clr}]]
+
+    # nref mirror M3 M2 M5 between dummies
+    set dummy {w 1 l 1 nf 1 topc 1 botc 0}
+    set units [list [list m2_dl $pfet $dummy dummy {}]]
+    lappend units {*}[narrow $pfet 1 {m3 1 {vcas vdd} nref m2 1 {nref vdd} nref m5 1 {nsink vdd} nref}]
+    lappend units [list m2_dr $pfet $dummy dummy {}]
+    lappend units {*}[narrow $pfet 1 {m66 0.15 {vcas vboost} pfon m36 0.25 {p vdd} p m38 0.15 {p vdd} clrb}]
+    set y [device_row $x $y vdd $units]
+
+    # slow fold sinks, the stacks M16 M54 (a) and M17 M55 (b) between dummies
+    set dummy {w 0.42 l 10 nf 1 topc 1 botc 0}
+    set units [list [list m16_dl $nfet $dummy dummy {}]]
+    lappend units {*}[narrow $nfet 0.42 {m16 10 {f1 s16} nsink m17 10 {f2 s17} nsink m55 10 {s17 vss} nsink
+        m54 10 {s16 vss} nsink}]
+    lappend units [list m16_dr $nfet $dummy dummy {}]
+    set y [device_row $x $y vss $units]
+    set y [device_row $x $y vdd [narrow $pfet 1 {m40 0.15 {clrb vdd} clr m42 0.15 {fon vdd} tg
+        m45 0.15 {enb vdd} gate m46 0.15 {enb vdd} clrb m48 0.15 {en vdd} enb m52 0.15 {pfon pnor} fast
+        m53 0.15 {pnor vdd} clr}]]
+    set y [device_row $x $y vss [narrow $nfet 0.42 {m67 10 {dump s67} nsink m68 10 {s67 vss} nsink
+        m4 4 {vcas vss} vcas m41 4 {fon vss} tg m92 1 {bleed vss} tailoff}]]
+    set units [narrow $pfet 1 {m91 0.15 {tailoff vdd} fon m95 0.15 {chgb vdd} bleed m103 0.15 {pfonb vdd} pfon}]
+    lappend units {*}[narrow $pfet 0.5 {m73 0.15 {g o} enb}]
+    set y [device_row $x $y vdd $units 1.8]
+    set y [device_row $x $y vss [narrow $nfet 0.5 {m90 0.15 {tailoff vss} fon m94 0.15 {chgb vss} bleed
+        m102 0.15 {pfonb vss} pfon m104 0.15 {tg vss} pfonb}]]
+    set units [narrow $nfet 1 {m6 1 {nsink vss} nsink m63 0.15 {vcas vslow} pfon m79 0.15 {park parkn} clr}]
+    lappend units {*}[narrow $nfet 0.8 {m78 1 {parkn vss} nsink}]
+    set y [device_row $x $y vss $units 0.6]
+
+    # fast fold switches, chargers and fast tail switch
+    set y [device_row $x $y vss [list [list m20 $nfet {w 4 l 0.15 nf 1 topc 0} {ff1 f1} fon] \
+        [list m21 $nfet {w 4 l 0.15 nf 1 topc 0} {ff2 f2} fon] [list m70 $nfet {w 4 l 0.15 nf 1 topc 0} {fd dump} fon]]]
+    set y [device_row $x $y vdd [list [list m37 $pfet {w 8 l 0.25 nf 3} {vdd held vdd held} p] \
+        [list m8 $pfet {w 4 l 0.15 nf 1 topc 0} {tailsw vdd} tg] [list m27 $pfet {w 4 l 0.5 nf 1 topc 0} {held pfdrain} chgb] \
+        [list m93 $pfet {w 4 l 0.15 nf 1 topc 0} {bleed vdd} tailoff]] 1.8]
+
+    # fast fold sinks M18 (a) and M19 (b)
+    set y [device_row $x $y vss [matched m18 $nfet {w 3 l 1 nf 2 topc 0} {w 3 l 1 nf 1 topc 0} abba \
+        {vss ff1 vss} nsink {vss ff2 vss} nsink]]
+    set y [device_row $x $y vdd [list [list m65 $pfet {w 9 l 1 nf 1 topc 0} {vboost vdd} nref] \
+        [list m28 $pfet {w 9 l 0.5 nf 3 topc 0} {vdd pfdrain vdd pfdrain} g] \
+        [list m77 $pfet {w 9 l 0.5 nf 2 topc 0} {park vdd park} park 1] \
+        [list m30 $pfet {w 6.4 l 1 nf 2 topc 0} {vdd fat vdd} nref] \
+        [list m35 $pfet {w 8 l 1 nf 4 topc 0} {vdd p vdd p vdd} nref]] 1.8]
+
+    # dump sink M69 and fold cascodes M22 (a) and M23 (b)
+    set units [list [list m69 $nfet {w 10 l 1 nf 4 topc 0} {vss fd vss fd vss} nsink]]
+    lappend units {*}[matched m22 $nfet {w 10 l 1 nf 1 topc 0} {w 10 l 1 nf 1 topc 0} abba {m1 f1} vcas {o f2} vcas]
+    set y [device_row $x $y vss $units]
+
+    # fast tail M9 and top mirror M24 M25
+    set w10 {w 10 l 1 nf 1 topc 0}
+    set y [device_row $x $y vdd [list [list m9 $pfet {w 10 l 1 nf 4 topc 0} {tailsw tail tailsw tail tailsw} nref] \
+        [list m24_dl $pfet $w10 dummy {}] [list m24 $pfet $w10 {m1 vdd} m1 1] [list m25 $pfet $w10 {o vdd} m1] \
+        [list m24_dr $pfet $w10 dummy {}]]]
+    set y [device_row $x $y vss [list [list m71 $nfet {w 7 l 1 nf 2 topc 0} {dump vdd dump} vcas] \
+        [list m64 $nfet {w 8 l 1 nf 1 topc 0} {vslow vss} vcas] [list m0 $nfet {w 2 l 2 nf 1 topc 0} {ib vss} ib 1]] 0.6]
+
+    # first stage pair M10 (a) and M11 (b) in their own well on tail
+    set y [device_row $x $y tail [matched m10 $plvt {w 4 l 2 nf 1 topc 0} {w 4 l 2 nf 1 topc 0} ab \
+        {tail d1} held {tail d2} det]]
+
+    # attack mirror: M33 between the halves of M34
+    set w5 {w 5 l 0.5 nf 1 topc 0}
+    set half {w 5 l 0.5 nf 2 topc 0}
+    set y [device_row $x $y vss [list [list m33_dl $lvt $w5 dummy {}] [list m34a $lvt $half {vss p vss} fn] \
+        [list m33 $lvt $w5 {fn vss} fn 1] [list m34b $lvt $half {vss p vss} fn] [list m33_dr $lvt $w5 dummy {}]]]
+
+    # attack pair M31 (a) and M32 (b) in their own well on fat
+    set y [device_row $x $y fat [matched m31 $plvt {w 10 l 0.5 nf 2 topc 0} {w 10 l 0.5 nf 1 topc 0} abba \
+        {fat vss fat} det {fat fn fat} held]]
+
+    cap_row [expr {$x + 1.0}] $y {{c2 5 5 fon vss} {c3 7 7 tailoff vss} {c4 5 5 tg vss} {c1 15.8 15.8 g held}}
+    return [label_ports $order]
+}
+
 set det_ports [draw_det]
 set buf_ports [draw_ota_buf]
 set passive_ports [draw_passives]
+set hold_ports [draw_ota_hold]
 set here [pwd]
 cd $out_dir
-foreach cell {ook_det ota_buf ook_passives} {
+foreach cell {ook_det ota_buf ook_passives ota_hold} {
     load $cell
     select top cell
     gds write $cell.gds
@@ -1008,4 +1132,5 @@ cd $here
 puts "ook_det ports: $det_ports"
 puts "ota_buf ports: $buf_ports"
 puts "ook_passives ports: $passive_ports"
+puts "ota_hold ports: $hold_ports"
 quit -noprompt
