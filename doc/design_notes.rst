@@ -414,14 +414,20 @@ Clock budget of the -48 to -8 dBm step
 Layout
 ------
 
-Three sub-blocks of the core are drawn by ``layout/ook_core.tcl`` from the kit's Magic generators, each as a top
+Four sub-blocks of the core are drawn by ``layout/ook_core.tcl`` from the kit's Magic generators, each as a top
 cell of its own that ``make layout`` writes: the detector block (ook_det: rect, the main detector xdet and the
-replica xrep), ota_buf, and the passives and switches of ook_core (ook_passives). ota_hold and the assembly of the
-core are not drawn yet. Every
-transistor group is a row of generator units whose guard rings overlap on their shared bars, and every net runs
-on an m2 bus to its own m3 track at the left edge. The matched pairs alternate within their rows between end
-dummies (M12/M13, M24/M25, M26/M27, M9/M10, M3 and M4 of both detectors, R1, R2/R3, R9/R12, R5/R6, R10/R13), and
-the sinks M2 of both detectors are split in two about their mirror inputs M1.
+replica xrep), ota_buf, ota_hold, and the passives and switches of ook_core (ook_passives). The assembly of the
+core is not drawn yet. Every transistor group is a row of generator units whose guard rings overlap on their
+shared bars, and every net runs on an m2 bus to its own m3 track at the left edge. The matched pairs alternate
+within their rows between end dummies (M12/M13, M24/M25, M26/M27, M9/M10, M3 and M4 of both detectors, R1,
+R2/R3, R9/R12, R5/R6, R10/R13), and the sinks M2 of both detectors are split in two about their mirror inputs M1.
+
+In ota_hold the strips of the units 1 um wide and less (the logic, the switches and the long stacked devices)
+are too short for buses inside their rows. These units have their gate contact on top and take their strips,
+and their gate beside the right ring bar, down on m1 to buses below the row. Both input pairs and the paired
+mirrors stand between dummies: M31/M32, M22/M23 and M18/M19 in abba order, M33 between the two halves of M34,
+and the slow sink stacks M16 M54 and M17 M55 in abba order. M10/M11 and M24/M25 have one finger each and stand
+side by side. ota_hold covers 27892 um2 (ota_hold.area_um2 in sign-off).
 
 Empty selection read as a device
    Magic returns a box of one internal unit for a selection that holds nothing, so the terminal read-back of the
@@ -487,6 +493,12 @@ Divider stripe length read back
    Magic writes resistor lengths to 0.01 um, so 16 stripes of 38.875 um came back as 622.08 um a half. LVS
    passed, but the extracted netlist would simulate the rounded value. The halves are 20 stripes of 31.1 um,
    which read back exactly.
+
+Top-plate stack over the tallest capacitor
+   The first ota_hold had three Magic errors (capm.11) and one KLayout error (capm.2b_a) at C1. cap_row puts the
+   first capacitor's top-plate bus 1.2 um above the tallest plate of the row, and C1 was both, so the m3 landing
+   of its via stack stood closer to the MIM than the 1.34 um of capm.11. C1 is now last in its row, and its bus
+   stands 3.6 um above the plate.
 
 Open failures
 -------------

@@ -326,7 +326,8 @@ Layout checks
 checked with ``signoff run build/priv/CELL.toml --only drc,lvs``, where ``build/priv/CELL.toml`` (not committed)
 holds ``kind = "analog"``, ``kit = "sky130"`` and a library of that one cell with ``layout =
 "build/layout/{cell}.gds"`` and ``schematic = "build/layout/{cell}.spice"`` (the LVS netlists that make writes).
-Antenna and density rules were not run. ota_hold and the assembly of ook_core are not drawn.
+Antenna and density rules were not run. ota_hold was added on commit e60a554 and checked the same way, and the
+other three passed again on that commit. The assembly of ook_core is not drawn.
 
 .. list-table::
    :header-rows: 1
@@ -346,6 +347,11 @@ Antenna and density rules were not run. ota_hold and the assembly of ook_core ar
      - passed
      - passed (22 devices)
      - 3354
+   * - ota_hold
+     - hold OTA: both stages, bias, logic, Miller and timing capacitors
+     - passed
+     - passed (86 devices)
+     - 27892
    * - ook_passives
      - hold, mid and zb capacitors, divider, ladder, bleed, zb resistor, clr, bleed and mid switches
      - passed
