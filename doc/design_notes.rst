@@ -418,9 +418,10 @@ Four sub-blocks of the core are drawn by ``layout/ook_core.tcl`` from the kit's 
 cell of its own that ``make layout`` writes: the detector block (ook_det: rect, the main detector xdet and the
 replica xrep), ota_buf, ota_hold, and the passives and switches of ook_core (ook_passives). The assembly of the
 core is not drawn yet. Every transistor group is a row of generator units whose guard rings overlap on their
-shared bars, and every net runs on an m2 bus to its own m3 track at the left edge. The matched pairs alternate
-within their rows between end dummies (M12/M13, M24/M25, M26/M27, M9/M10, M3 and M4 of both detectors, R1,
-R2/R3, R9/R12, R5/R6, R10/R13), and the sinks M2 of both detectors are split in two about their mirror inputs M1.
+shared bars, and every net runs on an m2 bus to its own m3 track at the left edge. In ook_det the matched pairs
+alternate within their rows between end dummies (M12/M13, M24/M25, M26/M27, M9/M10, M3 and M4 of both detectors,
+R1, R2/R3, R9/R12, R5/R6, R10/R13), and the sinks M2 of both detectors are split in two about their mirror
+inputs M1.
 
 In ota_hold the strips of the units 1 um wide and less (the logic, the switches and the long stacked devices)
 are too short for buses inside their rows. These units have their gate contact on top and take their strips,
