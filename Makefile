@@ -28,9 +28,9 @@ lvs: build/lvs/ook_core.spice
 build/lvs/ook_core.spice: spice/ook_core.spice $(CORE_CELLS:%=build/xschem/%.spice) layout/block_netlist.tcl
 	tclsh layout/block_netlist.tcl $@ "$(CORE_CELLS:%=build/xschem/%.spice) spice/ook_core.spice"
 
-# core layout, for now its sub-blocks as top cells of their own
+# core layout, the sub-blocks as top cells of their own and placed in ook_core
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_CELLS := ook_det ota_buf ook_passives
+LAYOUT_CELLS := ook_det ota_buf ook_passives ook_core
 DET_PORTS := vdd vss inp inn rect rect_idle det rep ib_rect ib_det ib_rep
 DET_INSTANCES := xrect xdet xrep
 PASSIVE_PORTS := vss held mid zb clr bleed_on tap_hi tap_lo
@@ -38,7 +38,7 @@ PASSIVE_INSTANCES := xchold xmclr xrbleed1 xrbleed2 xmbleed xrdiv1 xrdiv2 xcmid 
 
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds) $(LAYOUT_CELLS:%=build/layout/%.spice)
 
-$(LAYOUT_CELLS:%=build/layout/%.gds) &: layout/ook_core.tcl
+$(LAYOUT_CELLS:%=build/layout/%.gds) &: layout/ook_core.tcl spice/ook_core.spice
 	@mkdir -p build/layout
 	rm -f $(LAYOUT_CELLS:%=build/layout/%.gds)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ook_core.tcl > build/layout/magic.log 2>&1 \
@@ -51,6 +51,9 @@ build/layout/ook_det.spice: layout/block_netlist.tcl spice/ook_core.spice build/
 		build/xschem/pkdet.spice
 	tclsh layout/block_netlist.tcl $@ "build/xschem/rect.spice build/xschem/pkdet.spice" ook_det "$(DET_PORTS)" \
 		$(DET_INSTANCES)
+
+build/layout/ook_core.spice: build/lvs/ook_core.spice
+	cp $< $@
 
 build/layout/ota_buf.spice: layout/block_netlist.tcl build/xschem/ota_buf.spice
 	tclsh layout/block_netlist.tcl $@ build/xschem/ota_buf.spice

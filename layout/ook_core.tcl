@@ -994,14 +994,112 @@ proc draw_passives {} {
     return [label_ports $order]
 }
 
+# core: the sub-blocks in a row, tops aligned, joined on channel tracks above them
+
+# port order of a subckt, continuation lines joined
+proc subckt_ports {path cell} {
+    set f [open $path]
+    set text [string map {"\n+" " "} [read $f]]
+    close $f
+    regexp -line "^\\.subckt $cell (.*)\$" $text - ports
+    return $ports
+}
+
+proc cell_bbox {cell} {
+    load $cell
+    select top cell
+    set bbox [lmap v [box values] {expr {$v / 200.0}}]
+    select clear
+    return $bbox
+}
+
+# blocks are {cell ports renames} from left to right, where ports is the dict that the block's draw proc returns
+# and renames maps a block port to its net in the core where the names differ. A net gets a channel track when
+# it is a port of the core or joins two blocks; each block's track is carried straight up to it.
+proc draw_core {blocks order} {
+    set gap 3.0
+    set top 0
+    foreach block $blocks {
+        set cell [lindex $block 0]
+        dict set bboxes $cell [cell_bbox $cell]
+        set top [expr {max($top, [lindex [dict get $bboxes $cell] 3])}]
+    }
+    cellname create ook_core
+    load ook_core
+
+    # placement
+    set x 1.0
+    set pins {}
+    foreach block $blocks {
+        lassign $block cell ports renames
+        lassign [dict get $bboxes $cell] bx0 by0 bx1 by1
+        set dx [expr {$x - $bx0}]
+        set dy [expr {$top - $by1}]
+        place_cell $cell $cell $dx $dy
+        dict for {port point} $ports {
+            set net [expr {[dict exists $renames $port] ? [dict get $renames $port] : $port}]
+            lassign $point layer px py
+            dict lappend pins $net [list $layer [expr {$px + $dx}] [expr {$py + $dy}]]
+        }
+        set x [expr {$x + $bx1 - $bx0 + $gap}]
+    }
+
+    # channel tracks from the bottom: vss on m1 and vdd on m4, both 2 um wide, then the rest on m4
+    set y [expr {$top + 2.0}]
+    set labels {}
+    foreach net [unique [concat vss vdd $order [dict keys $pins]]] {
+        set points [expr {[dict exists $pins $net] ? [dict get $pins $net] : {}}]
+        if {$net ni $order && [llength $points] < 2} continue
+        set layer [expr {$net eq "vss" ? "m1" : "m4"}]
+        set width [expr {$net in {vdd vss} ? 2.0 : 0.4}]
+        set y [expr {$y + $width / 2.0}]
+        set offsets [expr {$width > 1.0 ? {-0.7 0 0.7} : 0}]
+        set xs {}
+        foreach point $points {
+            lassign $point pin_layer px py
+            wire $pin_layer [list $px $py $px $y] [expr {$pin_layer eq "m1" ? 0.6 : {}}]
+            if {$pin_layer ne $layer} {
+                foreach offset $offsets {via $px [expr {$y + $offset}] $pin_layer $layer}
+                # one landing under a row of vias, since single landings leave slots between them
+                if {[llength $offsets] > 1} {
+                    wire $pin_layer [list $px [expr {$y - 0.7}] $px [expr {$y + 0.7}]] 0.5
+                }
+            }
+            lappend xs $px
+        }
+        # a port that no block carries yet is a stub at the left edge
+        if {$xs eq {}} {set xs 0.5}
+        set x0 [tcl::mathfunc::min {*}$xs]
+        set x1 [expr {max([tcl::mathfunc::max {*}$xs], $x0 + 1.5)}]
+        wire $layer [list $x0 $y $x1 $y] $width
+        if {$net in $order} {dict set labels $net [list $layer $x0 $y]}
+        set y [expr {$y + $width / 2.0 + 0.6}]
+    }
+
+    set index 1
+    foreach net $order {
+        port_label $net {*}[dict get $labels $net] $index
+        incr index
+    }
+}
+
 set det_ports [draw_det]
 set buf_ports [draw_ota_buf]
 set passive_ports [draw_passives]
+
+# ota_hold goes between ook_passives and ook_det as {ota_hold $hold_ports {ib ib_hold bleed bleed_on}}
+draw_core [list [list ota_buf $buf_ports {in rep out zb ib ib_buf}] [list ook_passives $passive_ports {}] \
+    [list ook_det $det_ports {}]] [subckt_ports spice/ook_core.spice ook_core]
+
 set here [pwd]
 cd $out_dir
-foreach cell {ook_det ota_buf ook_passives} {
+# a second gds write in one session drops the rpm implant of resistor cells that were already written;
+# a drc pass over the cell first restores it
+foreach cell {ook_det ota_buf ook_passives ook_core} {
     load $cell
     select top cell
+    drc check
+    drc catchup
     gds write $cell.gds
 }
 cd $here
