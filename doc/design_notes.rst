@@ -416,12 +416,22 @@ Layout
 
 Three sub-blocks of the core are drawn by ``layout/ook_core.tcl`` from the kit's Magic generators, each as a top
 cell of its own that ``make layout`` writes: the detector block (ook_det: rect, the main detector xdet and the
-replica xrep), ota_buf, and the passives and switches of ook_core (ook_passives). ota_hold and the assembly of the
-core are not drawn yet. Every
+replica xrep), ota_buf, and the passives and switches of ook_core (ook_passives). ota_hold is not drawn yet. Every
 transistor group is a row of generator units whose guard rings overlap on their shared bars, and every net runs
 on an m2 bus to its own m3 track at the left edge. The matched pairs alternate within their rows between end
 dummies (M12/M13, M24/M25, M26/M27, M9/M10, M3 and M4 of both detectors, R1, R2/R3, R9/R12, R5/R6, R10/R13), and
 the sinks M2 of both detectors are split in two about their mirror inputs M1.
+
+The top cell ook_core holds the sub-blocks as instances in one row, 3 um apart with their tops aligned, in the
+order ota_buf, ook_passives, ota_hold and ook_det. Because every port sits
+at a block's left edge, zb then crosses only ota_buf, held only ook_passives and det only ota_hold, and the long run
+is rep from ook_det back to ota_buf, which carries a settled level. Each port track is carried straight up into a
+channel above the row, where a horizontal track joins the blocks. vss runs on m1 straight from the blocks' m1
+tracks and vdd on m4 with three vias at each riser, both 2 um wide, and every other net runs on m4. The ports of
+ook_core are labelled on these tracks in the order of its ``.subckt`` line, and a port that no block carries yet
+is a labelled stub at the left edge. ota_hold takes its slot from its port dict and bounding box once it is added
+to the block list in the main sequence. Built from the other three blocks, the core measures 335 by 187 um, and
+signoff gives ``ook_core.area_um2=63100``.
 
 Empty selection read as a device
    Magic returns a box of one internal unit for a selection that holds nothing, so the terminal read-back of the
@@ -487,6 +497,18 @@ Divider stripe length read back
    Magic writes resistor lengths to 0.01 um, so 16 stripes of 38.875 um came back as 622.08 um a half. LVS
    passed, but the extracted netlist would simulate the rounded value. The halves are 20 stripes of 31.1 um,
    which read back exactly.
+
+Resistor implant lost on a second write
+   Once the core was written after its blocks in the same Magic session, its GDS had no rpm layer (86/20), and LVS
+   read every high-resistance poly resistor as res_generic_po (25 after parallel ones are merged). Magic 8.3
+   (revision 629) drops that layer, which a bloat-all rule makes, from every resistor cell that an earlier
+   ``gds write`` of the session has already written. A ``drc check`` over each cell before its write restores it,
+   and the blocks' GDS are unchanged layer by layer against a first write.
+
+Slots between supply via landings
+   The first core had 32 Magic met3.2 errors and 6 KLayout m3.2 errors where the vdd risers meet their 2 um m4
+   track. Each of the three via3 cuts, 0.7 um apart, had its own 0.5 um m3 landing and the riser stopped at the
+   middle one, which left 0.2 um gaps. One 0.5 um m3 strip now runs under the whole row of vias.
 
 Open failures
 -------------

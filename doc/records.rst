@@ -352,6 +352,12 @@ Antenna and density rules were not run. ota_hold and the assembly of ook_core ar
      - passed (14 devices)
      - 12122
 
+``make layout`` on commit 8a4c80e also wrote ook_core from the three blocks, since ota_hold is not drawn. It was
+checked the same way against a schematic written by ``layout/block_netlist.tcl`` from every instance of ook_core
+but xhold, whose ports are those of ook_core and bleed_on, with the core drawn by the same ``draw_core`` call and
+bleed_on labelled as a port as well (neither committed). DRC passed in Magic and KLayout, LVS matched 99 devices
+and 19 ports, and the area was 63100 um2. The three blocks passed again on their own, with the areas above.
+
 CI on commit ae02378
 --------------------
 

@@ -65,15 +65,17 @@ in `signoff/ook.toml`; the others are the specification's, in the locked `signof
 
 What is not met or not built stands in `signoff/pending`, which every run prints. The main gaps are an AGC window
 that is still narrower than the 20 dB gain step (so levels in the gap hunt, and a drop can land outside a
-setting), the offset over mismatch, the hold's settling after fast mode, the rest of the core layout (ota_hold
-and the assembly) and everything extracted, the detector model, and the controller's bench and flow.
+setting), the offset over mismatch, the hold's settling after fast mode, the rest of the core layout (ota_hold)
+and everything extracted, the detector model, and the controller's bench and flow.
 `doc/records.rst` holds the per-level figures, the long records, the crossings and the layout checks.
 
 Three sub-blocks of the core are drawn by `layout/ook_core.tcl` from the PDK's Magic device generators: the
 detector block (rect with the main and replica detectors), ota_buf, and the core's capacitors, resistors and
 switches. `make layout` writes each as a top cell of its own under `build/layout/`, and each passed DRC (Magic
-and KLayout) and LVS through `signoff` on a configuration of its own (see `doc/records.rst`). These checks are not
-part of CI yet, because `signoff/ook_core.toml` judges the whole core, which is not drawn.
+and KLayout) and LVS through `signoff` on a configuration of its own (see `doc/records.rst`). It also writes
+`ook_core`, which places the three blocks and joins them on channel tracks above them. Without ota_hold it passed
+DRC and LVS against the core's netlist less xhold. These checks are not part of CI yet, because
+`signoff/ook_core.toml` judges the whole core, which still lacks ota_hold.
 
 ![the -48 dBm link at tt](doc/prbs48_tt.png)
 
