@@ -422,16 +422,15 @@ on an m2 bus to its own m3 track at the left edge. The matched pairs alternate w
 dummies (M12/M13, M24/M25, M26/M27, M9/M10, M3 and M4 of both detectors, R1, R2/R3, R9/R12, R5/R6, R10/R13), and
 the sinks M2 of both detectors are split in two about their mirror inputs M1.
 
-The top cell ook_core holds the sub-blocks as instances in one row, 3 um apart with their tops aligned, in the
-order ota_buf, ook_passives, ota_hold and ook_det. Because every port sits
-at a block's left edge, zb then crosses only ota_buf, held only ook_passives and det only ota_hold, and the long run
-is rep from ook_det back to ota_buf, which carries a settled level. Each port track is carried straight up into a
-channel above the row, where a horizontal track joins the blocks. vss runs on m1 straight from the blocks' m1
-tracks and vdd on m4 with three vias at each riser, both 2 um wide, and every other net runs on m4. The ports of
-ook_core are labelled on these tracks in the order of its ``.subckt`` line, and a port that no block carries yet
-is a labelled stub at the left edge. ota_hold takes its slot from its port dict and bounding box once it is added
-to the block list in the main sequence. Built from the other three blocks, the core measures 335 by 187 um, and
-signoff gives ``ook_core.area_um2=63100``.
+The top cell ook_core holds the sub-blocks as instances in one row, 3 um apart with their tops aligned, in the order
+ota_buf, ook_passives, ota_hold and ook_det. Because every port sits at a block's left edge, zb then crosses only
+ota_buf, held only ook_passives and det only ota_hold, and the long run is rep from ook_det back to ota_buf, which
+carries a settled level. Each port track is carried straight up into a channel above the row, where a horizontal
+track joins the blocks. vss runs on m1 straight from the blocks' m1 tracks and vdd on m4 with three vias at each
+riser, both 2 um wide, and every other net runs on m4. The ports of ook_core are labelled on these tracks in the
+order of its ``.subckt`` line, and a port that no block carries yet is a labelled stub at the left edge. ota_hold
+takes its slot from its port dict and bounding box once it is added to the block list in the main sequence. Built
+from the other three blocks, the core measures 335 by 187 um, and signoff gives ``ook_core.area_um2=63100``.
 
 Empty selection read as a device
    Magic returns a box of one internal unit for a selection that holds nothing, so the terminal read-back of the
