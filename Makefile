@@ -7,7 +7,7 @@ STIMULI := $(addprefix build/stim/,prbs48.spice prbs54.spice agcstep.spice unit_
 DEMO := build/signoff/ook.sim.prbs48/spec/prbs48/tt
 
 .PHONY: all netlists lvs rtl stimuli demo plots test test-measure signoff clean records record-long-prbs record-hunting \
-	record-tlo record-one-step record-hunt-mc crossings layout
+	record-tlo record-one-step record-hunt-mc crossings layout layout-plot
 .DELETE_ON_ERROR:
 
 all: netlists rtl stimuli lvs layout
@@ -45,6 +45,15 @@ $(LAYOUT_CELLS:%=build/layout/%.gds) &: layout/ook_core.tcl
 		|| (tail -20 build/layout/magic.log; exit 1)
 	! grep -q '^Error' build/layout/magic.log
 	for cell in $(LAYOUT_CELLS); do test -s build/layout/$$cell.gds || exit 1; done
+
+# layout plot of one cell; magic's own pnm plot comes out blank under -dnull, because its colours are the
+# display styles, so plot.tcl draws the flattened cell itself
+CELL ?= ook_core
+layout-plot: doc/$(CELL).png
+
+doc/$(CELL).png: build/layout/$(CELL).gds layout/plot.tcl
+	CELL=$(CELL) magic -dnull -noconsole -rcfile $(MAGICRC) layout/plot.tcl < /dev/null > build/layout/plot.log 2>&1 \
+		|| (tail -5 build/layout/plot.log; exit 1)
 
 # lvs schematics: the leaf netlists less their wire-load estimates
 build/layout/ook_det.spice: layout/block_netlist.tcl spice/ook_core.spice build/xschem/rect.spice \
