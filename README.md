@@ -74,6 +74,8 @@ detector block (rect with the main and replica detectors), ota_buf, and the core
 switches. `make layout` writes each as a top cell of its own under `build/layout/`, and each passed DRC (Magic
 and KLayout) and LVS through `signoff` on a configuration of its own (see `doc/records.rst`). These checks are not
 part of CI yet, because `signoff/ook_core.toml` judges the whole core, which is not drawn.
+`make layout-plot CELL=ook_det` draws a cell of `build/layout/` as `doc/ook_det.png`, 800 pixels on its long side,
+and without CELL it plots ook_core.
 
 ![the -48 dBm link at tt](doc/prbs48_tt.png)
 
