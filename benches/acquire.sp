@@ -1,5 +1,4 @@
 acquire: ook_rx from reset at one level, the segment 64 bits after the carrier start, logic acting
-.include $ROOT/spice/ook_core.spice
 .include $ROOT/spice/ook_afe.spice
 .include $ROOT/spice/ook_rx.spice
 .include $ROOT/build/stim/acquire.spice

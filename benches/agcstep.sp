@@ -1,5 +1,4 @@
 agcstep: a -48 to -8 dBm step through ook_rx, logic acting
-.include $ROOT/spice/ook_core.spice
 .include $ROOT/spice/ook_afe.spice
 .include $ROOT/spice/ook_rx.spice
 .include $ROOT/build/stim/agcstep.spice

@@ -1,5 +1,4 @@
 drop: ook_rx from reset at one level, then a drop or a rise to another 64 bits after the carrier start
-.include $ROOT/spice/ook_core.spice
 .include $ROOT/spice/ook_afe.spice
 .include $ROOT/spice/ook_rx.spice
 .include $ROOT/build/stim/drop.spice

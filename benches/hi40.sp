@@ -1,5 +1,4 @@
 hi40: the strongest input of the 40 dB setting, found by a slow ramp, then prbs 0.5 dB below it
-.include $ROOT/spice/ook_core.spice
 .include $ROOT/spice/ook_afe.spice
 .include $ROOT/build/stim/unit_prbs.spice
 .include $ROOT/benches/lib/afe_fixture.spice

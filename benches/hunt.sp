@@ -1,5 +1,4 @@
 hunt: upper trip of each setting and lower release of the next setting, in one run, for the 40/20 and 20/0 dB pairs
-.include $ROOT/spice/ook_core.spice
 .include $ROOT/spice/ook_afe.spice
 .include $ROOT/benches/lib/afe_fixture.spice
 .include $ROOT/benches/lib/ramp.spice

@@ -1,5 +1,4 @@
 offset: residual offset at the data slicer referred to det, and the window trips, one mismatch sample a run
-.include $ROOT/spice/ook_core.spice
 .include $ROOT/spice/ook_afe.spice
 .include $ROOT/benches/lib/afe_fixture.spice
 .param lo1_on=0 lo2_on=0 fast_start=3.8u fast_stop=4.8u

@@ -1,5 +1,4 @@
 prbs54: the -54 dBm link through ook_rx from reset, logic acting
-.include $ROOT/spice/ook_core.spice
 .include $ROOT/spice/ook_afe.spice
 .include $ROOT/spice/ook_rx.spice
 .include $ROOT/build/stim/prbs54.spice

@@ -1,5 +1,4 @@
 ripple: the weakest input that the 20 dB setting passes, found by a slow ramp, then a steady carrier 0.5 dB above it
-.include $ROOT/spice/ook_core.spice
 .include $ROOT/spice/ook_afe.spice
 .include $ROOT/benches/lib/afe_fixture.spice
 .include $ROOT/benches/lib/ramp.spice

@@ -157,7 +157,9 @@ Loop over the input range
 Wire loads
    The first netlists had no wire capacitance. Estimated loads (plain capacitors named cw_* and Cw*) on every
    net between cells and on the long inner nets of the larger cells lowered the -48 dBm step at tt from 132 to
-   110 mV on the first-cut detector.
+   110 mV on the first-cut detector. The estimates of ook_core's own level (cw_* in spice/ook_core.spice) were
+   removed once the core was drawn, because the chain benches now simulate its extracted netlist. The leaf cells
+   keep their Cw* for the block benches, which simulate the schematics.
 
 held locked above the one level
    With the first stage gated by data, held could sit above twice det's one level with data low on every one, so

@@ -251,7 +251,8 @@ Each finding has its failing case, and the bench or recorded run that covers it.
      - degrades
      - Plain capacitors named cw_* (SPICE levels) and Cw* (cells), marked as wire-load estimates, on every net
        between cells and on the long inner nets of the AGC stages and the bias cell. With them the -48 dBm step
-       at tt fell from 132 to 110 mV and prbs48 still decodes 40 of 40 at tt.
+       at tt fell from 132 to 110 mV and prbs48 still decodes 40 of 40 at tt. The core's own estimates were
+       removed when its extracted netlist replaced them in the chain benches.
      - Every netlist that prbs48 builds (cells.spice of its run folder).
    * - R8
      - fall_hi40 was 13.43 ns at ss_cold against 12.5 ns, while ripple_lo at ff_hot was 0.119 of the 0.25 allowed.

@@ -1,5 +1,4 @@
 long_prbs: ook_rx from reset through 400 bits of prbs before the checked segment, logic acting
-.include $ROOT/spice/ook_core.spice
 .include $ROOT/spice/ook_afe.spice
 .include $ROOT/spice/ook_rx.spice
 .include $ROOT/build/stim/long_prbs.spice

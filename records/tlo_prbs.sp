@@ -1,5 +1,4 @@
 tlo_prbs: prbs at 0.5 dB above the lower release of the 20 dB setting, one mismatch sample a run
-.include $ROOT/spice/ook_core.spice
 .include $ROOT/spice/ook_afe.spice
 .include $ROOT/build/stim/unit_prbs.spice
 .include $ROOT/benches/lib/afe_fixture.spice

@@ -48,27 +48,4 @@ xrlad2 tap_lo zb vss sky130_fd_pr__res_high_po_0p35 l=2.6 mult=1 m=1
 xczb zb_dec vss sky130_fd_pr__cap_mim_m3_1 w=56 l=56 m=1
 xrzb zb zb_dec vss sky130_fd_pr__res_high_po_0p35 l=1.5 mult=1 m=1
 
-* wire-load estimates (plain capacitors, dropped once the core is drawn): 5 fF for a net between neighbouring
-* devices, 10 to 20 fF for the nets that cross the core
-cw_rect rect vss 10f
-cw_rect_idle rect_idle vss 10f
-cw_det det vss 15f
-cw_rep rep vss 10f
-cw_zb zb vss 20f
-cw_held held vss 15f
-cw_mid mid vss 10f
-cw_tap_hi tap_hi vss 5f
-cw_tap_lo tap_lo vss 5f
-cw_bleed hold_bleed vss 5f
-cw_bleed_mid bleed_mid vss 5f
-cw_clr clr vss 10f
-cw_fast fast vss 10f
-cw_bleed_on bleed_on vss 5f
-cw_gate gate vss 10f
-cw_ib_rect ib_rect vss 10f
-cw_ib_det ib_det vss 10f
-cw_ib_rep ib_rep vss 10f
-cw_ib_hold ib_hold vss 10f
-cw_ib_buf ib_buf vss 10f
-
 .ends ook_core
