@@ -189,22 +189,97 @@ proc spine_mark {net y} {
     dict set spine $net [list $x [concat $ys $y]]
 }
 
-# m2 bus at y from x to the net's track; beside other rows (bus_lift set to the left edge of the block)
-# it goes up to m4 there and crosses them on m4
+# m2 bus at y from the points xs to the net's track; beside other rows (bus_lift set to the left edge of the
+# block) it goes up to m4 there and crosses them on m4. A net with a local track (local_setup) runs on m2
+# straight to it instead.
 set bus_lift {}
+set local {}
+set lifted {}
 
-proc bus {net y x} {
-    global bus_lift
-    set xs [spine_x $net]
+proc bus {net y xs} {
+    global bus_lift local lifted
+    if {[dict exists $local $net]} {
+        local_bus $net $y $xs
+        return
+    }
+    set x [tcl::mathfunc::max {*}$xs]
+    set xt [spine_x $net]
     set layer m2
     if {$bus_lift ne {}} {
         wire m2 [list $x $y $bus_lift $y]
         via $bus_lift $y m2 m4
+        lappend lifted $y
         set x $bus_lift
         set layer m4
     }
-    wire $layer [list $x $y $xs $y]
-    if {$net eq "vss"} {via $xs $y $layer m1} else {via $xs $y $layer m3}
+    wire $layer [list $x $y $xt $y]
+    if {$net eq "vss"} {via $xt $y $layer m1} else {via $xt $y $layer m3}
+    spine_mark $net $y
+}
+
+# local tracks: a column of m3 tracks beside the rows that use them, reached from both sides on m2
+proc local_setup {nets x0} {
+    global local
+    set local {}
+    set x $x0
+    foreach net $nets {
+        dict set local $net [list $x {}]
+        set x [expr {$x + 1.0}]
+    }
+    return [expr {$x - 1.0}]
+}
+
+proc local_mark {net y} {
+    global local
+    lassign [dict get $local $net] x ys
+    dict set local $net [list $x [concat $ys $y]]
+}
+
+# lines from the rows come in from the left on m2; those from the passives on the right cross the column
+# on m4, clear of the rows' lines at the same height
+proc local_bus {net y xs} {
+    global local lifted
+    set xt [lindex [dict get $local $net] 0]
+    set x0 [tcl::mathfunc::min {*}$xs]
+    set x1 [tcl::mathfunc::max {*}$xs]
+    if {$x0 > $xt} {
+        wire m2 [list $x0 $y $x1 $y]
+        via $x0 $y m2 m4
+        wire m4 [list $xt $y $x0 $y]
+        via $xt $y m4 m3
+        lappend lifted $y
+    } else {
+        wire m2 [list [expr {min($x0, $xt)}] $y [expr {max($x1, $xt)}] $y]
+        via $xt $y m2 m3
+    }
+    local_mark $net $y
+}
+
+proc local_draw {} {
+    global local
+    dict for {net entry} $local {
+        lassign $entry x ys
+        if {[llength $ys] < 2} continue
+        wire m3 [list $x [tcl::mathfunc::min {*}$ys] $x [tcl::mathfunc::max {*}$ys]]
+    }
+}
+
+# a port on a local track: an m4 stub to its spine track, at the highest point of the track clear of the
+# m4 crossings
+proc local_port {net} {
+    global local lifted
+    lassign [dict get $local $net] xt ys
+    set y [tcl::mathfunc::max {*}$ys]
+    set y_low [tcl::mathfunc::min {*}$ys]
+    while {[llength [lmap yl $lifted {if {abs($yl - $y) < 0.8} {set yl} else continue}]]} {
+        set y [expr {$y - 0.2}]
+        if {$y < $y_low} {error "no room for the port stub of $net"}
+    }
+    set xs [spine_x $net]
+    wire m4 [list $xs $y $xt $y]
+    via $xt $y m3 m4
+    via $xs $y m4 m3
+    lappend lifted $y
     spine_mark $net $y
 }
 
@@ -378,14 +453,14 @@ proc device_row {x y ring_net units {gap 0}} {
                 set yb [dict get $gate_y $net]
                 wire m1 [list $xs [dict get $dev sy0] $xs $yb] 0.23
                 via $xs $yb m1 m2
-                dict set gate_x $net $xs
+                dict lappend gate_x $net $xs
             }
             lassign [dict get $dev pads] xg yg
             set xr [lindex [dict get $dev ring] 2]
             set yb [dict get $gate_y $gate]
             wire m1 [list $xg $yg $xr $yg $xr $yb] 0.23
             via $xr $yb m1 m2
-            dict set gate_x $gate $xr
+            dict lappend gate_x $gate $xr
             continue
         }
         foreach net $nets xs $strips k [lsearch -all $strips *] {
@@ -393,7 +468,7 @@ proc device_row {x y ring_net units {gap 0}} {
                 strip_to_ring $dev $k
             } elseif {!($k == 0 && $diode eq "1")} {
                 via $xs [dict get $bus_y $net] m1 m2
-                dict set bus_x $net $xs
+                dict lappend bus_x $net $xs
             }
         }
         if {$diode eq "1"} {
@@ -405,7 +480,7 @@ proc device_row {x y ring_net units {gap 0}} {
         }
         lassign [mos_gate $dev] xg yg
         drop $xg $yg [dict get $gate_y $gate]
-        dict set gate_x $gate $xg
+        dict lappend gate_x $gate $xg
     }
     dict for {net yb} $bus_y {bus $net $yb [dict get $bus_x $net]}
     dict for {net yb} $gate_y {bus $net $yb [dict get $gate_x $net]}
@@ -515,19 +590,24 @@ proc matched {prefix device params dummy pattern nets_a gate_a nets_b gate_b {di
     return $units
 }
 
-proc det_rows {x y} {
-    global nfet lvt nvt pfet
+proc row_width {units gap} {
+    set width [expr {$gap * ([llength $units] - 1)}]
+    foreach unit $units {
+        lassign $unit name device params
+        lassign [ring_box $device $params] fx0 fy0 fx1 fy1
+        set width [expr {$width + $fx1 - $fx0}]
+    }
+    return $width
+}
 
-    # rectifier bias loop: replica follower M15, stacked diode M16, amplifier M4
-    set y [device_row $x $y vss [matched m16 $nvt {w 10 l 0.9 nf 2 topc 0} {w 10 l 0.9 nf 1 topc 0} aaa \
-        {rzs rz rzs} rzs {} {}] 0.6]
-    set y [device_row $x $y vss [matched m15 $lvt {w 10 l 0.15 nf 2} {w 10 l 0.15 nf 1} aaaaaa \
-        {vdd rzs vdd} rect_idle {} {}]]
-    set y [device_row $x $y vss [list [list m4 $lvt {w 10 l 0.5 nf 2 topc 0} {vss vgb vss} ctl]]]
+# the rectifier's signal path, from the input pair up to the followers on rect; every row is {ring units gap}
+proc signal_rows {} {
+    global nfet lvt pfet
+    set rows {}
 
-    # rectifier drivers M12 (a) and M13 (b)
-    set y [device_row $x $y vdd [matched m12 $pfet {w 10 l 0.15 nf 2} {w 10 l 0.15 nf 1} abba \
-        {vdd rect vdd} go {vdd rect_idle vdd} goi]]
+    # input pair M9 (a) and M10 (b)
+    lappend rows [list vss [matched m9 $nfet {w 5 l 0.15 nf 2} {w 5 l 0.15 nf 1} abba \
+        {tailp dp tailp} gp {tailn dn tailn} gn] 0]
 
     # sinks on ib: M24 (a) against M25 (b), then the tails M2 and M3
     set unit {w 5 l 1 nf 2 topc 0}
@@ -538,81 +618,237 @@ proc det_rows {x y} {
         lappend units [list m2_$k $nfet $tail {tailp vss} ib_rect] [list m3_$k $nfet $tail {tailn vss} ib_rect]
     }
     lappend units [list m24_dr $nfet $tail dummy {}]
-    set y [device_row $x $y vss $units]
+    lappend rows [list vss $units 0]
 
-    set y [device_row $x $y vdd [list [list m11 $pfet {w 5 l 0.15 nf 1 topc 0} {vgb vdd} vgb 1]]]
+    # drivers M12 (a) and M13 (b)
+    lappend rows [list vdd [matched m12 $pfet {w 10 l 0.15 nf 2} {w 10 l 0.15 nf 1} abba \
+        {vdd rect vdd} go {vdd rect_idle vdd} goi] 0]
 
-    # mirrors and the bias-loop amplifier
-    set w2 {w 2 l 1 nf 1 topc 0}
-    set w2l {w 2 l 2 nf 1 topc 0}
-    set y [device_row $x $y vss [list [list m1 $nfet $w2 {ib_rect vss} ib_rect 1] [list m5 $nfet $w2 {pcm vss} ib_rect] \
-        [list m22 $nfet $w2l {ctl vss} om] [list m23 $nfet $w2l {om vss} om 1]]]
-    set w4 {w 4 l 1 nf 1 topc 0}
-    set y [device_row $x $y vdd [list [list m6 $pfet $w4 {pcm vdd} pcm 1] [list m7 $pfet $w4 {vcm vdd} pcm] \
-        [list m18 $pfet $w4 {vref vdd} pcm] [list m20 $pfet $w4 {ctl ot} rz] [list m21 $pfet $w4 {om ot} vref]]]
+    # diode loads M26 (a) against M27 (b), each split in two
+    lappend rows [list vss [matched m26 $nfet {w 4 l 0.5 nf 1 topc 0} {w 4 l 0.5 nf 1 topc 0} abba {rect vss} rect \
+        {rect_idle vss} rect_idle 1] 0]
 
-    # diode loads M26 (a) against M27 (b), each split in two, and the replica sink M17
-    set units [matched m26 $nfet {w 4 l 0.5 nf 1 topc 0} {w 4 l 0.5 nf 1 topc 0} abba {rect vss} rect \
-        {rect_idle vss} rect_idle 1]
-    lappend units [list m17 $nfet {w 4 l 5 nf 1 topc 0} {rz vss} ib_rect]
-    set y [device_row $x $y vss $units]
+    # followers M3 of the main (a) and replica (b) detectors, and the replica follower M15 of the bias loop
+    lappend rows [list vss [matched m3 $lvt {w 10 l 0.15 nf 2} {w 10 l 0.15 nf 1} abababababab \
+        {vdd stack_a vdd} rect {vdd stack_b vdd} rect_idle] 0]
+    lappend rows [list vss [matched m15 $lvt {w 10 l 0.15 nf 2} {w 10 l 0.15 nf 1} aaaaaa \
+        {vdd rzs vdd} rect_idle {} {}] 0]
+    return $rows
+}
 
-    set y [device_row $x $y vdd [list [list m19 $pfet {w 1 l 1 nf 1 topc 0} {ot vdd} pcm]]]
-    set y [device_row $x $y vss [list [list m8 $nfet {w 1 l 1 nf 1 topc 0} {vcm cmb} vcm 1]]]
+proc det_rows {x y} {
+    global nfet lvt nvt pfet
 
-    # input pair M9 (a) and M10 (b)
-    set y [device_row $x $y vss [matched m9 $nfet {w 5 l 0.15 nf 2} {w 5 l 0.15 nf 1} abba \
-        {tailp dp tailp} gp {tailn dn tailn} gn]]
-
-    # followers M3 and stacked diodes M4 of the main (a) and replica (b) detectors
-    set y [device_row $x $y vss [matched m3 $lvt {w 10 l 0.15 nf 2} {w 10 l 0.15 nf 1} abababababab \
-        {vdd stack_a vdd} rect {vdd stack_b vdd} rect_idle]]
+    # stacked diodes M4 of both detectors, then their sinks M2, split in two about the mirror inputs M1
     set y [device_row $x $y vss [matched m4 $nvt {w 10 l 0.9 nf 2 topc 0} {w 10 l 0.9 nf 1 topc 0} ababab \
         {stack_a hold_a stack_a} stack_a {stack_b hold_b stack_b} stack_b] 0.6]
-
-    # sinks M2, split in two about the mirror inputs M1
+    set w2 {w 2 l 1 nf 1 topc 0}
     set sink {w 2 l 5 nf 1 topc 0}
     set units [list [list ms_dl $nfet $w2 dummy {}] [list m2a1 $nfet $sink {hold_a vss} ib_det] \
         [list m2b1 $nfet $sink {hold_b vss} ib_rep] [list m1a $nfet $w2 {ib_det vss} ib_det 1] \
         [list m1b $nfet $w2 {ib_rep vss} ib_rep 1] [list m2b2 $nfet $sink {hold_b vss} ib_rep] \
         [list m2a2 $nfet $sink {hold_a vss} ib_det] [list ms_dr $nfet $w2 dummy {}]]
     set y [device_row $x $y vss $units]
+
+    # rectifier bias loop: stacked diode M16 and amplifier M4
+    set y [device_row $x $y vss [matched m16 $nvt {w 10 l 0.9 nf 2 topc 0} {w 10 l 0.9 nf 1 topc 0} aaa \
+        {rzs rz rzs} rzs {} {}] 0.6]
+    set y [device_row $x $y vss [list [list m4 $lvt {w 10 l 0.5 nf 2 topc 0} {vss vgb vss} ctl]]]
+    set y [device_row $x $y vdd [list [list m11 $pfet {w 5 l 0.15 nf 1 topc 0} {vgb vdd} vgb 1]]]
+
+    # mirrors, the replica sink M17 and the bias-loop amplifier
+    set w2l {w 2 l 2 nf 1 topc 0}
+    set y [device_row $x $y vss [list [list m1 $nfet $w2 {ib_rect vss} ib_rect 1] [list m5 $nfet $w2 {pcm vss} ib_rect] \
+        [list m22 $nfet $w2l {ctl vss} om] [list m23 $nfet $w2l {om vss} om 1]]]
+    set y [device_row $x $y vss [list [list m17 $nfet {w 4 l 5 nf 1 topc 0} {rz vss} ib_rect]]]
+    set w4 {w 4 l 1 nf 1 topc 0}
+    set y [device_row $x $y vdd [list [list m6 $pfet $w4 {pcm vdd} pcm 1] [list m7 $pfet $w4 {vcm vdd} pcm] \
+        [list m18 $pfet $w4 {vref vdd} pcm] [list m20 $pfet $w4 {ctl ot} rz] [list m21 $pfet $w4 {om ot} vref]]]
+    set y [device_row $x $y vdd [list [list m19 $pfet {w 1 l 1 nf 1 topc 0} {ot vdd} pcm]]]
+    set y [device_row $x $y vss [list [list m8 $nfet {w 1 l 1 nf 1 topc 0} {vcm cmb} vcm 1]]]
     return $y
 }
 
+# passives of the signal path side by side on one baseline, in order: {res name device l nx stripes} with
+# stripes {top_net bottom_net} ("dummy" ties a stripe to the ring), or {cap name w l top bottom top_way bottom_way}
+# with each plate taken up or down. Ends on the nets in links are joined to the next stripe's end on m1. Lines
+# below the row are shared, in the order given by below; every line above stands over its own part and clear of
+# the lines already drawn to its left.
+proc passive_group {x y items below links} {
+    foreach item $items {
+        lassign $item kind name
+        if {$kind eq "res"} {
+            foreach stripe [lindex $item 5] {
+                set net [lindex $stripe 1]
+                if {$stripe ne "dummy" && $net ni $links && $net ni $below} {lappend below $net}
+            }
+        } else {
+            lassign $item kind name w l top bottom top_way bottom_way
+            if {$top_way eq "down" && $top ni $below} {lappend below $top}
+            if {$bottom_way eq "down" && $bottom ni $below} {lappend below $bottom}
+        }
+    }
+    set ybottom [expr {$y + 1.5 + 0.8 * [llength $below]}]
+    foreach net $below k [lsearch -all $below *] {dict set ybus $net [expr {$y + 0.7 + 0.8 * $k}]}
+    set y_tie [expr {$ybottom + 1.0}]
+    set xbus {}
+    set used {}
+    set rings {}
+    set xr $x
+
+    foreach item $items {
+        lassign $item kind name
+        set ups {}
+        if {$kind eq "res"} {
+            lassign $item kind name device l nx stripes
+            set params [list guard 1 viagt 0 viagb 0 viagl 100 viagr 100 l $l nx $nx]
+            lassign [dict get [gen_cell $device $params] fixed] fx0 fy0 fx1 fy1
+            set dev [res $name $device [expr {$xr - $fx0}] [expr {$ybottom - $fy0}] $params]
+            lassign [dict get $dev ring] gx0 gy0 gx1 gy1
+            lappend rings $gx0
+            set top $gy1
+            set margin 0.9
+            set link_ends {}
+            foreach end [dict get $dev ends] stripe $stripes k [lsearch -all $stripes *] {
+                lassign $end xt yt xb yb
+                if {$stripe eq "dummy"} {
+                    set xg [expr {$k == 0 ? $gx0 : $gx1}]
+                    foreach ye [list $yt $yb] {wire m1 [list $xg $ye $xt $ye] 0.23}
+                    continue
+                }
+                lassign $stripe net_top net_bottom
+                foreach net [list $net_top $net_bottom] xe [list $xt $xb] ye [list $yt $yb] side {top bottom} {
+                    if {$net in $links} {
+                        dict lappend link_ends $net $xe $ye
+                    } elseif {$side eq "top"} {
+                        lappend ups [list $net $xe $ye m1]
+                    } else {
+                        drop $xe $ye [dict get $ybus $net]
+                        dict lappend xbus $net $xe
+                    }
+                }
+            }
+            dict for {net points} $link_ends {
+                lassign $points x0 y0 x1 y1
+                wire m1 [list $x0 $y0 $x1 $y1] 0.23
+            }
+            set xr [expr {$gx1 + 2.0}]
+        } else {
+            lassign $item kind name w l net_top net_bottom top_way bottom_way
+            set params [list w $w l $l]
+            lassign [dict get [gen_cell sky130_fd_pr__cap_mim_m3_1 $params] m3] bx0 by0 bx1 by1
+            set cap [mim $name [expr {$xr - $bx0}] [expr {$ybottom - $by0}] $params]
+            lassign [dict get $cap bottom_box] px0 py0 px1 py1
+            lassign [dict get $cap top] xt yt
+            set xb [expr {$px0 + 1.0}]
+            set top $py1
+            set margin 1.8
+            if {$top_way eq "down"} {
+                set yl [dict get $ybus $net_top]
+                wire m4 [list $xt $yt $xt $yl]
+                via $xt $yl m4 m2
+                dict lappend xbus $net_top $xt
+            } else {
+                lappend ups [list $net_top $xt $yt m4]
+            }
+            if {$bottom_way eq "down"} {
+                set yl [dict get $ybus $net_bottom]
+                wire m3 [list $xb $py0 $xb $yl]
+                via $xb $yl m3 m2
+                dict lappend xbus $net_bottom $xb
+            } else {
+                lappend ups [list $net_bottom $xb $py1 m3]
+            }
+            set xr [expr {$px1 + 2.0}]
+        }
+
+        # lines above this part, clear of those to its left
+        set yl [expr {$top + $margin}]
+        foreach up $ups {
+            lassign $up net xe ye layer
+            while {[llength [lmap yu $used {if {abs($yu - $yl) < 0.8} {set yu} else continue}]]} {
+                set yl [expr {$yl + 0.2}]
+            }
+            if {$layer eq "m1"} {
+                drop $xe $ye $yl
+            } else {
+                wire $layer [list $xe $ye $xe $yl]
+                via $xe $yl $layer m2
+            }
+            bus $net $yl $xe
+            lappend used $yl
+            set yl [expr {$yl + 0.8}]
+        }
+    }
+
+    dict for {net yb} $ybus {bus $net $yb [dict get $xbus $net]}
+    foreach xg $rings {via $xg $y_tie m1 m2}
+    bus vss $y_tie [lindex $rings end]
+    return [tcl::mathfunc::max {*}$used]
+}
+
 proc det_passives {x y} {
-    global po po_wide
+    global po
     set dummy {vss vss}
     set y [res_row $x $y [list \
-        [list r23 $po 50 4 [list $dummy {gp vcm} {gn vcm} $dummy]] \
-        [list r912 $po 20 9 [list $dummy {go r9a} {r9b r9a} {r9b r9c} {r9d r9c} {r9d vgb} {goi vgb} {cmb vss} \
-            $dummy]] \
+        [list r1c $po 20 1 {{cmb vss}}] \
         [list r16 $po 8.7 1 {{vref vss}}] \
         [list r17 $po 8 1 {{ctlz ctl}}] \
-        [list r4 $po_wide 0.51 1 {{tailn tailp}}] \
-        [list r56 $po_wide 15 4 [list $dummy {dp vdd} {dn vdd} $dummy]] \
-        [list r1013 $po_wide 40 4 [list $dummy {rect vss} {rect_idle vss} $dummy]] \
         [list r1 $po 10 4 [list $dummy {hold_a vss} {hold_b vss} $dummy]] \
         [list r2 $po 3 2 {{hold_a filt_a} {hold_b filt_b}}] \
         [list r3 $po 4 2 {{filt_a det} {filt_b rep}}]]]
     set y [cap_row $x $y {{c1a 10 10 hold_a vss} {c1b 10 10 hold_b vss} {c2a 11 11 filt_a vss}
-        {c2b 11 11 filt_b vss} {c3a 6 6 det vss} {c3b 6 6 rep vss} {c1 12 12 inp gp} {c2 12 12 inn gn}}]
-    set y [cap_row $x $y {{c3 14 14 dp go} {c4 14 14 vdd goi} {c5 50 50 ctlz vss}}]
+        {c2b 11 11 filt_b vss} {c3a 6 6 det vss} {c3b 6 6 rep vss} {c5 50 50 ctlz vss}}]
     return $y
 }
 
+# the signal path's nets run on local tracks between its rows and its passives, and its ports rect and
+# rect_idle reach the spine by m4 stubs; the bias loop and both detectors' hold nodes stay on the spine
 proc draw_det {} {
+    global po po_wide row_right bus_lift local lifted
     cellname create ook_det
     load ook_det
     set order {vdd vss inp inn rect rect_idle det rep ib_rect ib_det ib_rep}
-    set inner {tailp tailn pcm vcm cmb gp gn dp dn go goi vgb ctl ctlz rzs rz vref ot om stack_a stack_b hold_a
-        hold_b filt_a filt_b r9a r9b r9c r9d}
+    set inner {pcm vcm cmb vgb ctl ctlz rzs rz vref ot om stack_a stack_b hold_a hold_b filt_a filt_b}
     set x [spine_setup [concat [lrange $order 2 end] vdd $inner] 0.5]
-    global row_right bus_lift
+    set lifted {}
+
+    # signal rows, their local column and their passives
+    set rows [signal_rows]
+    set width 0
+    foreach row $rows {set width [expr {max($width, [row_width {*}[lrange $row 1 2]])}]}
+    set x_local [expr {$x + $width + 1.5}]
+    set x_last [local_setup {gp dp tailn go rect_idle gn dn tailp goi rect} $x_local]
     set row_right $x
-    det_rows $x 0.0
+    set y 0.0
+    foreach row $rows {
+        lassign $row ring units gap
+        set y [device_row $x $y $ring $units $gap]
+    }
+    set bus_lift [expr {$x_last + 1.5}]
+    set y_group [passive_group [expr {$bus_lift + 1.5}] 0.0 [list \
+        [list res r4 $po_wide 0.51 1 {{tailn tailp}}] \
+        [list res r23 $po 50 4 {dummy {vcm gp} {vcm gn} dummy}] \
+        [list cap c1 12 12 inp gp up down] \
+        [list cap c2 12 12 inn gn up down] \
+        [list res r56 $po_wide 15 4 {dummy {vdd dp} {vdd dn} dummy}] \
+        [list cap c3 14 14 dp go down up] \
+        [list cap c4 14 14 vdd goi up up] \
+        [list res r912 $po 20 8 {dummy {go r9a} {r9b r9a} {r9b r9c} {r9d r9c} {r9d vgb} {goi vgb} dummy}] \
+        [list res r1013 $po_wide 40 4 {dummy {rect vss} {rect_idle vss} dummy}]] \
+        {tailp gp dp gn dn vgb vss} {r9a r9b r9c r9d}]
+    foreach net {rect rect_idle} {local_port $net}
+    local_draw
+    set local {}
+    set y [expr {max($y, $y_group) + 3.0}]
+
+    # bias loop and detectors above, their passives beside them
+    set bus_lift {}
+    set row_right $x
+    set y_rows $y
+    det_rows $x $y
     set bus_lift [expr {$row_right + 2.0}]
-    det_passives [expr {$bus_lift + 1.5}] 0.0
+    det_passives [expr {$bus_lift + 1.5}] $y_rows
     set bus_lift {}
     return [label_ports $order]
 }
