@@ -235,17 +235,17 @@ proc local_mark {net y} {
     dict set local $net [list $x [concat $ys $y]]
 }
 
-# lines from the rows come in from the left on m2; those from the passives on the right cross the column
-# on m4, clear of the rows' lines at the same height
+# lines from the rows come in from the left on m2; those from the passives on the right run on m2 to
+# bus_lift and cross the column on m4 from there, clear of the rows' lines at the same height
 proc local_bus {net y xs} {
-    global local lifted
+    global local lifted bus_lift
     set xt [lindex [dict get $local $net] 0]
     set x0 [tcl::mathfunc::min {*}$xs]
     set x1 [tcl::mathfunc::max {*}$xs]
     if {$x0 > $xt} {
-        wire m2 [list $x0 $y $x1 $y]
-        via $x0 $y m2 m4
-        wire m4 [list $xt $y $x0 $y]
+        wire m2 [list $bus_lift $y $x1 $y]
+        via $bus_lift $y m2 m4
+        wire m4 [list $xt $y $bus_lift $y]
         via $xt $y m4 m3
         lappend lifted $y
     } else {
@@ -375,8 +375,9 @@ proc unique {items} {
 # with strip_nets "dummy" for a dummy. Rings overlap on their shared bars unless gap is given, and
 # units are aligned at their ring tops. A unit too narrow for buses inside the row has "down" in
 # place of diode and its gate contact on top: its strips, and its gate beside its right ring bar,
-# run down on m1 to buses below the row.
-proc device_row {x y ring_net units {gap 0}} {
+# run down on m1 to buses below the row. With spread, the buses inside the row are spaced over the height
+# of the strips and the gate buses stand 1.6 um apart, to keep neighbouring signal nets apart.
+proc device_row {x y ring_net units {gap 0} {spread 0}} {
     global row_right
     set gates {}
     set height 0
@@ -388,7 +389,8 @@ proc device_row {x y ring_net units {gap 0}} {
         set height [expr {max($height, $fy1 - $fy0)}]
     }
     set gates [unique $gates]
-    set channel [expr {max(2.0, 1.5 + 0.8 * ([llength $gates] - 1))}]
+    set gate_pitch [expr {$spread ? 1.6 : 0.8}]
+    set channel [expr {max(2.0, 1.5 + $gate_pitch * ([llength $gates] - 1))}]
     set ytop [expr {$y + $channel + $height}]
 
     # placement
@@ -436,8 +438,10 @@ proc device_row {x y ring_net units {gap 0}} {
     set bus_x {}
     set gate_y {}
     set gate_x {}
-    foreach net $inner k [lsearch -all $inner *] {dict set bus_y $net [expr {$lo + 0.35 + 0.6 * $k}]}
-    foreach net $gates k [lsearch -all $gates *] {dict set gate_y $net [expr {$ybottom - 0.7 - 0.8 * $k}]}
+    set pitch 0.6
+    if {$spread && [llength $inner] > 1} {set pitch [expr {max(0.6, ($hi - $lo - 0.7) / ([llength $inner] - 1))}]}
+    foreach net $inner k [lsearch -all $inner *] {dict set bus_y $net [expr {$lo + 0.35 + $pitch * $k}]}
+    foreach net $gates k [lsearch -all $gates *] {dict set gate_y $net [expr {$ybottom - 0.7 - $gate_pitch * $k}]}
 
     foreach unit $units {
         lassign $unit name device params nets gate diode
@@ -777,7 +781,7 @@ proc passive_group {x y items below links} {
             }
             bus $net $yl $xe
             lappend used $yl
-            set yl [expr {$yl + 0.8}]
+            set yl [expr {$yl + 1.2}]
         }
     }
 
@@ -810,7 +814,7 @@ proc draw_det {} {
     load ook_det
     set order {vdd vss inp inn rect rect_idle det rep ib_rect ib_det ib_rep}
     set inner {pcm vcm cmb vgb ctl ctlz rzs rz vref ot om stack_a stack_b hold_a hold_b filt_a filt_b}
-    set x [spine_setup [concat [lrange $order 2 end] vdd $inner] 0.5]
+    set x [spine_setup [concat inp inn det rep ib_rect ib_det ib_rep vdd $inner rect rect_idle] 0.5]
     set lifted {}
 
     # signal rows, their local column and their passives
@@ -823,20 +827,20 @@ proc draw_det {} {
     set y 0.0
     foreach row $rows {
         lassign $row ring units gap
-        set y [device_row $x $y $ring $units $gap]
+        set y [device_row [expr {$x + $width - [row_width $units $gap]}] $y $ring $units $gap 1]
     }
     set bus_lift [expr {$x_last + 1.5}]
     set y_group [passive_group [expr {$bus_lift + 1.5}] 0.0 [list \
+        [list res r1013 $po_wide 40 4 {dummy {rect vss} {rect_idle vss} dummy}] \
+        [list cap c3 14 14 dp go down up] \
+        [list res r912 $po 20 8 {dummy {go r9a} {r9b r9a} {r9b r9c} {r9d r9c} {r9d vgb} {goi vgb} dummy}] \
+        [list cap c4 14 14 vdd goi up up] \
+        [list res r56 $po_wide 15 4 {dummy {vdd dp} {vdd dn} dummy}] \
         [list res r4 $po_wide 0.51 1 {{tailn tailp}}] \
         [list res r23 $po 50 4 {dummy {vcm gp} {vcm gn} dummy}] \
         [list cap c1 12 12 inp gp up down] \
-        [list cap c2 12 12 inn gn up down] \
-        [list res r56 $po_wide 15 4 {dummy {vdd dp} {vdd dn} dummy}] \
-        [list cap c3 14 14 dp go down up] \
-        [list cap c4 14 14 vdd goi up up] \
-        [list res r912 $po 20 8 {dummy {go r9a} {r9b r9a} {r9b r9c} {r9d r9c} {r9d vgb} {goi vgb} dummy}] \
-        [list res r1013 $po_wide 40 4 {dummy {rect vss} {rect_idle vss} dummy}]] \
-        {tailp gp dp gn dn vgb vss} {r9a r9b r9c r9d}]
+        [list cap c2 12 12 inn gn up down]] \
+        {gp vss dp tailp gn vgb dn} {r9a r9b r9c r9d}]
     foreach net {rect rect_idle} {local_port $net}
     local_draw
     set local {}
