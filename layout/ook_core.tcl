@@ -692,8 +692,8 @@ proc passive_group {x y items below links} {
             if {$bottom_way eq "down" && $bottom ni $below} {lappend below $bottom}
         }
     }
-    set ybottom [expr {$y + 1.5 + 0.8 * [llength $below]}]
-    foreach net $below k [lsearch -all $below *] {dict set ybus $net [expr {$y + 0.7 + 0.8 * $k}]}
+    set ybottom [expr {$y + 0.8 + 1.6 * [llength $below]}]
+    foreach net $below k [lsearch -all $below *] {dict set ybus $net [expr {$y + 0.7 + 1.6 * $k}]}
     set y_tie [expr {$ybottom + 1.0}]
     set xbus {}
     set used {}
@@ -831,18 +831,19 @@ proc draw_det {} {
     }
     set bus_lift [expr {$x_last + 1.5}]
     set y_group [passive_group [expr {$bus_lift + 1.5}] 0.0 [list \
+        [list res r912 $po 20 8 {dummy {r9a go} {r9a r9b} {r9c r9b} {r9c r9d} {vgb r9d} {vgb goi} dummy}] \
+        [list cap c3 14 14 dp go down down] \
         [list res r1013 $po_wide 40 4 {dummy {rect vss} {rect_idle vss} dummy}] \
-        [list cap c3 14 14 dp go down up] \
-        [list res r912 $po 20 8 {dummy {go r9a} {r9b r9a} {r9b r9c} {r9d r9c} {r9d vgb} {goi vgb} dummy}] \
-        [list cap c4 14 14 vdd goi up up] \
         [list res r56 $po_wide 15 4 {dummy {vdd dp} {vdd dn} dummy}] \
-        [list res r4 $po_wide 0.51 1 {{tailn tailp}}] \
         [list res r23 $po 50 4 {dummy {vcm gp} {vcm gn} dummy}] \
         [list cap c1 12 12 inp gp up down] \
-        [list cap c2 12 12 inn gn up down]] \
-        {gp vss dp tailp gn vgb dn} {r9a r9b r9c r9d}]
+        [list cap c2 12 12 inn gn up down] \
+        [list res r4 $po_wide 0.51 1 {{tailn tailp}}] \
+        [list cap c4 14 14 vdd goi up up]] \
+        {dp vss gp tailp gn dn go} {r9a r9b r9c r9d}]
     foreach net {rect rect_idle} {local_port $net}
     local_draw
+    puts "debug local: $local"
     set local {}
     set y [expr {max($y, $y_group) + 3.0}]
 
