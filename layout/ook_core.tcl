@@ -843,7 +843,6 @@ proc draw_det {} {
         {dp vss gp tailp gn dn go} {r9a r9b r9c r9d}]
     foreach net {rect rect_idle} {local_port $net}
     local_draw
-    puts "debug local: $local"
     set local {}
     set y [expr {max($y, $y_group) + 3.0}]
 
