@@ -418,8 +418,17 @@ Four sub-blocks of the core are drawn by ``layout/ook_core.tcl`` from the kit's 
 cell of its own that ``make layout`` writes: the detector block (ook_det: rect, the main detector xdet and the
 replica xrep), ota_buf, ota_hold, and the passives and switches of ook_core (ook_passives). The core is
 assembled from the four blocks (below). Every transistor group is a row of generator units whose guard rings overlap on their
-shared bars, and every net runs on an m2 bus to its own m3 track at the left edge. In ook_det the matched pairs
-alternate within their rows between end dummies (M12/M13, M24/M25, M26/M27, M9/M10, M3 and M4 of both detectors,
+shared bars. In ota_buf, ota_hold and ook_passives every net runs on an m2 bus to its own m3 track in a spine
+column at the block's left edge, and so do the nets of ook_det that carry no carrier (bias, ctl, vref, the
+detectors' hold and filter nodes). The rectifier's signal path fills the lower part of ook_det. Its rows (the input
+pair M9/M10, the sinks M24/M25 with the tails M2 and M3, the drivers M12/M13, the diode loads M26/M27, the
+followers M3 of both detectors and the replica follower M15) end against a column of short local m3 tracks, one
+for each of gp, gn, dp, dn, go, goi, rect, rect_idle, tailp and tailn. In these rows the buses inside a row are
+spread over the height of the strips, and the gate buses stand 1.6 um apart. The path's passives (R9/R12, C3,
+R10/R13, R5/R6, R2/R3, C1, C2, R4 and C4, in that order) stand in one row on the other side of the column, and
+their signal ends reach it on m2 and then m4. rect and rect_idle reach their ports at the tops of their spine
+tracks by m4 stubs. The detectors' stacked diodes and sinks, the bias loop and their passives are placed above,
+on the spine. In ook_det the matched pairs alternate within their rows between end dummies (M12/M13, M24/M25, M26/M27, M9/M10, M3 and M4 of both detectors,
 R1, R2/R3, R9/R12, R5/R6, R10/R13), and the sinks M2 of both detectors are split in two about their mirror
 inputs M1.
 
@@ -522,6 +531,65 @@ Slots between supply via landings
    The first core had 32 Magic met3.2 errors and 6 KLayout m3.2 errors where the vdd risers meet their 2 um m4
    track. Each of the three via3 cuts, 0.7 um apart, had its own 0.5 um m3 landing and the riser stopped at the
    middle one, which left 0.2 um gaps. One 0.5 um m3 strip now runs under the whole row of vias.
+
+Rectifier gain lost on the spine
+   The extracted core at tt, with a fixed -20 dB (of 1 V) carrier at the rect pins, settled det at 0.097 V
+   against 0.178 V on the schematic. Every net of ook_det ran to its own track in the spine column, and the
+   path's resistors and capacitors stood in the far passive rows, so each signal net ran most of the block's
+   height beside its neighbours and carried 40 to 130 fF. The signal path now has its own rows, local tracks and
+   passives (above), and det settles at 0.152 V in the same bench, which is still short of the 0.170 V aim
+   (5 % of the schematic). The table gives each net's total extracted capacitance, from the lines starting
+   with C in the extracted ook_core.
+
+   .. list-table:: extracted capacitance of the signal nets, fF
+      :header-rows: 1
+
+      * - Net
+        - Spine
+        - Local
+      * - gp
+        - 82.0
+        - 37.1
+      * - gn
+        - 76.4
+        - 37.9
+      * - dp
+        - 81.7
+        - 34.5
+      * - dn
+        - 40.6
+        - 12.3
+      * - go
+        - 81.8
+        - 42.7
+      * - goi
+        - 87.5
+        - 48.5
+      * - rect
+        - 102.5
+        - 69.8
+      * - rect_idle
+        - 133.5
+        - 88.5
+      * - tailp
+        - 74.6
+        - 36.8
+      * - tailn
+        - 69.2
+        - 39.3
+
+   About 14 fF of gp and gn and 18 fF of dp and go is the fringe between the plates of C1, C2 and C3, which is
+   in parallel with the capacitor. By Magic's area and fringe values, most of the rest should be the bottom
+   plates of C1 to C4, the strips and gate straps inside the rows, and the stubs from the local column to the
+   spine, which wiring alone does not remove. With C3 beside C4, go and goi had 15 fF between them, and with
+   R10/R13 at the far end of the passive row rect and rect_idle had 36 fF. Both pairs were moved apart, to 1.2
+   and 14 fF.
+
+Passive lines across the capacitor risers
+   The first local column took the signal lines of the passives onto m4 at each passive's own end. Those lines
+   crossed the m4 risers from the top plates of C3 and C4, and ook_det's LVS found two capacitors fewer, seven
+   nets fewer and a capacitor's bottom plate on vdd. Lines from the passives now run on m2 to the left edge of the passive
+   row and go up to m4 only there, as the spine's crossings do.
 
 Open failures
 -------------
