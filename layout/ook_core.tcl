@@ -172,7 +172,8 @@ proc spine_setup {nets x0} {
     set spine [dict create vss [list $x0 {}]]
     set x [expr {$x0 + 1.5}]
     foreach net $nets {
-        dict set spine $net [list $x {}]
+        # a dash leaves the slot empty, to keep two tracks apart
+        if {$net ne "-"} {dict set spine $net [list $x {}]}
         set x [expr {$x + 1.0}]
     }
     return [expr {$x + 0.5}]
@@ -814,7 +815,7 @@ proc draw_det {} {
     load ook_det
     set order {vdd vss inp inn rect rect_idle det rep ib_rect ib_det ib_rep}
     set inner {pcm vcm cmb vgb ctl ctlz rzs rz vref ot om stack_a stack_b hold_a hold_b filt_a filt_b}
-    set x [spine_setup [concat inp inn det rep ib_rect ib_det ib_rep vdd $inner rect rect_idle] 0.5]
+    set x [spine_setup [concat inp - - inn - - ib_rect det ib_det - ib_rep rep vdd $inner rect rect_idle] 0.5]
     set lifted {}
 
     # signal rows, their local column and their passives
