@@ -447,9 +447,8 @@ ota_buf, held only ook_passives and det only ota_hold, and the long run is rep f
 carries a settled level. Each port track is carried straight up into a channel above the row, where a horizontal
 track joins the blocks. vss runs on m1 straight from the blocks' m1 tracks and vdd on m4 with three vias at each
 riser, both 2 um wide, and every other net runs on m4. The ports of ook_core are labelled on these tracks in the
-order of its ``.subckt`` line, and a port that no block carries yet is a labelled stub at the left edge. ota_hold
-takes its slot from its port dict and bounding box once it is added to the block list in the main sequence. Built
-from the other three blocks, the core measures 335 by 187 um, and signoff gives ``ook_core.area_um2=63100``.
+order of its ``.subckt`` line. The core measures 460 by 257 um, and signoff gives ``ook_core.area_um2=1.1829e+05``
+(ook_det 35451, ota_hold 27892, ook_passives 12122 and ota_buf 3354 um2 on their own), on commit 5c67a00.
 
 Empty selection read as a device
    Magic returns a box of one internal unit for a selection that holds nothing, so the terminal read-back of the
@@ -586,6 +585,14 @@ Rectifier gain lost on the spine
    spine, which wiring alone does not remove. With C3 beside C4, go and goi had 15 fF between them, and with
    R10/R13 at the far end of the passive row rect and rect_idle had 36 fF. Both pairs were moved apart, to 1.2
    and 14 fF.
+
+Detector outputs side by side on the spine
+   In the extracted core det and rep had 38 fF between them and the input tracks inp and inn 20 fF, because their
+   spine tracks were neighbours. The main detector's data then reached zb through ota_buf, and prbs48 on the
+   extracted core at tt gave a zb ripple of 0.054 of the step against the 0.05 allowed. The spine now keeps inp
+   and inn two empty slots apart and puts bias tracks between det and rep. det to rep fell to 17 fF, which is
+   now in the detector rows, and the ripple to 0.045 (``signoff sim signoff/ook.toml prbs48 --corner tt`` on the
+   extracted core, before and after this change).
 
 Passive lines across the capacitor risers
    The first local column took the signal lines of the passives onto m4 at each passive's own end. Those lines

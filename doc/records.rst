@@ -3,8 +3,8 @@ Records
 
 These are the runs that are too long for CI or that check the design outside its corners. Each entry gives the
 command that made it, the commit of the design it ran on, and its result, failures included. Every figure here is
-from the schematic netlists with estimated wire loads, except the layout checks at the end. Nothing here is
-extracted.
+from the schematic netlists with estimated wire loads, except the layout checks and the runs at the end, which
+name the extracted core where they used it.
 
 Long records
 ------------
@@ -363,6 +363,13 @@ checked the same way against a schematic written by ``layout/block_netlist.tcl``
 but xhold, whose ports are those of ook_core and bleed_on, with the core drawn by the same ``draw_core`` call and
 bleed_on labelled as a port as well (neither committed). DRC passed in Magic and KLayout, LVS matched 99 devices
 and 19 ports, and the area was 63100 um2. The three blocks passed again on their own, with the areas above.
+
+On commit 5c67a00 the whole core is drawn: ``make layout`` writes the four blocks and ook_core, which places
+them. ``signoff run signoff/ook_core.toml --only drc,lvs,pex,faults`` passed every check: DRC in Magic and
+KLayout, LVS of ook_core against ``build/lvs/ook_core.spice``, the extraction, and the planted layout fault
+(``tests/faults/det_sink_finger_moved.patch``, which fails LVS). ook_core measures 1.1829e+05 um2. The four blocks
+passed again on their own through ``build/priv/CELL.toml``, with ook_det now 35451 um2 after its rectifier was
+redrawn with local wiring and the other three as in the table.
 
 CI on commit ae02378
 --------------------

@@ -69,13 +69,16 @@ setting), the offset over mismatch, the hold's settling after fast mode, the res
 assembly) and everything extracted, the detector model, and the controller's bench and flow.
 `doc/records.rst` holds the per-level figures, the long records, the crossings and the layout checks.
 
-Four sub-blocks of the core are drawn by `layout/ook_core.tcl` from the PDK's Magic device generators: the
-detector block (rect with the main and replica detectors), ota_buf, ota_hold, and the core's capacitors, resistors
-and switches. `make layout` writes each as a top cell of its own under `build/layout/`, and each passed DRC (Magic
-and KLayout) and LVS through `signoff` on a configuration of its own (see `doc/records.rst`). These checks are not
-part of CI yet, because `signoff/ook_core.toml` judges the whole core, which is not drawn.
-`make layout-plot CELL=ook_det` draws a cell of `build/layout/` as `doc/ook_det.png`, 800 pixels on its long side,
-and without CELL it plots ook_core.
+The detector core is drawn by `layout/ook_core.tcl` from the PDK's Magic device generators, as four blocks (the
+detector block with rect and both detectors, ota_buf, ota_hold, and the core's capacitors, resistors and
+switches) that the top cell ook_core places in a row and joins on channel tracks above them. `make layout` writes
+them under `build/layout/`. `signoff/ook_core.toml` checks DRC (Magic and KLayout), LVS and the extraction of
+ook_core, and its core bench runs on the extracted netlist. In `signoff/ook.toml` ook_core is listed with its
+layout, so the chain benches simulate the extracted core with its wiring capacitance, while the block benches
+simulate the leaf schematics. `make layout-plot` draws a cell of `build/layout/` as `doc/ook_core.png` (or
+`CELL=ook_det` for `doc/ook_det.png`), 800 pixels on its long side.
+
+![ook_core layout](doc/ook_core.png)
 
 ![the -48 dBm link at tt](doc/prbs48_tt.png)
 
