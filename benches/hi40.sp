@@ -10,7 +10,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* ramp from -46 to -31 dBm, below the upper threshold at every corner at first; a ramp that never trips gives
+* ramp from -46 to -26 dBm, below the upper threshold at every corner at first; a ramp that never trips gives
 * no value
 let ramp_start = -46
 let ramp_rate = 6
@@ -18,7 +18,7 @@ alterparam ramp_start_dbm = $&ramp_start
 alterparam ramp_db_per_us = $&ramp_rate
 reset
 save v(above) v(half)
-tran 50p 2.7u 0 50p
+tran 50p 3.5u 0 50p
 let t_above = -1
 meas tran t_above when v(above)=v(half) rise=1 from=500n
 if t_above > 0
