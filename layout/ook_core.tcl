@@ -802,8 +802,8 @@ proc det_passives {x y} {
         [list r1 $po 10 4 [list $dummy {hold_a vss} {hold_b vss} $dummy]] \
         [list r2 $po 3 2 {{hold_a filt_a} {hold_b filt_b}}] \
         [list r3 $po 4 2 {{filt_a det} {filt_b rep}}]]]
-    set y [cap_row $x $y {{c1a 10 10 hold_a vss} {c1b 10 10 hold_b vss} {c2a 11 11 filt_a vss}
-        {c2b 11 11 filt_b vss} {c3a 6 6 det vss} {c3b 6 6 rep vss} {c5 50 50 ctlz vss}}]
+    set y [cap_row $x $y {{c1a 8 8 hold_a vss} {c1b 8 8 hold_b vss} {c2a 9 9 filt_a vss}
+        {c2b 9 9 filt_b vss} {c5 50 50 ctlz vss}}]
     return $y
 }
 

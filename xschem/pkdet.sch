@@ -86,7 +86,7 @@ C {devices/lab_pin.sym} 580 -300 0 0 {name=l20 sel=true lab=stack}
 C {devices/lab_pin.sym} 620 -270 0 0 {name=l21 sel=true lab=hold}
 C {devices/lab_pin.sym} 620 -300 0 0 {name=l22 sel=true lab=vss}
 T {native diode adds its own slope with little drop, l 0.9 gives more slope than l 0.5} 640 -280 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 0 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 0 0 0 {name=C1 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -30 0 0 {name=l23 sel=true lab=hold}
 C {devices/lab_pin.sym} 900 30 0 0 {name=l24 sel=true lab=vss}
 T {storage, the stack node adds about as much again} 920 20 0 0 0.25 0.25 {}
@@ -108,7 +108,7 @@ C {devices/lab_pin.sym} 1500 -30 0 0 {name=l28 sel=true lab=hold}
 C {devices/lab_pin.sym} 1500 30 0 0 {name=l29 sel=true lab=filt}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l30 sel=true lab=vss}
 T {second pole near 0.8 ns filters the ripple, shortened to bring the fall under 12.5 ns at ss_cold} 1520 20 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 0 0 0 {name=C2 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 0 0 0 {name=C2 model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 -30 0 0 {name=l31 sel=true lab=filt}
 C {devices/lab_pin.sym} 1800 30 0 0 {name=l32 sel=true lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2100 0 0 0 {name=R3
@@ -119,27 +119,31 @@ mult=1}
 C {devices/lab_pin.sym} 2100 -30 0 0 {name=l33 sel=true lab=filt}
 C {devices/lab_pin.sym} 2100 30 0 0 {name=l34 sel=true lab=out}
 C {devices/lab_pin.sym} 2080 0 0 0 {name=l35 sel=true lab=vss}
-T {third pole, more ripple cut per ns of fall} 2120 20 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 0 0 0 {name=C3 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2400 -30 0 0 {name=l36 sel=true lab=out}
-C {devices/lab_pin.sym} 2400 30 0 0 {name=l37 sel=true lab=vss}
+T {third pole on the wiring of out alone, about 100 fF extracted} 2120 20 0 0 0.25 0.25 {}
+C {devices/capa.sym} 600 600 0 0 {name=Cw4
+m=1
+value=100f
+footprint=1206
+device="wire-load estimate"}
+C {devices/lab_pin.sym} 600 570 0 0 {name=lwCw41 sel=true lab=out}
+C {devices/lab_pin.sym} 600 630 0 0 {name=lwCw42 sel=true lab=vss}
 C {devices/capa.sym} 0 600 0 0 {name=Cw1
 m=1
-value=5f
+value=55f
 footprint=1206
 device="wire-load estimate"}
 C {devices/lab_pin.sym} 0 570 0 0 {name=lwCw11 sel=true lab=stack}
 C {devices/lab_pin.sym} 0 630 0 0 {name=lwCw12 sel=true lab=vss}
 C {devices/capa.sym} 200 600 0 0 {name=Cw2
 m=1
-value=5f
+value=70f
 footprint=1206
 device="wire-load estimate"}
 C {devices/lab_pin.sym} 200 570 0 0 {name=lwCw21 sel=true lab=hold}
 C {devices/lab_pin.sym} 200 630 0 0 {name=lwCw22 sel=true lab=vss}
 C {devices/capa.sym} 400 600 0 0 {name=Cw3
 m=1
-value=5f
+value=70f
 footprint=1206
 device="wire-load estimate"}
 C {devices/lab_pin.sym} 400 570 0 0 {name=lwCw31 sel=true lab=filt}
