@@ -600,6 +600,17 @@ Passive lines across the capacitor risers
    nets fewer and a capacitor's bottom plate on vdd. Lines from the passives now run on m2 to the left edge of the passive
    row and go up to m4 only there, as the spine's crossings do.
 
+Detector too slow after extraction
+   On the first extracted core the wiring added about 70 fF to each detector's hold and filter nodes and 100 fF to
+   det and rep, against the 5 to 15 fF that the estimates had assumed, so the discharge took about 35 % longer.
+   core_fall rose to 13.11 ns at ss_cold (10.29 at tt, 8.14 at ff_hot) and fall_hi40 to 14.59 ns at ss_cold,
+   both against 12.5 ns (``signoff sim signoff/ook_core.toml core`` on commit 5c67a00 and ``signoff sim
+   signoff/ook.toml hi40 --corner ss_cold`` on commit e5aaca8, extracted core). The capacitors now give up what
+   the wiring adds: C1 is 8 um and C2 9 um square (from 10 and 11 um), and C3 is gone, because the wiring of out
+   alone is larger than it was. The estimates in pkdet carry the extracted values (55, 70, 70 and 100 fF on stack,
+   hold, filt and out), so the block benches see the same loads. core_fall at ss_cold came back to 9.07 ns
+   (``signoff sim signoff/ook_core.toml core --corner ss_cold``, extracted core, commit f5009a4).
+
 Open failures
 -------------
 

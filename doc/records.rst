@@ -371,6 +371,39 @@ KLayout, LVS of ook_core against ``build/lvs/ook_core.spice``, the extraction, a
 passed again on their own through ``build/priv/CELL.toml``, with ook_det now 35451 um2 after its rectifier was
 redrawn with local wiring and the other three as in the table.
 
+Extracted core while the layout changed
+---------------------------------------
+
+Each run below used ``signoff sim`` with the core extracted by signoff (parasitic capacitance only), on the
+commit named. The -48 dBm step is the det step of prbs48; every run decoded 40 of 40 bits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - Command
+     - Result
+   * - db633e0 (first assembly)
+     - ``signoff sim signoff/ook.toml prbs48 --corner tt``
+     - step 10.9 mV (79.2 mV on the schematic), a48_mv 53.2, zb_pp_ratio 0.097 (missed)
+   * - db633e0
+     - ``signoff sim signoff/ook_core.toml core --corner tt``
+     - above never tripped on the ramp to -3.6 dB, so no fall figure
+   * - 74e6cda (rectifier on local tracks)
+     - ``signoff sim signoff/ook.toml prbs48`` at tt, ss_cold and ff_hot
+     - steps 37.4, 27.7 and 23.3 mV, zb_pp_ratio 0.054, 0.047 and 0.066 (tt and ff_hot missed)
+   * - 5c67a00 (input and detector tracks apart)
+     - ``signoff sim`` of every bench of ``signoff/ook.toml`` and the core bench, stopped during drop
+     - zb_pp_ratio 0.045, 0.039 and 0.053 (ff_hot missed); fall_hi40 11.48 ns at tt and 9.21 at ff_hot, no
+       trip at ss_cold on the ramp to -31 dBm; core_fall 10.29, 13.11 and 8.14 ns (ss_cold missed); agcstep
+       12, 20 and 11 bits; ripple_ratio 0.030, 0.013 and 0.062
+   * - e5aaca8 (hi40 ramp to -26 dBm)
+     - ``signoff sim signoff/ook.toml hi40 --corner ss_cold``
+     - trip -29.5 dBm, fall_hi40 14.59 ns (missed)
+   * - f5009a4 (detector capacitors less the wiring)
+     - ``signoff sim signoff/ook_core.toml core --corner ss_cold``
+     - core_fall 9.07 ns
+
 CI on commit ae02378
 --------------------
 
