@@ -589,10 +589,11 @@ Rectifier gain lost on the spine
 Detector outputs side by side on the spine
    In the extracted core det and rep had 38 fF between them and the input tracks inp and inn 20 fF, because their
    spine tracks were neighbours. The main detector's data then reached zb through ota_buf, and prbs48 on the
-   extracted core at tt gave a zb ripple of 0.054 of the step against the 0.05 allowed. The spine now keeps inp
-   and inn two empty slots apart and puts bias tracks between det and rep. det to rep fell to 17 fF, which is
-   now in the detector rows, and the ripple to 0.045 (``signoff sim signoff/ook.toml prbs48 --corner tt`` on the
-   extracted core, before and after this change).
+   extracted core at tt gave a zb ripple of 0.054 of the step against the 0.05 allowed (commit 74e6cda). The spine
+   now keeps inp and inn two empty slots apart and puts bias tracks between det and rep. det to rep fell to
+   17 fF, which is now in the detector rows, and the ripple at tt to 0.039 (commit f5009a4, which also has the
+   detector capacitors below). ff_hot still misses at 0.053. The suspects are the main and replica hold and
+   filter nodes, which couple by 22 and 25 fF in the detector rows.
 
 Passive lines across the capacitor risers
    The first local column took the signal lines of the passives onto m4 at each passive's own end. Those lines
