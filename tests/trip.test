@@ -58,7 +58,7 @@ test hi40-trip {the ramp finds the level where above trips} -body {
     list [expr {abs([figure $output trip_dbm] + 37.0) < 0.05}] $wrote
 } -result {1 1}
 test hi40-no-trip {a ramp that never trips gives no level and no second pass} -body {
-    lassign [trip_run hi40 -30.0] output wrote
+    lassign [trip_run hi40 -24.0] output wrote
     list [figure $output trip_dbm] $wrote
 } -result {{} 0}
 test ripple-release {the ramp finds the level where below releases} -body {
