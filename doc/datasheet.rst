@@ -10,7 +10,10 @@ slicer compares det with mid, the midpoint of held and zb. Two more slicers comp
 above zb and tell the controller when the level is too high (above) or too low (below).
 
 Every figure here is from the schematic netlists, simulated in ngspice 45 with the SKY130 models, estimated wire
-loads and junction areas. No layout exists yet. Each table names the bench and the run that made it.
+loads and junction areas, before the core was drawn. Each table names the bench and the run that made it. The core
+is now drawn and extracted, and the chain's figures on its extracted netlist (the -48 dBm step falls from 79 to
+39 mV at tt) are in the README's table, from the CI run of commit 2255b65. The tables below have not been rerun
+on the drawn core.
 
 Ports
 -----

@@ -404,6 +404,44 @@ commit named. The -48 dBm step is the det step of prbs48; every run decoded 40 o
      - ``signoff sim signoff/ook_core.toml core --corner ss_cold``
      - core_fall 9.07 ns
 
+Netlists each bench simulates
+-----------------------------
+
+The ``cells.spice`` of each bench's run folder (``signoff sim`` of every bench on commit f5009a4, tt) holds these
+subcircuits. The chain benches take ook_core as extracted by Magic from the layout, and the block benches take the
+leaf schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Benches
+     - Netlists in cells.spice
+   * - prbs48, prbs54, agcstep, hi40, ripple, offset, hunt, acquire, drop
+     - ook_core extracted; agc_stage1, agc_stage2, slicer and bias schematics
+   * - core (``signoff/ook_core.toml``)
+     - ook_core extracted; the deck adds the slicer and bias schematics
+   * - ota_loop
+     - ota_hold and ota_buf schematics
+   * - det_law, rect_loop
+     - rect, pkdet and ota_buf schematics
+   * - agc_loop, agc_ac
+     - agc_stage1, agc_stage2, rect, pkdet and bias schematics
+   * - slicer
+     - slicer and bias schematics
+   * - startup
+     - bias schematic
+
+CI on commit 2255b65
+--------------------
+
+A clean-clone ``.ci/run`` with an empty HOME took 4217 s: 86 measurement tests passed, ``signoff/ook.toml``
+ended SIGNOFF OPEN (18 of 33 spec items passed, every other one listed in ``signoff/pending``, and both planted
+circuit faults failed their rows) and ``signoff/ook_core.toml`` ended SIGNOFF PASS (DRC, LVS, pex, core_fall
+and the planted layout fault). The chain benches ran on the extracted core. Its figures are the README's table.
+The offset bench gave a settled figure in 3 of 30 samples, and the hunt bench found no lasting release at any
+corner. The documents and ``signoff/pending`` were brought up to date from this run afterwards, with no change
+to the design or the benches.
+
 CI on commit ae02378
 --------------------
 

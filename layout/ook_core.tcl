@@ -748,21 +748,16 @@ proc passive_group {x y items below links} {
             set xb [expr {$px0 + 1.0}]
             set top $py1
             set margin 1.8
-            if {$top_way eq "down"} {
-                set yl [dict get $ybus $net_top]
-                wire m4 [list $xt $yt $xt $yl]
-                via $xt $yl m4 m2
-                dict lappend xbus $net_top $xt
-            } else {
-                lappend ups [list $net_top $xt $yt m4]
-            }
-            if {$bottom_way eq "down"} {
-                set yl [dict get $ybus $net_bottom]
-                wire m3 [list $xb $py0 $xb $yl]
-                via $xb $yl m3 m2
-                dict lappend xbus $net_bottom $xb
-            } else {
-                lappend ups [list $net_bottom $xb $py1 m3]
+            foreach {way net x y_down y_up layer} [list $top_way $net_top $xt $yt $yt m4 \
+                    $bottom_way $net_bottom $xb $py0 $py1 m3] {
+                if {$way eq "down"} {
+                    set yl [dict get $ybus $net]
+                    wire $layer [list $x $y_down $x $yl]
+                    via $x $yl $layer m2
+                    dict lappend xbus $net $x
+                } else {
+                    lappend ups [list $net $x $y_up $layer]
+                }
             }
             set xr [expr {$px1 + 2.0}]
         }

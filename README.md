@@ -23,50 +23,55 @@ and the long records and crossing runs in `doc/records.rst`.
 
 ## Results
 
-The table comes from one `signoff sim signoff/ook.toml` run of every bench at its rows' corners with
-`--samples 0` on the schematic of this commit's design, so the offset row over 30 mismatch samples was not run
-there; `signoff run` in CI runs it. Every figure is from the
-schematic netlists with estimated wire loads. The core is not fully drawn yet, so the rows that ask for the
-extracted core are held to the schematic for now and their extracted form is on the pending list. Rows marked (own) are the project's,
-in `signoff/ook.toml`; the others are the specification's, in the locked `signoff/ook.limits.toml`.
+The table comes from the clean-clone `.ci/run` of commit 2255b65 (`signoff run signoff/ook.toml` and
+`signoff/ook_core.toml`, 4217 s in all). The chain benches simulate ook_core as extracted from its layout
+(capacitance only) with the schematics of the AGC stages, the slicers and the bias cell, and the block benches
+simulate the leaf schematics (`doc/records.rst` lists the netlists of each bench). signoff words the status
+"met on the schematic" for the chain rows because only ook_core has a layout. Rows marked (own) are the
+project's, in `signoff/ook.toml` and `signoff/ook_core.toml`; the others are the specification's, in the locked
+limits files.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| main_tt: bits right of the -48 dBm segment, typical corner | at least 40 | 40 | | | met on the schematic |
-| main: the same at every corner | at least 40 | 40 | 40 | 40 | met on the schematic |
-| ber_m48: the same with the core extracted | at least 40 | 40 | 40 | 40 | met on the schematic, extraction pending |
-| agc_settle: bits from a -48 to -8 dBm step to the final code | at most 32 | 11 | 17 | 11 | met on the schematic |
-| agc_after_step: bits right of the segment after that step | at least 40 | 40 | 40 | 40 | met on the schematic |
-| ber_hi40: bits right at the 40 dB setting's strongest input | at least 40 | 40 | 40 | 40 | met on the schematic |
-| fall_hi40: fall to 30 % of the step there (ns) | at most 12.5 | 8.75 | 10.84 | 7.19 | met on the schematic, extraction pending |
-| ripple_lo: ripple over the step at the weakest input | at most 0.25 | 0.111 | 0.060 | 0.203 | met on the schematic, extraction pending |
-| offset: residual offset over the -48 dBm step, 3 sigma of 30 samples | -0.1666 to 0.1666 | not run here | | | pending |
-| supply: mean supply current (mA) | at most 8 | 3.67 | | | met on the schematic |
+| main_tt: bits right of the -48 dBm segment, typical corner | at least 40 | 40 | | | met |
+| main: the same at every corner | at least 40 | 40 | 40 | 40 | met |
+| ber_m48: the same with the core extracted | at least 40 | 40 | 40 | 40 | met |
+| agc_settle: bits from a -48 to -8 dBm step to the final code | at most 32 | 12 | 20 | 11 | met |
+| agc_after_step: bits right of the segment after that step | at least 40 | 40 | 40 | 40 | met |
+| ber_hi40: bits right at the 40 dB setting's strongest input | at least 40 | 40 | 40 | 40 | met |
+| fall_hi40: fall to 30 % of the step there (ns) | at most 12.5 | 8.47 | 10.66 | 6.97 | met |
+| ripple_lo: ripple over the step at the weakest input | at most 0.25 | 0.078 | 0.042 | 0.213 | met |
+| offset: residual offset over the -48 dBm step, 3 sigma of 30 samples | -0.1666 to 0.1666 | 3 of 30 samples settled | | | pending |
+| supply: mean supply current (mA) | at most 8 | 3.67 | | | met |
 | model_step: model against transistors (dB) | at most 1 | | | | not built |
-| ota_pm: each OTA in its own loop (deg) | at least 60 | 75.7 | 73.7 | 71.0 | met on the schematic |
-| agc_loop_pm: each AGC offset loop (deg) | at least 60 | 79.2 | 78.8 | 81.3 | met on the schematic |
-| startup: bias start-up after the supply ramp (us) | at most 2 | 0.57 | 0.60 | 0.56 | met on the schematic |
+| ota_pm: each OTA in its own loop (deg) | at least 60 | 74.1 | 73.7 | 71.0 | met (schematic) |
+| agc_loop_pm: each AGC offset loop (deg) | at least 60 | 79.2 | 78.8 | 81.3 | met (schematic) |
+| startup: bias start-up after the supply ramp (us) | at most 2 | 0.57 | 0.60 | 0.56 | met (schematic) |
 | logic_bench, logic_reset, flow_route, flow_derate, slack_slow, slack_fast | | | | | not built |
-| sens_m54 (stretch): bits right at -54 dBm | at least 40 | 40 | | | met on the schematic |
+| sens_m54 (stretch): bits right at -54 dBm | at least 40 | 40 | | | met |
 | sens_estimate (stretch): sensitivity from .noise | at most -54 dBm | | | | not built |
-| acquire_bits (own): bits right 64 bits after reset, 11 levels | at least 40 | 36 to 40 | 40 | 38 to 40 | missed at 4 levels at tt and 1 at ff_hot |
-| acquire_code_holds (own): code holds through that segment | 1 | 0 or 1 | 1 | 0 or 1 | missed at 2 levels at tt and 1 at ff_hot |
-| acquire_extra_changes (own): gain changes less the final code | at most 0 | 0 to 2 | 0 | 0 to 2 | missed at 2 levels at tt and 1 at ff_hot |
-| drop_0db (own): bits from a drop within the 0 dB setting to 40 right bits | at most 32 | 23 | 10 | 80 | missed at ff_hot |
-| drop_20db (own): the same for the drop from -17.4 to -39.5 dBm | at most 32 | 80 | 80 | 80 | missed (-17.4 dBm settles at 0 dB) |
-| drop_step_up (own): from a -8 to -30 dBm drop through one step up | at most 128 | 160 | 160 | 160 | missed (no step up) |
-| drop_step_down (own): from a -30 to -8 dBm rise through one step down | at most 32 | 5 | 9 | 14 | met on the schematic |
-| zb_ripple (own): zb peak-to-peak over the -48 dBm step | at most 0.05 | 0.031 | 0.011 | 0.091 | missed at ff_hot |
-| hunt_margin (own): upper trip less the next setting's lower release (dB) | at least 2 | -3.89 | -2.20 | -5.24 | missed (40/20 dB pair) |
-| hunt_margin_mc_40, hunt_margin_mc_20 (records): 3 sigma over 30 samples (dB) | at least 0 | not run | | | `make record-hunt-mc`, outside CI for its run time |
-| slicer_delay_lo, slicer_delay_hi (own): at 0.1 and 0.65 V common mode (ns) | at most 3 | 1.91, 2.14 | 2.26, 2.66 | 2.36, 1.78 | met on the schematic |
-| slicer_supply (own): one slicer with its bias (uA) | at most 150 | 101 | 76 | 140 | met on the schematic |
-| rect_loop_pm (own): rectifier bias loop (deg) | at least 60 | 109.7 | 108.7 | 71.0 | met on the schematic |
+| core_fall (own, ook_core alone): fall at the core's own upper trip (ns) | at most 12.5 | 7.25 | 9.07 | 5.90 | met |
+| acquire_bits (own): bits right 64 bits after reset, 11 levels | at least 40 | 40 | 40 | 23 to 40 | missed at 4 levels at ff_hot |
+| acquire_code_holds (own): code holds through that segment | 1 | 1 | 1 | 0 or 1 | missed at 3 levels at ff_hot |
+| acquire_extra_changes (own): gain changes less the final code | at most 0 | 0 | 0 | 0 to 2 | missed at 3 levels at ff_hot |
+| drop_0db (own): bits from a drop within the 0 dB setting to 40 right bits | at most 32 | 80 | 80 | 80 | missed |
+| drop_20db (own): the same for the drop from -17.4 to -39.5 dBm | at most 32 | 80 | 80 | 80 | missed |
+| drop_step_up (own): from a -8 to -30 dBm drop through one step up | at most 128 | 51 | 105 | 43 | met |
+| drop_step_down (own): from a -30 to -8 dBm rise through one step down | at most 32 | 0 | 5 | 0 | met |
+| zb_ripple (own): zb peak-to-peak over the -48 dBm step | at most 0.05 | 0.039 | 0.033 | 0.053 | missed at ff_hot |
+| hunt_margin (own): upper trip less the next setting's lower release (dB) | at least 2 | no release | no release | no release | not measured |
+| hunt_margin_mc_40, hunt_margin_mc_20 (records): 3 sigma over 30 samples (dB) | at least 0 | not run | | | `make record-hunt-mc`, outside CI |
+| slicer_delay_lo, slicer_delay_hi (own): at 0.1 and 0.65 V common mode (ns) | at most 3 | 1.91, 2.14 | 2.26, 2.66 | 2.36, 1.78 | met (schematic) |
+| slicer_supply (own): one slicer with its bias (uA) | at most 150 | 101 | 76 | 140 | met (schematic) |
+| rect_loop_pm (own): rectifier bias loop (deg) | at least 60 | 112.5 | 112.3 | 74.5 | met (schematic) |
+
+The -48 dBm det step in the same run is 39.2, 29.3 and 23.9 mV on the extracted core, against 79.2, 61.8 and
+52.6 mV on the schematic (prbs48 on commit 4de53de).
 
 What is not met or not built stands in `signoff/pending`, which every run prints. The main gaps are an AGC window
 that is still narrower than the 20 dB gain step (so levels in the gap hunt, and a drop can land outside a
-setting), the offset over mismatch, the hold's settling after fast mode, the rest of the core layout (the
-assembly) and everything extracted, the detector model, and the controller's bench and flow.
+setting), the offset over mismatch, the hold's settling after fast mode, the gain that the rectifier loses to its
+wiring, the detector model, and the controller's bench and flow.
 `doc/records.rst` holds the per-level figures, the long records, the crossings and the layout checks.
 
 The detector core is drawn by `layout/ook_core.tcl` from the PDK's Magic device generators, as four blocks (the
@@ -82,8 +87,8 @@ simulate the leaf schematics. `make layout-plot` draws a cell of `build/layout/`
 
 ![the -48 dBm link at tt](doc/prbs48_tt.png)
 
-The plot is `make plots` output of the `prbs48` bench at tt (schematic): det, held, mid and zb above, the sliced
-data below.
+The plot is `make plots` output of the `prbs48` bench at tt on commit 2255b65 (extracted core): det, held, mid and
+zb above, the sliced data below.
 
 ## Use
 
@@ -92,9 +97,8 @@ Two commands do all the set-up on a fresh machine with the EDA tools of this pro
     make demo    # the -48 dBm link at typical, plotted to build/demo/prbs48.png
     make test    # the measurement tests, then the sign-off of every configuration in signoff/
 
-The sign-off run has grown with the acquisition, drop and hunt-margin benches. The `signoff sim` run of the table
-above (no mismatch samples) took about 58 minutes on this machine's 8 cores, while other runs shared them, and the offset row's 30
-mismatch samples add about 2 CPU-hours more. `make records` and `make crossings` run the long records and the crossing corners outside CI.
+A clean-clone `.ci/run` took 4217 s on this machine's 8 cores, of which the sign-off spec run took 3858 s with the
+offset row's 30 mismatch samples. `make records` and `make crossings` run the long records and the crossing corners outside CI.
 
 `make test` needs `signoff`, the sign-off command installed on the machine, besides ngspice 45, xschem, Magic,
 Icarus Verilog, tclsh and gnuplot (`.ci/run` installs gnuplot from Debian's packages). Only a last line of
