@@ -184,11 +184,14 @@ proc spine_x {net} {
     lindex [dict get $spine $net] 0
 }
 
-proc spine_mark {net y} {
-    global spine
-    lassign [dict get $spine $net] x ys
-    dict set spine $net [list $x [concat $ys $y]]
+# a bus at y on a net's track, in the track set named (spine or local)
+proc track_mark {tracks net y} {
+    upvar #0 $tracks set
+    lassign [dict get $set $net] x ys
+    dict set set $net [list $x [concat $ys $y]]
 }
+
+proc spine_mark {net y} {track_mark spine $net $y}
 
 # m2 bus at y from the points xs to the net's track; beside other rows (bus_lift set to the left edge of the
 # block) it goes up to m4 there and crosses them on m4. A net with a local track (local_setup) runs on m2
@@ -230,12 +233,6 @@ proc local_setup {nets x0} {
     return [expr {$x - 1.0}]
 }
 
-proc local_mark {net y} {
-    global local
-    lassign [dict get $local $net] x ys
-    dict set local $net [list $x [concat $ys $y]]
-}
-
 # lines from the rows come in from the left on m2; those from the passives on the right run on m2 to
 # bus_lift and cross the column on m4 from there, clear of the rows' lines at the same height
 proc local_bus {net y xs} {
@@ -253,7 +250,7 @@ proc local_bus {net y xs} {
         wire m2 [list [expr {min($x0, $xt)}] $y [expr {max($x1, $xt)}] $y]
         via $xt $y m2 m3
     }
-    local_mark $net $y
+    track_mark local $net $y
 }
 
 proc local_draw {} {
@@ -265,17 +262,21 @@ proc local_draw {} {
     }
 }
 
+# the first height from y in steps of step that stands 0.8 um or more from every height in taken
+proc clear_of {y taken step} {
+    while {[llength [lmap t $taken {if {abs($t - $y) < 0.8} {set t} else continue}]]} {
+        set y [expr {$y + $step}]
+    }
+    return $y
+}
+
 # a port on a local track: an m4 stub to its spine track, at the highest point of the track clear of the
 # m4 crossings
 proc local_port {net} {
     global local lifted
     lassign [dict get $local $net] xt ys
-    set y [tcl::mathfunc::max {*}$ys]
-    set y_low [tcl::mathfunc::min {*}$ys]
-    while {[llength [lmap yl $lifted {if {abs($yl - $y) < 0.8} {set yl} else continue}]]} {
-        set y [expr {$y - 0.2}]
-        if {$y < $y_low} {error "no room for the port stub of $net"}
-    }
+    set y [clear_of [tcl::mathfunc::max {*}$ys] $lifted -0.2]
+    if {$y < [tcl::mathfunc::min {*}$ys]} {error "no room for the port stub of $net"}
     set xs [spine_x $net]
     wire m4 [list $xs $y $xt $y]
     via $xt $y m3 m4
@@ -766,9 +767,7 @@ proc passive_group {x y items below links} {
         set yl [expr {$top + $margin}]
         foreach up $ups {
             lassign $up net xe ye layer
-            while {[llength [lmap yu $used {if {abs($yu - $yl) < 0.8} {set yu} else continue}]]} {
-                set yl [expr {$yl + 0.2}]
-            }
+            set yl [clear_of $yl $used 0.2]
             if {$layer eq "m1"} {
                 drop $xe $ye $yl
             } else {
