@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := agc_stage1 agc_stage2 bias rect pkdet ota_hold ota_buf slicer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 STIMULI := $(addprefix build/stim/,prbs48.spice prbs54.spice agcstep.spice unit_prbs.spice acquire.spice drop.spice \
-	long_prbs.spice)
+	long_prbs.spice model_levels.spice)
 DEMO := build/signoff/ook.sim.prbs48/spec/prbs48/tt
 
 .PHONY: all netlists lvs rtl stimuli demo plots test test-measure signoff clean records record-long-prbs record-hunting \

@@ -91,3 +91,14 @@ write_source [file join $outdir drop.spice] envp [envelope $start $edge [list [l
 # long records: 400 bits of prbs7 filler (10 us) before the checked segment, unit amplitude
 write_source [file join $outdir long_prbs.spice] envp \
     [envelope $start $edge [list [list 1.0 [concat [ook::prbs7 400 0x35] $segment {0 0}]]]]
+
+# the model's level record: 100 us of prbs7 through level steps, from reset
+set pieces {}
+set bits [ook::levels_pattern]
+set index 0
+foreach piece $ook::level_pieces {
+    lassign $piece level count
+    lappend pieces [list [source_peak $level] [lrange $bits $index [expr {$index + $count - 1}]]]
+    incr index $count
+}
+write_source [file join $outdir model_levels.spice] env [envelope $start $edge $pieces]

@@ -8,6 +8,9 @@ namespace eval ook {
     variable acquire_bits 64
     variable drop_bits 64
     variable after_drop_bits 176
+    variable level_pieces {{-48 400} {-38 400} {-28 400} {-18 400} {-8 400} {-13 400} {-23 400} {-33 400} {-43 400}
+        {-48 400}}
+    variable level_settle_bits 200
 }
 
 # prbs7 (x^7 + x^6 + 1) from a nonzero 7-bit seed, first output bit first
@@ -257,6 +260,15 @@ proc ook::supply {} {
 # carrier pattern of the acquire bench: prbs7 filler from the carrier start, then the checked segment
 proc ook::acquire_pattern {} {
     return [concat [ook::prbs7 $ook::acquire_bits 0x35] [ook::segment] {0 0}]
+}
+
+# carrier pattern of the model's level record: one prbs7 run through every piece
+proc ook::levels_pattern {} {
+    set count 0
+    foreach piece $ook::level_pieces {
+        incr count [lindex $piece 1]
+    }
+    return [ook::prbs7 $count 0x35]
 }
 
 # carrier pattern of the drop bench; the long runs of seven ones and six zeros come 20 bits after the drop
