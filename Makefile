@@ -7,10 +7,10 @@ STIMULI := $(addprefix build/stim/,prbs48.spice prbs54.spice agcstep.spice unit_
 DEMO := build/signoff/ook.sim.prbs48/spec/prbs48/tt
 
 .PHONY: all netlists lvs rtl stimuli demo plots test test-measure signoff clean records record-long-prbs record-hunting \
-	record-tlo record-one-step record-hunt-mc crossings layout layout-plot
+	record-tlo record-one-step record-hunt-mc crossings layout layout-plot model window
 .DELETE_ON_ERROR:
 
-all: netlists rtl stimuli lvs layout
+all: netlists rtl stimuli lvs layout model
 
 netlists: $(NETLISTS)
 
@@ -72,6 +72,12 @@ build/layout/ota_hold.spice: layout/block_netlist.tcl build/xschem/ota_hold.spic
 
 build/layout/ook_passives.spice: layout/block_netlist.tcl spice/ook_core.spice
 	tclsh layout/block_netlist.tcl $@ "" ook_passives "$(PASSIVE_PORTS)" $(PASSIVE_INSTANCES)
+
+model: build/model/pkdet.osdi
+
+build/model/pkdet.osdi: model/pkdet.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 rtl: build/rtl/agc_ctrl.vvp
 
