@@ -12,7 +12,7 @@ proc model::thermal_voltage {celsius} {
 
 proc model::require_numbers {name values} {
     foreach value $values {
-        if {![string is double -strict $value]} {
+        if {![string is double -strict $value] || [catch {expr {$value * 0.0}}]} {
             error "$name holds '$value', which is not a number"
         }
     }
