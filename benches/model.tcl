@@ -1,5 +1,4 @@
-# detector model bench: block runs of the transistors give the parameters of model/pkdet.va, then the model and the
-# transistors take the same carrier at the levels of -48 to -8 dBm
+# command bench of the detector model, model/pkdet.va
 
 set root [file normalize [pwd]]
 source [file join $root benches lib ook.tcl]
@@ -290,6 +289,7 @@ xrep vdd vss rect_idle rep vss ibp pkdet"
     puts "law_knee_mv = [format %.3f [expr {[dict get $law knee] * 1e3}]]"
     puts "law_limit_mv = [format %.1f [expr {[dict get $law limit] * 1e3}]]"
     puts "sweep_err_db = [format %.4f [dict get $sweep_error error_db]]"
+    puts "ut_mv = [format %.4f [expr {$ut * 1e3}]]"
     puts "crest_low_mv = [format %.2f [expr {$crest_low * 1e3}]]"
     puts "rc_ripple_ns = [format %.4f [expr {$rc_ripple * 1e9}]]"
     puts "rc_ripple_follower_ns = [format %.4f [expr {$rc_ripple_follower * 1e9}]]"
