@@ -71,6 +71,20 @@ Bias-loop amplifier in triode
    An lvt PMOS pair in the rectifier's bias-loop amplifier ran in triode with its output at 0.4 to 0.6 V, leaving
    a 49 mV loop error at ff_hot. A standard-Vt pair keeps it saturated.
 
+Detector model from the rect crest
+   A first model whose rectifier reproduced the measured crests of rect (up and down from its idle level) and
+   whose follower took M from 3 to 30 uA gave 0.63 to 1.16 times the transistors' det step between 30 and 100 mV
+   at the pins at tt. A square-law follower fitted from 1 to 170 uA gave 0.30 to 0.74 times. The follower's
+   conversion at 480 MHz is not the quasi-static one of its DC I-V, so the model's rectifier law is fitted to the
+   det steps of a swing sweep through the model's own follower instead (Detector model, below).
+
+Model law fitted once from a crest table
+   Fitting the law through the crests that a table of the model's step against a half-sine crest gives left
+   2.2 dB between model and transistors at tt, because the law's offset and compression change the crest's shape
+   that the table assumed. A damped Gauss-Newton fit of the law on the model's own swept steps gave 0.64, 0.48
+   and 1.32 dB at tt, ss_cold and ff_hot with a sharp turn-on. The law turns on more softly at ff_hot, and a knee
+   in the turn-on brought the three corners to 0.21, 0.50 and 0.70 dB.
+
 Hold OTA, zero-level buffer and slicer
 --------------------------------------
 
@@ -412,6 +426,187 @@ Clock budget of the -48 to -8 dBm step
         - 11.3
 
    The code is final after 12 bits at tt and 21 at ss_cold, against 32.
+
+Detector model
+--------------
+
+``model/pkdet.va`` models the rectifier, the main detector and the replica of ook_core as one OpenVAF block,
+``pkdet_va``. ``make model`` compiles it to ``build/model/pkdet.osdi``, and the model bench compiles its own copy
+into its run folder. Every parameter is a model parameter that the bench sets from block runs of the leaf
+schematics at the corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Description
+   * - inp, inn
+     - differential carrier at the rect pins (no load)
+   * - det
+     - storage node of the main detector
+   * - rep
+     - storage node of the replica, the zero level
+   * - ret
+     - return of both discharge resistors (vss in ook_core)
+   * - vss
+     - ground of the followers, storage and idle sinks
+
+The rectifier is a half-wave transconductance with a soft turn-on into a load that turns from a resistor into a
+square-law diode (M26 on rect). With v = v(inp) - v(inn)::
+
+   d    = gain knee [ln(1 + exp((v - offset) / knee)) - ln(1 + exp(-offset / knee))]
+   rect = rect_idle + d / sqrt(1 + d / swing_max)     for d > 0, else rect_idle + d
+
+The follower stack charges the storage node with an exponential current of slope M UT, against the discharge
+resistor and the idle sink::
+
+   i_f                = i_ref exp((rect - det - v_ref) / (m UT))
+   c_store d(det)/dt  = i_f - (det - ret) / r_dis - i_sink (1 - exp(-det / v_sink))
+
+rep obeys the same equation with rect held at rect_idle, so the model's zero level comes from the same follower.
+UT is kT/q at the simulator's temperature.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Extraction (block run of the schematic)
+   * - m, v_ref
+     - pkdet with ib off and ret at vss, in swept from 0 to 1.5 V: least-squares slope of ln I(vdd) against
+       v(in) - v(hold) from 3 to 30 uA, and the voltage of that line at i_ref = 10 uA. The same run against
+       v(in) - v(stack) gives m_follower, M of the follower alone.
+   * - r_dis
+     - v(hold) over I(vdd) in the same run, above 1 uA
+   * - c_store
+     - RC / r_dis, where RC is the time constant of out falling toward ret from 80 to 20 % after in drops from 1 V
+       to 0 V, with ib off
+   * - i_sink, v_sink
+     - current into ret with ib at 10 uA and in at 0 V, ret at 0.1 V (hold near the zero level) and at 0.5 V
+   * - rect_idle
+     - mean of rect_idle at rest in the swing sweep
+   * - gain, offset, knee, swing_max
+     - damped Gauss-Newton fit (8 passes) of the model's det step to the transistors' over the swing sweep, 12
+       amplitudes from 0.8 times the weakest level's amplitude at the pins to 1.25 times the strongest. The first
+       estimate comes from a table of the model's step against a half-sine crest.
+
+The stack's log slope rises with current, because the native diode leaves weak inversion: 1.69, 2.61, 4.61 and
+7.60 from 0.1 to 1, 1 to 10, 3 to 30 and 10 to 60 uA at tt (1.64, 2.08, 2.91 and 4.14 for the follower alone).
+M is taken from 3 to 30 uA, about the replica's rest current of about 8 uA.
+
+The model bench (``benches/model.tcl``, bench ``model`` in ``signoff/ook.toml``) then drives the rectifier with
+both detectors and the model alike, through 400 ohm a side at a 1.2 V common mode with 20 fF on det and rep, at
+every level from -48 to -8 dBm in 2 dB steps and with every setting whose planned range holds it (40 dB from -48
+to -36.4 dBm, 20 dB from -40.5 to -16.4 dBm, 0 dB from -20.5 dBm up). The amplitude at the pins is the level's
+1.259 mV at -48 dBm times the stage gain of an AC run of both AGC stages into the rectifier at that corner. Each
+amplitude is held for 80 ns in rising order, and the step is the mean of det less the mean of rep over its last
+30 ns. step_err_db is the largest difference of the two steps in dB over the 25 amplitudes.
+
+The figures below come from ``signoff sim signoff/ook.toml model --corner tt --out build/sim_model`` and from
+``make window`` (ss_cold, then ff_hot) on commit 6784fa2, block runs of the leaf schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - step_err_db (model_step, at most 1)
+     - 0.214
+     - 0.501
+     - 0.700
+   * - worst level (dBm) and setting (dB)
+     - -32 at 20
+     - -38 at 40
+     - -44 at 40
+   * - largest difference over the swing sweep (dB)
+     - 0.203
+     - 0.851
+     - 0.703
+   * - m_diode, m_follower
+     - 4.610, 2.914
+     - 5.609, 3.101
+     - 3.546, 2.794
+   * - m_ratio (model_m_diode, at least 1.1)
+     - 1.582
+     - 1.809
+     - 1.269
+   * - v_ref (mV)
+     - 425.6
+     - 577.9
+     - 222.0
+   * - r_dis (kohm)
+     - 10.91
+     - 11.87
+     - 9.85
+   * - RC (ns, model_rc_fall, at most 10.38)
+     - 8.735
+     - 10.251
+     - 7.360
+   * - c_store (pF)
+     - 0.800
+     - 0.863
+     - 0.747
+   * - i_sink (uA), v_sink (mV)
+     - 5.95, 104.0
+     - 6.19, 98.1
+     - 5.74, 118.0
+   * - rect_idle (mV)
+     - 446.1
+     - 596.0
+     - 237.8
+   * - zero level, transistors and model (mV)
+     - 60.4, 55.0
+     - 63.4, 56.6
+     - 54.2, 50.8
+   * - gain, offset (mV), knee (mV), swing_max (mV)
+     - 27.29, 13.54, 5.63, 73.1
+     - 19.68, -3.70, 12.34, 100.4
+     - 11.74, 21.47, 14.71, 150.8
+   * - stage gain at 40, 20 and 0 dB (dB)
+     - 35.26, 16.66, -5.49
+     - 33.65, 16.04, -4.41
+     - 34.90, 16.38, -5.70
+   * - rect crest at the weakest level (mV)
+     - 83.6
+     - 142.4
+     - 48.1
+   * - least RC for the ripple, with the diode and without (ns)
+     - 2.61, 3.85
+     - 3.79, 4.79
+     - 0, 1.78
+   * - model_rc_ripple, RC less the first of these (ns, at least 0)
+     - 6.13
+     - 6.46
+     - 7.36
+
+The law's four parameters trade against each other, so their values move between corners more than the steps
+they give. The planted fault ``tests/faults/pkdet_diode_shorted.patch`` wires the follower's source to hold. In a
+scratch copy at tt it gave m_ratio 1.000 (m_diode and m_follower both 2.642) and failed model_m_diode, while
+model_step gave 0.202 dB.
+
+Storage-capacitor window
+   The bounds follow equations (3) to (5) of "A Wideband OOK Receiver for Wireless Capsule Endoscope" (Section
+   III.B) with the constant discharge current replaced by the discharge resistor. The droop while the follower is
+   off is then step (1 - exp(-t_off / RC)), and a ripple of at most a quarter of the step needs
+   RC >= t_off / ln(4/3). The follower is counted off where its current lies more than a factor e below its crest
+   value. On a cosine crest of height V_c the exponential law conducts for acos(1 - M UT / V_c) on either side of
+   the crest, so ::
+
+      t_off = Tc (1 - acos(1 - M UT / V_c) / pi),     t_off = 0 once M UT >= 2 V_c
+
+   with Tc = 2.083 ns and V_c the model's rect crest at the weakest level. Without conduction (t_off = Tc) this
+   is the 7.24 ns of the plan. The fall to 30 % of the step in 12.5 ns needs RC <= 12.5 ns / ln(1/0.3) =
+   10.38 ns. A larger M widens the window from below, and at ff_hot, where the weakest crest is 48 mV, the stack
+   with its diode conducts over the whole period and the lower bound vanishes. The droop is counted on the step
+   alone, as for a resistor returned to zb. In ook_core the resistor returns to vss, and the filter sections after
+   hold, which cut the ripple at det, are not counted. ss_cold sits 0.13 ns under the fall bound.
+
+   .. image:: rc_window.png
+
+   ``doc/rc_window.png`` is written by ``make window`` (``tools/plot_window.tcl`` from the model bench at ss_cold
+   and ff_hot, commit 6784fa2). The marks are each corner's RC at the M of the follower alone (open) and of the
+   stack with its diode (filled).
 
 Layout
 ------
