@@ -74,7 +74,8 @@ Bias-loop amplifier in triode
 Detector model from the rect crest
    A first model whose rectifier reproduced the measured crests of rect (up and down from its idle level) and
    whose follower took M from 3 to 30 uA gave 0.63 to 1.16 times the transistors' det step between 30 and 100 mV
-   at the pins at tt. A square-law follower fitted from 1 to 170 uA gave 0.30 to 0.74 times. The follower's
+   at the pins at tt. A square-law follower fitted from 1 to 170 uA gave 0.30 to 0.74 times. Both come from
+   hand-written block decks of that first cut, which were not committed. The follower's
    conversion at 480 MHz is not the quasi-static one of its DC I-V, so the model's rectifier law is fitted to the
    det steps of a swing sweep through the model's own follower instead (Detector model, below).
 
@@ -83,7 +84,8 @@ Model law fitted once from a crest table
    2.2 dB between model and transistors at tt, because the law's offset and compression change the crest's shape
    that the table assumed. A damped Gauss-Newton fit of the law on the model's own swept steps gave 0.64, 0.48
    and 1.32 dB at tt, ss_cold and ff_hot with a sharp turn-on. The law turns on more softly at ff_hot, and a knee
-   in the turn-on brought the three corners to 0.21, 0.50 and 0.70 dB.
+   in the turn-on brought the three corners to 0.21, 0.50 and 0.70 dB. The figures before the knee come from
+   uncommitted cuts of the model bench, and the last three from the committed bench (below).
 
 Hold OTA, zero-level buffer and slicer
 --------------------------------------
@@ -582,8 +584,8 @@ The figures below come from ``signoff sim signoff/ook.toml model --corner tt --o
 
 The law's four parameters trade against each other, so their values move between corners more than the steps
 they give. The planted fault ``tests/faults/pkdet_diode_shorted.patch`` wires the follower's source to hold. In a
-scratch copy at tt it gave m_ratio 1.000 (m_diode and m_follower both 2.642) and failed model_m_diode, while
-model_step gave 0.202 dB.
+scratch copy of commit af28a43 with the patch applied, ``signoff sim signoff/ook.toml model --corner tt`` gave
+m_ratio 1.000 (m_diode and m_follower both 2.642), so model_m_diode failed, while model_step gave 0.202 dB.
 
 Storage-capacitor window
    The bounds follow equations (3) to (5) of "A Wideband OOK Receiver for Wireless Capsule Endoscope" (Section
