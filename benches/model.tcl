@@ -222,7 +222,7 @@ xrep vdd vss rect_idle rep vss ibp pkdet"
     set table [ook::read_table table.txt]
     set zero_model [ook::mean [ook::column $table time] [ook::column $table v(rep)] [expr {$::rest - $::span}] $::rest]
 
-    # the crest that gives each swept step and a law through them start the fit of the law to the swept steps
+    # law fit, started from the crests that the table gives for the swept steps
     set targets {}
     foreach step $sweep_steps {
         lappend targets [model::invert $crests $table_steps $step]

@@ -183,9 +183,8 @@ proc model::invert {xs ys y} {
     }
 }
 
-# rectifier law crest = g d / sqrt(1 + g d / limit), d = amplitude - offset, a transconductance into a load that
-# turns from a resistor into a square-law diode; for one offset, 1 / crest^2 is linear in 1 / d^2 and 1 / d, and
-# the weights make the residual relative
+# sharp law crest = g d / sqrt(1 + g d / limit) with d = amplitude - offset. For one offset 1 / crest^2 is linear
+# in 1 / d^2 and 1 / d, and the weights make the residual relative.
 proc model::law_at_offset {amplitudes crests offset} {
     set saa 0.0
     set sab 0.0
@@ -374,8 +373,8 @@ proc model::envelope {amplitudes rest dwell} {
     return $points
 }
 
-# storage-capacitor window: the follower is counted off where its current is more than e below its crest
-# value, so on a cosine crest of height crest it conducts for acos(1 - m ut / crest) either side
+# the follower is counted off where its current lies more than e below its crest value, so on a cosine crest it
+# conducts for acos(1 - m ut / crest) either side
 proc model::off_time {m ut crest} {
     set period [expr {1.0 / $model::carrier_hz}]
     if {$crest <= 0} {
@@ -443,8 +442,8 @@ proc model::cost {residuals} {
     return $sum
 }
 
-# damped Gauss-Newton over a fixed number of passes; evaluate takes a list of parameter vectors and returns a
-# residual vector for each, so that one simulation can hold the point and its finite-difference neighbours
+# damped Gauss-Newton over a fixed number of passes. evaluate takes a list of parameter vectors and returns a
+# residual vector for each, so that one simulation can hold a point and its finite-difference neighbours.
 proc model::least_squares {evaluate start steps passes} {
     set count [llength $start]
     set best $start
