@@ -7,10 +7,10 @@ STIMULI := $(addprefix build/stim/,prbs48.spice prbs54.spice agcstep.spice unit_
 DEMO := build/signoff/ook.sim.prbs48/spec/prbs48/tt
 
 .PHONY: all netlists lvs rtl stimuli demo plots test test-measure signoff clean records record-long-prbs record-hunting \
-	record-tlo record-one-step record-hunt-mc crossings layout layout-plot
+	record-tlo record-one-step record-hunt-mc crossings layout layout-plot model window
 .DELETE_ON_ERROR:
 
-all: netlists rtl stimuli lvs layout
+all: netlists rtl stimuli lvs layout model
 
 netlists: $(NETLISTS)
 
@@ -73,6 +73,12 @@ build/layout/ota_hold.spice: layout/block_netlist.tcl build/xschem/ota_hold.spic
 build/layout/ook_passives.spice: layout/block_netlist.tcl spice/ook_core.spice
 	tclsh layout/block_netlist.tcl $@ "" ook_passives "$(PASSIVE_PORTS)" $(PASSIVE_INSTANCES)
 
+model: build/model/pkdet.osdi
+
+build/model/pkdet.osdi: model/pkdet.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
 rtl: build/rtl/agc_ctrl.vvp
 
 build/rtl/agc_ctrl.vvp: rtl/agc_ctrl.sv
@@ -98,6 +104,18 @@ plots: demo
 		ss_cold=build/plots/det_law_ss_cold.log ff_hot=build/plots/det_law_ff_hot.log
 	cp build/plots/det_law.png doc/det_law.png
 	cp build/demo/prbs48.png doc/prbs48_tt.png
+
+# storage-capacitor window from the model bench at ss_cold and ff_hot
+window: doc/rc_window.png
+
+doc/rc_window.png: model/pkdet.va benches/model.tcl benches/lib/model.tcl $(wildcard benches/model/*.sp) \
+		tools/plot_window.tcl $(NETLISTS)
+	mkdir -p build/window
+	for corner in ss_cold ff_hot; do \
+		signoff sim signoff/ook.toml model --corner $$corner --out build/window/$$corner || exit 1; \
+		cp build/window/$$corner/spec/model/$$corner/command.log build/window/model_$$corner.log || exit 1; \
+	done
+	tclsh tools/plot_window.tcl $@ ss_cold=build/window/model_ss_cold.log ff_hot=build/window/model_ff_hot.log
 
 test-measure:
 	tclsh tests/run.tcl
