@@ -65,7 +65,7 @@ module agc_ctrl #(
     // silence cannot restart the sequence. While below is asserted held already lies under the lower tap,
     // so the release stays off and below can persist to its step up
     assign reacquire = !step_down && !step_up && phase == TRACK && release_armed && !below_sync[1]
-                       && low_count == 4'(RELEASE_CLOCKS - 1);
+                       && !data_sync[1] && low_count == 4'(RELEASE_CLOCKS - 1);
 
     // every gain change and every release restarts the clear and acquisition sequence
     always_comb begin
