@@ -7,7 +7,7 @@ STIMULI := $(addprefix build/stim/,prbs48.spice prbs54.spice agcstep.spice unit_
 DEMO := build/signoff/ook.sim.prbs48/spec/prbs48/tt
 
 .PHONY: all netlists lvs rtl stimuli demo plots test test-measure signoff clean records record-long-prbs record-hunting \
-	record-tlo record-one-step record-hunt-mc crossings layout layout-plot
+	record-tlo record-one-step record-hunt-mc crossings layout layout-plot logic flow
 .DELETE_ON_ERROR:
 
 all: netlists rtl stimuli lvs layout
@@ -78,6 +78,13 @@ rtl: build/rtl/agc_ctrl.vvp
 build/rtl/agc_ctrl.vvp: rtl/agc_ctrl.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
+
+# the controller's bench and reset test, and its stock flow on sky130hd (build/logic, build/flow)
+logic: rtl
+	tclsh benches/logic.tcl
+
+flow: rtl
+	tclsh flow/agc_ctrl.tcl
 
 stimuli: $(STIMULI)
 

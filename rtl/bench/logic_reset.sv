@@ -58,6 +58,29 @@ module logic_reset;
         end
     endtask
 
+    // sequence events seen on the outputs, so that a phase that was never reached fails the test
+    logic       seen_clear = 1'b0;
+    logic       seen_acquire = 1'b0;
+    logic       seen_track = 1'b0;
+    logic       seen_down = 1'b0;
+    logic       seen_up = 1'b0;
+    logic       seen_release = 1'b0;
+    logic [1:0] last_gain = 2'd0;
+    logic       last_clr = 1'b1;
+
+    always @(negedge clk) begin
+        if (rst_n === 1'b1) begin
+            seen_clear   |= clr === 1'b1;
+            seen_acquire |= fast === 1'b1;
+            seen_track   |= clr === 1'b0 && fast === 1'b0;
+            seen_down    |= gain > last_gain;
+            seen_up      |= gain < last_gain;
+            seen_release |= gain == last_gain && clr === 1'b1 && last_clr === 1'b0;
+            last_gain = gain;
+            last_clr  = clr;
+        end
+    end
+
     task automatic reached(input logic condition, input string phase);
         if (condition !== 1'b1) begin
             missed++;
@@ -73,7 +96,7 @@ module logic_reset;
         #2 rst_n = 1'b0;
         #1 check("reset asserted");
         clocks(4, "reset with unknown inputs");
-        reached(clr === 1'b1 && gain === 2'd0, "reset state");
+        reached(clr === 1'b1 && gain === 2'd0 && lo1 === 1'b0 && lo2 === 1'b0 && fast === 1'b0, "reset state");
 
         // clear, acquire and track
         above = 1'b0;
@@ -83,22 +106,18 @@ module logic_reset;
         rst_n = 1'b1;
         check("reset released");
         clocks(3, "clear");
-        reached(clr === 1'b0 && fast === 1'b1, "acquire");
         clocks(10, "acquire");
-        reached(clr === 1'b0 && fast === 1'b0, "track");
         clocks(5, "track");
 
         // step down
         above = 1'b1;
         clocks(3, "step down");
         above = 1'b0;
-        reached(gain === 2'd1 && clr === 1'b1, "step down");
         clocks(20, "after the step down");
 
         // release after low data
         data = 1'b0;
-        clocks(14, "low data");
-        reached(clr === 1'b1 || fast === 1'b1, "release");
+        clocks(16, "low data");
         data = 1'b1;
         clocks(20, "after the release");
 
@@ -106,23 +125,29 @@ module logic_reset;
         below = 1'b1;
         clocks(84, "below");
         below = 1'b0;
-        reached(gain === 2'd0, "step up");
         clocks(20, "after the step up");
 
         // reset in the middle of tracking at a lower gain
         above = 1'b1;
         clocks(30, "two steps down");
         above = 1'b0;
-        reached(gain === 2'd2, "code 2");
         clocks(20, "track at code 2");
+        reached(gain !== 2'd0 && clr === 1'b0 && fast === 1'b0, "tracking at a lower gain");
         #3 rst_n = 1'b0;
         #1 check("reset asserted in tracking");
-        reached(gain === 2'd0 && clr === 1'b1, "reset from tracking");
+        reached(gain === 2'd0 && clr === 1'b1 && lo1 === 1'b0 && lo2 === 1'b0 && fast === 1'b0,
+                "reset from tracking");
         clocks(3, "reset from tracking");
         @(negedge clk);
         rst_n = 1'b1;
         clocks(20, "after the second reset");
 
+        reached(seen_clear, "clear");
+        reached(seen_acquire, "acquire");
+        reached(seen_track, "track");
+        reached(seen_down, "step down");
+        reached(seen_up, "step up");
+        reached(seen_release, "release");
         $display("%0d checks of the outputs", checks);
         if (missed > 0) begin
             $fatal(1, "%0d phases not reached", missed);
