@@ -1,25 +1,26 @@
 `timescale 1ns / 1ps
 
-// Self-checking bench of agc_ctrl around a behavioural model of the chain. Every chain in the table below has a
-// window wider than its gain steps by a hunt margin of at least 2 dB, as the window closure asks. Windows
-// narrower than the gain step are not claimed here, because a level in the gap between one setting's upper trip
-// and the next setting's lower release hunts whatever the controller does. That gap is the analog window's own
-// failure (pending rows agc_window and hunt_margin).
+// Every model chain below has a window wider than its gain steps by a hunt margin of at least 2 dB, as the
+// window closure asks. Windows narrower than the gain step are not claimed here, because a level in the gap
+// between one setting's upper trip and the next setting's lower release hunts whatever the controller does. That
+// gap is the analog window's own failure (pending rows agc_window and hunt_margin).
 //
-// The ranges swept are wider than the runs that measured the chain:
-//   upper trip of the 40 dB setting, -40 to -29 dBm: hi40 and hunt on the schematic gave -37.89 to -34.25 dBm
-//     at tt, ss_cold and ff_hot ("signoff sim signoff/ook.toml hunt" and "hi40", commit 44fdb0d), and hi40 on
-//     the extracted core gave -29.5 dBm at ss_cold ("signoff sim signoff/ook.toml hi40 --corner ss_cold",
-//     commit e5aaca8)
-//   gain steps, 18 to 21.5 dB: agc_ac gave 19.02 to 20.78 dB a stage ("signoff sim signoff/ook.toml agc_ac"),
-//     and the hunt bench's 20 dB upper trip lay 18.6 dB above its 40 dB one at tt (commit 44fdb0d)
+// The chains sweep ranges wider than the measured chain gave:
+//   upper trip of the 40 dB setting, -40 to -29 dBm: the hunt and hi40 benches gave -37.89 to -34.25 dBm at
+//     tt, ss_cold and ff_hot on the schematic (signoff sim of every bench, doc/records.rst, chain runs at the
+//     corners, commit 12de173), and hi40 gave -29.5 dBm at ss_cold on the extracted core
+//     (signoff sim signoff/ook.toml hi40 --corner ss_cold, commit e5aaca8)
+//   gain steps, 16.5 to 21.5 dB: agc_ac gave 19.02 to 20.78 dB a stage at the corners on the first cut
+//     (doc/datasheet.rst, AGC stages) and 16.6 dB at the ff_hot_lv crossing (make crossings, commit 44fdb0d,
+//     schematic), and the hunt bench put the 20 dB setting's upper trip 18.6 dB above the 40 dB setting's at
+//     tt (signoff sim signoff/ook.toml hunt --corner tt, commit 44fdb0d)
 //   hunt margin, 2 to 8 dB above the larger step
-//   fast-mode time constant, 5 to 40 ns of data high: held crossed tap_hi 61 ns into fast mode in agcstep at tt,
-//     and the -48 to -8 dBm step settled in 12, 20 and 11 bits ("signoff run signoff/ook.toml", clean-clone CI
-//     of commit 2255b65, extracted core)
-//   fast-mode landing, 0.96 to 1.04 of the one level: the 4 % that fast mode is held to, because the
-//     prbs48 run at tt (commit 2255b65) still lands at 58 % (pending row hold_acquisition)
-//   slow mode, 0.5 to 5 us: the divider's 2.0 to 3.05 us and the creep of held after fast mode
+//   fast mode, a time constant of 5 to 40 ns of data high: in agcstep at tt held crossed tap_hi 61 ns into
+//     fast mode (commit 12de173), and the -48 to -8 dBm step settled in 12, 20 and 11 bits at tt, ss_cold and
+//     ff_hot (signoff run signoff/ook.toml, clean-clone CI of commit 2255b65, extracted core)
+//   fast mode landing, 0.96 to 1.04 of the one level, the 4 % that fast mode is held to; prbs48 at tt still
+//     lands near 58 % (pending row hold_acquisition), which is not claimed here
+//   slow mode, a time constant of 0.5 to 5 us, about the divider's 2.0 to 3.05 us
 
 module logic_bench;
 
@@ -39,7 +40,7 @@ module logic_bench;
     localparam real ATTACK_NS = 10.0;
     localparam real BUDGET_BITS = 32.0;
 
-    localparam int CHAINS = 8;
+    localparam int CHAINS = 9;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
@@ -52,13 +53,8 @@ module logic_bench;
     logic       clr;
     logic       fast;
 
-    agc_ctrl #(
-        .CLEAR_CLOCKS  (CLEAR_CLOCKS),
-        .FAST_CLOCKS   (FAST_CLOCKS),
-        .REARM_CLOCKS  (REARM_CLOCKS),
-        .BELOW_CLOCKS  (BELOW_CLOCKS),
-        .RELEASE_CLOCKS(RELEASE_CLOCKS)
-    ) dut (
+    // the controller keeps its own defaults, so that a changed default fails against the lengths above
+    agc_ctrl dut (
         .clk  (clk),
         .rst_n(rst_n),
         .above(above),
@@ -76,14 +72,14 @@ module logic_bench;
 
     // model chains: upper trip at 40 dB (dBm), the two steps and the hunt margin (dB), fast-mode time constant
     // (ns), landing as a share of the one level, slow-mode time constant (ns), bit phase against the clock (ns)
-    real chain_upper40[CHAINS]  = '{-36.0, -40.0, -29.0, -40.0, -31.0, -36.0, -33.0, -38.0};
-    real chain_step1[CHAINS]    = '{ 20.0,  18.0,  18.5,  21.5,  21.0,  20.0,  19.0,  21.0};
-    real chain_step2[CHAINS]    = '{ 20.0,  21.5,  18.0,  18.0,  21.5,  20.0,  21.0,  19.0};
-    real chain_margin[CHAINS]   = '{  2.0,   2.0,   2.0,   8.0,   8.0,   4.0,   2.0,   6.0};
-    real chain_fast[CHAINS]     = '{ 20.0,   5.0,  40.0,  40.0,   5.0,  40.0,   5.0,  20.0};
-    real chain_land[CHAINS]     = '{ 1.00,  1.04,  0.96,  1.04,  0.96,  0.96,  1.04,  1.00};
-    real chain_slow[CHAINS]     = '{2000.0, 500.0, 5000.0, 5000.0, 500.0, 500.0, 5000.0, 2000.0};
-    real chain_phase[CHAINS]    = '{  5.0,  10.0,  15.0,  20.0,   0.0,   5.0,  15.0,  20.0};
+    real chain_upper40[CHAINS]  = '{-36.0, -40.0, -29.0, -40.0, -31.0, -36.0, -33.0, -38.0, -34.0};
+    real chain_step1[CHAINS]    = '{ 20.0,  18.0,  18.5,  21.5,  21.0,  20.0,  19.0,  21.0, 16.5};
+    real chain_step2[CHAINS]    = '{ 20.0,  21.5,  18.0,  18.0,  21.5,  20.0,  21.0,  19.0, 17.0};
+    real chain_margin[CHAINS]   = '{  2.0,   2.0,   2.0,   8.0,   8.0,   4.0,   2.0,   6.0, 3.0};
+    real chain_fast[CHAINS]     = '{ 20.0,   5.0,  40.0,  40.0,   5.0,  40.0,   5.0,  20.0, 10.0};
+    real chain_land[CHAINS]     = '{ 1.00,  1.04,  0.96,  1.04,  0.96,  0.96,  1.04,  1.00, 1.02};
+    real chain_slow[CHAINS]     = '{2000.0, 500.0, 5000.0, 5000.0, 500.0, 500.0, 5000.0, 2000.0, 1000.0};
+    real chain_phase[CHAINS]    = '{  5.0,  10.0,  15.0,  20.0,   0.0,   5.0,  15.0,  20.0, 10.0};
 
     // present chain
     int  chain;
@@ -223,6 +219,14 @@ module logic_bench;
     real last_change_ns;
     real first_release_ns;
 
+    function automatic string phase_name(input phase_t value);
+        case (value)
+            CLEAR:   return "clear";
+            ACQUIRE: return "acquire";
+            default: return "track";
+        endcase
+    endfunction
+
     task automatic predict();
         logic armed;
         logic down;
@@ -308,7 +312,7 @@ module logic_bench;
                 fail($sformatf("clock %0d: clr and fast together", clock_count));
             end else if (phase_seen != phase_next) begin
                 fail($sformatf("clock %0d: clr %b fast %b, expected %s", clock_count, clr, fast,
-                               phase_next == CLEAR ? "clear" : (phase_next == ACQUIRE ? "acquire" : "track")));
+                               phase_name(phase_next)));
             end
             if (lo1 !== (gain != 2'd0) || lo2 !== (gain == 2'd2)) begin
                 fail($sformatf("clock %0d: lo1 %b lo2 %b at gain %0d", clock_count, lo1, lo2, gain));
@@ -634,7 +638,16 @@ module logic_bench;
         hold_inputs(1'b0, 1'b1, 1'b0, BELOW_CLOCKS + RELEASE_CLOCKS + 20);
         hold_inputs(1'b1, 1'b0, 1'b1, 40);
         hold_inputs(1'b1, 1'b1, 1'b0, BELOW_CLOCKS + 20);
-        if (changes_up < 3 || changes_down < 3 || releases < 2) begin
+
+        // data high only while clr is asserted must not arm the release
+        hold_inputs(1'b0, 1'b0, 1'b1, 20);
+        hold_inputs(1'b0, 1'b0, 1'b0, 1);
+        for (int wait_clocks = 0; wait_clocks < 2 * RELEASE_CLOCKS && !clr; wait_clocks++) begin
+            @(negedge clk);
+        end
+        hold_inputs(1'b0, 1'b0, 1'b1, 1);
+        hold_inputs(1'b0, 1'b0, 1'b0, CLEAR_CLOCKS + FAST_CLOCKS + 2 * RELEASE_CLOCKS);
+        if (changes_up < 3 || changes_down < 3 || releases < 3) begin
             fail($sformatf("only %0d steps down, %0d up and %0d releases", changes_down, changes_up, releases));
         end
         direct = 1'b0;
