@@ -163,7 +163,7 @@ Wire loads
 
 held locked above the one level
    With the first stage gated by data, held could sit above twice det's one level with data low on every one, so
-   the hold never fell. agc_ctrl now synchronises data, and when it stays low for 9 clocks (225 ns, against the
+   the hold never fell. agc_ctrl now synchronises data, and when it stays low for 10 clocks (250 ns, against the
    code's longest run of six zeros) in tracking, it reruns clear and fast at the same gain. The release re-arms
    only after data has been high, so silence cannot restart the sequence and below can still persist.
 
@@ -412,6 +412,181 @@ Clock budget of the -48 to -8 dBm step
         - 11.3
 
    The code is final after 12 bits at tt and 21 at ss_cold, against 32.
+
+Controller verification
+-----------------------
+
+agc_ctrl is checked in Icarus by a self-checking testbench around a behavioural model of the chain and by a reset
+test, which ``benches/logic.tcl`` compiles and runs (the command bench logic, ``make logic``). It is also taken
+through the stock OpenROAD flow on sky130hd by ``flow/agc_ctrl.tcl`` (the command bench flow, ``make flow``).
+Both benches have no analog corner.
+
+The model chain in ``rtl/bench/logic_bench.sv`` turns the input level and the gain of the setting that lo1 and
+lo2 select into det's one level, through a power law with a flat top at 1.4 times the upper tap. Its slope puts
+every setting's lower release one window width below its upper trip. held is preset to zb during clr. In fast mode
+it approaches a landing share of the one level with the fast time constant, and afterwards the one level with the
+slow time constant, both only while data is one. A fast-attack path charges held towards det/1.25 whenever det
+lies above that. above and below compare held with taps of 248 and 35.5 mV, and data is one for a one bit whose det
+lies above half of held. The clock runs at 40 MHz, the PRBS7 data at 40 Mb/s with a phase of its own in each
+chain, and the model steps every 5 ns between clock edges.
+
+Windows narrower than the gain step are not claimed. With such a window a level between one setting's upper trip
+and the next setting's lower release steps down and back up whatever the controller does, and that gap is the
+analog window's own failure (agc_window and hunt_margin in ``signoff/pending``). Every model chain's window is wider
+than its larger gain step by 2 to 8 dB. The landing of fast mode is swept within 4 % of the one level only, so the
+chain's present landing near 58 % at tt (hold_acquisition) lies outside what the bench claims.
+
+.. list-table:: Ranges of the nine model chains
+   :header-rows: 1
+
+   * - Parameter
+     - Range
+     - Measured on the chain
+   * - upper trip of the 40 dB setting
+     - -40 to -29 dBm
+     - -37.89 to -34.25 dBm from hunt and hi40 at the three corners (``signoff sim`` of every bench, schematic,
+       commit 12de173), -29.5 dBm from hi40 at ss_cold (``signoff sim signoff/ook.toml hi40 --corner ss_cold``,
+       extracted core, commit e5aaca8)
+   * - gain step of each stage
+     - 16.5 to 21.5 dB
+     - 19.02 to 20.78 dB from agc_ac at the corners (first cut), 16.6 dB at the ff_hot_lv crossing (``make
+       crossings``, commit 44fdb0d), and 18.6 dB between the 40 and 20 dB upper trips from hunt at tt (commit
+       44fdb0d)
+   * - hunt margin (window less the larger step)
+     - 2 to 8 dB
+     - -3.9, -2.2 and -5.2 dB for the 40/20 dB pair (the gap, not claimed)
+   * - fast-mode time constant while data is one
+     - 5 to 40 ns
+     - held crossed tap_hi 61 ns into fast mode in agcstep at tt (commit 12de173); agc_settle 12, 20 and 11
+       bits (clean-clone CI of commit 2255b65, extracted core)
+   * - fast-mode landing
+     - 0.96 to 1.04 of the one level
+     - near 0.58 at tt (hold_acquisition, not claimed)
+   * - slow-mode time constant
+     - 0.5 to 5 us
+     - the divider's 2.0 to 3.05 us
+
+The bench predicts the outputs of every clock from the documented rules, applied to its own samples of above,
+below and data as the synchronisers take them, and compares them with agc_ctrl's.
+
+.. list-table:: Rules checked on every clock
+   :header-rows: 1
+
+   * - Rule
+     - Check
+   * - step down
+     - exactly when above, sampled two clocks back, is set in tracking or from the second clock of fast mode on,
+       below code 2
+   * - step up
+     - exactly when below has been sampled set on 80 consecutive clocks of tracking, above code 0
+   * - release
+     - clr at the same code exactly when data has been sampled low on 10 consecutive clocks of tracking, below is
+       not set, and data has been sampled high outside clr since the last clr
+   * - sequence
+     - clr for 3 clocks, then fast for 10, never both, after reset, after every gain change and after every release
+   * - outputs
+     - lo1 set for codes 1 and 2, lo2 for code 2, no unknown bit, the reset values while rst_n is low
+
+.. list-table:: Cases of every model chain
+   :header-rows: 1
+
+   * - Case
+     - Stimulus
+     - Check besides the rules
+   * - from reset
+     - every 0.5 dB from -50 to -6 dBm, 5 us each
+     - steps down only, to a code whose window holds the level within the landing's tolerance
+   * - strong step
+     - -48 dBm, then -8 dBm at a bit edge
+     - code 2 after exactly two steps down, the last within 32 bits
+   * - steps between settings
+     - between the middles of the three settings, both ways
+     - the new code after exactly the steps between the two
+   * - drops
+     - from near the top to near the bottom of each setting
+     - no gain change, one release
+   * - edges
+     - 10 us at each upper and lower edge and 0.25 dB either side, after settling in the setting
+     - at most one gain change, outwards
+   * - silence
+     - the carrier off in each setting, then back
+     - one release, then steps up to code 0, and steps down only when the carrier returns
+   * - silence under the lower tap
+     - a drop under the lower tap, then the carrier off while below is set
+     - no release, steps up to code 0
+
+A last case drives the inputs directly, one clock either side of each rule's length: low data for 8 to 11 clocks,
+above for 1 to 9 clocks through clr and the re-arm, below for 79 to 81 clocks, and data high only during clr. The
+bench counts the cases with at least one failed check and prints each with its first failed check.
+
+The reset test ``rtl/bench/logic_reset.sv`` asserts rst_n with the inputs unknown, then runs through clear,
+acquisition, tracking, a step down, a release, a step up and a reset during tracking at code 2. It reads every
+output bit at every falling edge (259 reads), counts each x or z in unknown_outputs, and stops with an error when a
+phase was not reached.
+
+``signoff sim signoff/ook.toml logic --corner tt`` on commit 4c89c1b gave failures = 0 and unknown_outputs = 0 in
+about 17 s of one core. The strong step's code was final after 14.1 to 15.9 bits in the nine chains. With
+``tests/faults/agc_above_armed_in_clear.patch`` applied to a copy of the same commit, ``tclsh benches/logic.tcl``
+gave failures = 731.
+
+.. list-table:: Flow settings (``flow/config.mk``, ``flow/agc_ctrl.sdc``)
+   :header-rows: 1
+
+   * - Setting
+     - Value
+   * - corners
+     - slow (sky130_fd_sc_hd__ss_100C_1v60) and fast (sky130_fd_sc_hd__ff_n40C_1v95), repaired at both
+   * - repair margins
+     - HOLD_SLACK_MARGIN and SETUP_SLACK_MARGIN 0.1 ns
+   * - clock
+     - 25 ns, uncertainty 0.2 ns for setup and 0.05 ns for hold
+   * - derate
+     - 0.95 early and 1.05 late on cells and nets
+   * - ports
+     - inputs 0 to 5 ns after the clock from a buf_2, outputs 0 to 5 ns with 20 fF
+   * - floorplan
+     - 70 by 70 um die, 50 by 50 um core, sized for the power grid's 27 um strap pitch
+   * - synthesis
+     - read_slang (SYNTH_HDL_FRONTEND = slang)
+
+``flow/corner_slack.tcl`` runs in the flow's final report step and writes the worst hold and setup paths of each
+corner to ``6_corner_slack.rpt``. ``flow/agc_ctrl.tcl`` reads route_violations from the routing log's last
+violation count (checked against its DRC report) and antenna checks, derate_pct from the SDC that the flow writes
+at the end, and the worst slack of each corner from that report.
+
+.. list-table:: Flow figures (``signoff sim signoff/ook.toml flow --corner tt``, commit 3a54fa6)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - cells after synthesis
+     - 131
+   * - instances after the flow
+     - 347 (173 fill, 30 tap, 16 timing repair buffers, 8 clock tree cells)
+   * - route_violations
+     - 0
+   * - derate_pct
+     - 5
+   * - worst_slack_slow_ns
+     - 0.3632, the removal check of rst_n at a register (worst late check 17.46 ns, recovery)
+   * - worst_slack_fast_ns
+     - 0.1512, the same removal check (worst late check 18.92 ns, setup)
+   * - run time
+     - about 2.5 minutes on 2 cores
+
+The flow's ``make lvs`` was not run, because it fails as installed on sky130hd.
+
+Release one sample early
+   The release fired on the clock after data had been sampled low on 9 clocks of tracking, whatever the tenth
+   sample was, so RELEASE_CLOCKS = 10 gave a release after 9 clocks of low data, even with data already high
+   again. The logic bench found it with data low for exactly 9 clocks. The release now also needs the latest
+   sample low, so it comes after 10 clocks (250 ns) of low data, on the same clock as before while data stays
+   low.
+
+$isunknown in Icarus
+   Icarus 13 returns 1 from $isunknown of a concatenation even when every bit is known, so every output of the
+   first bench counted as unknown. The benches reduce the outputs with an exclusive or and compare the result
+   with x instead.
 
 Layout
 ------

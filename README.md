@@ -47,7 +47,7 @@ limits files.
 | ota_pm: each OTA in its own loop (deg) | at least 60 | 74.1 | 73.7 | 71.0 | met (schematic) |
 | agc_loop_pm: each AGC offset loop (deg) | at least 60 | 79.2 | 78.8 | 81.3 | met (schematic) |
 | startup: bias start-up after the supply ramp (us) | at most 2 | 0.57 | 0.60 | 0.56 | met (schematic) |
-| logic_bench, logic_reset, flow_route, flow_derate, slack_slow, slack_fast | | | | | not built |
+| logic_bench, logic_reset, flow_route, flow_derate, slack_slow, slack_fast | at most 0, 0 and 0, at least 5 %, 0 ns and 0 ns | 0, 0, 0, 5 %, 0.363 ns, 0.151 ns | | | met in `signoff sim` of logic (commit 4c89c1b) and flow (commit 3a54fa6), not part of the CI run above |
 | sens_m54 (stretch): bits right at -54 dBm | at least 40 | 40 | | | met |
 | sens_estimate (stretch): sensitivity from .noise | at most -54 dBm | | | | not built |
 | core_fall (own, ook_core alone): fall at the core's own upper trip (ns) | at most 12.5 | 7.25 | 9.07 | 5.90 | met |
@@ -71,7 +71,7 @@ The -48 dBm det step in the same run is 39.2, 29.3 and 23.9 mV on the extracted 
 What is not met or not built stands in `signoff/pending`, which every run prints. The main gaps are an AGC window
 that is still narrower than the 20 dB gain step (so levels in the gap hunt, and a drop can land outside a
 setting), the offset over mismatch, the hold's settling after fast mode, the gain that the rectifier loses to its
-wiring, the detector model, and the controller's bench and flow.
+wiring, and the detector model.
 `doc/records.rst` holds the per-level figures, the long records, the crossings and the layout checks.
 
 The detector core is drawn by `layout/ook_core.tcl` from the PDK's Magic device generators, as four blocks (the
@@ -99,6 +99,10 @@ Two commands do all the set-up on a fresh machine with the EDA tools of this pro
 
 A clean-clone `.ci/run` took 4217 s on this machine's 8 cores, of which the sign-off spec run took 3858 s with the
 offset row's 30 mismatch samples. `make records` and `make crossings` run the long records and the crossing corners outside CI.
+`make logic` runs the controller's self-checking bench and reset test in Icarus (about 17 s), and `make flow` takes
+agc_ctrl through the stock OpenROAD flow on sky130hd into `build/flow` (about 2.5 minutes on 2 cores). Both are
+also the command benches logic and flow of `signoff/ook.toml`, and `doc/design_notes.rst` (Controller verification)
+describes them.
 
 `make test` needs `signoff`, the sign-off command installed on the machine, besides ngspice 45, xschem, Magic,
 Icarus Verilog, tclsh and gnuplot (`.ci/run` installs gnuplot from Debian's packages). Only a last line of
