@@ -145,6 +145,8 @@ module logic_bench;
         fast_gain   = 1.0 - $exp(-STEP_NS / chain_fast[index]);
         slow_gain   = 1.0 - $exp(-STEP_NS / chain_slow[index]);
         attack_gain = 1.0 - $exp(-STEP_NS / ATTACK_NS);
+        // a level this close to an edge may settle on either side of it, through fast mode's landing error and
+        // what fast mode leaves to the slow mode
         tolerance   = 20.0 * $log10(1.02 * (land > 1.0 ? land : 1.0 / land) / (1.0 - $exp(-FAST_CLOCKS * CLOCK_NS
                       / (2.0 * chain_fast[index])))) / slope + 0.25;
     endtask
@@ -498,6 +500,7 @@ module logic_bench;
     task automatic drops();
         real top;
         real bottom;
+        real drop_ns;
         for (int code = 0; code < 3; code++) begin
             top    = code == 2 ? -6.0 : upper_edge(code) - tolerance - 0.5;
             bottom = code == 0 ? -50.0 : lower_edge(code) + tolerance + 0.5;
@@ -508,14 +511,20 @@ module logic_bench;
             wait_ns(3000.0);
             expect_code(code, "before the drop");
             level_dbm = bottom;
+            drop_ns = $realtime;
             mark();
             wait_ns(6000.0);
             expect_code(code, "after the drop");
             if (changes != 0) begin
                 fail($sformatf("%0d gain changes", changes));
             end
-            if ((top - bottom) * slope > 7.0 && releases != 1) begin
-                fail($sformatf("%0d releases", releases));
+            // held then lies above twice det's one level, so data stops at once
+            if ((top - bottom) * slope > 7.0) begin
+                if (releases != 1) begin
+                    fail($sformatf("%0d releases", releases));
+                end else if (first_release_ns - drop_ns > (RELEASE_CLOCKS + 4) * CLOCK_NS) begin
+                    fail($sformatf("release %.0f ns after the drop", first_release_ns - drop_ns));
+                end
             end
             end_case();
         end
