@@ -6,6 +6,8 @@ set_clock_uncertainty -hold 0.05 [get_clocks clk]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
+# above, below and data are asynchronous and go straight to the synchronisers, so their delays only bound the
+# wire to the first flop
 set inputs [list [get_ports rst_n] [get_ports above] [get_ports below] [get_ports data]]
 set_input_delay -clock clk -max 5.0 $inputs
 set_input_delay -clock clk -min 0.0 $inputs
