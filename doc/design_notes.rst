@@ -524,7 +524,7 @@ acquisition, tracking, a step down, a release, a step up and a reset during trac
 output bit at every falling edge (259 reads), counts each x or z in unknown_outputs, and stops with an error when a
 phase was not reached.
 
-``signoff sim signoff/ook.toml logic --corner tt`` on commit 4c89c1b gave failures = 0 and unknown_outputs = 0 in
+``signoff sim signoff/ook.toml logic --corner tt`` on commit 28ae952 gave failures = 0 and unknown_outputs = 0 in
 about 17 s of one core. The strong step's code was final after 14.1 to 15.9 bits in the nine chains. With
 ``tests/faults/agc_above_armed_in_clear.patch`` applied to a copy of the same commit, ``tclsh benches/logic.tcl``
 gave failures = 731.
@@ -554,7 +554,7 @@ corner to ``6_corner_slack.rpt``. ``flow/agc_ctrl.tcl`` reads route_violations f
 violation count (checked against its DRC report) and antenna checks, derate_pct from the SDC that the flow writes
 at the end, and the worst slack of each corner from that report.
 
-.. list-table:: Flow figures (``signoff sim signoff/ook.toml flow --corner tt``, commit 3a54fa6)
+.. list-table:: Flow figures (``signoff sim signoff/ook.toml flow --corner tt``, commit 28ae952)
    :header-rows: 1
 
    * - Figure
@@ -572,7 +572,7 @@ at the end, and the worst slack of each corner from that report.
    * - worst_slack_fast_ns
      - 0.1512, the same removal check (worst late check 18.92 ns, setup)
    * - run time
-     - about 2.5 minutes on 2 cores
+     - 2 to 2.5 minutes on 2 cores
 
 The flow's ``make lvs`` was not run, because it fails as installed on sky130hd.
 

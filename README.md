@@ -47,7 +47,7 @@ limits files.
 | ota_pm: each OTA in its own loop (deg) | at least 60 | 74.1 | 73.7 | 71.0 | met (schematic) |
 | agc_loop_pm: each AGC offset loop (deg) | at least 60 | 79.2 | 78.8 | 81.3 | met (schematic) |
 | startup: bias start-up after the supply ramp (us) | at most 2 | 0.57 | 0.60 | 0.56 | met (schematic) |
-| logic_bench, logic_reset, flow_route, flow_derate, slack_slow, slack_fast | at most 0, 0 and 0, at least 5 %, 0 ns and 0 ns | 0, 0, 0, 5 %, 0.363 ns, 0.151 ns | | | met in `signoff sim` of logic (commit 4c89c1b) and flow (commit 3a54fa6), not part of the CI run above |
+| logic_bench, logic_reset, flow_route, flow_derate, slack_slow, slack_fast | at most 0, 0 and 0, at least 5 %, 0 ns and 0 ns | 0, 0, 0, 5 %, 0.363 ns, 0.151 ns | | | met in `signoff sim` of logic and flow on commit 28ae952, not part of the CI run above |
 | sens_m54 (stretch): bits right at -54 dBm | at least 40 | 40 | | | met |
 | sens_estimate (stretch): sensitivity from .noise | at most -54 dBm | | | | not built |
 | core_fall (own, ook_core alone): fall at the core's own upper trip (ns) | at most 12.5 | 7.25 | 9.07 | 5.90 | met |
