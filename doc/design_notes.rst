@@ -426,7 +426,7 @@ lo2 select into det's one level, through a power law with a flat top at 1.4 time
 every setting's lower release one window width below its upper trip. held is preset to zb during clr. In fast mode
 it approaches a landing share of the one level with the fast time constant, and afterwards the one level with the
 slow time constant, both only while data is one. A fast-attack path charges held towards det/1.25 whenever det
-lies above that. above and below compare held with taps of 248 and 35.5 mV, and data is one for a one bit whose det
+lies above 1.25 times held. above and below compare held with taps of 248 and 35.5 mV, and data is one for a one bit whose det
 lies above half of held. The clock runs at 40 MHz, the PRBS7 data at 40 Mb/s with a phase of its own in each
 chain, and the model steps every 5 ns between clock edges.
 
@@ -454,11 +454,12 @@ chain's present landing near 58 % at tt (hold_acquisition) lies outside what the
        44fdb0d)
    * - hunt margin (window less the larger step)
      - 2 to 8 dB
-     - -3.9, -2.2 and -5.2 dB for the 40/20 dB pair (the gap, not claimed)
+     - -3.9, -2.2 and -5.2 dB for the 40/20 dB pair from hunt (CI of commit ae02378, schematic), the gap that is
+       not claimed
    * - fast-mode time constant while data is one
      - 5 to 40 ns
-     - held crossed tap_hi 61 ns into fast mode in agcstep at tt (commit 12de173); agc_settle 12, 20 and 11
-       bits (clean-clone CI of commit 2255b65, extracted core)
+     - held crossed tap_hi 61 ns into fast mode in agcstep at tt (commit 12de173), and agc_settle gave 12, 20
+       and 11 bits (clean-clone CI of commit 2255b65, extracted core)
    * - fast-mode landing
      - 0.96 to 1.04 of the one level
      - near 0.58 at tt (hold_acquisition, not claimed)
@@ -475,8 +476,8 @@ below and data as the synchronisers take them, and compares them with agc_ctrl's
    * - Rule
      - Check
    * - step down
-     - exactly when above, sampled two clocks back, is set in tracking or from the second clock of fast mode on,
-       below code 2
+     - exactly when above, sampled two clocks back, is set in tracking or after the first two clocks of fast
+       mode, below code 2
    * - step up
      - exactly when below has been sampled set on 80 consecutive clocks of tracking, above code 0
    * - release
@@ -562,7 +563,7 @@ at the end, and the worst slack of each corner from that report.
    * - cells after synthesis
      - 131
    * - instances after the flow
-     - 347 (173 fill, 30 tap, 16 timing repair buffers, 8 clock tree cells)
+     - 337 (157 fill, 30 tap, 16 timing repair buffers, 8 clock tree cells, 30 registers, 96 logic cells)
    * - route_violations
      - 0
    * - derate_pct
