@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each entry is a failure met while designing, with its cause and the fix. The entries under Layout were found by
-the DRC and LVS of the drawn blocks, and all the others on the schematic.
+the DRC and LVS of the drawn blocks, those under Controller verification by the controller's testbench in Icarus,
+and all the others on the schematic.
 
 AGC stages and bias
 -------------------
