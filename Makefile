@@ -7,7 +7,7 @@ STIMULI := $(addprefix build/stim/,prbs48.spice prbs54.spice agcstep.spice unit_
 DEMO := build/signoff/ook.sim.prbs48/spec/prbs48/tt
 
 .PHONY: all netlists lvs rtl stimuli demo plots test test-measure signoff clean records record-long-prbs record-hunting \
-	record-tlo record-one-step record-hunt-mc crossings layout layout-plot model window logic flow
+	record-tlo record-one-step record-hunt-mc record-model crossings layout layout-plot model window logic flow
 .DELETE_ON_ERROR:
 
 all: netlists rtl stimuli lvs layout model
@@ -134,7 +134,7 @@ signoff: all
 test: all test-measure signoff
 
 # long records and crossings, outside ci; doc/records.rst keeps their results
-records: record-long-prbs record-hunting record-tlo record-one-step record-hunt-mc
+records: record-long-prbs record-hunting record-tlo record-one-step record-hunt-mc record-model
 
 record-long-prbs: all
 	signoff sim records/records.toml long_prbs --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/records/long_prbs
@@ -147,6 +147,10 @@ record-tlo: all
 
 record-hunt-mc: all
 	signoff sim records/records.toml hunt --corner tt --samples 30 --out build/records/hunt_mc
+
+# the model chain from reset at every 0.5 dB and through the 100 us level record, at every corner
+record-model: all
+	tclsh tools/model_records.tcl build/records/model
 
 record-one-step: all
 	signoff sim records/records.toml acquire --corner tt --samples 30 --at level_dbm=-30 --out build/records/one_step

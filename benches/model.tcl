@@ -268,6 +268,12 @@ xrep vdd vss rect_idle rep vss ibp pkdet"
     set rc_ripple [model::ripple_rc [dict get $with_diode m] $ut $crest_low]
     set rc_ripple_follower [model::ripple_rc [dict get $follower m] $ut $crest_low]
 
+    # the fitted card for the model chain of the long records
+    set handle [open model_card.spice w]
+    puts $handle "* written by benches/model.tcl at corner $::env(SIGNOFF_CORNER)"
+    puts $handle [model_card pkdet_fit $::parameters]
+    close $handle
+
     set worst [lindex $plan [dict get $error index]]
     puts "gain_40_db = [format %.3f [dict get $gains 40]]"
     puts "gain_20_db = [format %.3f [dict get $gains 20]]"

@@ -1,7 +1,15 @@
 * ook_afe as a model for the long records: the detector's verilog-a model between behavioural agc stages, hold,
 * zero-level buffer and slicers, with the core's own kit passives. The records decks include it in place of
-* spice/ook_afe.spice, so ook_rx and its controller run unchanged around it. The .param values come from
-* build/records/model_params.spice, which tools/model_records.tcl writes from the model bench at the corner.
+* spice/ook_afe.spice, so ook_rx and its controller run unchanged around it. The stage gains and the detector's
+* card come from build/records/model_params.spice, which tools/model_records.tcl writes from the model bench at
+* the corner; the values below are the plan's and the hold's design targets, not extracted.
+
+* stage swing, 1.5 times the upper tap's amplitude
+.param swing1=0.72 swing2=0.72 vcm_rect=1.2
+
+* hold: 255 times the slow charger and its bleed in fast mode; slow loop near 300 khz with its integral zero an
+* octave below; attack path 30 mv above held
+.param fast_ratio=255 hold_gp=4u hold_gi=2u hold_gk=2u attack_g=0.2m attack_v=30m
 
 .subckt ook_afe vdd vss rfin iref lo1 lo2 clr fast data above below
 
