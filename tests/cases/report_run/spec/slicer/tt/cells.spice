@@ -1,0 +1,4 @@
+* The cells of bench slicer
+* slicer
+.subckt slicer vdd vss
+.ends
