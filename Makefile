@@ -7,7 +7,7 @@ STIMULI := $(addprefix build/stim/,prbs48.spice prbs54.spice agcstep.spice unit_
 DEMO := build/signoff/ook.sim.prbs48/spec/prbs48/tt
 
 .PHONY: all netlists lvs rtl stimuli demo plots test test-measure signoff clean records record-long-prbs record-hunting \
-	record-tlo record-one-step record-hunt-mc crossings layout layout-plot
+	record-tlo record-one-step record-hunt-mc crossings layout layout-plot datasheet-files
 .DELETE_ON_ERROR:
 
 all: netlists rtl stimuli lvs layout
@@ -98,6 +98,17 @@ plots: demo
 		ss_cold=build/plots/det_law_ss_cold.log ff_hot=build/plots/det_law_ff_hot.log
 	cp build/plots/det_law.png doc/det_law.png
 	cp build/demo/prbs48.png doc/prbs48_tt.png
+
+# datasheet table and offset histogram from a sign-off run folder, for example
+# make datasheet-files RUN=build/signoff/ook RUN_NAME="signoff run signoff/ook.toml" COMMIT=2255b65
+RUN ?= build/signoff/ook
+datasheet-files:
+	@test -n "$(RUN_NAME)" -a -n "$(COMMIT)" || (echo "set RUN_NAME and COMMIT"; exit 2)
+	@mkdir -p build/datasheet
+	tclsh tools/results_table.tcl $(RUN) "$(RUN_NAME)" $(COMMIT) > build/datasheet/results_table.rst
+	tclsh tools/plot_offset.tcl $(RUN) "$(RUN_NAME)" $(COMMIT) build/datasheet/offset_hist.png
+	cp build/datasheet/results_table.rst doc/results_table.rst
+	cp build/datasheet/offset_hist.png doc/offset_hist.png
 
 test-measure:
 	tclsh tests/run.tcl

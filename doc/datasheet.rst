@@ -1,24 +1,32 @@
 hurdle-peak datasheet
 =====================
 
-hurdle-peak demodulates a 480 MHz on-off keyed carrier at 40 Mb/s. The carrier enters through an on-chip 50 ohm
-termination and passes two AGC stages of about 18 dB each, which a controller switches in 20 dB steps. A
-rectifier turns the stage-2 output into a half-wave current, and a source-follower peak detector with a
-res_high_po discharge resistor recovers the envelope on det. An idle replica of the rectifier and detector gives
-the zero level, which ota_buf drives onto the zero bus zb. ota_hold holds the one level on held, and the data
-slicer compares det with mid, the midpoint of held and zb. Two more slicers compare held with a window ladder
+hurdle-peak is the OOK demodulator of a capsule-endoscope image-link receiver on SKY130. It takes a 480 MHz carrier
+from -48 dBm to -8 dBm through a 50 ohm source and returns 40 Mb/s NRZ data at full swing.
+
+The carrier enters through an on-chip 50 ohm termination and passes two AGC stages, which a controller switches
+in 20 dB steps. A rectifier turns the stage-2 output into a half-wave current, and a source-follower peak detector
+with a res_high_po discharge resistor recovers the envelope on det. An idle replica of the rectifier and detector
+gives the zero level, which ota_buf drives onto the zero bus zb. ota_hold holds the one level on held, and the
+data slicer compares det with mid, the midpoint of held and zb. Two more slicers compare held with a window ladder
 above zb and tell the controller when the level is too high (above) or too low (below).
 
-Every figure here is from the schematic netlists, simulated in ngspice 45 with the SKY130 models, estimated wire
-loads and junction areas, before the core was drawn. Each table names the bench and the run that made it. The core
-is now drawn and extracted, and the chain's figures on its extracted netlist (the -48 dBm step falls from 79 to
-39 mV at tt) are in the README's table, from the CI run of commit 2255b65. The tables below have not been rerun
-on the drawn core.
+The rectifier, both detectors, both OTAs, the hold capacitor, the threshold divider and the window ladder form
+ook_core, which is drawn in Magic and simulated from its extracted netlist (capacitance only). The AGC stages, the
+slicers and the bias cell are xschem schematics, and the controller agc_ctrl is SystemVerilog that runs in
+ngspice through d_cosim and Icarus.
+
+Every figure below names the run that made it and the netlist it came from. The chain benches simulate ook_core
+extracted from its layout with the schematics of the cells around it, the block benches simulate the leaf
+schematics, and no figure here comes from the detector model, which is not built yet. Unless a section says
+otherwise, the figures are those of the README's table, from the clean-clone CI run of commit 2255b65
+(``signoff run signoff/ook.toml`` and ``signoff run signoff/ook_core.toml``), or from ``doc/records.rst``, which
+names its runs.
 
 Ports
 -----
 
-.. list-table::
+.. list-table:: Ports of ook_rx
    :header-rows: 1
 
    * - Port
@@ -41,27 +49,101 @@ Ports
      - active-low reset, which selects the 40 dB setting
    * - data
      - output
-     - sliced data, full swing (the benches load it with a kit inverter and 20 fF)
+     - sliced data, full swing
    * - gain1, gain0
      - output
      - AGC setting: 0 for 40 dB, 1 for 20 dB, 2 for 0 dB
 
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - supply
+     - 1.62 V to 1.98 V
+   * - temperature
+     - 0 C to 70 C
+   * - carrier
+     - 480 MHz, on-off keyed at 40 Mb/s NRZ
+   * - input level
+     - -48 dBm to -8 dBm available from a 50 ohm source (1.26 mV peak at the terminated pin at -48 dBm)
+   * - reference current
+     - 10 uA into iref
+   * - controller clock
+     - 40 MHz
+   * - output load
+     - one kit inverter (sky130_fd_sc_hd__inv_1) and 20 fF
+
+Every row is simulated at three corners. The mismatch rows run at tt.
+
+.. list-table:: Corners
+   :header-rows: 1
+
+   * - Corner
+     - Devices
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - typical
+     - 1.8 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - slow
+     - 1.62 V
+     - 0 C
+     - high
+   * - ff_hot
+     - fast
+     - 1.98 V
+     - 70 C
+     - low
+
 Gain control
 ------------
 
-agc_ctrl synchronises above, below and data through two flip-flops each. A step down is taken when above is seen and
-the hold is armed. A step up is taken when below has persisted for 80 clocks of tracking. Stage 1 steps down
-first and stage 2 steps up first, so lo1 is asserted for codes 1 and 2 and lo2 for code 2 only. Every gain change,
-and the release of reset, runs the same hold sequence:
+The two AGC stages are nfet_01v8 pairs with res_high_po loads, biased from a constant-gm core built with
+res_high_po, so each stage's gain follows a resistor ratio over the corners. A switched degeneration resistor
+between the split tails of each stage gives its 20 dB step. The inputs are AC-coupled, and each stage's offset
+loop returns its own output to its own gate bias, so the correction is input-referred and holds across a gain
+switch. Stage 1 steps down first and stage 2 steps up first.
 
-.. list-table::
+.. list-table:: Gain settings
+   :header-rows: 1
+
+   * - gain[1:0]
+     - Setting
+     - lo1
+     - lo2
+   * - 0
+     - 40 dB
+     - 0
+     - 0
+   * - 1
+     - 20 dB
+     - 1
+     - 0
+   * - 2
+     - 0 dB
+     - 1
+     - 1
+
+agc_ctrl synchronises above, below and data through two flip-flops each. It steps the gain down when above is
+seen once the hold is armed, and up when below has persisted for 80 clocks (2 us) of tracking. Every gain change
+and the release of reset run the same hold sequence.
+
+.. list-table:: Hold sequence
    :header-rows: 1
 
    * - Phase
      - Clocks
      - clr
      - fast
-     - What happens
+     - Action
    * - clear
      - 3
      - 1
@@ -71,193 +153,203 @@ and the release of reset, runs the same hold sequence:
      - 10
      - 0
      - 1
-     - the hold charges with raised current and a bleed; above is ignored for the first 2 clocks
+     - the hold charges with raised current and a bleed, and above is ignored for the first 2 clocks
    * - track
      - until the next change
      - 0
      - 0
-     - the hold integrates only while data is one; a fast-attack path still charges held when det exceeds it by
-       a margin, so a strong step is seen within a few bits
+     - the hold integrates while data is one, and a fast-attack path still charges held when det exceeds it by a
+       margin
 
 The below timer restarts after every gain change. When data stays low for 9 clocks of tracking (225 ns, longer
-than the code's longest run of six zeros), held must sit above the one level, so the controller reruns clear and
-acquire at the same gain. This release is armed again only once data has been high, so silence cannot restart
-the sequence and below can still persist.
+than the longest run of six zeros in the code), held must lie above the one level, so the controller reruns clear
+and acquire at the same gain. This release is armed again only after data has been high, and it is kept off while
+below is asserted, so silence cannot restart the sequence and below can still persist.
 
 Detector
 --------
 
 The rectifier is a differential pair whose output is AC-coupled into a PMOS driver biased near cut-off, which
 pushes one half-wave of current into its load at node rect. A bias loop inside the cell sets the driver's idle
-current so that a copy of the detector's follower stack, driven from rect_idle, sits near 0.1 V, so the zero level
-stays put over the corners although the follower's threshold does not. Both detectors' resistors return to
-vss, so the follower also carries their current and zb sits near 60 mV at tt (rect_loop bench).
+current so that a copy of the detector stack, driven from rect_idle, sits near 0.1 V, so the zero level stays put
+over the corners although the follower's threshold does not.
 
 The detector is an nfet_01v8_lvt follower with its body at vss, over a stacked diode-connected native
-nfet_03v3_nvt at L = 0.9 um. The native device stays in subthreshold near 0 V of Vgs, so it adds its own slope in
-series, which raises the ideality factor M, while it costs little headroom. The storage node is a cap_mim_m3_1
-capacitor discharged through res_high_po into vss, so the fall is exponential at any amplitude and the
-detector's signal current stays off zb (the replica's resistor returns to vss too, so the zero level moves with
-it), with a 4 uA idle
-sink and two more RC sections before det that cut the carrier ripple.
+nfet_03v3_nvt at L = 0.9 um. The native device stays in subthreshold near 0 V of Vgs and adds its own slope in
+series, which raises the ideality factor at little cost in headroom. The storage node is a cap_mim_m3_1 capacitor
+discharged through res_high_po into vss, so the fall is exponential at any amplitude, and two more RC sections
+before det cut the carrier ripple. Both detectors' resistors return to vss, so zb moves with the follower's
+current and sits near 60 mV at tt.
 
-.. list-table:: Ideality factor M from the follower I-V between 0.5 uA and 5 uA (schematic block runs made during design; no committed bench repeats them yet)
+.. image:: det_law.png
+
+The plot shows the det step (det less zb) against the differential peak at the rect pins at tt, ss_cold and
+ff_hot. It is ``make plots`` output of the det_law bench on commit d4ca701 (the design of 2255b65), on the schematics
+of rect, pkdet and ota_buf, with the rect pins driven through 400 ohm a side. The law is nearly square at small inputs and
+compresses near the top, where the diode load on the rectifier output limits rect. Its local slope at the lower
+tap is 1.69, 1.40 and 1.87 at tt, ss_cold and ff_hot (``doc/design_notes.rst``, Window closure).
+
+On the extracted core the -48 dBm step is 39.2, 29.3 and 23.9 mV at tt, ss_cold and ff_hot (prbs48, CI of
+2255b65), against 79.2, 61.8 and 52.6 mV on the schematic (prbs48 on commit 4de53de). The wiring of the
+rectifier's signal nets takes the difference.
+
+Window per corner
+-----------------
+
+The window slicers compare held with two taps of a ladder above zb, which carries a copy of iref through
+res_high_po. above is asserted when held exceeds tap_hi, and below while held lies under tap_lo.
+
+.. list-table:: Window taps above zb
    :header-rows: 1
 
-   * - Corner
-     - Follower alone
-     - With the stacked diode
-     - Widening of the ripple bound
-   * - tt
-     - 1.60
-     - 1.93
-     - 1.21
-   * - ss_cold
-     - 1.56
-     - 2.38
-     - 1.53
-   * - ff_hot
-     - 1.65
-     - 1.77
-     - 1.07
+   * - Tap
+     - Voltage above zb
+   * - tap_hi
+     - 248 mV
+   * - tap_lo
+     - 35.5 mV
 
-The ripple bound on Io/C of "A Wideband OOK Receiver for Wireless Capsule Endoscope" (Section III.B, equation 3)
-is proportional to M, so the last column is the factor by which the stacked diode widens the allowed range of the
-storage capacitor on the ripple side. The bound on the fall side (equation 4) does not depend on M.
-
-The detector law below is the det step (det minus zb) against the differential peak at the rect pins, from
-``signoff sim signoff/ook.toml det_law`` at each corner (``make plots``, schematic, ib of 10 uA, the rect pins
-driven through 400 ohm a side, zb from ota_buf, both discharge resistors to vss).
-
-.. list-table:: Detector law, step in mV
+.. list-table:: Window in input level on the schematic (dBm, ``doc/records.rst``, Chain runs at the corners)
    :header-rows: 1
 
-   * - Input (mV)
+   * - Edge
      - tt
      - ss_cold
      - ff_hot
-   * - 10
-     - 3.0
-     - 3.9
-     - 1.6
-   * - 15
-     - 6.2
-     - 7.9
-     - 3.0
-   * - 20
-     - 10.6
-     - 12.8
-     - 4.9
-   * - 30
-     - 22.2
-     - 24.1
-     - 10.3
-   * - 49
-     - 50.9
-     - 48.4
-     - 26.7
-   * - 99
-     - 116.8
-     - 112.6
-     - 90.0
-   * - 148
-     - 176.7
-     - 178.7
-     - 154.3
-   * - 198
-     - 233.4
-     - 236.8
-     - 203.6
-   * - 247
-     - 285.2
-     - 276.2
-     - 243.9
-   * - 297
-     - 330.3
-     - 299.3
-     - 278.4
-   * - 396
-     - 391.8
-     - 324.3
-     - 329.4
-   * - 495
-     - 420.0
-     - 338.1
-     - 357.6
-   * - zb (V)
-     - 0.057
-     - 0.062
-     - 0.045
+   * - upper trip of the 40 dB setting (hi40)
+     - -37.05
+     - -34.25
+     - -34.99
+   * - lower release of the 20 dB setting (ripple)
+     - -33.97
+     - -33.28
+     - -31.43
+   * - hunt margin of the 40/20 dB pair, dB (hunt)
+     - -3.89
+     - -2.20
+     - -5.24
 
-The law is nearly square at small inputs and compresses near the top, where the diode load on the rectifier
-output holds rect to 1.46 V at tt, 1.39 V at ss_cold and 1.18 V at ff_hot at the largest input. The upper tap
-(248 mV above zb) lies below the top of the law at every corner.
+The window is narrower than the 20 dB gain step. The 40 dB setting trips above before the 20 dB setting would
+release below, so a level between the two edges steps down and back up. The 20/0 dB pair gave a margin of
+-7.06 dB at tt on the schematic (hunt bench, commit 44fdb0d). On the extracted core the rectifier converts less,
+and in the CI run of 2255b65 the hunt bench found no lasting release of below at any corner, so no margin was
+measured there. The hi40 bench on the extracted core put the 40 dB setting's upper trip at -29.5 dBm at ss_cold
+(commit e5aaca8).
 
-AGC stages
-----------
+Acquisition after a step
+------------------------
 
-Each stage is an nfet_01v8 pair at L = 0.25 um with res_high_po loads, running at the current density of the bias
-core's reference transistor, so gm times R_load follows the resistor corner. A switched degeneration resistor
-between the split tails gives the 20 dB step without moving the operating point, and cross-coupled MOS
-capacitors neutralise Cgd. The inputs are AC-coupled, and each stage's offset loop returns its own output to its
-own gate bias, so the correction is input-referred and holds across a gain switch.
-
-.. list-table:: AGC gain at 480 MHz in dB, stage 2 loaded by the rectifier (``signoff sim signoff/ook.toml agc_ac``)
+.. list-table:: Acquisition on the extracted core (CI of 2255b65)
    :header-rows: 1
 
-   * - Figure
+   * - Case
+     - Limit
      - tt
      - ss_cold
      - ff_hot
-   * - stage 1 high gain
-     - 17.70
-     - 16.80
-     - 17.24
-   * - stage 1 step
-     - 20.43
-     - 19.28
-     - 19.80
-   * - stage 2 high gain
-     - 17.96
-     - 17.39
-     - 17.91
-   * - stage 2 step
-     - 20.45
-     - 19.02
-     - 20.78
-   * - 40 dB setting
-     - 35.66
-     - 34.19
-     - 35.15
+   * - bits from a -48 to -8 dBm step until the code is final (agc_settle)
+     - at most 32
+     - 12
+     - 20
+     - 11
+   * - bits right of the next 40-bit segment (agc_after_step)
+     - at least 40
+     - 40
+     - 40
+     - 40
+   * - bits right of 40, 64 bits after reset, over 11 levels (acquire_bits)
+     - at least 40
+     - 40
+     - 40
+     - 23 to 40
+   * - bits from a -8 to -30 dBm drop, through one step up, to 40 right bits (drop_step_up)
+     - at most 128
+     - 51
+     - 105
+     - 43
+   * - bits from a -30 to -8 dBm rise, through one step down, to 40 right bits (drop_step_down)
+     - at most 32
+     - 0
+     - 5
+     - 0
+   * - bits from a drop within the 0 dB setting, -9 to -19.5 dBm (drop_0db)
+     - at most 32
+     - 80
+     - 80
+     - 80
+   * - bits from a drop from -17.4 to -39.5 dBm (drop_20db)
+     - at most 32
+     - 80
+     - 80
+     - 80
 
-These figures are from the first cut, before the estimated wire loads (a later ss_cold run gave a stage 2 step of
-18.95 dB and 33.64 dB for the 40 dB setting). Neither stage reaches the planned 18 dB at every corner, and the low-gain state is about -2.5 dB rather than 0 dB.
-The rectifier's gain makes up the level, so the -48 dBm step stays between about 50 and 130 mV.
+A step down settles within the limit at every corner. From reset at ff_hot, -14.2 dBm gives 23 bits, -28.5 dBm
+hunts through the 40, 20 and 40 dB settings, and -9 and -8 dBm move the code inside the segment (per-level
+figures from ``signoff sim`` of every bench on commit f5009a4, extracted core). Both drops within
+a setting end under its lower release, so below persists and no 40-bit run decodes within the 80 bits simulated
+(80 is the run's length). These misses come from the window gap above and stand in ``signoff/pending``.
+
+Offset
+------
+
+The residual offset is the error of mid against the midpoint of the one and zero levels, plus the data slicer's
+own offset, referred to det and taken over the -48 dBm step. The offset bench draws 30 mismatch samples at tt, and
+the limit is a sixth of the step for mean and 3 sigma.
+
+In the CI run of 2255b65, on the extracted core, 3 of the 30 samples gave a settled figure, from -0.41 to 0.50 of
+the 39 mV step. In the other 27, held was still rising in the burst and mid had not settled, so the bench printed
+no figure (``doc/design_notes.rst``, held still rising in the offset bench). The detector's own budget is 5.9 mV
+sigma between main and replica, of which the rectifier's output devices carry about 94 %.
+
+.. image:: offset_hist.png
+
+The histogram shows the offset figure of every sample that gave one, and counts on the plot the samples that gave
+none. Its title names the run and commit. It is written by ``tools/plot_offset.tcl`` from the sample folders of
+a run (``make datasheet-files``).
+
+Supply current
+--------------
+
+The mean supply current over the -48 dBm segment at tt is 3.67 mA on the extracted core (prbs48, CI of 2255b65),
+against the 8 mA limit. On the schematic it was 3.67, 2.89 and 4.88 mA at tt, ss_cold and ff_hot
+(``doc/records.rst``, Chain runs at the corners). One slicer with its bias draws 101, 76 and 140 uA at tt,
+ss_cold and ff_hot (slicer bench on the schematic, CI of 2255b65).
 
 Results
 -------
 
-The chain and block figures per corner are in ``doc/records.rst`` (Chain runs at the corners), from one
-``signoff sim`` run of every bench with ``--samples 0`` on the schematic, and the README holds the row-by-row
-table of that run against the specification's limits. In short, -48 dBm decodes 40 of 40 bits at every corner
-with a step of 78, 61 and 51 mV at tt, ss_cold and ff_hot, the -48 to -8 dBm step settles in 11 to 17 bits, the
-fall at the upper trip is at most 10.84 ns (ss_cold) and the ripple at the lower release at most 0.203 (ff_hot).
+The table below is written by ``tools/results_table.tcl`` from the ``spec/table.md`` and ``spec/values.csv``
+that signoff leaves in a run folder (``make datasheet-files``), and its caption names the run and commit. Each
+row gives the limit, the figure at each corner (a range where the row runs at several levels or samples), the
+status that signoff printed and the netlist that the bench simulated. signoff words every row of
+``signoff/ook.toml`` "on the schematic", because only ook_core has a layout; the last column says where the
+extracted core was used.
 
-The AGC window is still narrower than the 20 dB gain step. The hunt bench puts the 40 dB setting's upper trip
-3.9, 2.2 and 5.2 dB below the 20 dB setting's lower release at tt, ss_cold and ff_hot, so a level in that gap
-steps down and back up (acquire from reset at -37.4 dBm at tt). The detector law is near square at the lower
-tap (slope 1.4 to 1.9), which no choice of taps can close; ``doc/design_notes.rst`` gives the closure.
+The sensitivity row (sens_estimate) is an estimate from ``.noise`` at the operating point of the 40 dB setting,
+not a count of errors, because ngspice simulates no noise in a transient. ``doc/design_notes.rst`` (Noise
+estimate) gives the method. On commit bcc31df it gave -52.6 dBm at tt on the extracted core, against the stretch
+goal of -54 dBm, while prbs54 decodes 40 of 40 bits at -54 dBm.
 
-The offset row over 30 mismatch samples has no settled figure yet. The detector's own budget is 5.9 mV sigma
-between main and replica, of which the rectifier's output devices carry about 94 %.
+.. include:: results_table.rst
 
-zb's peak-to-peak during the -48 dBm segment is 0.0018, 0.0007 and 0.0082 of the step at tt, ss_cold and ff_hot
-against the 0.05 allowed (prbs48 at each corner on the schematic, with the rectifier's 100 um R9).
+Rows that are missed or not built stand in ``signoff/pending`` with their best figure and reason.
 
-.. image:: prbs48_tt.png
+Layout
+------
 
-The plot shows the prbs48 bench at tt (``make plots``): det, held, mid and zb above, the sliced data below.
+.. image:: ook_core.png
 
-.. image:: det_law.png
+ook_core is drawn by ``layout/ook_core.tcl`` from the PDK's Magic device generators as four blocks placed in a
+row and joined on channel tracks above them: the detector block (rect and both detectors), ota_buf, ota_hold, and
+the core's capacitors, resistors and switches. It measured 1.1829e+05 um2 on commit 5c67a00 (``doc/records.rst``,
+Layout checks). In the CI run of 2255b65,
+``signoff/ook_core.toml`` passed DRC in Magic and KLayout, LVS against ``build/lvs/ook_core.spice``, the
+extraction and its core bench. The plot is ``make layout-plot`` output on commit 0c8b76b.
 
-The detector law at the three corners (``make plots``, det_law bench).
+Storage capacitor
+-----------------
+
+.. image:: rc_window.png
+
+The plot shows the window of the storage capacitor's RC between the ripple and fall bounds at ss_cold and
+ff_hot, with and without the stacked diode.
