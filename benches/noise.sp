@@ -38,6 +38,8 @@ let r_generic = v(rgeneric) / 1u
 echo "r_high_ohm = $&r_high"
 echo "r_generic_ohm = $&r_generic"
 
+* each noise run adds two plots (spectra, then totals), so the four runs below write noise1 to noise8
+
 * resistor noise densities at 1 MHz
 noise v(rhigh) ihigh lin 3 0.9e6 1.1e6
 noise v(rgeneric) igeneric lin 3 0.9e6 1.1e6
@@ -59,7 +61,6 @@ let total = noise8.onoise_total
 echo "vn_baseband = $&total"
 
 * -54 dBm step at det over zb, from the operating point
-setplot const
 tran 20p 200n 0 50p
 meas tran zero_det avg v(xafe.det) from=20n to=55n
 meas tran zero_zb avg v(xafe.zb) from=20n to=55n

@@ -7,11 +7,12 @@ set cases [file join [file dirname [info script]] cases]
 # a log as benches/noise.sp prints it at 27 C: 10 kohm and 50 ohm poly resistors with their 4kTR densities,
 # carrier noise of a 50 ohm source alone over 40 MHz (so a noise figure of 0 dB), 1 mV of baseband noise and a
 # 12 mV step, which is a margin of 6 at -54 dBm
-proc write_noise_log {path {high_scale 1.0} {extra {}}} {
+proc write_noise_log {path {high_scale 1.0} {extra {}} {solver SPARSE}} {
     set kelvin 300.15
     set four_kt [expr {4.0 * 1.380649e-23 * $kelvin}]
     set handle [open $path w]
     puts $handle "Circuit: noise"
+    puts $handle "Using $solver 1.3 as Direct Linear Solver"
     puts $handle "r_high_ohm = 10000"
     puts $handle "r_generic_ohm = 50"
     puts $handle [format "vn_high = %.6e" [expr {$high_scale * sqrt($four_kt * 10000.0)}]]
@@ -30,8 +31,10 @@ proc write_noise_log {path {high_scale 1.0} {extra {}}} {
 write_noise_log [file join $cases noise_good.log]
 write_noise_log [file join $cases noise_silent_poly.log] 0.0
 write_noise_log [file join $cases noise_twice.log] 1.0 {"step_54 = 0.013"}
+write_noise_log [file join $cases noise_klu.log] 1.0 {} KLU
 
 set handle [open [file join $cases noise_garbled.log] w]
+puts $handle "Using SPARSE 1.3 as Direct Linear Solver"
 puts $handle "r_high_ohm = 10000"
 puts $handle "r_generic_ohm = 50"
 puts $handle "vn_high = 1.29e-08"
@@ -42,6 +45,7 @@ puts $handle "step_54 = 0.012"
 close $handle
 
 set handle [open [file join $cases noise_missing_step.log] w]
+puts $handle "Using SPARSE 1.3 as Direct Linear Solver"
 puts $handle "r_high_ohm = 10000"
 puts $handle "r_generic_ohm = 50"
 puts $handle "vn_high = 1.29e-08"

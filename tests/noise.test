@@ -99,6 +99,9 @@ test noise-post-garbled {a figure that is not a number fails} -body {
 test noise-post-no-step {a log without the step fails} -body {
     noise_post noise_missing_step.log
 } -returnCodes error -match glob -result "*no figure step_54*"
+test noise-post-klu {a log run with klu fails} -body {
+    noise_post noise_klu.log
+} -returnCodes error -match glob -result "*ran with the KLU solver*"
 test noise-post-missing {a missing log fails} -body {
     noise_post no_such_noise.log
 } -returnCodes error -match glob -result "*no log file*"

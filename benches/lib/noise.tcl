@@ -42,6 +42,25 @@ proc noise::read_figures {path names} {
     return $figures
 }
 
+# klu gives wrong .noise results, so every analysis of the log must name the default solver
+proc noise::check_solver {path} {
+    if {![file readable $path]} {
+        error "no log file $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set solvers [regexp -all -inline -line {^Using (\S+).* as Direct Linear Solver} $text]
+    if {$solvers eq {}} {
+        error "$path names no linear solver"
+    }
+    foreach {line solver} $solvers {
+        if {$solver ne "SPARSE"} {
+            error "$path ran with the $solver solver"
+        }
+    }
+}
+
 # finite numbers only; tcl takes nan and inf as doubles
 proc noise::number {value} {
     return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]

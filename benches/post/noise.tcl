@@ -11,8 +11,9 @@ set step_level_dbm -54.0
 set segment_bits 40
 set confidence 0.999
 
-set figures [noise::read_figures [ook::run_file [lindex $argv 0]] \
-    {r_high_ohm r_generic_ohm vn_high vn_generic vn_rf vn_baseband step_54}]
+set log [ook::run_file [lindex $argv 0]]
+noise::check_solver $log
+set figures [noise::read_figures $log {r_high_ohm r_generic_ohm vn_high vn_generic vn_rf vn_baseband step_54}]
 if {![info exists env(SIGNOFF_TEMP)]} {
     error "SIGNOFF_TEMP is not set"
 }
