@@ -303,9 +303,13 @@ sigma between main and replica, of which the rectifier's output devices carry ab
 
 .. image:: offset_hist.png
 
-The histogram shows the offset figure of every sample that gave one, and counts on the plot the samples that gave
-none. Its title names the run and commit. It is written by ``tools/plot_offset.tcl`` from the sample folders of
-a run (``make datasheet-files``).
+The histogram is written by ``tools/plot_offset.tcl`` from the sample folders of a run (``make
+datasheet-files``), and its title names the run and commit. It bins the figure of every sample whose post script
+finished, and shows apart the figures of samples whose post script printed one and then stopped on a later
+error, which signoff does not count. The samples that printed no figure are counted in the title. The plot
+committed now is from ``signoff sim signoff/ook.toml offset --corner tt --samples 2`` on commit 83c8479,
+extracted core. Sample 1 stopped with mid not settled, and sample 2 printed 0.50 of its 17.8 mV step and then
+found no above trip on the ramp.
 
 Supply current
 --------------
@@ -329,6 +333,10 @@ The sensitivity row (sens_estimate) is an estimate from ``.noise`` at the operat
 not a count of errors, because ngspice simulates no noise in a transient. ``doc/design_notes.rst`` (Noise
 estimate) gives the method. On commit bcc31df it gave -52.6 dBm at tt on the extracted core, against the stretch
 goal of -54 dBm, while prbs54 decodes 40 of 40 bits at -54 dBm.
+
+The table committed now is from ``signoff sim signoff/ook.toml noise slicer startup ota_loop agc_loop
+rect_loop --samples 0`` on commit 1d3600b, which ran the block benches and the noise bench at their rows'
+corners and none of the chain benches. The chain rows of the CI run of 2255b65 are given in the sections above.
 
 .. include:: results_table.rst
 

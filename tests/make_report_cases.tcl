@@ -53,7 +53,7 @@ name = "offset"
 figure = "offset.offset_ratio"
 min = -0.1666
 max = 0.1666
-samples = 5
+samples = 6
 statistic = "3sigma"
 about = "Residual offset over the step"
 
@@ -85,7 +85,7 @@ set table_header "| Row | Limit | Worst | Unit | Where | Least | Greatest | Stat
 set table_rows {| Bits right of the segment | at least 40 | 39 |  | ff_hot | 39 | 40 | missed on the schematic |
 | Fall to 30 % of the step | at most 12.5 | 10.66 | ns | ss_cold | 6.97 | 10.66 | met on the schematic |
 | Bits right at two levels | at least 40 | 23 |  | ff_hot level_dbm=-8 | 23 | 40 | missed on the schematic |
-| Residual offset over the step | at least -0.1666, at most 0.1666 | 0.41 |  | tt, 3sigma of 5 samples | -0.35 | 0.41 | missed on the schematic |
+| Residual offset over the step | at least -0.1666, at most 0.1666 | 0.41 |  | tt, 3sigma of 6 samples | -0.35 | 0.41 | missed on the schematic |
 | Slicer delay | at most 3 | 2.66 | ns | ss_cold | 1.78 | 2.66 | met on the schematic |
 | Model against transistors | at most 1 |  |  |  |  |  | not measured |
 | Sensitivity estimated from .noise | at most -54 | -52.64 | dBm | tt | -52.64 | -52.64 | missed on the schematic (stretch) |
@@ -103,8 +103,8 @@ levels,ss_cold level_dbm=-48,40,,schematic
 levels,ss_cold level_dbm=-8,40,,schematic
 levels,ff_hot level_dbm=-48,40,,schematic
 levels,ff_hot level_dbm=-8,23,,schematic
-offset,"tt, 3sigma of 5 samples",-0.35,,schematic
-offset,"tt, 3sigma of 5 samples",0.41,,schematic
+offset,"tt, 3sigma of 6 samples",-0.35,,schematic
+offset,"tt, 3sigma of 6 samples",0.41,,schematic
 delay,tt,1.91,ns,schematic
 delay,ss_cold,2.66,ns,schematic
 delay,ff_hot,1.78,ns,schematic
@@ -115,29 +115,35 @@ estimate,tt,-52.64,dBm,schematic
 set run [file join $cases report_run]
 write_text [file join $run spec table.md] "$table_header$table_rows"
 write_text [file join $run spec values.csv] $values
-foreach bench {link offset noise} {
-    write_text [file join $run spec $bench tt cells.spice] \
-        "* The cells of bench $bench\n* ook_core, extracted by Magic\n.subckt ook_core vdd vss\n.ends\n"
+foreach folder {link/tt offset/tt_sample_1 noise/tt} {
+    write_text [file join $run spec $folder cells.spice] \
+        "* The cells of bench [file dirname $folder]\n* ook_core, extracted by Magic\n.subckt ook_core vdd vss\n.ends\n"
 }
 write_text [file join $run spec slicer tt cells.spice] \
     "* The cells of bench slicer\n* slicer\n.subckt slicer vdd vss\n.ends\n"
 
-# offset samples: three figures, one run whose post script stopped, one sample that printed nothing
-foreach {sample text} {
-    1 "offset_ratio = 0.10\n"
-    2 "offset_ratio = -0.02\n"
-    3 "mid_drift = 0.21\nerror: mid is not settled between 2.9e-06 and 3.05e-06 s\n"
-    4 ""
-    5 "offset_ratio = 0.04\nstep_mv = 39.2\n"
-} {
-    write_text [file join $run spec offset tt_sample_$sample run.log] "No. of Data Rows : 96027\n$text"
+# offset samples with the post script's output in post.log, as signoff leaves it: three settled figures, one
+# post script that stopped before the figure, one that stopped after it, one sample without a post log
+set trace "\n    while executing\n\"error \\\"signal never rises\\\"\"\n"
+foreach {sample text} [list \
+    1 "zero_drift = 0.00000\noffset_ratio = 0.10\n" \
+    2 "offset_ratio = -0.02\n" \
+    3 "mid_drift = 0.07334\nmid is not settled between 2.9e-06 and 3.2e-06 s$trace" \
+    4 {} \
+    5 "offset_ratio = 0.04\nstep_mv = 39.2\n" \
+    6 "offset_ratio = 0.50\nsignal never rises above 0.9 after 3.8e-6$trace"] {
+    set folder [file join $run spec offset tt_sample_$sample]
+    write_text [file join $folder run.log] "No. of Data Rows : 96027\n"
+    if {$text ne {}} {
+        write_text [file join $folder post.log] $text
+    }
 }
 
 # broken runs
 set garbled [file join $cases report_garbled]
 write_text [file join $garbled spec table.md] "$table_header$table_rows"
 write_text [file join $garbled spec values.csv] [string map {"fall,ss_cold,10.66" "fall,ss_cold,10.6x"} $values]
-write_text [file join $garbled spec offset tt_sample_1 run.log] "offset_ratio = 0.1.2\n"
+write_text [file join $garbled spec offset tt_sample_1 post.log] "offset_ratio = 0.1.2\n"
 
 set missing [file join $cases report_missing]
 write_text [file join $missing spec values.csv] $values

@@ -1,5 +1,5 @@
 # histogram of the offset row's per-sample figures in a sign-off run folder; samples without a figure are
-# counted on the plot
+# counted on the plot, and so is a run of fewer samples than the row has
 #
 # usage: tclsh tools/plot_offset.tcl RUN_DIR RUN_NAME COMMIT PNG [CONFIG]
 
@@ -23,29 +23,48 @@ proc offset_row {config} {
     fail "$config has no offset row"
 }
 
-# offset_ratio of one sample folder, or {} where the sample printed none
+# one sample as {kind figure}: kind is settled, voided (the post script printed the figure, then stopped on a
+# later error, so signoff takes no figure from the run) or none
 proc sample_figure {folder} {
+    set path [file join $folder post.log]
+    if {![file exists $path]} {
+        return {none {}}
+    }
+    set text [read_text $path]
     set figure {}
-    foreach name {run.log post.log} {
-        set path [file join $folder $name]
-        if {![file exists $path]} {
+    foreach line [split $text \n] {
+        if {![regexp {^offset_ratio\s*=\s*(.*)$} $line -> value]} {
             continue
         }
-        foreach line [split [read_text $path] \n] {
-            if {![regexp {^offset_ratio\s*=\s*(.*)$} $line -> value]} {
-                continue
-            }
-            set value [string trim $value]
-            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
-                fail "$path has an offset_ratio that is not a number: $value"
-            }
-            if {$figure ne {}} {
-                fail "$folder prints offset_ratio twice"
-            }
-            set figure $value
+        set value [string trim $value]
+        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+            fail "$path has an offset_ratio that is not a number: $value"
         }
+        if {$figure ne {}} {
+            fail "$path prints offset_ratio twice"
+        }
+        set figure $value
     }
-    return $figure
+    if {$figure eq {}} {
+        return {none {}}
+    }
+    if {[regexp {\n\s+while executing\n} $text]} {
+        return [list voided $figure]
+    }
+    return [list settled $figure]
+}
+
+proc write_bins {path figures} {
+    set bins [dict create]
+    foreach figure $figures {
+        dict incr bins [expr {int(floor($figure / $::bin_width))}]
+    }
+    set handle [open $path w]
+    foreach index [lsort -integer [dict keys $bins]] {
+        puts $handle "[expr {($index + 0.5) * $::bin_width}] [dict get $bins $index]"
+    }
+    close $handle
+    return $bins
 }
 
 lassign $argv run_dir run_name commit png config
@@ -57,11 +76,9 @@ if {$config eq {}} {
     set config signoff/ook.toml
 }
 set row [offset_row $config]
-set limit_low [dict get $row min]
-set limit_high [dict get $row max]
 set expected [dict get $row samples]
 
-# per-sample figures; a sample folder that is missing counts as one without a figure
+# per-sample figures
 set offset_dir [file join $run_dir spec offset]
 if {![file isdirectory $offset_dir]} {
     fail "no offset runs in $offset_dir"
@@ -70,62 +87,71 @@ set folders [lsort -dictionary [glob -nocomplain -type d [file join $offset_dir 
 if {$folders eq {}} {
     fail "no sample folders in $offset_dir"
 }
-set samples [expr {max($expected, [llength $folders])}]
-set figures {}
+set samples [llength $folders]
+set kinds [dict create settled {} voided {} none {}]
 foreach folder $folders {
-    set figure [sample_figure $folder]
-    if {$figure ne {}} {
-        lappend figures $figure
-    }
+    lassign [sample_figure $folder] kind figure
+    dict lappend kinds $kind $figure
 }
-set missing [expr {$samples - [llength $figures]}]
+set settled [dict get $kinds settled]
+set voided [dict get $kinds voided]
+set none [llength [dict get $kinds none]]
 
-# bins on a grid through zero
-set bins [dict create]
-foreach figure $figures {
-    set index [expr {int(floor($figure / $bin_width))}]
-    dict incr bins $index
-}
-set summary "$samples samples, [llength $figures] with a figure, $missing without"
-if {[llength $figures] > 0} {
-    set mean [expr {[tcl::mathop::+ {*}$figures] / double([llength $figures])}]
+puts "samples = $samples"
+puts "row_samples = $expected"
+puts "settled = [llength $settled]"
+puts "voided = [llength $voided]"
+puts "no_figure = $none"
+set summary [expr {$samples == $expected ? "$samples samples" : "$samples samples run (the row has $expected)"}]
+append summary ": [llength $settled] settled, [llength $voided] printed a figure and then failed, $none gave none"
+if {[llength $settled] > 0} {
+    set mean [expr {[tcl::mathop::+ {*}$settled] / double([llength $settled])}]
     set square 0.0
-    foreach figure $figures {
+    foreach figure $settled {
         set square [expr {$square + ($figure - $mean) ** 2}]
     }
-    set sigma [expr {[llength $figures] > 1 ? sqrt($square / ([llength $figures] - 1)) : 0.0}]
-    append summary [format ", mean %.4f, sigma %.4f" $mean $sigma]
+    set sigma [expr {[llength $settled] > 1 ? sqrt($square / ([llength $settled] - 1)) : 0.0}]
     puts [format "mean = %.5f" $mean]
     puts [format "sigma = %.5f" $sigma]
-}
-puts "samples = $samples"
-puts "figures = [llength $figures]"
-puts "no_figure = $missing"
-foreach index [lsort -integer [dict keys $bins]] {
-    puts [format "bin %.3f %d" [expr {$index * $bin_width}] [dict get $bins $index]]
+    append summary [format "\\nsettled samples: mean %.4f, sigma %.4f" $mean $sigma]
 }
 
+# bins on a grid through zero, one data file for each kind
 file mkdir [file dirname $png]
-set data [file rootname $png].dat
-set handle [open $data w]
-foreach index [lsort -integer [dict keys $bins]] {
-    puts $handle "[expr {($index + 0.5) * $bin_width}] [dict get $bins $index]"
+set base [file rootname $png]
+set settled_bins [write_bins $base.settled.dat $settled]
+set voided_bins [write_bins $base.voided.dat $voided]
+foreach index [lsort -integer [dict keys $settled_bins]] {
+    puts [format "bin %.3f %d" [expr {$index * $bin_width}] [dict get $settled_bins $index]]
 }
-close $handle
+foreach index [lsort -integer [dict keys $voided_bins]] {
+    puts [format "voided_bin %.3f %d" [expr {$index * $bin_width}] [dict get $voided_bins $index]]
+}
+
+set limit_low [dict get $row min]
+set limit_high [dict get $row max]
 set span [expr {max(abs($limit_low), abs($limit_high)) * 1.5}]
-foreach figure $figures {
-    set span [expr {max($span, abs($figure) + $bin_width)}]
-}
 set tallest 1
-foreach count [dict values $bins] {
+foreach figure [concat $settled $voided] {
+    set span [expr {max($span, abs($figure) + 2 * $bin_width)}]
+}
+foreach count [concat [dict values $settled_bins] [dict values $voided_bins]] {
     set tallest [expr {max($tallest, $count)}]
 }
-set plot [expr {[dict size $bins] > 0 ? "\"$data\" using 1:2 with boxes notitle" : "1/0 notitle"}]
+set plots {}
+if {[llength $settled] > 0} {
+    lappend plots "\"$base.settled.dat\" using 1:2 with boxes fill solid 0.5 lc rgb \"#3060b0\" title \"settled\""
+}
+if {[llength $voided] > 0} {
+    lappend plots "\"$base.voided.dat\" using 1:2 with boxes fill pattern 4 lc rgb \"#b03030\" title \"printed, then failed\""
+}
+if {$plots eq {}} {
+    lappend plots "1/0 title \"no sample printed a figure\""
+}
 exec gnuplot << "set terminal pngcairo size 640,420 font \"sans,10\"
 set output \"$png\"
 set grid
-set key off
-set style fill solid 0.5
+set key left top
 set boxwidth $bin_width
 set xrange \[[expr {-$span}]:$span\]
 set yrange \[0:[expr {$tallest + 1}]\]
@@ -135,8 +161,8 @@ set ylabel \"samples per bin of $bin_width\"
 set title \"$run_name, commit $commit\\n$summary\" noenhanced
 set arrow from $limit_low, graph 0 to $limit_low, graph 1 nohead dashtype 2
 set arrow from $limit_high, graph 0 to $limit_high, graph 1 nohead dashtype 2
-set label \"limit\" at $limit_high, graph 0.95 offset 0.5, 0
-plot $plot
+set label \"limit\" at $limit_high, graph 0.9 offset 0.5, 0
+plot [join $plots {, }]
 "
-file delete $data
+file delete $base.settled.dat $base.voided.dat
 puts "wrote $png"

@@ -38,7 +38,7 @@ name = "offset"
 figure = "offset.offset_ratio"
 min = -0.1666
 max = 0.1666
-samples = 5
+samples = 6
 statistic = "3sigma"
 about = "Residual offset over the step"
 
