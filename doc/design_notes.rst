@@ -619,17 +619,14 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
 estimate from ``.noise`` at the operating point, not a count of errors. The noise bench (``benches/noise.sp``)
 holds ook_afe at the 40 dB setting in slow mode (lo1, lo2, clr and fast low through kit buffers), with the
 extracted core, the 50 ohm source and the coupling capacitor of the chain benches, and the default solver. It
-makes three ``.noise`` runs and one short transient:
+makes four ``.noise`` runs and one short transient:
 
 - one res_high_po (10.9 kohm) and one res_generic_po like the termination (50.1 ohm), each against 4kTR at 1 MHz.
   Both gave a ratio of 1.000, and the post script fails the run outside 0.95 to 1.05.
 - the carrier band, 460 to 500 MHz, at the rectifier pins (o2p against o2n) referred to the source voltage. This
   is -80.4 dBm of available noise, a noise figure of 17.4 dB at 27 C.
-- the data band, 0.1 to 20 MHz, at the data slicer's inputs (det against mid). This is 1.83 mV rms. mid alone
-  carries 0.08 mV, so almost all of it is on det. The largest shares come from the bias core's diode transistor
-  (XM1), the rectifier bias mirror's input device inside ook_core and its output device in the bias cell
-  (XMo_rect), flicker and thermal alike, because the rectifier's idle current reaches det with no filter. The
-  lower edge of 0.1 MHz is where the mid divider starts to follow. The data slicer's own noise is not included.
+- the data band, 0.1 to 20 MHz, at the data slicer's inputs (det against mid). This is 1.83 mV rms. The lower
+  edge of 0.1 MHz is where the mid divider starts to follow, and the data slicer's own noise is not included.
 - a -54 dBm carrier for 140 ns from the operating point, whose det step over zb is 11.1 mV.
 
 ``benches/post/noise.tcl`` turns these into a level. A 40-bit segment is free of errors with a probability of
@@ -641,8 +638,12 @@ detector's square law does. With both noises added at the decision, the estimate
 stretch row's -54 dBm, so ``sens_estimate`` is missed and stays in ``signoff/pending``. These figures are from
 ``signoff sim signoff/ook.toml noise --corner tt`` on commit bcc31df (extracted core, about 70 s of one core).
 
-The noise on det is a design finding more than a limit of the method. An RC filter on the rectifier's bias
-(res_high_po and a MIM capacitor on the mirror gate) would take most of it away. This is not yet changed, and
+Two more ``.noise`` runs were made by hand on the bench's run deck at tt and are not part of the bench. With mid
+alone as the output the data band carries 0.08 mV, so almost all of the 1.83 mV is on det. The per-device
+summary of the det against mid run puts the largest shares on the bias core's diode transistor (XM1), the input
+device of the rectifier's bias mirror inside ook_core and the mirror's output device in the bias cell (XMo_rect),
+with flicker and channel noise both, because the rectifier's idle current reaches det with no filter. A filter on
+that bias line (res_high_po and a MIM capacitor at the mirror gate) is the likely fix and has not been tried.
 prbs54, whose devices make no noise, still decodes 40 of 40 bits at -54 dBm.
 
 Open failures
