@@ -112,6 +112,41 @@ between the split tails of each stage gives its 20 dB step. The inputs are AC-co
 loop returns its own output to its own gate bias, so the correction is input-referred and holds across a gain
 switch. Stage 1 steps down first and stage 2 steps up first.
 
+.. list-table:: AGC gain at 480 MHz in dB from the terminated pin, stage 2 loaded by the rectifier (``signoff sim signoff/ook.toml agc_ac --corner tt,ss_cold,ff_hot`` on commit 013dc27, schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - stage 1, high gain
+     - 17.50
+     - 16.50
+     - 17.17
+   * - stage 1, step
+     - 20.37
+     - 19.13
+     - 19.87
+   * - stage 2, high gain
+     - 17.76
+     - 17.15
+     - 17.74
+   * - stage 2, step
+     - 20.38
+     - 18.94
+     - 20.74
+   * - 40 dB setting
+     - 35.26
+     - 33.65
+     - 34.90
+   * - 0 dB setting
+     - -5.49
+     - -4.41
+     - -5.70
+
+The settings keep their nominal names. Each stage gives 16.5 to 17.8 dB at 480 MHz into its real load rather than
+the planned 18 dB, and the rectifier's conversion gain makes up the level.
+
 .. list-table:: Gain settings
    :header-rows: 1
 
@@ -199,7 +234,7 @@ Window per corner
 The window slicers compare held with two taps of a ladder above zb, which carries a copy of iref through
 res_high_po. above is asserted when held exceeds tap_hi, and below while held lies under tap_lo.
 
-.. list-table:: Window taps above zb
+.. list-table:: Window taps above zb, as designed (``doc/design_notes.rst``, Upper tap near the flat top at ss_cold and Lower tap below six sigma)
    :header-rows: 1
 
    * - Tap
