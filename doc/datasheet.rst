@@ -214,19 +214,19 @@ nfet_03v3_nvt at L = 0.9 um. The native device stays in subthreshold near 0 V of
 series, which raises the ideality factor at little cost in headroom. The storage node is a cap_mim_m3_1 capacitor
 discharged through res_high_po into vss, so the fall is exponential at any amplitude, and two more RC sections
 before det cut the carrier ripple. Both detectors' resistors return to vss, so zb moves with the follower's
-current and sits near 60 mV at tt.
+current and sits near 60 mV at tt (rect_loop bench on commit 1d3600b, schematic).
 
 .. image:: det_law.png
 
-The plot shows the det step (det less zb) against the differential peak at the rect pins at tt, ss_cold and
-ff_hot. It is ``make plots`` output of the det_law bench on commit d4ca701 (the design of 2255b65), on the schematics
-of rect, pkdet and ota_buf, with the rect pins driven through 400 ohm a side. The law is nearly square at small inputs and
-compresses near the top, where the diode load on the rectifier output limits rect. Its local slope at the lower
+The plot shows the det step (det less zb) against the differential peak at the rect pins at tt, ss_cold and ff_hot.
+It is ``make plots`` output of the det_law bench on commit d4ca701 (the design of 2255b65), on the schematics of
+rect, pkdet and ota_buf, with the rect pins driven through 400 ohm a side. The law is nearly square at small inputs
+and compresses near the top, where the diode load on the rectifier output limits rect. Its local slope at the lower
 tap is 1.69, 1.40 and 1.87 at tt, ss_cold and ff_hot (``doc/design_notes.rst``, Window closure).
 
 On the extracted core the -48 dBm step is 39.2, 29.3 and 23.9 mV at tt, ss_cold and ff_hot (prbs48, CI of
-2255b65), against 79.2, 61.8 and 52.6 mV on the schematic (prbs48 on commit 4de53de). The wiring of the
-rectifier's signal nets takes the difference.
+2255b65), against 79.2, 61.8 and 52.6 mV on the schematic (prbs48 on commit 4de53de). The wiring capacitance
+of the rectifier's signal nets is the main cause (``doc/design_notes.rst``, Rectifier gain lost on the spine).
 
 Window per corner
 -----------------
@@ -318,11 +318,11 @@ Acquisition after a step
      - 80
      - 80
 
-A step down settles within the limit at every corner. From reset at ff_hot, -14.2 dBm gives 23 bits, -28.5 dBm
-hunts through the 40, 20 and 40 dB settings, and -9 and -8 dBm move the code inside the segment (per-level
-figures from ``signoff sim`` of every bench on commit f5009a4, extracted core). Both drops within
-a setting end under its lower release, so below persists and no 40-bit run decodes within the 80 bits simulated
-(80 is the run's length). These misses come from the window gap above and stand in ``signoff/pending``.
+A step down settles within the limit at every corner. From reset at ff_hot, -14.2 dBm gives 23 bits, -28.5 dBm hunts
+through the 40, 20 and 40 dB settings, and -9 and -8 dBm move the code inside the segment (per-level figures from
+``signoff sim`` of every bench on commit f5009a4, extracted core). Both drops within a setting end under its lower
+release, so below persists and no 40-bit run decodes within the 80 bits simulated (80 is the run's length). These
+misses come from the window gap above and stand in ``signoff/pending``.
 
 Offset
 ------
@@ -331,20 +331,19 @@ The residual offset is the error of mid against the midpoint of the one and zero
 own offset, referred to det and taken over the -48 dBm step. The offset bench draws 30 mismatch samples at tt, and
 the limit is a sixth of the step for mean and 3 sigma.
 
-In the CI run of 2255b65, on the extracted core, 3 of the 30 samples gave a settled figure, from -0.41 to 0.50 of
-the 39 mV step. In the other 27, held was still rising in the burst and mid had not settled, so the bench printed
-no figure (``doc/design_notes.rst``, held still rising in the offset bench). The detector's own budget is 5.9 mV
+In the CI run of 2255b65, on the extracted core, 3 of the 30 samples gave a settled figure and 27 stopped with mid
+not settled, because held was still rising in the burst (``doc/design_notes.rst``, held still rising in the
+offset bench). The figures printed lie from -0.41 to 0.50 of the 39 mV step. The detector's own budget is 5.9 mV
 sigma between main and replica, of which the rectifier's output devices carry about 94 %.
 
 .. image:: offset_hist.png
 
-The histogram is written by ``tools/plot_offset.tcl`` from the sample folders of a run (``make
-datasheet-files``), and its title names the run and commit. It bins the figure of every sample whose post script
-finished, and shows apart the figures of samples whose post script printed one and then stopped on a later
-error, which signoff does not count. The samples that printed no figure are counted in the title. The plot
-committed now is from ``signoff sim signoff/ook.toml offset --corner tt --samples 2`` on commit 83c8479,
-extracted core. Sample 1 stopped with mid not settled, and sample 2 printed 0.50 of its 17.8 mV step and then
-found no above trip on the ramp.
+The histogram is written by ``tools/plot_offset.tcl`` from the sample folders of a run (``make datasheet-files``),
+and its title names the run and commit. It bins the figure of every sample whose post script finished, and shows
+apart the figures of samples whose post script printed one and then stopped on a later error, which signoff does not
+count. The samples that printed no figure are counted in the title. The plot committed now is from ``signoff sim
+signoff/ook.toml offset --corner tt --samples 2`` on commit 83c8479, extracted core. Sample 1 stopped with mid not
+settled, and sample 2 printed 0.50 of its 17.8 mV step and then found no above trip on the ramp.
 
 Supply current
 --------------
@@ -382,12 +381,12 @@ Layout
 
 .. image:: ook_core.png
 
-ook_core is drawn by ``layout/ook_core.tcl`` from the PDK's Magic device generators as four blocks placed in a
-row and joined on channel tracks above them: the detector block (rect and both detectors), ota_buf, ota_hold, and
-the core's capacitors, resistors and switches. It measured 1.1829e+05 um2 on commit 5c67a00 (``doc/records.rst``,
-Layout checks). In the CI run of 2255b65,
-``signoff/ook_core.toml`` passed DRC in Magic and KLayout, LVS against ``build/lvs/ook_core.spice``, the
-extraction and its core bench. The plot is ``make layout-plot`` output on commit 0c8b76b.
+ook_core is drawn by ``layout/ook_core.tcl`` from the PDK's Magic device generators as four blocks placed in a row
+and joined on channel tracks above them: the detector block (rect and both detectors), ota_buf, ota_hold, and the
+core's capacitors, resistors and switches. It measured 1.1829e+05 um2 on commit 5c67a00 (``doc/records.rst``, Layout
+checks). In the CI run of 2255b65, ``signoff/ook_core.toml`` passed DRC in Magic and KLayout, LVS against
+``build/lvs/ook_core.spice``, the extraction and its core bench. The plot is ``make layout-plot`` output on commit
+0c8b76b.
 
 Storage capacitor
 -----------------
