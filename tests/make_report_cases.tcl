@@ -145,5 +145,9 @@ write_text [file join $garbled spec table.md] "$table_header$table_rows"
 write_text [file join $garbled spec values.csv] [string map {"fall,ss_cold,10.66" "fall,ss_cold,10.6x"} $values]
 write_text [file join $garbled spec offset tt_sample_1 post.log] "offset_ratio = 0.1.2\n"
 
+set cut [file join $cases report_cut_table]
+write_text [file join $cut spec table.md] "$table_header| Bits right of the segment | at least 40 | 39 |\n"
+write_text [file join $cut spec values.csv] $values
+
 set missing [file join $cases report_missing]
 write_text [file join $missing spec values.csv] $values

@@ -28,9 +28,8 @@ proc read_table {path} {
 proc csv_fields {line} {
     set fields {}
     while {1} {
-        if {[regexp {^"([^"]*)"(,|$)(.*)$} $line -> field comma rest]} {
-        } elseif {[regexp {^([^,"]*)(,|$)(.*)$} $line -> field comma rest]} {
-        } else {
+        if {![regexp {^"([^"]*)"(,|$)(.*)$} $line -> field comma rest]
+                && ![regexp {^([^,"]*)(,|$)(.*)$} $line -> field comma rest]} {
             fail "garbled csv line: $line"
         }
         lappend fields $field
