@@ -2,7 +2,6 @@
 #
 # usage: tclsh tests/make_report_cases.tcl
 
-source [file join [file dirname [info script]] case_writer.tcl]
 set cases [file join [file dirname [info script]] cases]
 
 proc write_text {path text} {
