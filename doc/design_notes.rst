@@ -635,7 +635,8 @@ makes four ``.noise`` runs and one short transient:
 to 4.06 between the two rates, so the required SNR is 14.4 dB. The carrier band alone then gives -66.1 dBm. The
 data band gives a margin of 3.04 at -54 dBm, and the step is taken to fall with input power below it, as the
 detector's square law does. With both noises added at the decision, the estimate is -52.6 dBm against the
-stretch row's -54 dBm, so ``sens_estimate`` is missed and stays in ``signoff/pending``. These figures are from
+stretch row's -54 dBm. The stretch row gates nothing, so the miss stands in ``signoff/pending`` as
+det_noise_sensitivity and not under the row's own key. These figures are from
 ``signoff sim signoff/ook.toml noise --corner tt`` on commit bcc31df (extracted core, about 70 s of one core).
 
 Two more ``.noise`` runs were made by hand on the bench's run deck at tt and are not part of the bench. With mid
