@@ -19,6 +19,9 @@ proc read_table {path} {
             fail "$path has a row of [llength $cells] cells: $line"
         }
         set cells [lmap cell $cells {string trim $cell}]
+        if {[dict exists $table [lindex $cells 0]]} {
+            fail "$path has two rows '[lindex $cells 0]'"
+        }
         dict set table [lindex $cells 0] [list [lindex $cells 1] [lindex $cells 7]]
     }
     return $table
@@ -138,6 +141,9 @@ foreach name [dict keys $values] {
     }
 }
 set abouts [lmap row $rows {dict get $row about}]
+if {[llength [lsort -unique $abouts]] != [llength $abouts]} {
+    fail "$config has two rows with the same about, which table.md cannot tell apart"
+}
 foreach about [dict keys $table] {
     if {$about ni $abouts} {
         fail "table.md has a row '$about' that $config does not hold"
