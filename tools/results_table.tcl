@@ -171,7 +171,7 @@ foreach row $rows {
     }
     set pairs [expr {[dict exists $values [dict get $row name]] ? [dict get $values [dict get $row name]] : {}}]
     set bench [lindex [split [dict get $row figure] .] 0]
-    set cells [list [dict get $row name] $limit]
+    set cells [list "[dict get $row name]: $about" $limit]
     foreach corner $corners {
         lappend cells [corner_figure $pairs $corner]
     }
