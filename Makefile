@@ -7,7 +7,7 @@ STIMULI := $(addprefix build/stim/,prbs48.spice prbs54.spice agcstep.spice unit_
 DEMO := build/signoff/ook.sim.prbs48/spec/prbs48/tt
 
 .PHONY: all netlists lvs rtl stimuli demo plots test test-measure signoff clean records record-long-prbs record-hunting \
-	record-tlo record-one-step record-hunt-mc record-model crossings layout layout-plot model window logic flow
+	record-tlo record-one-step record-hunt-mc record-model crossings layout layout-plot model window logic flow datasheet-files
 .DELETE_ON_ERROR:
 
 all: netlists rtl stimuli lvs layout model
@@ -123,6 +123,17 @@ doc/rc_window.png: model/pkdet.va benches/model.tcl benches/lib/model.tcl $(wild
 		cp build/window/$$corner/spec/model/$$corner/command.log build/window/model_$$corner.log || exit 1; \
 	done
 	tclsh tools/plot_window.tcl $@ ss_cold=build/window/model_ss_cold.log ff_hot=build/window/model_ff_hot.log
+
+# datasheet table and offset histogram from a sign-off run folder, for example
+# make datasheet-files RUN=build/signoff/ook RUN_NAME="signoff run signoff/ook.toml" COMMIT=2255b65
+RUN ?= build/signoff/ook
+datasheet-files:
+	@test -n "$(RUN_NAME)" -a -n "$(COMMIT)" || (echo "set RUN_NAME and COMMIT"; exit 2)
+	@mkdir -p build/datasheet
+	tclsh tools/results_table.tcl $(RUN) "$(RUN_NAME)" $(COMMIT) > build/datasheet/results_table.rst
+	tclsh tools/plot_offset.tcl $(RUN) "$(RUN_NAME)" $(COMMIT) build/datasheet/offset_hist.png
+	cp build/datasheet/results_table.rst doc/results_table.rst
+	cp build/datasheet/offset_hist.png doc/offset_hist.png
 
 test-measure:
 	tclsh tests/run.tcl

@@ -30,7 +30,7 @@ foreach corner $corners {
     set bench [file join $out model_$corner]
     exec signoff sim signoff/ook.toml model --corner $corner --out $bench >@ stdout 2>@ stderr
     set folder [file join $bench spec model $corner]
-    set log [read_file [file join $folder run.log]]
+    set log [read_file [file join $folder command.log]]
     set gains {}
     foreach setting {40 20 0} {
         if {![regexp "gain_${setting}_db = (-?\[0-9.\]+)" $log -> value]} {
