@@ -18,7 +18,8 @@ ngspice through d_cosim and Icarus.
 
 Every figure below names the run that made it and the netlist it came from. The chain benches simulate ook_core
 extracted from its layout with the schematics of the cells around it, the block benches simulate the leaf
-schematics, and no figure here comes from the detector model, which is not built yet. Unless a section says
+schematics, and the model bench simulates the detector's Verilog-A model against block runs of the leaf
+schematics. Unless a section says
 otherwise, the figures are those of the README's table, from the clean-clone CI run of commit 2255b65
 (``signoff run signoff/ook.toml`` and ``signoff run signoff/ook_core.toml``), or from ``doc/records.rst``, which
 names its runs.
@@ -196,10 +197,43 @@ and the release of reset run the same hold sequence.
      - the hold integrates while data is one, and a fast-attack path still charges held when det exceeds it by a
        margin
 
-The below timer restarts after every gain change. When data stays low for 9 clocks of tracking (225 ns, longer
+The below timer restarts after every gain change. When data stays low for 10 clocks of tracking (250 ns, longer
 than the longest run of six zeros in the code), held must lie above the one level, so the controller reruns clear
 and acquire at the same gain. This release is armed again only after data has been high, and it is kept off while
 below is asserted, so silence cannot restart the sequence and below can still persist.
+
+Controller checks
+-----------------
+
+agc_ctrl is checked in Icarus against a behavioural model of the chain whose window is wider than the gain step by
+2 to 8 dB, over nine model chains with upper trips of -40 to -29 dBm at the 40 dB setting, gain steps of 16.5 to
+21.5 dB, fast-mode time constants of 5 to 40 ns, fast-mode landings within 4 % of the one level and slow-mode time
+constants of 0.5 to 5 us. Every clock's outputs are compared with the rules above, from reset at every 0.5 dB from
+-50 to -6 dBm, through steps between the settings, drops within a setting, 10 us at each window edge and silence.
+Windows narrower than the gain step, like the present chain's, are not covered, because a level in the gap hunts
+whatever the controller does. A reset test reads every output for x or z from reset onwards.
+
+.. list-table:: Controller figures (``signoff sim signoff/ook.toml logic`` and ``flow``, commit 28ae952)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - failed cases of the testbench
+     - 0
+   * - unknown outputs after reset
+     - 0
+   * - -48 to -8 dBm step, code final after (model chains)
+     - 14.1 to 15.9 bits
+   * - cells after synthesis (sky130hd)
+     - 131
+   * - routing violations after the stock OpenROAD flow
+     - 0
+   * - derate, early and late
+     - 5 %
+   * - worst slack at the slow corner (ss, 100 C, 1.60 V)
+     - 0.363 ns
+   * - worst slack at the fast corner (ff, -40 C, 1.95 V)
+     - 0.151 ns
 
 Detector
 --------
@@ -227,6 +261,40 @@ tap is 1.69, 1.40 and 1.87 at tt, ss_cold and ff_hot (``doc/design_notes.rst``, 
 On the extracted core the -48 dBm step is 39.2, 29.3 and 23.9 mV at tt, ss_cold and ff_hot (prbs48, CI of
 2255b65), against 79.2, 61.8 and 52.6 mV on the schematic (prbs48 on commit 4de53de). The wiring capacitance
 of the rectifier's signal nets is the main cause (``doc/design_notes.rst``, Rectifier gain lost on the spine).
+
+Detector model
+~~~~~~~~~~~~~~
+
+``model/pkdet.va`` (OpenVAF) models the rectifier, the main detector and the replica as one block. The rectifier
+is a half-wave transconductance with a soft turn-on into a load that turns square-law at large swings. The
+follower stack charges the storage capacitance with an exponential current of slope M UT against the discharge
+resistor and the idle sink, and the replica follows the same equation at the rectifier's idle level. The model
+bench extracts the parameters at each corner from block runs of the schematics (``doc/design_notes.rst``,
+Detector model).
+
+.. list-table:: Model against transistors (``signoff sim signoff/ook.toml model``, commit 6784fa2, block runs of the schematics)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - largest step difference from -48 to -8 dBm, dB (model_step, at most 1)
+     - 0.214
+     - 0.501
+     - 0.700
+   * - M of the follower alone, 3 to 30 uA
+     - 2.91
+     - 3.10
+     - 2.79
+   * - M with the stacked diode
+     - 4.61
+     - 5.61
+     - 3.55
+   * - RC of the fall, ns
+     - 8.73
+     - 10.25
+     - 7.36
 
 Window per corner
 -----------------
@@ -393,5 +461,17 @@ Storage capacitor
 
 .. image:: rc_window.png
 
-The plot shows the window of the storage capacitor's RC between the ripple and fall bounds at ss_cold and
-ff_hot, with and without the stacked diode.
+The plot shows the window of the storage capacitor's RC between the ripple and fall bounds against the ideality
+factor at ss_cold and ff_hot, with the extracted RC marked at the M of the follower alone and of the stack with its
+diode. It is ``make window`` output (``tools/plot_window.tcl`` from the model bench at ss_cold and ff_hot, commit
+6784fa2, block runs of the schematics).
+
+The ripple bound follows equations (3) to (5) of "A Wideband OOK Receiver for Wireless Capsule Endoscope"
+(Section III.B), with the constant discharge current replaced by res_high_po. A droop of a quarter of the step
+needs RC of at least t_off/ln(4/3), where t_off = Tc (1 - acos(1 - M UT/V_c)/pi) is the follower's off-time in a
+carrier period Tc and V_c is the rect crest at the weakest level. The fall to 30 % of the step in 12.5 ns needs RC
+of at most 10.38 ns. The extracted RC is 10.25 ns at ss_cold and 7.36 ns at ff_hot. With the stacked diode the
+ripple bound is 3.79 ns at ss_cold and zero at ff_hot, where the follower conducts over the whole period. Without
+the diode it would be 4.79 and 1.78 ns, so the diode widens the window by 1.0 ns at ss_cold and 1.8 ns at ff_hot.
+The bound counts the droop on the step alone, as for a resistor returned to zb. In ook_core the resistor returns
+to vss, and the filter sections after the storage node, which cut the ripple at det, are not counted.
