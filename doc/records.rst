@@ -43,6 +43,54 @@ change. The -8 to
        samples), 20/0 dB margins -6.18 to -7.87 dB (8 samples), all below the 0 dB that the rows ask of the
        mean less 3 sigma
 
+Records on the model
+--------------------
+
+``make record-model`` runs ``tools/model_records.tcl``, which takes each corner in turn. The model bench
+(``signoff sim signoff/ook.toml model``) gives the detector's fitted card and the gain of the AGC stages at the
+three settings from block runs of the schematics at that corner, and the script writes them to
+``build/records/model_params.spice``. ``records/records.toml`` then runs two decks on the model chain: ook_rx with
+its controller running as RTL around ``model/ook_afe_model.spice``, in which the detector's Verilog-A model sits
+between behavioural AGC stages, hold, zero-level buffer and slicers, with the core's own kit passives (hold
+capacitor, divider, ladder, zb decoupling). The stages share the 40 dB setting's gain equally and limit at
+0.72 V, and the hold is a proportional and integral charger gated by data, scaled by 255 in fast mode with a bleed
+of the same ratio. Those values are the plan's and the hold's design targets, not extracted, so the records show
+how the controller and the window behave on the detector's law, not the transistor hold's faults.
+
+model_acquire runs from reset at every 0.5 dB from -50 to -6 dBm (the acquire stimulus, 2.86 us), and
+model_levels runs 100 us of prbs7 from reset through ten pieces of 400 bits at -48, -38, -28, -18, -8, -13, -23,
+-33, -43 and -48 dBm, checking the last 200 bits of each piece (``benches/post/levels.tcl``). They ran on commit
+da2b06d (tt on dd2a69d, whose design files are the same), with ``-j 5`` at tt and ``-j 2`` at the other corners,
+beside a clean-clone CI run.
+
+.. list-table:: make record-model
+   :header-rows: 1
+
+   * - Corner
+     - model_acquire, every 0.5 dB from reset
+     - model_levels, 100 us through ten levels
+   * - tt
+     - failed: 40 of 40 bits with the code held at every level outside two bands; from -38 to -32.5 dBm and from
+       -19.5 to -13 dBm the gain changes twice more than the level needs (down and back up, or up and back down)
+       and the code moves inside the segment, with 39 of 40 bits in the lower band; -39.5 dBm gives 39 bits
+     - failed: worst piece 3 errors in 200 bits (-38 dBm, 7 gain changes); -18 dBm 1 error and 8 changes,
+       -13 dBm 6 changes; every other piece decodes all 200 bits with only its own move
+   * - ss_cold
+     - failed: the same two bands at -35.5 to -31.5 dBm (38 or 39 bits) and -18 to -13 dBm (40 bits, code
+       moving), 2 extra changes each; 40 of 40 with the code held elsewhere
+     - failed: worst piece 2 errors (-18 dBm, 7 gain changes); -13 dBm 2 changes; every other piece clean
+   * - ff_hot
+     - failed: bands at -37 to -30 dBm (39 or 40 bits) and -18 to -9.5 dBm (40 bits, code moving), 2 extra
+       changes each; 40 of 40 with the code held elsewhere
+     - failed: worst piece 2 errors (-18 dBm, 7 gain changes); -13 dBm 6 changes, -33 dBm 1 error and 6
+       changes, -8 dBm 2 changes; every other piece clean
+
+Both bands are the window gap that ``signoff/pending`` lists as agc_window: the level steps the gain one way, the
+next setting's window does not hold it, and the controller steps back after below has persisted. The bands lie
+where the plan's settings overlap and are 4 to 9 dB wide, so the model's window falls 4 to 9 dB short of the 20 dB
+gain step at each pair, against the -2.2 to -7.1 dB hunt margins that the hunt bench found on the schematic.
+The controller itself does what its rules say in every run.
+
 Crossings
 ---------
 
