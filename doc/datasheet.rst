@@ -19,10 +19,9 @@ ngspice through d_cosim and Icarus.
 Every figure below names the run that made it and the netlist it came from. The chain benches simulate ook_core
 extracted from its layout with the schematics of the cells around it, the block benches simulate the leaf
 schematics, and the model bench simulates the detector's Verilog-A model against block runs of the leaf
-schematics. Unless a section says
-otherwise, the figures are those of the README's table, from the clean-clone CI run of commit 2255b65
-(``signoff run signoff/ook.toml`` and ``signoff run signoff/ook_core.toml``), or from ``doc/records.rst``, which
-names its runs.
+schematics. Each section names the run of its figures: the clean-clone CI run of commit da2b06d (``signoff run
+signoff/ook.toml`` and ``signoff run signoff/ook_core.toml``, the README's table), the one of commit 2255b65 before
+it, whose analog design is the same, or a run that ``doc/records.rst`` names.
 
 Ports
 -----
@@ -259,7 +258,7 @@ and compresses near the top, where the diode load on the rectifier output limits
 tap is 1.69, 1.40 and 1.87 at tt, ss_cold and ff_hot (``doc/design_notes.rst``, Window closure).
 
 On the extracted core the -48 dBm step is 39.2, 29.3 and 23.9 mV at tt, ss_cold and ff_hot (prbs48, CI of
-2255b65), against 79.2, 61.8 and 52.6 mV on the schematic (prbs48 on commit 4de53de). The wiring capacitance
+da2b06d and of 2255b65 alike), against 79.2, 61.8 and 52.6 mV on the schematic (prbs48 on commit 4de53de). The wiring capacitance
 of the rectifier's signal nets is the main cause (``doc/design_notes.rst``, Rectifier gain lost on the spine).
 
 Detector model
@@ -342,7 +341,7 @@ measured there. The hi40 bench on the extracted core put the 40 dB setting's upp
 Acquisition after a step
 ------------------------
 
-.. list-table:: Acquisition on the extracted core (CI of 2255b65)
+.. list-table:: Acquisition on the extracted core (agc_settle, agc_after_step and acquire_bits from the clean-clone CI of da2b06d, the drop rows from the CI of 2255b65)
    :header-rows: 1
 
    * - Case
@@ -387,8 +386,8 @@ Acquisition after a step
      - 80
 
 A step down settles within the limit at every corner. From reset at ff_hot, -14.2 dBm gives 23 bits, -28.5 dBm hunts
-through the 40, 20 and 40 dB settings, and -9 and -8 dBm move the code inside the segment (per-level figures from
-``signoff sim`` of every bench on commit f5009a4, extracted core). Both drops within a setting end under its lower
+through the 40, 20 and 40 dB settings (38 bits), and -8 dBm moves the code inside the segment (39 bits, per-level
+figures of the clean-clone CI of da2b06d, extracted core). Both drops within a setting end under its lower
 release, so below persists and no 40-bit run decodes within the 80 bits simulated (80 is the run's length). These
 misses come from the window gap above and stand in ``signoff/pending``.
 
@@ -399,9 +398,11 @@ The residual offset is the error of mid against the midpoint of the one and zero
 own offset, referred to det and taken over the -48 dBm step. The offset bench draws 30 mismatch samples at tt, and
 the limit is a sixth of the step for mean and 3 sigma.
 
-In the CI run of 2255b65, on the extracted core, 3 of the 30 samples gave a settled figure and 27 stopped with mid
-not settled, because held was still rising in the burst (``doc/design_notes.rst``, held still rising in the
-offset bench). The figures printed lie from -0.41 to 0.50 of the 39 mV step. The detector's own budget is 5.9 mV
+In the clean-clone CI run of commit da2b06d, on the extracted core, 3 of the 30 samples gave a settled figure
+(-0.41, 0.24 and 0.27 of the 39 mV step), 2 printed a figure (0.50 and -0.32) and then stopped on a later check,
+so signoff took none from them, and 25 stopped with mid not settled, because held was still rising in the burst
+(``doc/design_notes.rst``, held still rising in the offset bench). The CI run of 2255b65 gave the same count of
+settled samples. The detector's own budget is 5.9 mV
 sigma between main and replica, of which the rectifier's output devices carry about 94 %.
 
 .. image:: offset_hist.png
@@ -409,14 +410,14 @@ sigma between main and replica, of which the rectifier's output devices carry ab
 The histogram is written by ``tools/plot_offset.tcl`` from the sample folders of a run (``make datasheet-files``),
 and its title names the run and commit. It bins the figure of every sample whose post script finished, and shows
 apart the figures of samples whose post script printed one and then stopped on a later error, which signoff does not
-count. The samples that printed no figure are counted in the title. The plot committed now is from ``signoff sim
-signoff/ook.toml offset --corner tt --samples 2`` on commit 83c8479, extracted core. Sample 1 stopped with mid not
-settled, and sample 2 printed 0.50 of its 17.8 mV step and then found no above trip on the ramp.
+count. The samples that printed no figure are counted in the title. The plot committed now is ``make
+datasheet-files`` output (``tools/plot_offset.tcl``) on the run folder of the clean-clone CI run of commit da2b06d,
+extracted core.
 
 Supply current
 --------------
 
-The mean supply current over the -48 dBm segment at tt is 3.67 mA on the extracted core (prbs48, CI of 2255b65),
+The mean supply current over the -48 dBm segment at tt is 3.67 mA on the extracted core (prbs48, CI of da2b06d),
 against the 8 mA limit. On the schematic it was 3.67, 2.89 and 4.88 mA at tt, ss_cold and ff_hot
 (``doc/records.rst``, Chain runs at the corners). One slicer with its bias draws 101, 76 and 140 uA at tt,
 ss_cold and ff_hot (slicer bench on the schematic, CI of 2255b65).

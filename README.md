@@ -16,20 +16,23 @@ rfin ──┬──[agc_stage1]──[agc_stage2]══[rect]══ rect ──
 
 The leaf cells are xschem schematics in `xschem/`. The levels above them are SPICE in `spice/` (`ook_core`,
 `ook_afe`, `ook_rx`). The controller is `rtl/agc_ctrl.sv`, which runs in ngspice through d_cosim and Icarus and
-drives the analog pins through kit buffer cells. The testbenches are plain ngspice decks in `benches/`, with their
+drives the analog pins through kit buffer cells. Its testbench and reset test are in `rtl/bench/`, and its
+OpenROAD flow in `flow/`. The detector's Verilog-A model for OpenVAF is `model/pkdet.va`.
+The testbenches are plain ngspice decks in `benches/`, with their
 measurements in Tcl under `benches/post/` and `benches/lib/`. The datasheet is `doc/datasheet.rst`. The design
 failures met so far and their fixes are in `doc/design_notes.rst`, the review findings in `doc/design_review.rst`,
 and the long records and crossing runs in `doc/records.rst`.
 
 ## Results
 
-The table comes from the clean-clone `.ci/run` of commit 2255b65 (`signoff run signoff/ook.toml` and
-`signoff/ook_core.toml`, 4217 s in all). The chain benches simulate ook_core as extracted from its layout
-(capacitance only) with the schematics of the AGC stages, the slicers and the bias cell, and the block benches
-simulate the leaf schematics (`doc/records.rst` lists the netlists of each bench). signoff words the status
-"met on the schematic" for the chain rows because only ook_core has a layout. Rows marked (own) are the
-project's, in `signoff/ook.toml` and `signoff/ook_core.toml`; the others are the specification's, in the locked
-limits files.
+The table comes from the clean-clone `.ci/run` of commit da2b06d (`signoff run signoff/ook.toml` and
+`signoff/ook_core.toml`). The chain benches simulate ook_core as extracted from its layout (capacitance only)
+with the schematics of the AGC stages, the slicers and the bias cell, the block benches simulate the leaf
+schematics (`doc/records.rst` lists the netlists of each bench), the model bench compares the detector's Verilog-A
+model with block runs of the rect and pkdet schematics, and the logic and flow benches run the controller's RTL
+and its stock flow. signoff words the status "met on the schematic" for every row of `signoff/ook.toml` because
+only ook_core has a layout. Rows marked (own) are the project's, in `signoff/ook.toml` and
+`signoff/ook_core.toml`; the others are the specification's, in the locked limits files.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -41,37 +44,50 @@ limits files.
 | ber_hi40: bits right at the 40 dB setting's strongest input | at least 40 | 40 | 40 | 40 | met |
 | fall_hi40: fall to 30 % of the step there (ns) | at most 12.5 | 8.47 | 10.66 | 6.97 | met |
 | ripple_lo: ripple over the step at the weakest input | at most 0.25 | 0.078 | 0.042 | 0.213 | met |
-| offset: residual offset over the -48 dBm step, 3 sigma of 30 samples | -0.1666 to 0.1666 | 3 of 30 samples settled | | | pending |
+| offset: residual offset over the -48 dBm step, 3 sigma of 30 samples | -0.1666 to 0.1666 | 5 of 30 samples gave a figure | | | pending |
 | supply: mean supply current (mA) | at most 8 | 3.67 | | | met |
-| model_step: model against transistors (dB) | at most 1 | | | | not built |
+| model_step: model against transistors, -48 to -8 dBm (dB) | at most 1 | 0.214 | 0.501 | 0.700 | met (model) |
 | ota_pm: each OTA in its own loop (deg) | at least 60 | 74.1 | 73.7 | 71.0 | met (schematic) |
 | agc_loop_pm: each AGC offset loop (deg) | at least 60 | 79.2 | 78.8 | 81.3 | met (schematic) |
 | startup: bias start-up after the supply ramp (us) | at most 2 | 0.57 | 0.60 | 0.56 | met (schematic) |
-| logic_bench, logic_reset, flow_route, flow_derate, slack_slow, slack_fast | at most 0, 0 and 0, at least 5 %, 0 ns and 0 ns | 0, 0, 0, 5 %, 0.363 ns, 0.151 ns | | | met in `signoff sim` of logic and flow on commit 28ae952, not part of the CI run above |
+| logic_bench: failures of the controller's bench | at most 0 | 0 | | | met (RTL) |
+| logic_reset: unknown outputs after reset | at most 0 | 0 | | | met (RTL) |
+| flow_route: routing violations after the stock flow | at most 0 | 0 | | | met |
+| flow_derate: derate in the flow's timing (%) | at least 5 | 5 | | | met |
+| slack_slow, slack_fast: worst slack at the slow and fast corners (ns) | at least 0 | 0.363, 0.151 | | | met |
 | sens_m54 (stretch): bits right at -54 dBm | at least 40 | 40 | | | met |
-| sens_estimate (stretch): sensitivity from .noise | at most -54 dBm | | | | not built |
-| core_fall (own, ook_core alone): fall at the core's own upper trip (ns) | at most 12.5 | 7.25 | 9.07 | 5.90 | met |
+| sens_estimate (stretch): sensitivity estimated from .noise (dBm) | at most -54 | -52.64 | | | missed (estimate, extracted core) |
+| model_m_diode (own): M of the stack over M of the follower alone | at least 1.1 | 1.58 | 1.81 | 1.27 | met (schematic) |
+| model_rc_fall (own): RC of the detector's fall (ns) | at most 10.38 | 8.73 | 10.25 | 7.36 | met (schematic) |
+| model_rc_ripple (own): RC less the ripple bound (ns) | at least 0 | 6.13 | 6.46 | 7.36 | met (schematic) |
 | acquire_bits (own): bits right 64 bits after reset, 11 levels | at least 40 | 40 | 40 | 23 to 40 | missed at 4 levels at ff_hot |
 | acquire_code_holds (own): code holds through that segment | 1 | 1 | 1 | 0 or 1 | missed at 3 levels at ff_hot |
 | acquire_extra_changes (own): gain changes less the final code | at most 0 | 0 | 0 | 0 to 2 | missed at 3 levels at ff_hot |
 | drop_0db (own): bits from a drop within the 0 dB setting to 40 right bits | at most 32 | 80 | 80 | 80 | missed |
 | drop_20db (own): the same for the drop from -17.4 to -39.5 dBm | at most 32 | 80 | 80 | 80 | missed |
+| zb_ripple (own): zb peak-to-peak over the -48 dBm step | at most 0.05 | 0.039 | 0.033 | 0.053 | missed at ff_hot |
+
+Every figure above is from the CI run of da2b06d. That run had not finished the rows below, the planted faults
+and `signoff/ook_core.toml` when this table was written, so they are given from the clean-clone CI run of
+commit 2255b65, whose analog design and chain figures are the same.
+
+| Row (CI of 2255b65) | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
 | drop_step_up (own): from a -8 to -30 dBm drop through one step up | at most 128 | 51 | 105 | 43 | met |
 | drop_step_down (own): from a -30 to -8 dBm rise through one step down | at most 32 | 0 | 5 | 0 | met |
-| zb_ripple (own): zb peak-to-peak over the -48 dBm step | at most 0.05 | 0.039 | 0.033 | 0.053 | missed at ff_hot |
 | hunt_margin (own): upper trip less the next setting's lower release (dB) | at least 2 | no release | no release | no release | not measured |
-| hunt_margin_mc_40, hunt_margin_mc_20 (records): 3 sigma over 30 samples (dB) | at least 0 | not run | | | `make record-hunt-mc`, outside CI |
 | slicer_delay_lo, slicer_delay_hi (own): at 0.1 and 0.65 V common mode (ns) | at most 3 | 1.91, 2.14 | 2.26, 2.66 | 2.36, 1.78 | met (schematic) |
 | slicer_supply (own): one slicer with its bias (uA) | at most 150 | 101 | 76 | 140 | met (schematic) |
 | rect_loop_pm (own): rectifier bias loop (deg) | at least 60 | 112.5 | 112.3 | 74.5 | met (schematic) |
+| core_fall (own, ook_core alone): fall at the core's own upper trip (ns) | at most 12.5 | 7.25 | 9.07 | 5.90 | met |
 
 The -48 dBm det step in the same run is 39.2, 29.3 and 23.9 mV on the extracted core, against 79.2, 61.8 and
 52.6 mV on the schematic (prbs48 on commit 4de53de).
 
 What is not met or not built stands in `signoff/pending`, which every run prints. The main gaps are an AGC window
 that is still narrower than the 20 dB gain step (so levels in the gap hunt, and a drop can land outside a
-setting), the offset over mismatch, the hold's settling after fast mode, the gain that the rectifier loses to its
-wiring, and the detector model.
+setting), the offset over mismatch, the hold's settling after fast mode, and the gain that the rectifier loses to
+its wiring. The records on the model chain show the same window gap at every corner (`doc/records.rst`).
 `doc/records.rst` holds the per-level figures, the long records, the crossings and the layout checks.
 
 The detector core is drawn by `layout/ook_core.tcl` from the PDK's Magic device generators, as four blocks (the
@@ -97,14 +113,17 @@ Two commands do all the set-up on a fresh machine with the EDA tools of this pro
     make demo    # the -48 dBm link at typical, plotted to build/demo/prbs48.png
     make test    # the measurement tests, then the sign-off of every configuration in signoff/
 
-A clean-clone `.ci/run` took 4217 s on this machine's 8 cores, of which the sign-off spec run took 3858 s with the
-offset row's 30 mismatch samples. `make records` and `make crossings` run the long records and the crossing corners outside CI.
-`make logic` runs the controller's self-checking bench and reset test in Icarus (about 17 s), and `make flow` takes
-agc_ctrl through the stock OpenROAD flow on sky130hd into `build/flow` (about 2.5 minutes on 2 cores). Both are
-also the command benches logic and flow of `signoff/ook.toml`, and `doc/design_notes.rst` (Controller verification)
-describes them.
+The clean-clone `.ci/run` of commit 2255b65 took 4217 s on this machine's 8 cores, of which the sign-off spec run
+took 3858 s with the offset row's 30 mismatch samples. The run of da2b06d shared the cores with the model records
+for its first two hours and took longer (`doc/records.rst`, CI on commit da2b06d). `make records` and `make crossings` run the long records and the crossing corners outside CI, and
+`make record-model` runs the model chain of the records (`doc/records.rst`, Records on the model). `make logic`
+runs the controller's self-checking bench and reset test in Icarus (about 17 s), `make flow` takes agc_ctrl through
+the stock OpenROAD flow on sky130hd into `build/flow` (about 2.5 minutes on 2 cores), and `make window` draws the
+storage-capacitor window from the model bench. `doc/design_notes.rst` describes the detector model, the
+controller's verification and the noise estimate.
 
 `make test` needs `signoff`, the sign-off command installed on the machine, besides ngspice 45, xschem, Magic,
-Icarus Verilog, tclsh and gnuplot (`.ci/run` installs gnuplot from Debian's packages). Only a last line of
+Icarus Verilog, OpenVAF, Yosys, OpenROAD with the flow scripts in `$FLOW_HOME`, tclsh and gnuplot
+(`.ci/run` installs gnuplot from Debian's packages). Only a last line of
 `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`, which the run prints, with its reason.
