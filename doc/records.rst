@@ -484,14 +484,15 @@ CI on commit da2b06d
 
 A clean-clone ``.ci/run`` with an empty HOME was started at 01:12 and ran beside ``make record-model``, which
 took two to five of the eight cores for its first two hours and slowed every bench (prbs48 at tt took 10 minutes
-against 5.3 alone). The measurement tests passed (216 of 216). When these records were written its sign-off of ``signoff/ook.toml`` had run every chain bench but hunt and the
-drop steps, and the model, logic, flow and noise benches. The hunt, slicer and remaining block benches, the
-planted faults and ``signoff/ook_core.toml`` had not finished, so this entry gives no verdict for the run. Figures from its run folder
+against 5.3 alone). The measurement tests passed (216 of 216). When these records were written its sign-off of ``signoff/ook.toml`` had run every bench but hunt, agc_ac and
+det_law. Those three, the planted faults and ``signoff/ook_core.toml`` had not finished, so this entry gives no
+verdict for the run. Figures from its run folder
 (extracted core in the chain benches): prbs48 40 of 40 bits at every corner with a -48 dBm step of 39.2, 29.3 and
 23.9 mV, idd 3.67 mA at tt and zb_pp_ratio 0.0389, 0.0332 and 0.0528; agcstep 12, 20 and 11 bits; hi40 40 bits,
 fall 8.47, 10.66 and 6.97 ns; ripple 0.078, 0.042 and 0.213; offset 3 settled samples of 30; acquire 40 of 40 at
 every level at tt and ss_cold, and at ff_hot 23 bits at -14.2 dBm, 38 at -28.5 dBm and 39 at -9 and -8 dBm with
-the code moving; drop_0db and drop_20db 80 bits at every corner; model_step 0.214, 0.501 and 0.700 dB; logic 0
+the code moving; drop_0db and drop_20db 80 bits at every corner, drop_step_up 51, 105 and 43 bits, drop_step_down 0, 5 and 0;
+slicer delays at most 2.66 ns and 140 uA; rect_loop 112.5, 112.3 and 74.5 deg; model_step 0.214, 0.501 and 0.700 dB; logic 0
 failures and 0 unknown outputs; flow 0 violations, 5 % derate, slack 0.363 and 0.151 ns; sens_est_dbm -52.64 (an
 estimate from .noise). The chain figures equal those of the CI run of 2255b65, although agc_ctrl's release now
 waits for its tenth low sample.

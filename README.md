@@ -66,19 +66,19 @@ only ook_core has a layout. Rows marked (own) are the project's, in `signoff/ook
 | drop_0db (own): bits from a drop within the 0 dB setting to 40 right bits | at most 32 | 80 | 80 | 80 | missed |
 | drop_20db (own): the same for the drop from -17.4 to -39.5 dBm | at most 32 | 80 | 80 | 80 | missed |
 | zb_ripple (own): zb peak-to-peak over the -48 dBm step | at most 0.05 | 0.039 | 0.033 | 0.053 | missed at ff_hot |
-
-Every figure above is from the CI run of da2b06d. That run had not finished the rows below, the planted faults
-and `signoff/ook_core.toml` when this table was written, so they are given from the clean-clone CI run of
-commit 2255b65, whose analog design and chain figures are the same.
-
-| Row (CI of 2255b65) | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
 | drop_step_up (own): from a -8 to -30 dBm drop through one step up | at most 128 | 51 | 105 | 43 | met |
 | drop_step_down (own): from a -30 to -8 dBm rise through one step down | at most 32 | 0 | 5 | 0 | met |
-| hunt_margin (own): upper trip less the next setting's lower release (dB) | at least 2 | no release | no release | no release | not measured |
 | slicer_delay_lo, slicer_delay_hi (own): at 0.1 and 0.65 V common mode (ns) | at most 3 | 1.91, 2.14 | 2.26, 2.66 | 2.36, 1.78 | met (schematic) |
 | slicer_supply (own): one slicer with its bias (uA) | at most 150 | 101 | 76 | 140 | met (schematic) |
 | rect_loop_pm (own): rectifier bias loop (deg) | at least 60 | 112.5 | 112.3 | 74.5 | met (schematic) |
+
+Every figure above is from the CI run of da2b06d. That run had not finished the hunt bench, the planted faults and
+`signoff/ook_core.toml` when this table was written, so the rows below are given from the clean-clone CI run of
+commit 2255b65, whose analog design is the same and whose other figures equal those above.
+
+| Row (CI of 2255b65) | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| hunt_margin (own): upper trip less the next setting's lower release (dB) | at least 2 | no release | no release | no release | not measured |
 | core_fall (own, ook_core alone): fall at the core's own upper trip (ns) | at most 12.5 | 7.25 | 9.07 | 5.90 | met |
 
 The -48 dBm det step in the same run is 39.2, 29.3 and 23.9 mV on the extracted core, against 79.2, 61.8 and
