@@ -72,9 +72,10 @@ only ook_core has a layout. Rows marked (own) are the project's, in `signoff/ook
 | slicer_supply (own): one slicer with its bias (uA) | at most 150 | 101 | 76 | 140 | met (schematic) |
 | rect_loop_pm (own): rectifier bias loop (deg) | at least 60 | 112.5 | 112.3 | 74.5 | met (schematic) |
 
-Every figure above is from the CI run of da2b06d. That run had not finished the hunt bench, the planted faults and
-`signoff/ook_core.toml` when this table was written, so the rows below are given from the clean-clone CI run of
-commit 2255b65, whose analog design is the same and whose other figures equal those above.
+Every figure above is from the CI run of da2b06d. Its spec check ended OPEN with every failure on the pending
+list. It had not finished the planted faults and `signoff/ook_core.toml` when this table was written, and its hunt
+bench printed no margin, so the rows below are given from the clean-clone CI run of commit 2255b65, whose analog
+design is the same and whose other figures equal those above.
 
 | Row (CI of 2255b65) | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
