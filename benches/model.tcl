@@ -177,6 +177,14 @@ proc main {} {
     set currents [ook::column $iv current]
     set with_diode [model::ideality $currents [ook::column $iv stack] $ut $::fit_low $::fit_high $::i_ref]
     set follower [model::ideality $currents [ook::column $iv follower] $ut $::fit_low $::fit_high $::i_ref]
+
+    # the follower bench stops at the stack's ideality factors, so its row does not hang on the law's fit
+    if {$::argv eq "follower"} {
+        puts "m_follower = [format %.4f [dict get $follower m]]"
+        puts "m_diode = [format %.4f [dict get $with_diode m]]"
+        puts "m_ratio = [format %.4f [expr {[dict get $with_diode m] / [dict get $follower m]}]]"
+        return
+    }
     set r_dis [model::resistance $currents [ook::column $iv hold] 1e-6]
     set low [last_row sink_low.txt]
     set high [last_row sink_high.txt]

@@ -611,6 +611,12 @@ Storage-capacitor window
    and ff_hot, commit 6784fa2). The marks are each corner's RC at the M of the follower alone (open) and of the
    stack with its diode (filled).
 
+Planted diode fault crashed the law fit
+   With the stacked diode shorted, the model bench's law fit at ss_cold drove ngspice into a failed run
+   (law6.sp) in the clean-clone CI of da2b06d, so the fault gave no figure instead of failing model_m_diode, and
+   signoff counts a crash as no catch. The row now reads the bench ``follower`` (``benches/model.tcl follower``),
+   which stops after the follower I-V, and the patched copy gives m_ratio 1.000 at tt and ss_cold against 1.1.
+
 Controller verification
 -----------------------
 

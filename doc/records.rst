@@ -486,8 +486,11 @@ A clean-clone ``.ci/run`` with an empty HOME was started at 01:12 and ran beside
 took two to five of the eight cores for its first two hours and slowed every bench (prbs48 at tt took 10 minutes
 against 5.3 alone). The measurement tests passed (216 of 216). Its sign-off of ``signoff/ook.toml`` ended the spec check OPEN (28 of 36 items passed in 13244 s, and every
 failing item stood under a row of ``signoff/pending``: offset, acquire at ff_hot, drop_0db, drop_20db, zb_ripple
-and hunt_margin, which printed no margin at any corner). The planted faults and ``signoff/ook_core.toml`` had not
-finished when these records were written, so this entry gives no verdict line for the run. Figures from its run folder
+and hunt_margin, which printed no margin at any corner). The faults check then failed: under the planted
+stacked-diode fault the model bench crashed at ss_cold in its law fit, so model_m_diode gave no figure there
+(``doc/design_notes.rst``, Planted diode fault crashed the law fit), and the run ended SIGNOFF FAIL after 13544 s
+without reaching ``signoff/ook_core.toml``. The row now reads the follower bench, which the patched copy fails at
+tt and ss_cold; CI has not run again since that change. Figures from its run folder
 (extracted core in the chain benches): prbs48 40 of 40 bits at every corner with a -48 dBm step of 39.2, 29.3 and
 23.9 mV, idd 3.67 mA at tt and zb_pp_ratio 0.0389, 0.0332 and 0.0528; agcstep 12, 20 and 11 bits; hi40 40 bits,
 fall 8.47, 10.66 and 6.97 ns; ripple 0.078, 0.042 and 0.213; offset 3 settled samples of 30; acquire 40 of 40 at

@@ -73,8 +73,9 @@ only ook_core has a layout. Rows marked (own) are the project's, in `signoff/ook
 | rect_loop_pm (own): rectifier bias loop (deg) | at least 60 | 112.5 | 112.3 | 74.5 | met (schematic) |
 
 Every figure above is from the CI run of da2b06d. Its spec check ended OPEN with every failure on the pending
-list. It had not finished the planted faults and `signoff/ook_core.toml` when this table was written, and its hunt
-bench printed no margin, so the rows below are given from the clean-clone CI run of commit 2255b65, whose analog
+list, but its faults check failed, because the planted diode fault crashed the model bench instead of failing
+its row (since moved to the follower bench), so it never reached `signoff/ook_core.toml`. Its hunt bench printed
+no margin, so the rows below are given from the clean-clone CI run of commit 2255b65, whose analog
 design is the same and whose other figures equal those above.
 
 | Row (CI of 2255b65) | Limit | tt | ss_cold | ff_hot | Status |
