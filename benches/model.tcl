@@ -142,6 +142,12 @@ proc law_residuals {points} {
     return $results
 }
 
+proc print_ideality {follower with_diode} {
+    puts "m_follower = [format %.4f [dict get $follower m]]"
+    puts "m_diode = [format %.4f [dict get $with_diode m]]"
+    puts "m_ratio = [format %.4f [expr {[dict get $with_diode m] / [dict get $follower m]}]]"
+}
+
 proc main {} {
     foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_TEMP SIGNOFF_CORNER} {
         environment $name
@@ -151,15 +157,29 @@ proc main {} {
     set netlist $::env(SIGNOFF_NETLIST)
     set ut [model::thermal_voltage $::env(SIGNOFF_TEMP)]
 
+    cd $directory
+    set handle [open .spiceinit w]
+    puts $handle "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa"
+    close $handle
+
+    # follower stack, discharge resistor, idle sink and fall in one block run
+    simulate follower [template follower.sp [list @HEADER@ $header @NETLIST@ $netlist]]
+    set iv [ook::read_table iv.txt]
+    set currents [ook::column $iv current]
+    set with_diode [model::ideality $currents [ook::column $iv stack] $ut $::fit_low $::fit_high $::i_ref]
+    set follower [model::ideality $currents [ook::column $iv follower] $ut $::fit_low $::fit_high $::i_ref]
+
+    # the follower bench stops at the stack's ideality factors, so its row does not hang on the law's fit
+    if {$::argv eq "follower"} {
+        print_ideality $follower $with_diode
+        return
+    }
+
     # the model is compiled here, so that a copy of the project under a planted fault needs no other build
     set ::osdi [file join $directory pkdet.osdi]
     if {[catch {exec openvaf [file join $::root model pkdet.va] -o $::osdi 2>@1} message]} {
         error "openvaf failed: $message"
     }
-    cd $directory
-    set handle [open .spiceinit w]
-    puts $handle "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa"
-    close $handle
 
     # stage gains
     set log [simulate agc [template agc.sp [list @HEADER@ $header @NETLIST@ $netlist @ROOT@ $::root]]]
@@ -171,20 +191,7 @@ proc main {} {
         dict set gains $setting $value
     }
 
-    # follower stack, discharge resistor, idle sink, fall
-    simulate follower [template follower.sp [list @HEADER@ $header @NETLIST@ $netlist]]
-    set iv [ook::read_table iv.txt]
-    set currents [ook::column $iv current]
-    set with_diode [model::ideality $currents [ook::column $iv stack] $ut $::fit_low $::fit_high $::i_ref]
-    set follower [model::ideality $currents [ook::column $iv follower] $ut $::fit_low $::fit_high $::i_ref]
-
-    # the follower bench stops at the stack's ideality factors, so its row does not hang on the law's fit
-    if {$::argv eq "follower"} {
-        puts "m_follower = [format %.4f [dict get $follower m]]"
-        puts "m_diode = [format %.4f [dict get $with_diode m]]"
-        puts "m_ratio = [format %.4f [expr {[dict get $with_diode m] / [dict get $follower m]}]]"
-        return
-    }
+    # discharge resistor, idle sink, fall
     set r_dis [model::resistance $currents [ook::column $iv hold] 1e-6]
     set low [last_row sink_low.txt]
     set high [last_row sink_high.txt]
@@ -286,9 +293,7 @@ xrep vdd vss rect_idle rep vss ibp pkdet"
     puts "gain_40_db = [format %.3f [dict get $gains 40]]"
     puts "gain_20_db = [format %.3f [dict get $gains 20]]"
     puts "gain_0_db = [format %.3f [dict get $gains 0]]"
-    puts "m_follower = [format %.4f [dict get $follower m]]"
-    puts "m_diode = [format %.4f [dict get $with_diode m]]"
-    puts "m_ratio = [format %.4f [expr {[dict get $with_diode m] / [dict get $follower m]}]]"
+    print_ideality $follower $with_diode
     puts "v_ref_mv = [format %.2f [expr {[dict get $with_diode v_ref] * 1e3}]]"
     puts "r_dis_kohm = [format %.4f [expr {$r_dis * 1e-3}]]"
     puts "rc_ns = [format %.4f [expr {$rc * 1e9}]]"
