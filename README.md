@@ -117,7 +117,9 @@ Two commands do all the set-up on a fresh machine with the EDA tools of this pro
 
 The clean-clone `.ci/run` of commit 2255b65 took 4217 s on this machine's 8 cores, of which the sign-off spec run
 took 3858 s with the offset row's 30 mismatch samples. The run of da2b06d shared the cores with the model records
-for its first two hours and took longer (`doc/records.rst`, CI on commit da2b06d). `make records` and `make crossings` run the long records and the crossing corners outside CI, and
+for its first two hours and took 13544 s (`doc/records.rst`, CI on commit da2b06d), far over the 30 minutes
+that CI aims at. The slowest benches were offset (30 mismatch samples of the whole chain, about 714 minutes of
+ngspice processes in that run) and acquire (11 levels at three corners, about 258 minutes). `make records` and `make crossings` run the long records and the crossing corners outside CI, and
 `make record-model` runs the model chain of the records (`doc/records.rst`, Records on the model). `make logic`
 runs the controller's self-checking bench and reset test in Icarus (about 17 s), `make flow` takes agc_ctrl through
 the stock OpenROAD flow on sky130hd into `build/flow` (about 2.5 minutes on 2 cores), and `make window` draws the
