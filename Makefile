@@ -7,7 +7,7 @@ STIMULI := $(addprefix build/stim/,prbs48.spice prbs54.spice agcstep.spice unit_
 DEMO := build/signoff/ook.sim.prbs48/spec/prbs48/tt
 
 .PHONY: all netlists lvs rtl stimuli demo plots test test-measure signoff clean records record-long-prbs record-hunting \
-	record-tlo record-one-step record-hunt-mc record-model crossings layout layout-plot model window logic flow datasheet-files
+	record-tlo record-one-step record-hunt-mc record-window-mc record-model crossings layout layout-plot model window logic flow datasheet-files
 .DELETE_ON_ERROR:
 
 all: netlists rtl stimuli lvs layout model
@@ -145,7 +145,7 @@ signoff: all
 test: all test-measure signoff
 
 # long records and crossings, outside ci; doc/records.rst keeps their results
-records: record-long-prbs record-hunting record-tlo record-one-step record-hunt-mc record-model
+records: record-long-prbs record-hunting record-tlo record-one-step record-hunt-mc record-model record-window-mc
 
 record-long-prbs: all
 	signoff sim records/records.toml long_prbs --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/records/long_prbs
@@ -155,6 +155,9 @@ record-hunting: all
 
 record-tlo: all
 	signoff sim records/records.toml tlo_prbs --corner tt --samples 30 --out build/records/tlo
+
+record-window-mc: all
+	signoff sim records/records.toml window_trips --corner tt --samples 30 --out build/records/window_mc
 
 record-hunt-mc: all
 	signoff sim records/records.toml hunt --corner tt --samples 30 --out build/records/hunt_mc

@@ -14,7 +14,7 @@ set wr_singlescale
 set wr_vecnames
 save v(data) v(gain1) v(gain0) v(xrx.xafe.det) v(xrx.xafe.zb) v(xrx.xafe.held) v(xrx.xafe.mid)
 + v(xrx.clr) v(xrx.fast) v(xrx.above) v(xrx.below)
-tran 20p 2.86u 0 50p
+tran 20p 2.86u 0 70p
 wrdata acquire.txt v(data) v(gain1) v(gain0) v(xrx.xafe.det) v(xrx.xafe.zb) v(xrx.xafe.held) v(xrx.xafe.mid)
 + v(xrx.clr) v(xrx.fast) v(xrx.above) v(xrx.below)
 .endc

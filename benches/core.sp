@@ -1,6 +1,7 @@
 core: ook_core alone with its bias and the three slicers, the detector fall at the core's own upper trip
 * the carrier at the rect pins comes from a stage-2 output estimate (400 ohm a side at a 1.2 v common mode); a
-* slow ramp in dB finds the amplitude where above trips, then prbs runs 0.5 dB below it
+* slow ramp in dB finds the amplitude where above trips, then prbs runs 0.5 dB below it; steps of at most 70 ps,
+* 30 to a carrier period, as in the chain benches (doc/records.rst)
 .include $ROOT/build/xschem/slicer.spice
 .include $ROOT/build/xschem/bias.spice
 .include $ROOT/build/stim/unit_prbs.spice
@@ -48,7 +49,7 @@ alterparam ramp_start_db = $&ramp_start
 alterparam ramp_db_per_us = $&ramp_rate
 reset
 save v(above) v(half)
-tran 50p 3.5u 0 50p
+tran 50p 3.5u 0 70p
 let t_above = -1
 meas tran t_above when v(above)=v(half) rise=1 from=500n
 if t_above > 0
@@ -59,7 +60,7 @@ if t_above > 0
   alterparam level_db = $&prbs_db
   reset
   save v(data) v(det) v(zb)
-  tran 20p 1.75u 0 50p
+  tran 20p 1.75u 0 70p
   wrdata core.txt v(data) v(det) v(zb)
 else
   echo "core: above never tripped on the ramp"

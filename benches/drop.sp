@@ -19,7 +19,7 @@ set wr_vecnames
 save v(data) v(gain1) v(gain0) v(xrx.xafe.det) v(xrx.xafe.zb) v(xrx.xafe.held) v(xrx.xafe.mid)
 + v(xrx.clr) v(xrx.fast) v(xrx.above) v(xrx.below)
 let stop_s = 1.8u + (run_bits + 1) * 25n
-tran 20p $&stop_s 0 50p
+tran 20p $&stop_s 0 70p
 wrdata drop.txt v(data) v(gain1) v(gain0) v(xrx.xafe.det) v(xrx.xafe.zb) v(xrx.xafe.held) v(xrx.xafe.mid)
 + v(xrx.clr) v(xrx.fast) v(xrx.above) v(xrx.below)
 .endc

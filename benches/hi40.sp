@@ -18,7 +18,7 @@ alterparam ramp_start_dbm = $&ramp_start
 alterparam ramp_db_per_us = $&ramp_rate
 reset
 save v(above) v(half)
-tran 50p 3.5u 0 50p
+tran 50p 3.5u 0 70p
 let t_above = -1
 meas tran t_above when v(above)=v(half) rise=1 from=500n
 if t_above > 0
@@ -29,7 +29,7 @@ if t_above > 0
   alterparam level_dbm = $&prbs_dbm
   reset
   save v(data) v(xafe.det) v(xafe.zb)
-  tran 20p 1.75u 0 50p
+  tran 20p 1.75u 0 70p
   wrdata hi40.txt v(data) v(xafe.det) v(xafe.zb)
 else
   echo "hi40: above never tripped on the ramp"

@@ -38,7 +38,7 @@ alterparam ramp_start_dbm = -50
 reset
 save v(above) v(below) v(half) v(up_slow) v(down_slow) v(xafe.det) v(xafe.held) v(xafe.zb)
 stop when v(up_slow) > 0.6
-tran 50p 2.2u 0 50p
+tran 50p 2.2u 0 70p
 delete all
 let t_slow = -1
 let t_switch = -1
@@ -69,7 +69,7 @@ alterparam ramp_start_dbm = -50
 reset
 save v(above) v(below) v(half) v(up_slow) v(down_slow) v(xafe.det) v(xafe.held) v(xafe.zb)
 stop when v(down_slow) < 0.4
-tran 50p 2.2u 0 50p
+tran 50p 2.2u 0 70p
 delete all
 let t_slow = -1
 let t_switch = -1
@@ -100,7 +100,7 @@ alterparam ramp_start_dbm = -30
 reset
 save v(above) v(below) v(half) v(up_slow) v(down_slow) v(xafe.det) v(xafe.held) v(xafe.zb)
 stop when v(up_slow) > 0.6
-tran 50p 2.2u 0 50p
+tran 50p 2.2u 0 70p
 delete all
 let t_slow = -1
 let t_switch = -1
@@ -131,7 +131,7 @@ alterparam ramp_start_dbm = -30
 reset
 save v(above) v(below) v(half) v(up_slow) v(down_slow) v(xafe.det) v(xafe.held) v(xafe.zb)
 stop when v(down_slow) < 0.4
-tran 50p 2.2u 0 50p
+tran 50p 2.2u 0 70p
 delete all
 let t_slow = -1
 let t_switch = -1

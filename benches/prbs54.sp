@@ -9,7 +9,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(data) v(gain1) v(gain0) v(xrx.xafe.det) v(xrx.xafe.zb) v(xrx.xafe.held) v(xrx.xafe.mid)
-tran 20p 1.75u 0 50p
+tran 20p 1.75u 0 70p
 
 * segment from 700 ns: seven ones at bits 0 to 6, six zeros at bits 7 to 12
 let det_step = v(xrx.xafe.det) - v(xrx.xafe.zb)

@@ -21,7 +21,7 @@ alterparam fast_start = 475n
 alterparam fast_stop = 2.7u
 reset
 save v(below) v(half)
-tran 50p 2.7u 0 50p
+tran 50p 2.7u 0 70p
 let t_release = -1
 meas tran t_release when v(below)=v(half) fall=1 from=500n
 if t_release > 0

@@ -60,8 +60,9 @@ First review
      - held - zb carries its offsets unhalved on a small lower window, so the AGC can hunt.
      - degrades
      - A window-path budget with 3 sigma under 12 mV.
-     - offset prints below_release_mv and above_trip_mv for every sample. The 10 us hunting run at ss_cold is
-       pending.
+     - make record-window-mc prints below_release_mv and above_trip_mv for 30 samples at tt against a sigma of
+       4 mV each (records/records.toml); the offset bench printed them until commit 2236ee4. The 10 us hunting
+       run at ss_cold is pending.
    * - 9
      - A gain switch leaves stale offset correction that the rectifier turns into a false held level.
      - degrades

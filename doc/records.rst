@@ -479,6 +479,63 @@ leaf schematics.
    * - startup
      - bias schematic
 
+Time step of the chain benches
+------------------------------
+
+The chain benches stepped at most 50 ps until commit 2236ee4. The decks of the CI run of da2b06d were rerun with
+ngspice alone in their run folders, with signoff's start-up file (``SPICE_USERINIT_DIR`` set to that run's
+``spice`` folder, so ``ngbehavior=hsa``) and only the maximum step changed. Figures of prbs48 (extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Maximum step
+     - step_mv tt, ss_cold, ff_hot
+     - zb_pp_ratio tt, ss_cold, ff_hot
+     - correct_bits
+   * - 25 ps
+     - 38.98, not run, 24.12
+     - 0.0392, not run, 0.0606
+     - 40 at each corner run
+   * - 35 ps
+     - not run, not run, 23.87
+     - not run, not run, 0.0564
+     - 40
+   * - 50 ps
+     - 39.25, 29.30, 23.89 (the CI's figures, reproduced)
+     - 0.0389, 0.0332, 0.0528
+     - 40
+   * - 70 ps
+     - 39.13, 29.18, 23.65
+     - 0.0388, 0.0331, 0.0481
+     - 40
+
+The step moves by 0.3, 0.4 and 1.0 % from 50 to 70 ps. The zero bus's peak-to-peak at ff_hot does not converge:
+it grows as the step shrinks (0.0481, 0.0528, 0.0564 and 0.0606 from 70 down to 25 ps), so the CI's 0.0528 there
+understates it; prbs48 keeps 50 ps, and zb_ripple stays listed. A run with a 100 ps step and without the start-up
+file gave a step 7.5 % lower than at 50 ps, and gear integration at 100 ps 17 % lower; KLU gave the same figures as
+the default solver and ran 7 % slower. acquire at ff_hot and -8 dBm gave the same figures at 50 and 70 ps (39 bits,
+final code 1, three gain changes). The offset bench at 70 ps (``signoff sim signoff/ook.toml offset --corner tt
+--samples 3``, the bench of the next paragraph) gave mid drifts of 0.0735 and 0.0851 in samples 1 and 3 against
+0.0733 and 0.0849 in the CI; sample 2, whose step is about 18 mV against 39 mV in the others, gave 0.038 against
+-0.006, with held 1.3 mV higher. So every chain bench except prbs48 (and ripple's second run at 20 ps) steps at most
+70 ps, which takes about 18 % less time than 50 ps on this machine.
+
+The offset bench no longer ramps through the window trips after its burst: it stops at 3.8 us instead of 4.8 us,
+and ``make record-window-mc`` runs the trips over 30 samples as a record (``records/window_trips.sp``). The rows of
+``signoff/ook.toml`` run in the order written, so the longest chain runs of the project's own rows (hunt, the drops,
+acquisition) now come first.
+
+CI load on this machine
+-----------------------
+
+Eight copies of a 0.35 us cut of prbs48 at tt ran in 86.8 s against 42.5 s for one alone (four copies: 61.5 s), so
+eight ngspice runs give about 3.9 times the throughput of one; eight copies of a plain Tcl loop gave about 6.3.
+From the run times of the CI of da2b06d and these reruns, the chain benches cost about 230 s of a run's time per
+simulated microsecond at 50 ps with eight runs at once (offset's ook_afe about 150 s at 70 ps), and the sign-off of
+``signoff/ook.toml`` needs about 330 us of chain simulation: 114 us of offset, 94 us of acquire, 52 us of drop, 26 us
+of hunt and 44 us of the rest.
+
 CI on commit da2b06d
 --------------------
 

@@ -19,7 +19,7 @@ alterparam fast_start = 475n
 alterparam fast_stop = 2.7u
 reset
 save v(below) v(half)
-tran 50p 2.7u 0 50p
+tran 50p 2.7u 0 70p
 let t_release = -1
 meas tran t_release when v(below)=v(half) fall=1 from=500n
 if t_release > 0
@@ -32,7 +32,7 @@ if t_release > 0
   alterparam fast_stop = 10.1u
   reset
   save v(data) v(xafe.det) v(xafe.zb)
-  tran 20p 1.75u 0 50p
+  tran 20p 1.75u 0 70p
   wrdata tlo_prbs.txt v(data) v(xafe.det) v(xafe.zb)
 else
   echo "tlo_prbs: below never released on the ramp"

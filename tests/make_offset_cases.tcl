@@ -1,4 +1,4 @@
-# writes the waveform cases of the offset tests into tests/cases
+# writes the waveform cases of the offset and window-trip tests into tests/cases
 #
 # usage: tclsh tests/make_offset_cases.tcl
 
@@ -14,14 +14,13 @@ proc ramp {t t0 t1 v0 v1} {
     return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
 }
 
-# det steps from 0.1 to 0.2 V at 200 ns and falls linearly back over 3.2 to 3.6 us; held ramps through the
-# taps at 30 and 280 mV above zb from 3.8 us; mid_one is mid during the burst, mid_drift its change over
-# 2.9 to 3.2 us, zero_shift the zero level's move after the burst
+# det steps from 0.1 to 0.2 V at 200 ns and falls linearly back over 3.2 to 3.6 us; mid_one is mid during the
+# burst, mid_drift its change over 2.9 to 3.2 us, zero_shift the zero level's move after the burst
 proc write_offset_case {path mid_one mid_drift zero_shift {data_falls 1}} {
     set vdd 1.8
     set handle [open $path w]
-    puts $handle "time v(data) v(above) v(below) v(xafe.det) v(xafe.zb) v(xafe.mid) v(xafe.held)"
-    for {set i 0} {$i <= 1200} {incr i} {
+    puts $handle "time v(data) v(xafe.det) v(xafe.zb) v(xafe.mid) v(xafe.held)"
+    for {set i 0} {$i <= 950} {incr i} {
         set t [expr {$i * 4e-9}]
         set zero [expr {$t < 3.5e-6 ? 0.1 : 0.1 + $zero_shift}]
         if {$t < 200e-9} {
@@ -38,15 +37,28 @@ proc write_offset_case {path mid_one mid_drift zero_shift {data_falls 1}} {
         } else {
             set mid [ramp $t 2.9e-6 3.2e-6 $mid_one [expr {$mid_one + $mid_drift}]]
         }
-        set held [expr {$t < 3.8e-6 ? 0.22 : [ramp $t 3.8e-6 4.8e-6 0.1 0.5]}]
         # data crosses half the supply exactly where det meets mid
         set data [expr {$t < 200e-9 ? 0.0 : $vdd * min(1.0, max(0.0, 0.5 + ($det - $mid) / 0.002))}]
         if {!$data_falls && $t >= 200e-9} {
             set data $vdd
         }
-        set above [expr {$t >= 3.8e-6 && $held - 0.1 > 0.28 ? $vdd : 0.0}]
-        set below [expr {$t < 200e-9 || ($t >= 3.8e-6 && $held - 0.1 < 0.03) ? $vdd : 0.0}]
-        puts $handle [format "%.6e %.4f %.4f %.4f %.6f %.6f %.6f %.6f" $t $data $above $below $det 0.1 $mid $held]
+        puts $handle [format "%.6e %.4f %.6f %.6f %.6f %.6f" $t $data $det 0.1 $mid 0.22]
+    }
+    close $handle
+}
+
+# held ramps from zb at 0.1 V to 0.5 V over 0.6 to 1.6 us, through taps at 30 and 280 mV above zb; with
+# below_set 0, below is already clear where the ramp starts
+proc write_window_case {path {below_set 1}} {
+    set vdd 1.8
+    set handle [open $path w]
+    puts $handle "time v(above) v(below) v(xafe.zb) v(xafe.held)"
+    for {set i 0} {$i <= 400} {incr i} {
+        set t [expr {$i * 4e-9}]
+        set held [ramp $t 0.6e-6 1.6e-6 0.1 0.5]
+        set above [expr {$held - 0.1 > 0.28 ? $vdd : 0.0}]
+        set below [expr {$below_set && $held - 0.1 < 0.03 ? $vdd : 0.0}]
+        puts $handle [format "%.6e %.4f %.4f %.6f %.6f" $t $above $below 0.1 $held]
     }
     close $handle
 }
@@ -56,3 +68,5 @@ write_offset_case [file join $cases offset_minus10.txt] 0.14 0.0 0.0
 write_offset_case [file join $cases offset_mid_drift.txt] 0.16 0.002 0.0
 write_offset_case [file join $cases offset_zero_moved.txt] 0.16 0.0 0.005
 write_offset_case [file join $cases offset_no_trip.txt] 0.16 0.0 0.0 0
+write_window_case [file join $cases window_trips.txt]
+write_window_case [file join $cases window_below_clear.txt] 0

@@ -30,12 +30,6 @@ test offset-step {the step is the one level less the zero level} {
     set value [figure [offset_post offset_plus10.txt] step_mv]
     expr {abs($value - 100.0) < 0.5}
 } 1
-test offset-window {the below release and above trip are read on held above zb, in that order} {
-    set text [offset_post offset_plus10.txt]
-    list [expr {abs([figure $text below_release_mv] - 30.0) < 1.0}] \
-        [expr {abs([figure $text above_trip_mv] - 280.0) < 1.0}]
-} {1 1}
-
 # levels that have not settled give no figure
 test offset-mid-drift {a mid still drifting by 2 mV over the window fails} -body {
     offset_post offset_mid_drift.txt

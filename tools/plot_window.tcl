@@ -3,6 +3,7 @@
 # usage: tclsh tools/plot_window.tcl PNG CORNER=RUNLOG ...
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches lib ook.tcl]
 source [file join $root benches lib model.tcl]
 
 set png [lindex $argv 0]
@@ -10,23 +11,6 @@ set runs [lrange $argv 1 end]
 if {$png eq {} || [llength $runs] == 0} {
     puts stderr "usage: tclsh tools/plot_window.tcl PNG CORNER=RUNLOG ..."
     exit 2
-}
-
-proc figures {log names} {
-    if {![file exists $log]} {
-        error "no run log $log"
-    }
-    set handle [open $log r]
-    set text [read $handle]
-    close $handle
-    set values [dict create]
-    foreach name $names {
-        if {![regexp "(^|\n)$name = (\[-0-9.e+\]+)" $text -> -> value]} {
-            error "$log has no figure $name"
-        }
-        dict set values $name $value
-    }
-    return $values
 }
 
 file mkdir [file dirname $png]
@@ -38,7 +22,7 @@ set colours {"#1f77b4" "#d62728" "#2ca02c" "#9467bd"}
 set fall [expr {[model::fall_rc 12.5e-9] * 1e9}]
 foreach run $runs {
     lassign [split $run =] corner log
-    if {[catch {figures $log {m_follower m_diode rc_ns crest_low_mv ut_mv}} values]} {
+    if {[catch {ook::read_figures $log {m_follower m_diode rc_ns crest_low_mv ut_mv}} values]} {
         puts stderr $values
         exit 1
     }

@@ -10,38 +10,6 @@ namespace eval noise {
     variable reference_ber 1e-3
 }
 
-# figures printed by a deck as "name = number", each exactly once
-proc noise::read_figures {path names} {
-    if {![file readable $path]} {
-        error "no log file $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    set figures [dict create]
-    foreach line [split $text \n] {
-        if {![regexp {^\s*([a-z_0-9]+)\s+=\s+(\S+)\s*$} $line -> name value]} {
-            continue
-        }
-        if {[lsearch -exact $names $name] < 0} {
-            continue
-        }
-        if {![noise::number $value]} {
-            error "figure $name is not a number: $value"
-        }
-        if {[dict exists $figures $name]} {
-            error "figure $name printed twice"
-        }
-        dict set figures $name $value
-    }
-    foreach name $names {
-        if {![dict exists $figures $name]} {
-            error "no figure $name in $path"
-        }
-    }
-    return $figures
-}
-
 # klu gives wrong .noise results, so every analysis of the log must name the default solver
 proc noise::check_solver {path} {
     if {![file readable $path]} {

@@ -13,6 +13,38 @@ namespace eval ook {
     variable level_settle_bits 200
 }
 
+# figures printed by a deck as "name = number", each exactly once
+proc ook::read_figures {path names} {
+    if {![file readable $path]} {
+        error "no log file $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set figures [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^\s*([a-z_0-9]+)\s+=\s+(\S+)\s*$} $line -> name value]} {
+            continue
+        }
+        if {[lsearch -exact $names $name] < 0} {
+            continue
+        }
+        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+            error "figure $name is not a number: $value"
+        }
+        if {[dict exists $figures $name]} {
+            error "figure $name printed twice"
+        }
+        dict set figures $name $value
+    }
+    foreach name $names {
+        if {![dict exists $figures $name]} {
+            error "no figure $name in $path"
+        }
+    }
+    return $figures
+}
+
 # prbs7 (x^7 + x^6 + 1) from a nonzero 7-bit seed, first output bit first
 proc ook::prbs7 {count {seed 0x7f}} {
     if {$seed <= 0 || $seed > 0x7f} {

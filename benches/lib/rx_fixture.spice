@@ -4,7 +4,8 @@
 vdd vdd_source 0 {vdd}
 vsense vdd_source vdd 0
 
-* carrier through 50 ohm and an external coupling capacitor
+* carrier through 50 ohm and an external coupling capacitor; the decks step at most 70 ps, 30 steps a period
+* (the -48 dBm step moved under 1 % from 25 to 70 ps), prbs48 50 ps for its zero-bus ripple (doc/records.rst)
 bcarrier carrier 0 v = v(env) * sin(2 * pi * 480e6 * time)
 rsource carrier pin 50
 ccouple pin rfin 100p

@@ -13,7 +13,7 @@ set confidence 0.999
 
 set log [ook::run_file [lindex $argv 0]]
 noise::check_solver $log
-set figures [noise::read_figures $log {r_high_ohm r_generic_ohm vn_high vn_generic vn_rf vn_baseband step_54}]
+set figures [ook::read_figures $log {r_high_ohm r_generic_ohm vn_high vn_generic vn_rf vn_baseband step_54}]
 if {![info exists env(SIGNOFF_TEMP)]} {
     error "SIGNOFF_TEMP is not set"
 }

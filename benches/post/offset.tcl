@@ -1,4 +1,4 @@
-# residual offset of the data decision referred to det, over the -48 dBm step, and the window trips
+# residual offset of the data decision referred to det, over the -48 dBm step
 #
 # usage: tclsh benches/post/offset.tcl WAVEFORM
 
@@ -8,6 +8,11 @@ source [file join [file dirname [info script]] .. lib ook.tcl]
 # of the step, which is under a fifth of the offset limit
 set settle_tau_s 2.5e-6
 set settle_part 0.03
+
+# the bench's burst: levels are read over the last 0.3 us before det falls linearly to nothing over 0.4 us
+set burst_end_s 3.2e-6
+set fall_s 400e-9
+set read_s 300e-9
 
 # mean over a window, after checking that the two halves agree
 proc settled_mean {label times values from to step} {
@@ -32,30 +37,27 @@ set threshold [expr {0.5 * [ook::supply]}]
 
 # idle and -48 dBm levels; the zero level before the carrier must match the one after it
 set zero_before [ook::mean $times $det 100e-9 190e-9]
-set one [ook::mean $times $det 2.9e-6 3.2e-6]
+set read_from [expr {$burst_end_s - $read_s}]
+set fall_end [expr {$burst_end_s + $fall_s}]
+set one [ook::mean $times $det $read_from $burst_end_s]
 set step [expr {$one - $zero_before}]
 if {$step <= 0} {
     error "no detector step at -48 dBm"
 }
 set zero [settled_mean zero $times $det 100e-9 190e-9 $step]
-set zero_after [ook::mean $times $det 3.65e-6 3.75e-6]
+set zero_after [ook::mean $times $det [expr {$fall_end + 50e-9}] [expr {$fall_end + 150e-9}]]
 if {abs($zero_after - $zero) > $settle_part * $step} {
     error "zero level moved by [format %.2f [expr {1e3 * ($zero_after - $zero)}]] mV over the burst"
 }
-set one [settled_mean one $times $det 2.9e-6 3.2e-6 $step]
-set mid_steady [settled_mean mid $times $mid 2.9e-6 3.2e-6 $step]
+set one [settled_mean one $times $det $read_from $burst_end_s $step]
+set mid_steady [settled_mean mid $times $mid $read_from $burst_end_s $step]
 
 # static error of mid, and the slicer's own offset where data falls on the linear fall
-set trip [ook::first_below $times [ook::column $table v(data)] 3.2e-6 $threshold]
+set trip [ook::first_below $times [ook::column $table v(data)] $burst_end_s $threshold]
 set slicer [expr {[ook::value_at $times $det $trip] - [ook::value_at $times $mid $trip]}]
 set offset [expr {$mid_steady - 0.5 * ($one + $zero) + $slicer}]
 puts "offset_ratio = [format %.5f [expr {$offset / $step}]]"
 puts "step_mv = [format %.2f [expr {1e3 * $step}]]"
-puts "held_error_mv = [format %.2f [expr {1e3 * ([ook::mean $times $held 2.9e-6 3.2e-6] - $one)}]]"
-puts "zero_bus_error_mv = [format %.2f [expr {1e3 * ([ook::mean $times $zb 2.9e-6 3.2e-6] - $zero)}]]"
+puts "held_error_mv = [format %.2f [expr {1e3 * ([ook::mean $times $held $read_from $burst_end_s] - $one)}]]"
+puts "zero_bus_error_mv = [format %.2f [expr {1e3 * ([ook::mean $times $zb $read_from $burst_end_s] - $zero)}]]"
 
-# held above zb where the window slicers switch on the rising ramp
-set release [ook::first_below $times [ook::column $table v(below)] 3.8e-6 $threshold]
-set trip_above [ook::first_above $times [ook::column $table v(above)] 3.8e-6 $threshold]
-puts "below_release_mv = [format %.2f [expr {1e3 * ([ook::value_at $times $held $release] - [ook::value_at $times $zb $release])}]]"
-puts "above_trip_mv = [format %.2f [expr {1e3 * ([ook::value_at $times $held $trip_above] - [ook::value_at $times $zb $trip_above])}]]"

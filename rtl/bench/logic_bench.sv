@@ -54,18 +54,7 @@ module logic_bench;
     logic       fast;
 
     // the controller keeps its own defaults, so that a changed default fails against the lengths above
-    agc_ctrl dut (
-        .clk  (clk),
-        .rst_n(rst_n),
-        .above(above),
-        .below(below),
-        .data (data),
-        .gain (gain),
-        .lo1  (lo1),
-        .lo2  (lo2),
-        .clr  (clr),
-        .fast (fast)
-    );
+    agc_ctrl dut (.*);
 
     // posedges at 12.5 ns plus whole periods, so they never meet the model's 5 ns steps
     always #(CLOCK_NS / 2) clk = ~clk;

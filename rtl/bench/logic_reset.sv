@@ -17,18 +17,7 @@ module logic_reset;
     int checks = 0;
     int missed = 0;
 
-    agc_ctrl dut (
-        .clk  (clk),
-        .rst_n(rst_n),
-        .above(above),
-        .below(below),
-        .data (data),
-        .gain (gain),
-        .lo1  (lo1),
-        .lo2  (lo2),
-        .clr  (clr),
-        .fast (fast)
-    );
+    agc_ctrl dut (.*);
 
     always #12.5 clk = ~clk;
 
