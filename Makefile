@@ -7,10 +7,10 @@ STIMULI := $(addprefix build/stim/,prbs48.spice prbs54.spice agcstep.spice unit_
 DEMO := build/signoff/ook.sim.prbs48/spec/prbs48/tt
 
 .PHONY: all netlists lvs rtl stimuli demo plots test test-measure signoff clean records record-long-prbs record-hunting \
-	record-tlo record-one-step record-hunt-mc record-window-mc record-model crossings layout layout-plot model window logic flow datasheet-files
+	record-tlo record-one-step record-hunt-mc record-window-mc record-model crossings layout extracted layout-plot model window logic flow datasheet-files
 .DELETE_ON_ERROR:
 
-all: netlists rtl stimuli lvs layout model
+all: netlists rtl stimuli lvs layout extracted model
 
 netlists: $(NETLISTS)
 
@@ -45,6 +45,14 @@ $(LAYOUT_CELLS:%=build/layout/%.gds) &: layout/ook_core.tcl spice/ook_core.spice
 		|| (tail -20 build/layout/magic.log; exit 1)
 	! grep -q '^Error' build/layout/magic.log
 	for cell in $(LAYOUT_CELLS); do test -s build/layout/$$cell.gds || exit 1; done
+
+# the extracted core that the chain benches of signoff/ook.toml simulate: Magic's extraction through signoff,
+# with the parallel fingers merged (tools/merge_parallel.tcl)
+extracted: build/extracted/ook_core.merged.spice
+
+build/extracted/ook_core.merged.spice: build/layout/ook_core.gds build/lvs/ook_core.spice tools/merge_parallel.tcl
+	signoff extract signoff/ook_core.toml ook_core
+	tclsh tools/merge_parallel.tcl build/extracted/ook_core.spice $@
 
 # layout plot of one cell; magic's own pnm plot comes out blank under -dnull, because its colours are the
 # display styles, so plot.tcl draws the flattened cell itself

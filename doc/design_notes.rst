@@ -1027,6 +1027,21 @@ with flicker and channel noise both, because the rectifier's idle current reache
 that bias line (res_high_po and a MIM capacitor at the mirror gate) is the likely fix and has not been tried.
 prbs54, whose devices make no noise, still decodes 40 of 40 bits at -54 dBm.
 
+CI time
+-------
+
+CI over its two hours
+   The clean-clone CI after commit 2236ee4 did not finish within its 7200 s: the sign-off of
+   ``signoff/ook.toml`` alone needs about 330 us of chain transient at a step of at most 50 ps, and eight ngspice
+   runs on this machine give only about 3.9 times the throughput of one (``doc/records.rst``, CI load on this
+   machine). Magic extracts each finger as a transistor, so the chain evaluated 336 transistors in the core, 42 of
+   them dummies with all terminals on one net, where the schematic has 137. The chain benches now simulate the
+   extraction with its parallel fingers merged (m and mult set to the count, the dummies left out), which gives the
+   same figures at tt and runs about a third faster at eight runs at once; every chain bench but prbs48 steps at
+   most 70 ps, which moved the -48 dBm step by 0.3 to 1.0 %; and the window trips left the offset bench for a
+   record. The offset bench still waits 3.2 us for the levels to settle, because one sample's det was still
+   drifting at 1.7 to 2.0 us.
+
 Open failures
 -------------
 

@@ -457,7 +457,15 @@ Netlists each bench simulates
 
 The ``cells.spice`` of each bench's run folder (``signoff sim`` of every bench on commit f5009a4, tt) holds these
 subcircuits. The chain benches take ook_core as extracted by Magic from the layout, and the block benches take the
-leaf schematics.
+leaf schematics. Since ``make extracted`` was added, the chain benches of ``signoff/ook.toml`` take that extraction with its
+parallel fingers merged (``make extracted``, ``tools/merge_parallel.tcl``): 137 transistors in place of 336, of which
+42 had all four terminals on one net, with every wiring capacitor kept. prbs48 at tt on it (``signoff sim
+signoff/ook.toml prbs48 --corner tt``) gave the CI's figures of da2b06d to every printed digit: step_mv 39.2495,
+idd 3.67282 mA, zb_pp_ratio 0.0389 and 40 bits. Over 40 seeds with mismatch on, one 10 um finger with mult=4 and m=4
+gave a drain current sigma of 2.67 uA against 2.55 uA for four separate fingers in parallel, the same within the
+spread of 40 samples. Four copies of a 0.35 us cut of prbs48 of each netlist, run at once, took 57 to 73 s each
+with the merged core against 87 to 104 s with the fingers apart. ``signoff/ook_core.toml`` keeps Magic's own
+extraction for its checks and its core bench.
 
 .. list-table::
    :header-rows: 1
