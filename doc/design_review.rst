@@ -61,8 +61,9 @@ First review
      - degrades
      - A window-path budget with 3 sigma under 12 mV.
      - make record-window-mc prints below_release_mv and above_trip_mv for 30 samples at tt against a sigma of
-       4 mV each (records/records.toml); the offset bench printed them until commit 2236ee4. The 10 us hunting
-       run at ss_cold is pending.
+       4 mV each (records/records.toml); the offset bench printed them until commit 2236ee4. Its run on commit
+       c163ef9 failed (sigma 8.86 and 12.70 mV over 27 samples, 3 with below clear at idle; doc/records.rst). The
+       10 us hunting run at ss_cold is pending.
    * - 9
      - A gain switch leaves stale offset correction that the rectifier turns into a false held level.
      - degrades

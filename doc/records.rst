@@ -487,6 +487,32 @@ extraction for its checks and its core bench.
    * - startup
      - bias schematic
 
+CI on commit c163ef9
+--------------------
+
+A clean-clone ``.ci/run`` with an empty HOME exited 0 after 5563 s (``ci time: 5559 s``) with nothing else running
+on the machine: 226 measurement tests passed, ``signoff/ook.toml`` ended SIGNOFF OPEN (spec 28 of 36 items in
+4747 s with every failing item under a row of ``signoff/pending``, faults 3 of 3, the planted diode fault now
+failing model_m_diode) and ``signoff/ook_core.toml`` ended SIGNOFF PASS (DRC, LVS, pex, core_fall 7.25, 9.07 and
+5.90 ns at tt, ss_cold and ff_hot, and the planted layout fault). It is the first CI with the merged core, 70 ps
+steps and the shorter offset bench. Its figures equal those of the CI of da2b06d wherever both have them: prbs48
+step 39.2495, 29.2988 and 23.8907 mV and zb_pp_ratio 0.0389, 0.0332 and 0.0528; agcstep 12, 20 and 11 bits; hi40
+fall 8.473, 10.661 and 6.977 ns; ripple 0.0783, 0.0418 and 0.2115; acquire 40 of 40 at every level at tt and ss_cold
+and at ff_hot 23 bits at -14.2 dBm, 38 at -28.5 dBm and 39 at -9 and -8 dBm with the code moving; drop_step_up 51,
+105 and 43 bits, drop_step_down 0, 5 and 0, drop_0db and drop_20db 80 at every corner; the hunt bench printed no
+margin. The offset bench gave a figure in 2 of 30 samples (-0.054 and -0.206 of the step): 27 stopped with mid not
+settled and one (sample 9) with data not falling on the linear fall. An earlier clean-clone run of commit 477a7f6
+(70 ps and the shorter offset bench, fingers apart) was stopped after 54 minutes, when its offset samples were taking
+about 720 s each against about 350 s with the merged core.
+
+Window trips over mismatch
+--------------------------
+
+``make record-window-mc`` on commit c163ef9 (tt, 30 samples, extracted core with merged fingers) failed: 27 samples
+gave held above zb at the below release of 39.4 mV mean and 8.86 mV sigma (23.5 to 58.1 mV), and at the above trip
+254.8 mV mean and 12.70 mV sigma (225.4 to 281.7 mV), against 4 mV each; in 3 samples (11, 16 and 26) below was
+already clear at idle, where the ramp starts, so they gave no figure.
+
 Time step of the chain benches
 ------------------------------
 
