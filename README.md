@@ -27,8 +27,9 @@ and the long records and crossing runs in `doc/records.rst`.
 
 The table comes from the clean-clone `.ci/run` of commit c163ef9 (`signoff run signoff/ook.toml` and
 `signoff/ook_core.toml`). The chain benches simulate ook_core as extracted from its layout (capacitance only, with
-its parallel fingers merged by `make extracted`) with the schematics of the AGC stages, the slicers and the bias cell, the block benches simulate the leaf
-schematics (`doc/records.rst` lists the netlists of each bench), the model bench compares the detector's Verilog-A
+its parallel fingers merged by `make extracted`) with the schematics of the AGC stages, the slicers and the bias
+cell, the block benches simulate the leaf schematics (`doc/records.rst` lists the netlists of each bench), the
+model bench compares the detector's Verilog-A
 model with block runs of the rect and pkdet schematics, and the logic and flow benches run the controller's RTL
 and its stock flow. signoff words the status "met on the schematic" for every row of `signoff/ook.toml` because
 only ook_core has a layout. Rows marked (own) are the project's, in `signoff/ook.toml` and
