@@ -184,104 +184,30 @@ proc spine_x {net} {
     lindex [dict get $spine $net] 0
 }
 
-# a bus at y on a net's track, in the track set named (spine or local)
-proc track_mark {tracks net y} {
-    upvar #0 $tracks set
-    lassign [dict get $set $net] x ys
-    dict set set $net [list $x [concat $ys $y]]
+# a bus at y on a net's track
+proc spine_mark {net y} {
+    global spine
+    lassign [dict get $spine $net] x ys
+    dict set spine $net [list $x [concat $ys $y]]
 }
 
-proc spine_mark {net y} {track_mark spine $net $y}
-
 # m2 bus at y from the points xs to the net's track; beside other rows (bus_lift set to the left edge of the
-# block) it goes up to m4 there and crosses them on m4. A net with a local track (local_setup) runs on m2
-# straight to it instead.
+# block) it goes up to m4 there and crosses them on m4
 set bus_lift {}
-set local {}
-set lifted {}
 
 proc bus {net y xs} {
-    global bus_lift local lifted
-    if {[dict exists $local $net]} {
-        local_bus $net $y $xs
-        return
-    }
+    global bus_lift
     set x [tcl::mathfunc::max {*}$xs]
     set xt [spine_x $net]
     set layer m2
     if {$bus_lift ne {}} {
         wire m2 [list $x $y $bus_lift $y]
         via $bus_lift $y m2 m4
-        lappend lifted $y
         set x $bus_lift
         set layer m4
     }
     wire $layer [list $x $y $xt $y]
     if {$net eq "vss"} {via $xt $y $layer m1} else {via $xt $y $layer m3}
-    spine_mark $net $y
-}
-
-# local tracks: a column of m3 tracks beside the rows that use them, reached from both sides on m2
-proc local_setup {nets x0} {
-    global local
-    set local {}
-    set x $x0
-    foreach net $nets {
-        dict set local $net [list $x {}]
-        set x [expr {$x + 1.0}]
-    }
-    return [expr {$x - 1.0}]
-}
-
-# lines from the rows come in from the left on m2; those from the passives on the right run on m2 to
-# bus_lift and cross the column on m4 from there, clear of the rows' lines at the same height
-proc local_bus {net y xs} {
-    global local lifted bus_lift
-    set xt [lindex [dict get $local $net] 0]
-    set x0 [tcl::mathfunc::min {*}$xs]
-    set x1 [tcl::mathfunc::max {*}$xs]
-    if {$x0 > $xt} {
-        wire m2 [list $bus_lift $y $x1 $y]
-        via $bus_lift $y m2 m4
-        wire m4 [list $xt $y $bus_lift $y]
-        via $xt $y m4 m3
-        lappend lifted $y
-    } else {
-        wire m2 [list [expr {min($x0, $xt)}] $y [expr {max($x1, $xt)}] $y]
-        via $xt $y m2 m3
-    }
-    track_mark local $net $y
-}
-
-proc local_draw {} {
-    global local
-    dict for {net entry} $local {
-        lassign $entry x ys
-        if {[llength $ys] < 2} continue
-        wire m3 [list $x [tcl::mathfunc::min {*}$ys] $x [tcl::mathfunc::max {*}$ys]]
-    }
-}
-
-# the first height from y in steps of step that stands 0.8 um or more from every height in taken
-proc clear_of {y taken step} {
-    while {[llength [lmap t $taken {if {abs($t - $y) < 0.8} {set t} else continue}]]} {
-        set y [expr {$y + $step}]
-    }
-    return $y
-}
-
-# a port on a local track: an m4 stub to its spine track, at the highest point of the track clear of the
-# m4 crossings
-proc local_port {net} {
-    global local lifted
-    lassign [dict get $local $net] xt ys
-    set y [clear_of [tcl::mathfunc::max {*}$ys] $lifted -0.2]
-    if {$y < [tcl::mathfunc::min {*}$ys]} {error "no room for the port stub of $net"}
-    set xs [spine_x $net]
-    wire m4 [list $xs $y $xt $y]
-    via $xt $y m3 m4
-    via $xs $y m4 m3
-    lappend lifted $y
     spine_mark $net $y
 }
 
@@ -343,27 +269,23 @@ proc strip_to_ring {dev k} {
     paint_box m1 [expr {$xs - 0.115}] [dict get $dev sy1] [expr {$xs + 0.115}] [lindex [dict get $dev ring] 3]
 }
 
-# gate of a unit gathered into one m1 point below its pads
+# gate of a unit gathered into one m1 point below its pads, the strap beside the last strip
 proc mos_gate {dev} {
-    set pads [dict get $dev pads]
-    set strips [dict get $dev strips]
-    set ys [lmap {xg yg} $pads {set yg}]
-    set bottom [tcl::mathfunc::min {*}$ys]
-    set top [tcl::mathfunc::max {*}$ys]
+    lassign [gate_strap $dev 1] x bottom top
     if {$top == $bottom} {
-        wire m1 [list [lindex $pads 0] $bottom [lindex $pads end-1] $bottom] 0.23
-        return [list [lindex $pads 0] $bottom]
+        return [list [lindex [dict get $dev pads] 0] $bottom]
     }
-    # alternating contacts: a strap beside the last strip, clear of its via landing
-    set xstrap [expr {[lindex $strips end] + 0.42}]
-    foreach {xg yg} $pads {wire m1 [list $xg $yg $xstrap $yg] 0.23}
-    wire m1 [list $xstrap $bottom $xstrap $top] 0.16
-    return [list $xstrap $bottom]
+    return [list $x $bottom]
 }
 
 proc has_top_pad {dev} {
     foreach {xg yg} [dict get $dev pads] {if {$yg > [dict get $dev sy1]} {return 1}}
     return 0
+}
+
+# nets of the nf + 1 strips of a unit, alternating from the pair given
+proc strip_nets {pair nf} {
+    lmap k [lsearch -all [lrepeat [expr {$nf + 1}] x] x] {lindex $pair [expr {$k % 2}]}
 }
 
 proc unique {items} {
@@ -596,75 +518,689 @@ proc matched {prefix device params dummy pattern nets_a gate_a nets_b gate_b {di
     return $units
 }
 
-proc row_width {units gap} {
+# detector: the rectifier's signal path and both detectors in a cluster about one axis, main half left and
+# replica half right; the bias loop stands in rows on the spine at the left
+
+# generator options for the cluster: ring metal on the side bars only, so lines cross top and bottom bars on m1
+proc cell_params {params {left 100} {right 100}} {
+    dict merge {guard 1 viagt 0 viagb 0} $params [list viagl $left viagr $right]
+}
+
+proc side_x {side u} {
+    global axis
+    expr {$axis + $side * $u}
+}
+
+# units on shared bars (or gap apart), centred on the axis, ring bottoms at y0
+proc pair_row {y0 units {gap 0}} {
+    global axis
     set width [expr {$gap * ([llength $units] - 1)}]
     foreach unit $units {
         lassign $unit name device params
         lassign [ring_box $device $params] fx0 fy0 fx1 fy1
         set width [expr {$width + $fx1 - $fx0}]
     }
-    return $width
+    mos_row [expr {$axis - $width / 2.0}] [expr {$y0 - $fy0}] $units $gap
 }
 
-# the rectifier's signal path, from the input pair up to the followers on rect; every row is {ring units gap}
-proc signal_rows {} {
-    global nfet lvt pfet
-    set rows {}
+proc ring_of {row name} {dict get [dict get $row $name] ring}
 
-    # input pair M9 (a) and M10 (b)
-    lappend rows [list vss [matched m9 $nfet {w 5 l 0.15 nf 2} {w 5 l 0.15 nf 1} abba \
-        {tailp dp tailp} gp {tailn dn tailn} gn] 0]
-
-    # sinks on ib: M24 (a) against M25 (b), then the tails M2 and M3
-    set unit {w 5 l 1 nf 2 topc 0}
-    set tail {w 5 l 1 nf 1 topc 0}
-    set units [lrange [matched m24 $nfet $unit {w 5 l 1 nf 1 topc 0} abba {vss rect vss} ib_rect \
-        {vss rect_idle vss} ib_rect] 0 end-1]
-    foreach k {1 2 3 4 5 6 7} {
-        lappend units [list m2_$k $nfet $tail {tailp vss} ib_rect] [list m3_$k $nfet $tail {tailn vss} ib_rect]
+# gate pads joined beside the strips on one side (-1 left, 1 right); returns {x bottom top}
+proc gate_strap {dev side} {
+    set pads [dict get $dev pads]
+    set strips [dict get $dev strips]
+    set ys [lmap {xg yg} $pads {set yg}]
+    set bottom [tcl::mathfunc::min {*}$ys]
+    set top [tcl::mathfunc::max {*}$ys]
+    if {$top == $bottom} {
+        wire m1 [list [lindex $pads 0] $bottom [lindex $pads end-1] $bottom] 0.23
+        return [list [lindex $pads [expr {$side > 0 ? "end-1" : 0}]] $bottom $bottom]
     }
-    lappend units [list m24_dr $nfet $tail dummy {}]
-    lappend rows [list vss $units 0]
-
-    # drivers M12 (a) and M13 (b)
-    lappend rows [list vdd [matched m12 $pfet {w 10 l 0.15 nf 2} {w 10 l 0.15 nf 1} abba \
-        {vdd rect vdd} go {vdd rect_idle vdd} goi] 0]
-
-    # diode loads M26 (a) against M27 (b), each split in two
-    lappend rows [list vss [matched m26 $nfet {w 4 l 0.5 nf 1 topc 0} {w 4 l 0.5 nf 1 topc 0} abba {rect vss} rect \
-        {rect_idle vss} rect_idle 1] 0]
-
-    # followers M3 of the main (a) and replica (b) detectors, and the replica follower M15 of the bias loop
-    lappend rows [list vss [matched m3 $lvt {w 10 l 0.15 nf 2} {w 10 l 0.15 nf 1} abababababab \
-        {vdd stack_a vdd} rect {vdd stack_b vdd} rect_idle] 0]
-    lappend rows [list vss [matched m15 $lvt {w 10 l 0.15 nf 2} {w 10 l 0.15 nf 1} aaaaaa \
-        {vdd rzs vdd} rect_idle {} {}] 0]
-    return $rows
+    set xstrap [expr {$side > 0 ? [lindex $strips end] + 0.42 : [lindex $strips 0] - 0.42}]
+    foreach {xg yg} $pads {wire m1 [list $xg $yg $xstrap $yg] 0.23}
+    wire m1 [list $xstrap $bottom $xstrap $top] 0.16
+    return [list $xstrap $bottom $top]
 }
 
-proc det_rows {x y} {
+# dummy tied to its side bar (-1 left, 1 right, 0 both): strips joined above, gate pads joined to the strips
+proc tie_dummy {dev {side 0}} {
+    lassign [dict get $dev ring] rx0 ry0 rx1 ry1
+    set strips [dict get $dev strips]
+    set sy0 [dict get $dev sy0]
+    set sy1 [dict get $dev sy1]
+    set xl [expr {[lindex $strips 0] - 0.115}]
+    set xr [expr {[lindex $strips end] + 0.115}]
+    paint_box m1 [expr {$side > 0 ? $xl : $rx0}] $sy1 [expr {$side < 0 ? $xr : $rx1}] [expr {$sy1 + 0.4}]
+    foreach {xg yg} [dict get $dev pads] {
+        if {$yg < $sy0} {
+            paint_box m1 $xl [expr {$yg - 0.115}] $xr $sy0
+        } else {
+            paint_box m1 $xl $sy1 $xr [expr {$yg + 0.115}]
+        }
+    }
+}
+
+# strips by net onto m2 lines at the heights in y_of, each line across its own strips; returns {net {x0 x1}}
+proc strip_lines {dev nets y_of} {
+    set xs {}
+    foreach net $nets xstrip [dict get $dev strips] {
+        if {$net eq "-"} continue
+        via $xstrip [dict get $y_of $net] m1 m2
+        dict lappend xs $net $xstrip
+    }
+    dict for {net list} $xs {
+        set x0 [tcl::mathfunc::min {*}$list]
+        set x1 [tcl::mathfunc::max {*}$list]
+        wire m2 [list $x0 [dict get $y_of $net] $x1 [dict get $y_of $net]]
+        dict set xs $net [list $x0 $x1]
+    }
+    return $xs
+}
+
+# strips straight up to the ring's top bar (rings with top-bar metal)
+proc strips_up {dev ks} {
+    foreach k $ks {strip_to_ring $dev $k}
+}
+
+# power rails: m4 (or m2) from points on m1 to an m3 column at the cluster's left edge
+proc rail {net y xs {layer m4}} {
+    global column
+    set x0 [dict get $column $net x]
+    foreach x $xs {via $x $y m1 $layer}
+    wire $layer [list $x0 $y [tcl::mathfunc::max {*}$xs] $y]
+    via $x0 $y $layer m3
+    dict set column $net ys [concat [dict get $column $net ys] $y]
+}
+
+# resistor with its ring on the side bars, centred at x, ring bottom at y0; end stripes of arrays are tied to
+# the ring. Returns the inner stripes' ends {x top x bottom} and the ring.
+proc res_at {name device l nx x y0} {
+    set params [list guard 1 viagt 0 viagb 0 viagl 100 viagr 100 l $l nx $nx]
+    lassign [dict get [gen_cell $device $params] fixed] fx0 fy0 fx1 fy1
+    set dev [res $name $device [expr {$x - ($fx0 + $fx1) / 2.0}] [expr {$y0 - $fy0}] $params]
+    set ends [dict get $dev ends]
+    lassign [dict get $dev ring] gx0 gy0 gx1 gy1
+    if {$nx > 2} {
+        foreach k [list 0 [expr {$nx - 1}]] xg [list $gx0 $gx1] {
+            lassign [lindex $ends $k] xs yt - yb
+            foreach ye [list $yt $yb] {wire m1 [list $xg $ye $xs $ye] 0.23}
+        }
+        set ends [lrange $ends 1 end-1]
+    }
+    return [dict create ends $ends ring [list $gx0 $gy0 $gx1 $gy1]]
+}
+
+# stripes in series: the first link at the end away from start (top or bottom), then alternating
+proc chain {ends start} {
+    set at [expr {$start eq "top" ? "bottom" : "top"}]
+    foreach a [lrange $ends 0 end-1] b [lrange $ends 1 end] {
+        lassign $a xa ta - ba
+        lassign $b xb tb - bb
+        set y [expr {$at eq "top" ? $ta : $ba}]
+        wire m1 [list $xa $y $xb $y] 0.23
+        set at [expr {$at eq "top" ? "bottom" : "top"}]
+    }
+}
+
+# the edge of a ring away from the axis
+proc outer {side ring} {
+    lindex $ring [expr {$side < 0 ? 0 : 2}]
+}
+
+# a line to the spine: m2 to the cluster's left edge and up to m4 there, where the parent carries it on
+proc edge_link {net y xs} {
+    global bus_lift links
+    wire m2 [list [tcl::mathfunc::max {*}$xs] $y $bus_lift $y]
+    via $bus_lift $y m2 m4
+    lappend links $net $y
+}
+
+proc draw_path {x_left} {
+    global axis column nfet lvt nvt pfet po po_wide bus_lift links
+    set axis [expr {$x_left + 71.0}]
+    set bus_lift [expr {$x_left - 0.5}]
+    set column [dict create vss [dict create x [expr {$x_left + 0.5}] ys {}] \
+        vdd [dict create x [expr {$x_left + 2.0}] ys {}]]
+    set sides {-1 1}
+    set net_of {
+        -1 {in inp g gp d dp tail tailp go go out rect stack stack_a hold hold_a filt filt_a det det ib ib_det}
+         1 {in inn g gn d dn tail tailn go goi out rect_idle stack stack_b hold hold_b filt filt_b det rep ib ib_rep}
+    }
+    set ports {}
+
+    set links {}
+    set y_pin -3.0
+    set u_out {-1 66.0 1 53.0}
+
+    # columns to the spine below everything
+    foreach net {vss vdd} y {-0.6 -1.6} {
+        set x0 [dict get $column $net x]
+        edge_link $net $y $x0
+        via $x0 $y m2 m3
+        dict set column $net ys [list $y]
+    }
+
+    # input capacitors C1 C2 and gate resistors R2 R3, five stripes each in series, on the axis between them
+    set y_in {-1 1.5 1 0.5}
+    set y_vcm 2.5
+    set array [res_at r23 $po 10 12 $axis 3.5]
+    set ends [dict get $array ends]
+    lassign [dict get $array ring] gx0 gy0 gx1 gy1
+    set ends_of [dict create -1 [lrange $ends 0 4] 1 [lreverse [lrange $ends 5 9]]]
+    foreach side $sides {chain [dict get $ends_of $side] top}
+    lassign [lindex $ends 4] x5 - - y5
+    lassign [lindex $ends 5] x6
+    wire m1 [list $x5 $y5 $x6 $y5] 0.23
+    wire m1 [list $x5 $y5 $x5 $y_vcm] 0.23
+    via $x5 $y_vcm m1 m2
+    edge_link vcm $y_vcm $x5
+    foreach xg [list $gx0 $gx1] {wire m1 [list $xg 3.0 $xg [expr {$gy0 + 0.5}]] 0.23}
+    rail vss 3.0 [list $gx0 $gx1] m2
+    set y_gp [expr {$gy1 + 1.0}]
+    foreach side $sides {
+        set nets [dict get $net_of $side]
+        set cap [mim [expr {$side < 0 ? "c1" : "c2"}] [side_x $side 14.43] 10.2 {w 12 l 12}]
+        lassign [dict get $cap top] xt yt
+        wire m4 [list $xt $yt $xt $y_pin]
+        via $xt $y_pin m4 m3
+        dict set ports [dict get $nets in] [list m3 $xt $y_pin]
+        set xb [side_x $side 8.5]
+        wire m3 [list $xb 16.0 $xb $y_gp]
+        via $xb $y_gp m3 m1
+        lassign [lindex [dict get $ends_of $side] 0] xr yr
+        wire m1 [list $xr $yr $xr $y_gp] 0.23
+        dict set gate_line $side [list $xb $xr]
+    }
+
+    # input pair M9 M10 between dummies, tails M2 M3 beyond them
+    set y_row [expr {$y_gp + 1.7}]
+    set unit {w 5 l 0.15 nf 4}
+    set dummy {w 5 l 0.15 nf 1}
+    set row [pair_row $y_row [list [list d9l $nfet [cell_params $dummy 100 0]] [list m9 $nfet [cell_params $unit 0 100]] \
+        [list m10 $nfet [cell_params $unit 100 0]] [list d9r $nfet [cell_params $dummy 0 100]]]]
+    lassign [ring_of $row m9] - ry0 - ry1
+    set yc_i [expr {($ry0 + $ry1) / 2.0}]
+    set y_top_i $ry1
+    set y_of [dict create tail [expr {$yc_i - 1.2}] vss $yc_i d [expr {$yc_i + 1.2}]]
+    set rail_i {}
+    foreach side $sides name {m9 m10} dname {d9l d9r} {
+        set dev [dict get $row $name]
+        tie_dummy [dict get $row $dname] $side
+        lappend rail_i [outer $side [ring_of $row $dname]]
+        lassign [gate_strap $dev $side] xg yb yt
+        lassign [dict get $gate_line $side] xb xr
+        wire m1 [list $xg $yb $xg $y_gp] 0.23
+        wire m1 [list $xb $y_gp $xr $y_gp $xg $y_gp] 0.23
+        dict set pair $side $dev
+        dict set pair_lines $side [strip_lines $dev {tail d tail d tail} $y_of]
+    }
+    set tail {w 5 l 1 nf 7 topc 0}
+    lassign [ring_box $nfet [cell_params $tail]] fx0 fy0 fx1 fy1
+    set ib_xs {}
+    foreach side $sides name {m2 m3} dname {d9l d9r} {
+        set edge [outer $side [ring_of $row $dname]]
+        set xc [expr {$edge + $side * (0.6 + ($fx1 - $fx0) / 2.0)}]
+        set dev [mos $name $nfet $xc [expr {$y_row - $fy0}] [cell_params $tail]]
+        set strips [dict get $dev strips]
+        set nets [expr {$side < 0 ? {vss tail vss tail vss tail vss tail} : {tail vss tail vss tail vss tail vss}}]
+        strip_lines $dev $nets $y_of
+        lassign [dict get $dev ring] tx0 ty0 tx1 ty1
+        set xs [dict get $pair_lines $side tail]
+        set xi [expr {$side < 0 ? [lindex $xs 0] : [lindex $xs 1]}]
+        set xo [expr {$side < 0 ? [lindex $strips end] : [lindex $strips 0]}]
+        wire m2 [list $xi [dict get $y_of tail] $xo [dict get $y_of tail]]
+        set xv [expr {$side < 0 ? [lindex $strips 0] : [lindex $strips end]}]
+        set xbar [outer $side [list $tx0 $ty0 $tx1 $ty1]]
+        dict set tail_edge $side $xbar
+        wire m2 [list $xv $yc_i $xbar $yc_i]
+        lappend rail_i $xbar
+        lassign [gate_strap $dev $side] xg yg
+        set y_ib [expr {$ty0 - 0.9}]
+        wire m1 [list $xg $yg $xg $y_ib] 0.23
+        via $xg $y_ib m1 m2
+        lappend ib_xs $xg
+    }
+    wire m2 [list [lindex $ib_xs 0] $y_ib [lindex $ib_xs 1] $y_ib]
+    edge_link ib_rect $y_ib [lindex $ib_xs 0]
+    set tail_ib [list [lindex $ib_xs 1] $y_ib]
+
+    # follower M28 and its sink M29 on the main side only, outside the main tail
+    set m28 {w 10 l 0.15 nf 12}
+    set m29 {w 10 l 1 nf 18 topc 0}
+    lassign [ring_box $lvt [cell_params $m28 100 0]] ax0 ay0 ax1 ay1
+    lassign [ring_box $nfet [cell_params $m29 100 0]] bx0 by0 bx1 by1
+    set edge [expr {[dict get $tail_edge -1] - 0.6}]
+    set follower [mos m28 $lvt [expr {$edge - $ax1}] [expr {$y_row - $ay0}] [cell_params $m28 100 0]]
+    set edge [expr {$edge - ($ax1 - $ax0) - 0.6}]
+    set sink [mos m29 $nfet [expr {$edge - $bx1}] [expr {$y_row - $by0}] [cell_params $m29 100 0]]
+    set yc_m [expr {$y_row + ($ay1 - $ay0) / 2.0}]
+    set y_of_m [dict create vdd [expr {$yc_m - 1.2}] vss $yc_m dpf [expr {$yc_m + 1.2}]]
+    set lines_f [strip_lines $follower [strip_nets {vdd dpf} 12] $y_of_m]
+    set lines_s [strip_lines $sink [strip_nets {vss dpf} 18] $y_of_m]
+    set x_dpf [list [lindex [dict get $lines_s dpf] 1] [lindex [dict get $lines_f dpf] 0]]
+    wire m2 [list [lindex $x_dpf 0] [dict get $y_of_m dpf] [lindex $x_dpf 1] [dict get $y_of_m dpf]]
+    set y_vss_m [dict get $y_of_m vss]
+    set sink_bar [lindex [dict get $sink ring] 0]
+    set follower_bar [lindex [dict get $follower ring] 0]
+    wire m2 [list $sink_bar $y_vss_m $follower_bar $y_vss_m]
+    foreach xbar [list $sink_bar $follower_bar] {via $xbar $y_vss_m m1 m2}
+    lassign [gate_strap $follower 1] xg - yt
+    dict set dp_gate x $xg
+    dict set dp_gate y $yt
+    lassign [gate_strap $sink -1] xg yg
+    wire m1 [list $xg $yg $xg $y_ib] 0.23
+    via $xg $y_ib m1 m2
+    set strips [dict get $sink strips]
+    rail vss $y_vss_m [list [lindex $strips 4]]
+    set strips [dict get $follower strips]
+    rail vdd [dict get $y_of_m vdd] [list [lindex $strips 0]]
+    set x_dpf [expr {([lindex $x_dpf 0] + [lindex $x_dpf 1]) / 2.0}]
+
+    # tail resistor R4 on the axis above the pair; its ring ties to the substrate only
+    set r4 [res_at r4 $po_wide 0.51 1 $axis [expr {$y_top_i + 0.8}]]
+    lassign [lindex [dict get $r4 ends] 0] x4 y4t - y4b
+    lassign [dict get $r4 ring] r4x0 r4y0 r4x1 r4y1
+    foreach side $sides y_end [list $y4b $y4t] {
+        set xs [dict get $pair_lines $side tail]
+        set xi [expr {$side < 0 ? [lindex $xs 1] : [lindex $xs 0]}]
+        via $xi [dict get $y_of tail] m2 m3
+        wire m3 [list $xi [dict get $y_of tail] $xi $y_end]
+        via $xi $y_end m3 m2
+        wire m2 [list $xi $y_end $x4 $y_end]
+        via $x4 $y_end m2 m1
+    }
+
+    # coupling capacitors C3 (dpf to go) and C4 (vdd to goi), their top edges level under the go line, drain
+    # loads R5 R6 outside them
+    set y_d [expr {$r4y1 - 1.6}]
+    wire m1 [list [dict get $dp_gate x] [dict get $dp_gate y] [dict get $dp_gate x] $y_d] 0.23
+    via [dict get $dp_gate x] $y_d m1 m2
+    set y_cap [expr {$y_d + 2.5}]
+    set y_vdd [expr {$y_cap + 48.4 + 1.6}]
+    set y_go [expr {$y_vdd + 3.0}]
+    set y_vss2 [expr {$y_row + 10.5}]
+    set rail_vss2 {}
+    set rail_vdd {}
+    foreach side $sides size {48 14} u_load {63.2 27.5} {
+        set nets [dict get $net_of $side]
+        set xd [lindex [dict get $pair_lines $side d] [expr {$side < 0 ? 0 : 1}]]
+        via $xd [dict get $y_of d] m2 m3
+        wire m3 [list $xd [dict get $y_of d] $xd $y_d]
+        via $xd $y_d m3 m2
+        set xr [side_x $side $u_load]
+        set r56 [res_at [expr {$side < 0 ? "r5" : "r6"}] $po_wide 15 1 $xr [expr {$y_d - 1.645}]]
+        lassign [lindex [dict get $r56 ends] 0] - yrt - yrb
+        via $xr $yrb m1 m2
+        wire m2 [list $xd $y_d $xr $y_d]
+        wire m1 [list $xr $yrt $xr $y_vdd] 0.23
+        lappend rail_vdd $xr
+        lappend rail_vss2 [outer $side [dict get $r56 ring]]
+        set x_cap [side_x $side [expr {10.0 + $size / 2.0 + 0.93}]]
+        set cap [mim [expr {$side < 0 ? "c3" : "c4"}] $x_cap [expr {$y_cap + 48.2 - $size / 2.0}] [list w $size l $size]]
+        lassign [dict get $cap top] xt yt
+        if {$side < 0} {
+            # dpf rises on m3 to 1.9 um short of the bottom plate (capm.11 wants 1.34 um to unrelated m3) and
+            # crosses onto the top plate on m4
+            lassign [dict get $cap bottom_box] - by0
+            set yv [expr {$by0 - 1.9}]
+            set y_dpf [dict get $y_of_m dpf]
+            via $x_dpf $y_dpf m2 m3
+            wire m3 [list $x_dpf $y_dpf $x_dpf $yv]
+            via $x_dpf $yv m3 m4
+            wire m4 [list $x_dpf $yv $x_dpf [expr {$by0 + 3.0}]]
+        } else {
+            wire m4 [list $xt $yt $xt $y_vdd]
+        }
+        set xb [side_x $side 11.0]
+        wire m3 [list $xb [expr {$y_cap + 48.0}] $xb $y_go]
+        via $xb $y_go m3 m2
+        dict set go_x $side $xb
+    }
+    rail vdd $y_vdd $rail_vdd
+
+    # gate resistors R9 and R12 between the axis and the capacitors, their rings under the go line, because
+    # the line's vias would land on the end contacts inside the ring; the rings are tied to an m2 line of
+    # their own, since the capacitors' top plates leave no room for an m4 rail at that height
+    set y_vss3 [expr {$y_go - 8.0}]
+    set rail_vss3 {}
+    foreach side $sides l {10 20} nx {1 3} u {5.23 3.57} {
+        set array [res_at [expr {$side < 0 ? "r9" : "r12"}] $po $l $nx [side_x $side $u] [expr {$y_go - $l - 5.89}]]
+        set ends [dict get $array ends]
+        if {$side > 0} {set ends [lreverse $ends]}
+        lappend rail_vss3 [outer $side [dict get $array ring]]
+        chain $ends top
+        lassign [lindex $ends 0] xg yg
+        wire m1 [list $xg $yg $xg $y_go] 0.23
+        via $xg $y_go m1 m2
+        wire m2 [list [dict get $go_x $side] $y_go $xg $y_go]
+        lassign [lindex $ends end] xv - - yv
+        dict set vgb_end $side [list $xv $yv]
+    }
+
+    # far ends out to the spine on m2
+    foreach side $sides {
+        lassign [dict get $vgb_end $side] xv yv
+        via $xv $yv m1 m2
+        edge_link vgb $yv $xv
+    }
+    rail vss $y_vss3 $rail_vss3 m2
+    rail vss $y_vss2 $rail_vss2
+
+    # drivers M12 M13 between dummies
+    set y_p [expr {$y_go + 1.5}]
+    set unit {w 20 l 0.15 nf 32}
+    set dummy {w 20 l 0.15 nf 1}
+    set row [pair_row $y_p [list [list d12l $pfet [cell_params $dummy 100 0]] [list m12 $pfet [cell_params $unit 0 100]] \
+        [list m13 $pfet [cell_params $unit 100 0]] [list d12r $pfet [cell_params $dummy 0 100]]]]
+    lassign [ring_of $row m12] - ry0 - ry1
+    set yc [expr {($ry0 + $ry1) / 2.0}]
+    set y_of [dict create vdd [expr {$yc - 2.0}] out [expr {$yc + 2.0}]]
+    set rail_p {}
+    set y_rect [expr {$ry1 + 1.05}]
+    foreach side $sides name {m12 m13} dname {d12l d12r} {
+        set dev [dict get $row $name]
+        tie_dummy [dict get $row $dname] $side
+        lappend rail_p [outer $side [ring_of $row $dname]]
+        lassign [gate_strap $dev $side] xg yb yt
+        wire m1 [list $xg $yb $xg $y_go] 0.23
+        via $xg $y_go m1 m2
+        wire m2 [list $xg $y_go [dict get $go_x $side] $y_go]
+        set lines [strip_lines $dev [strip_nets {vdd out} 32] $y_of]
+        set strips [dict get $dev strips]
+        lappend rail_p [expr {$side < 0 ? [lindex $strips 0] : [lindex $strips end]}]
+        set xo [expr {$side < 0 ? [lindex $strips 3] : [lindex $strips 1]}]
+        via $xo [dict get $y_of out] m2 m3
+        wire m3 [list $xo [dict get $y_of out] $xo $y_rect]
+        via $xo $y_rect m3 m2
+        dict set out_xs $side [list $xo]
+    }
+    rail vdd [dict get $y_of vdd] $rail_p
+    set y_top_p $ry1
+
+    # followers: M3 of the main detector, M3 of the replica and the bias loop's sense follower M15, a
+    # dummy follower opposite M15, dummies at the ends
+    set y_f [expr {$y_rect + 1.5}]
+    set unit {w 10 l 0.15 nf 12}
+    set dummy {w 10 l 0.15 nf 1}
+    set row [pair_row $y_f [list [list d3l $lvt [cell_params $dummy]] [list f3 $lvt [cell_params $unit 100 0]] \
+        [list m3a $lvt [cell_params $unit 0 100]] [list m3b $lvt [cell_params $unit 100 0]] \
+        [list m15 $lvt [cell_params $unit 0 0]] [list d3r $lvt [cell_params $dummy 0 100]]]]
+    lassign [ring_of $row m3a] - ry0 - ry1
+    set yc_f [expr {($ry0 + $ry1) / 2.0}]
+    set y_top_f $ry1
+    set y_of [dict create vdd [expr {$yc_f - 3.0}] stack [expr {$yc_f + 3.0}] rzs [expr {$yc_f + 4.0}]]
+    tie_dummy [dict get $row d3l]
+    tie_dummy [dict get $row f3] -1
+    tie_dummy [dict get $row d3r] 1
+    set rail_f {}
+    set rail_fs [list [lindex [ring_of $row d3l] 0] [lindex [ring_of $row d3r] 2]]
+    set fnets {vdd stack vdd stack vdd stack vdd stack vdd stack vdd stack vdd}
+    foreach side $sides name {m3a m3b} {
+        set dev [dict get $row $name]
+        lassign [gate_strap $dev $side] xg yb yt
+        wire m1 [list $xg $yb $xg $y_rect] 0.23
+        via $xg $y_rect m1 m2
+        dict lappend out_xs $side $xg
+        set lines [strip_lines $dev $fnets $y_of]
+        set strips [dict get $dev strips]
+        lappend rail_f [expr {$side < 0 ? [lindex $strips 0] : [lindex $strips end]}]
+        dict set stack_line $side [dict get $lines stack]
+    }
+    set dev [dict get $row m15]
+    lassign [gate_strap $dev 1] xg yb yt
+    wire m1 [list $xg $yb $xg $y_rect] 0.23
+    via $xg $y_rect m1 m2
+    dict lappend out_xs 1 $xg
+    set lines [strip_lines $dev [string map {stack rzs} $fnets] $y_of]
+    lappend rail_f [lindex [dict get $dev strips] end]
+    edge_link rzs [dict get $y_of rzs] [lindex [dict get $lines rzs] 1]
+    rail vdd [dict get $y_of vdd] $rail_f
+    set half_f [expr {$axis - [lindex [ring_of $row d3l] 0]}]
+
+    # diode loads M26 M27 and sinks M24 M25 beside the followers, on the bias line below them
+    set y_ib2 [expr {$y_rect + 0.75}]
+    set load {w 4 l 0.5 nf 3 topc 0}
+    set sink {w 4 l 2 nf 10 topc 0}
+    lassign [ring_box $nfet $load] lx0 ly0 lx1 ly1
+    lassign [ring_box $nfet $sink] sx0 sy0 sx1 sy1
+    set width [expr {$lx1 - $lx0 + $sx1 - $sx0}]
+    set y_vss_f [expr {$y_f + $ly1 - $ly0}]
+    foreach side $sides load_name {m26 m27} sink_name {m24 m25} {
+        set x_inner [side_x $side [expr {$half_f + 0.6}]]
+        if {$side < 0} {
+            set units [list [list $sink_name $nfet $sink] [list $load_name $nfet $load]]
+            set x0 [expr {$x_inner - $width}]
+        } else {
+            set units [list [list $load_name $nfet $load] [list $sink_name $nfet $sink]]
+            set x0 $x_inner
+        }
+        set pair_units [mos_row $x0 [expr {$y_f - $ly0}] $units]
+        set dev [dict get $pair_units $load_name]
+        strips_up $dev {0 2}
+        lassign [gate_strap $dev 1] xg yg
+        set strips [dict get $dev strips]
+        wire m1 [list $xg $yg [lindex $strips 3] $yg] 0.23
+        foreach k {1 3} {
+            set xs [lindex $strips $k]
+            wire m1 [list $xs [dict get $dev sy0] $xs $y_rect] 0.23
+            via $xs $y_rect m1 m2
+            dict lappend out_xs $side $xs
+        }
+        set dev [dict get $pair_units $sink_name]
+        strips_up $dev {0 2 4 6 8 10}
+        set yc_s [expr {([lindex [dict get $dev ring] 1] + [lindex [dict get $dev ring] 3]) / 2.0}]
+        set lines [strip_lines $dev [strip_nets {- out} 10] [dict create out $yc_s]]
+        set xo [lindex [dict get $dev strips] 5]
+        via $xo $yc_s m2 m3
+        wire m3 [list $xo $yc_s $xo $y_rect]
+        via $xo $y_rect m3 m2
+        dict lappend out_xs $side $xo
+        lassign [gate_strap $dev $side] xg yg
+        wire m1 [list $xg $yg $xg $y_ib2] 0.23
+        via $xg $y_ib2 m1 m2
+        dict set ib_x $side $xg
+        # the generator's top bars stop short of the shared corner, so one m1 bar covers the pair
+        lassign [row_span $pair_units] px0 py0 px1 py1
+        wire m1 [list $px0 $py1 $px1 $py1] 0.23
+        lappend rail_fs [expr {($px0 + $px1) / 2.0}]
+    }
+    # the sinks' bias line stays off the rect lines: the main sink's runs straight out, the replica's down to
+    # the tails' line
+    edge_link ib_rect $y_ib2 [dict get $ib_x -1]
+    set xv [side_x 1 30.0]
+    wire m2 [list [dict get $ib_x 1] $y_ib2 $xv $y_ib2]
+    via $xv $y_ib2 m2 m3
+    lassign $tail_ib xt yt
+    wire m3 [list $xv $y_ib2 $xv $yt]
+    via $xv $yt m3 m2
+    wire m2 [list $xt $yt $xv $yt]
+    rail vss $y_vss_f $rail_fs
+
+    # rectifier loads R10 R13 beyond the sinks, two stripes of 20 um in series each: the inner stripe's top on
+    # the rect line, the outer stripe's top on the ring, which a rail near its bottom ties to vss
+    set rail_r {}
+    foreach side $sides name {r10 r13} {
+        set r [res_at $name $po_wide 20 2 [side_x $side 48.5] [expr {$y_rect - 23.645}]]
+        set ends [dict get $r ends]
+        if {$side < 0} {set ends [lreverse $ends]}
+        chain $ends top
+        lassign [lindex $ends 0] xr yt
+        via $xr $yt m1 m2
+        dict lappend out_xs $side $xr
+        set ring [dict get $r ring]
+        set xbar [outer $side $ring]
+        lassign [lindex $ends 1] xs ys
+        wire m1 [list $xs $ys $xbar $ys] 0.23
+        lappend rail_r $xbar
+        set y_r [expr {[lindex $ring 1] + 2.0}]
+    }
+    rail vss $y_r $rail_r
+    rail vss $yc_i $rail_i
+    foreach side $sides {
+        set xs [dict get $out_xs $side]
+        wire m2 [list [tcl::mathfunc::min {*}$xs] $y_rect [tcl::mathfunc::max {*}$xs] $y_rect]
+        set net [lindex [dict get $net_of $side] [expr {[lsearch [dict get $net_of $side] out] + 1}]]
+        dict set ports $net [list m2 [side_x $side 12.0] $y_rect]
+    }
+
+    # stacked diodes M4 of both detectors, native, their rings 0.6 um apart
+    set y_k [expr {$y_top_f + 1.5}]
+    set unit [cell_params {w 10 l 0.9 nf 6 topc 0}]
+    set dummy [cell_params {w 10 l 0.9 nf 1 topc 0}]
+    set row [pair_row $y_k [list [list d4l $nvt $dummy] [list m4a $nvt $unit] [list m4b $nvt $unit] \
+        [list d4r $nvt $dummy]] 0.6]
+    lassign [ring_of $row m4a] - ry0 - ry1
+    set yc [expr {($ry0 + $ry1) / 2.0}]
+    set y_top_k $ry1
+    set y_of [dict create hold [expr {$yc - 2.0}] stack [expr {$yc + 2.0}]]
+    set y_hold_k [dict get $y_of hold]
+    set rail_k {}
+    foreach name {d4l d4r} {tie_dummy [dict get $row $name]}
+    # one bar of each ring, because the bars of neighbouring rings stand too close for two via stacks
+    foreach name {d4l m4a m4b d4r} k {0 2 2 2} {lappend rail_k [lindex [ring_of $row $name] $k]}
+    foreach side $sides name {m4a m4b} {
+        set dev [dict get $row $name]
+        set lines [strip_lines $dev {hold stack hold stack hold stack hold} $y_of]
+        lassign [gate_strap $dev 1] - yg
+        # the follower's source line runs up to the gate line and the drain line
+        set pads [dict get $dev pads]
+        set xs [lindex $pads [expr {$side < 0 ? 4 : 6}]]
+        via $xs [expr {$yc_f + 3.0}] m2 m3
+        wire m3 [list $xs [expr {$yc_f + 3.0}] $xs [dict get $y_of stack]]
+        via $xs $yg m3 m1
+        via $xs [dict get $y_of stack] m3 m2
+        set strips [dict get $dev strips]
+        dict set hold_x $side [lindex $strips [expr {$side < 0 ? 4 : 2}]]
+    }
+    rail vss $yc $rail_k
+
+    # sinks M2 of both detectors between dummies
+    set y_h [expr {$y_top_k + 1.8}]
+    set unit [cell_params {w 4 l 5 nf 1 topc 0}]
+    set row [pair_row $y_h [list [list d2l $nfet $unit] [list m2a $nfet $unit] [list m2b $nfet $unit] \
+        [list d2r $nfet $unit]]]
+    lassign [ring_of $row m2a] - ry0 - ry1
+    set yc [expr {($ry0 + $ry1) / 2.0}]
+    set y_hold [expr {$ry1 + 1.0}]
+    foreach name {d2l d2r} {tie_dummy [dict get $row $name]}
+    set rail_h [list [lindex [ring_of $row d2l] 0] [lindex [ring_of $row d2r] 2]]
+    foreach side $sides name {m2a m2b} drop {0.8 1.8} {
+        set nets [dict get $net_of $side]
+        set dev [dict get $row $name]
+        set strips [dict get $dev strips]
+        set k_hold [expr {$side < 0 ? 1 : 0}]
+        set k_vss [expr {1 - $k_hold}]
+        set xs [lindex $strips $k_hold]
+        wire m1 [list $xs [dict get $dev sy1] $xs $y_hold] 0.23
+        via $xs $y_hold m1 m2
+        dict lappend hold_xs $side $xs
+        set xv [lindex $strips $k_vss]
+        set xbar [outer $side [dict get $dev ring]]
+        via $xv $yc m1 m2
+        wire m2 [list $xv $yc $xbar $yc]
+        lappend rail_h $xbar
+        lassign [gate_strap $dev 1] xg yg
+        set y_ib [expr {$ry0 - $drop}]
+        wire m1 [list $xg $yg $xg $y_ib] 0.23
+        via $xg $y_ib m1 m2
+        edge_link [dict get $nets ib] $y_ib $xg
+        set xh [dict get $hold_x $side]
+        via $xh $y_hold_k m2 m3
+        wire m3 [list $xh $y_hold_k $xh $y_hold]
+        via $xh $y_hold m3 m2
+        dict lappend hold_xs $side $xh
+    }
+    rail vss $yc $rail_h
+
+    # hold and filter of each detector: C1 and R1 on hold, R2 up to filt, C2 and R3 on filt, R3 up to det
+    set y_filt [expr {$y_hold + 5.0}]
+    set y_vss_d [expr {$y_hold + 19.0}]
+    set rail_d {}
+    foreach side $sides {
+        set nets [dict get $net_of $side]
+        set cap [mim [expr {$side < 0 ? "c1a" : "c1b"}] [side_x $side 6.43] [expr {$y_hold + 2.4 + 4.2}] {w 8 l 8}]
+        lassign [dict get $cap top] xt yt
+        wire m4 [list $xt $yt $xt $y_hold]
+        via $xt $y_hold m4 m2
+        dict lappend hold_xs $side $xt
+        lassign [dict get $cap bottom_box] bx0 by0 bx1 by1
+        set xb [expr {($bx0 + $bx1) / 2.0 + 2.0}]
+        wire m3 [list $xb [expr {$by1 - 0.5}] $xb $y_vss_d]
+        via $xb $y_vss_d m3 m2
+        lappend rail_d $xb
+
+        set r1 [res_at [expr {$side < 0 ? "r1a" : "r1b"}] $po 10 1 [side_x $side 14.5] [expr {$y_hold - 1.645}]]
+        lassign [lindex [dict get $r1 ends] 0] xr yt - yb
+        via $xr $yb m1 m2
+        dict lappend hold_xs $side $xr
+        wire m1 [list $xr $yt $xr $y_vss_d] 0.23
+        via $xr $y_vss_d m1 m2
+        lappend rail_d $xr
+        set r2 [res_at [expr {$side < 0 ? "r2a" : "r2b"}] $po 3 1 [side_x $side 17.0] [expr {$y_hold - 1.645}]]
+        lassign [lindex [dict get $r2 ends] 0] xr2 yt2 - yb2
+        via $xr2 $yb2 m1 m2
+        dict lappend hold_xs $side $xr2
+        via $xr2 $yt2 m1 m2
+        set r3 [res_at [expr {$side < 0 ? "r3a" : "r3b"}] $po 4 1 [side_x $side 19.0] [expr {$y_filt - 1.645}]]
+        lassign [lindex [dict get $r3 ends] 0] xr3 yt3 - yb3
+        via $xr3 $yb3 m1 m2
+        foreach r [list $r1 $r2 $r3] {
+            lassign [dict get $r ring] rx0 ry0 rx1 ry1
+            foreach xg [list $rx0 $rx1] {
+                wire m1 [list $xg [expr {$ry1 - 0.5}] $xg $y_vss_d] 0.23
+                via $xg $y_vss_d m1 m2
+            }
+            lappend rail_d $rx0 $rx1
+        }
+        set cap [mim [expr {$side < 0 ? "c2a" : "c2b"}] [side_x $side 27.0] [expr {$y_filt + 2.4 + 4.7}] {w 9 l 9}]
+        lassign [dict get $cap top] xt yt
+        wire m4 [list $xt $yt $xt $y_filt]
+        via $xt $y_filt m4 m2
+        wire m2 [list $xr2 $y_filt $xt $y_filt]
+        lassign [dict get $cap bottom_box] bx0 by0 bx1 by1
+        set xb [expr {$bx0 + 1.0}]
+        wire m3 [list $xb [expr {$by1 - 0.5}] $xb $y_vss_d]
+        via $xb $y_vss_d m3 m2
+        lappend rail_d $xb
+        set xs [dict get $hold_xs $side]
+        wire m2 [list [tcl::mathfunc::min {*}$xs] $y_hold [tcl::mathfunc::max {*}$xs] $y_hold]
+        # det and rep run out beyond the filter capacitor and along the cluster's side to the input edge
+        set xo [side_x $side [dict get $u_out $side]]
+        via $xr3 $yt3 m1 m2
+        wire m2 [list $xr3 $yt3 $xo $yt3]
+        via $xo $yt3 m2 m3
+        wire m3 [list $xo $yt3 $xo $y_pin]
+        dict set ports [dict get $nets det] [list m3 $xo $y_pin]
+    }
+    set x0 [dict get $column vss x]
+    wire m2 [list $x0 $y_vss_d [tcl::mathfunc::max {*}$rail_d] $y_vss_d]
+    via $x0 $y_vss_d m2 m3
+    dict set column vss ys [concat [dict get $column vss ys] $y_vss_d]
+
+    # columns
+    dict for {net entry} $column {
+        set ys [dict get $entry ys]
+        set x [dict get $entry x]
+        wire m3 [list $x [tcl::mathfunc::min {*}$ys] $x [tcl::mathfunc::max {*}$ys]] 0.8
+    }
+    return $ports
+}
+
+# bias loop of the rectifier and the detectors' mirror inputs, in rows on the spine
+proc bias_rows {x y} {
     global nfet lvt nvt pfet
 
-    # stacked diodes M4 of both detectors, then their sinks M2, split in two about the mirror inputs M1
-    set y [device_row $x $y vss [matched m4 $nvt {w 10 l 0.9 nf 2 topc 0} {w 10 l 0.9 nf 1 topc 0} ababab \
-        {stack_a hold_a stack_a} stack_a {stack_b hold_b stack_b} stack_b] 0.6]
-    set w2 {w 2 l 1 nf 1 topc 0}
-    set sink {w 2 l 5 nf 1 topc 0}
-    set units [list [list ms_dl $nfet $w2 dummy {}] [list m2a1 $nfet $sink {hold_a vss} ib_det] \
-        [list m2b1 $nfet $sink {hold_b vss} ib_rep] [list m1a $nfet $w2 {ib_det vss} ib_det 1] \
-        [list m1b $nfet $w2 {ib_rep vss} ib_rep 1] [list m2b2 $nfet $sink {hold_b vss} ib_rep] \
-        [list m2a2 $nfet $sink {hold_a vss} ib_det] [list ms_dr $nfet $w2 dummy {}]]
-    set y [device_row $x $y vss $units]
-
-    # rectifier bias loop: stacked diode M16 and amplifier M4
+    # stacked diode M16 and amplifier M4
     set y [device_row $x $y vss [matched m16 $nvt {w 10 l 0.9 nf 2 topc 0} {w 10 l 0.9 nf 1 topc 0} aaa \
         {rzs rz rzs} rzs {} {}] 0.6]
     set y [device_row $x $y vss [list [list m4 $lvt {w 10 l 0.5 nf 2 topc 0} {vss vgb vss} ctl]]]
-    set y [device_row $x $y vdd [list [list m11 $pfet {w 5 l 0.15 nf 1 topc 0} {vgb vdd} vgb 1]]]
+    set y [device_row $x $y vdd [list [list m11 $pfet {w 10 l 0.15 nf 32} [strip_nets {vgb vdd} 32] vgb 1]]]
 
-    # mirrors, the replica sink M17 and the bias-loop amplifier
+    # mirror inputs M1 of the rectifier and both detectors, M5, and the amplifier's load M22 M23
+    set w2 {w 2 l 1 nf 1 topc 0}
     set w2l {w 2 l 2 nf 1 topc 0}
     set y [device_row $x $y vss [list [list m1 $nfet $w2 {ib_rect vss} ib_rect 1] [list m5 $nfet $w2 {pcm vss} ib_rect] \
+        [list m1a $nfet $w2 {ib_det vss} ib_det 1] [list m1b $nfet $w2 {ib_rep vss} ib_rep 1] \
         [list m22 $nfet $w2l {ctl vss} om] [list m23 $nfet $w2l {om vss} om 1]]]
     set y [device_row $x $y vss [list [list m17 $nfet {w 4 l 5 nf 1 topc 0} {rz vss} ib_rect]]]
     set w4 {w 4 l 1 nf 1 topc 0}
@@ -675,181 +1211,67 @@ proc det_rows {x y} {
     return $y
 }
 
-# passives of the signal path side by side on one baseline, in order: {res name device l nx stripes} with
-# stripes {top_net bottom_net} ("dummy" ties a stripe to the ring), or {cap name w l top bottom top_way bottom_way}
-# with each plate taken up or down. Ends on the nets in links are joined to the next stripe's end on m1. Lines
-# below the row are shared, in the order given by below; every line above stands over its own part and clear of
-# the lines already drawn to its left.
-proc passive_group {x y items below links} {
-    foreach item $items {
-        lassign $item kind name
-        if {$kind eq "res"} {
-            foreach stripe [lindex $item 5] {
-                set net [lindex $stripe 1]
-                if {$stripe ne "dummy" && $net ni $links && $net ni $below} {lappend below $net}
-            }
-        } else {
-            lassign $item kind name w l top bottom top_way bottom_way
-            if {$top_way eq "down" && $top ni $below} {lappend below $top}
-            if {$bottom_way eq "down" && $bottom ni $below} {lappend below $bottom}
-        }
-    }
-    set ybottom [expr {$y + 0.8 + 1.6 * [llength $below]}]
-    foreach net $below k [lsearch -all $below *] {dict set ybus $net [expr {$y + 0.7 + 1.6 * $k}]}
-    set y_tie [expr {$ybottom + 1.0}]
-    set xbus {}
-    set used {}
-    set rings {}
-    set xr $x
-
-    foreach item $items {
-        lassign $item kind name
-        set ups {}
-        if {$kind eq "res"} {
-            lassign $item kind name device l nx stripes
-            set params [list guard 1 viagt 0 viagb 0 viagl 100 viagr 100 l $l nx $nx]
-            lassign [dict get [gen_cell $device $params] fixed] fx0 fy0 fx1 fy1
-            set dev [res $name $device [expr {$xr - $fx0}] [expr {$ybottom - $fy0}] $params]
-            lassign [dict get $dev ring] gx0 gy0 gx1 gy1
-            lappend rings $gx0
-            set top $gy1
-            set margin 0.9
-            set link_ends {}
-            foreach end [dict get $dev ends] stripe $stripes k [lsearch -all $stripes *] {
-                lassign $end xt yt xb yb
-                if {$stripe eq "dummy"} {
-                    set xg [expr {$k == 0 ? $gx0 : $gx1}]
-                    foreach ye [list $yt $yb] {wire m1 [list $xg $ye $xt $ye] 0.23}
-                    continue
-                }
-                lassign $stripe net_top net_bottom
-                foreach net [list $net_top $net_bottom] xe [list $xt $xb] ye [list $yt $yb] side {top bottom} {
-                    if {$net in $links} {
-                        dict lappend link_ends $net $xe $ye
-                    } elseif {$side eq "top"} {
-                        lappend ups [list $net $xe $ye m1]
-                    } else {
-                        drop $xe $ye [dict get $ybus $net]
-                        dict lappend xbus $net $xe
-                    }
-                }
-            }
-            dict for {net points} $link_ends {
-                lassign $points x0 y0 x1 y1
-                wire m1 [list $x0 $y0 $x1 $y1] 0.23
-            }
-            set xr [expr {$gx1 + 2.0}]
-        } else {
-            lassign $item kind name w l net_top net_bottom top_way bottom_way
-            set params [list w $w l $l]
-            lassign [dict get [gen_cell sky130_fd_pr__cap_mim_m3_1 $params] m3] bx0 by0 bx1 by1
-            set cap [mim $name [expr {$xr - $bx0}] [expr {$ybottom - $by0}] $params]
-            lassign [dict get $cap bottom_box] px0 py0 px1 py1
-            lassign [dict get $cap top] xt yt
-            set xb [expr {$px0 + 1.0}]
-            set top $py1
-            set margin 1.8
-            foreach {way net x y_down y_up layer} [list $top_way $net_top $xt $yt $yt m4 \
-                    $bottom_way $net_bottom $xb $py0 $py1 m3] {
-                if {$way eq "down"} {
-                    set yl [dict get $ybus $net]
-                    wire $layer [list $x $y_down $x $yl]
-                    via $x $yl $layer m2
-                    dict lappend xbus $net $x
-                } else {
-                    lappend ups [list $net $x $y_up $layer]
-                }
-            }
-            set xr [expr {$px1 + 2.0}]
-        }
-
-        # lines above this part, clear of those to its left
-        set yl [expr {$top + $margin}]
-        foreach up $ups {
-            lassign $up net xe ye layer
-            set yl [clear_of $yl $used 0.2]
-            if {$layer eq "m1"} {
-                drop $xe $ye $yl
-            } else {
-                wire $layer [list $xe $ye $xe $yl]
-                via $xe $yl $layer m2
-            }
-            bus $net $yl $xe
-            lappend used $yl
-            set yl [expr {$yl + 1.2}]
-        }
-    }
-
-    dict for {net yb} $ybus {bus $net $yb [dict get $xbus $net]}
-    foreach xg $rings {via $xg $y_tie m1 m2}
-    bus vss $y_tie [lindex $rings end]
-    return [tcl::mathfunc::max {*}$used]
-}
-
-proc det_passives {x y} {
-    global po
-    set dummy {vss vss}
-    set y [res_row $x $y [list \
-        [list r1c $po 20 1 {{cmb vss}}] \
-        [list r16 $po 8.7 1 {{vref vss}}] \
-        [list r17 $po 8 1 {{ctlz ctl}}] \
-        [list r1 $po 10 4 [list $dummy {hold_a vss} {hold_b vss} $dummy]] \
-        [list r2 $po 3 2 {{hold_a filt_a} {hold_b filt_b}}] \
-        [list r3 $po 4 2 {{filt_a det} {filt_b rep}}]]]
-    set y [cap_row $x $y {{c1a 8 8 hold_a vss} {c1b 8 8 hold_b vss} {c2a 9 9 filt_a vss}
-        {c2b 9 9 filt_b vss} {c5 50 50 ctlz vss}}]
-    return $y
-}
-
-# the signal path's nets run on local tracks between its rows and its passives, and its ports rect and
-# rect_idle reach the spine by m4 stubs; the bias loop and both detectors' hold nodes stay on the spine
+# the bias column on the spine at the left, the cluster to its right; the loop capacitor C5 stands above
+# the bias rows, clear of the cluster's lines to the spine, which cross the column on m4
 proc draw_det {} {
-    global po po_wide row_right bus_lift local lifted
+    global po row_right bus_lift links
     cellname create ook_det
     load ook_det
     set order {vdd vss inp inn rect rect_idle det rep ib_rect ib_det ib_rep}
-    set inner {pcm vcm cmb vgb ctl ctlz rzs rz vref ot om stack_a stack_b hold_a hold_b filt_a filt_b}
-    set x [spine_setup [concat inp - - inn - - ib_rect det ib_det - ib_rep rep vdd $inner rect rect_idle] 0.5]
-    set lifted {}
-
-    # signal rows, their local column and their passives
-    set rows [signal_rows]
-    set width 0
-    foreach row $rows {set width [expr {max($width, [row_width {*}[lrange $row 1 2]])}]}
-    set x_local [expr {$x + $width + 1.5}]
-    set x_last [local_setup {gp dp tailn go rect_idle gn dn tailp goi rect} $x_local]
+    set x [spine_setup {ib_rect ib_det - ib_rep vdd pcm vcm cmb vgb ctl ctlz rzs rz vref ot om} 0.5]
     set row_right $x
-    set y 0.0
-    foreach row $rows {
-        lassign $row ring units gap
-        set y [device_row [expr {$x + $width - [row_width $units $gap]}] $y $ring $units $gap 1]
+    set y [bias_rows $x 0.0]
+    res_row $x $y [list [list r1c $po 20 1 {{cmb vss}}] [list r16 $po 8.7 1 {{vref vss}}] \
+        [list r17 $po 24 1 {{ctlz ctl}}]]
+    set x_path [expr {$row_right + 2.0}]
+
+    # the cluster is drawn with its inputs at the bottom and placed upside down, so that inp, inn, det and rep
+    # leave at the block's top edge
+    cellname create det_path
+    load det_path
+    set path_ports [draw_path $x_path]
+    lassign [cell_bbox det_path] - cy0 - cy1
+    load ook_det
+
+    # C5 under the cluster, its plates taken out 2.2 um and 3.6 um clear of the MIM
+    set cap [mim c5 [expr {$x_path + 4.0 + 25.93}] [expr {3.2 + 25.2}] {w 50 l 50}]
+    lassign [dict get $cap bottom_box] px0 py0 px1 py1
+    wire m3 [list [expr {$px0 + 1.0}] $py0 [expr {$px0 + 1.0}] 1.0]
+    via [expr {$px0 + 1.0}] 1.0 m3 m2
+    bus vss 1.0 [expr {$px0 + 1.0}]
+    lassign [dict get $cap top] xt yt
+    set y_top [expr {$py1 + 3.6}]
+    wire m4 [list $xt $yt $xt $y_top]
+    via $xt $y_top m4 m2
+    bus ctlz $y_top $xt
+    set bus_lift {}
+
+    set y0 [expr {$y_top + 2.0 + $cy1}]
+    getcell det_path v child 0 0 parent 0 [u $y0]
+    foreach {net y} $links {
+        set yp [expr {$y0 - $y}]
+        set xt [spine_x $net]
+        wire m4 [list $xt $yp [expr {$x_path - 0.5}] $yp]
+        via $xt $yp m4 [expr {$net eq "vss" ? "m1" : "m3"}]
+        spine_mark $net $yp
     }
-    set bus_lift [expr {$x_last + 1.5}]
-    set y_group [passive_group [expr {$bus_lift + 1.5}] 0.0 [list \
-        [list res r912 $po 20 8 {dummy {r9a go} {r9a r9b} {r9c r9b} {r9c r9d} {vgb r9d} {vgb goi} dummy}] \
-        [list cap c3 14 14 dp go down down] \
-        [list res r1013 $po_wide 40 4 {dummy {rect vss} {rect_idle vss} dummy}] \
-        [list res r56 $po_wide 15 4 {dummy {vdd dp} {vdd dn} dummy}] \
-        [list res r23 $po 50 4 {dummy {vcm gp} {vcm gn} dummy}] \
-        [list cap c1 12 12 inp gp up down] \
-        [list cap c2 12 12 inn gn up down] \
-        [list res r4 $po_wide 0.51 1 {{tailn tailp}}] \
-        [list cap c4 14 14 vdd goi up up]] \
-        {dp vss gp tailp gn dn go} {r9a r9b r9c r9d}]
-    foreach net {rect rect_idle} {local_port $net}
-    local_draw
-    set local {}
-    set y [expr {max($y, $y_group) + 3.0}]
 
-    # bias loop and detectors above, their passives beside them
-    set bus_lift {}
-    set row_right $x
-    set y_rows $y
-    det_rows $x $y
-    set bus_lift [expr {$row_right + 2.0}]
-    det_passives [expr {$bus_lift + 1.5}] $y_rows
-    set bus_lift {}
-    return [label_ports $order]
+    set spine_ports [spine_draw]
+    set ports {}
+    set index 1
+    foreach net $order {
+        if {[dict exists $path_ports $net]} {
+            lassign [dict get $path_ports $net] layer px py
+            set point [list $layer $px [expr {$y0 - $py}]]
+            paint_box $layer [expr {$px - 0.2}] [expr {$y0 - $py - 0.2}] [expr {$px + 0.2}] [expr {$y0 - $py + 0.2}]
+        } else {
+            set point [dict get $spine_ports $net]
+        }
+        port_label $net {*}$point $index
+        dict set ports $net $point
+        incr index
+    }
+    return $ports
 }
 
 # zero-level buffer ota_buf and the core's passives
@@ -1281,7 +1703,7 @@ proc draw_ota_hold {} {
     set units [list [list m2_dl $pfet $dummy dummy {}]]
     lappend units {*}[narrow $pfet 1 {m3 1 {vcas vdd} nref m2 1 {nref vdd} nref m5 1 {nsink vdd} nref}]
     lappend units [list m2_dr $pfet $dummy dummy {}]
-    lappend units {*}[narrow $pfet 1 {m66 0.15 {vcas vboost} pfon m36 0.25 {p vdd} p m38 0.15 {p vdd} clrb}]
+    lappend units {*}[narrow $pfet 1 {m66 0.15 {vcas vboost} tg m36 0.25 {p vdd} p m38 0.15 {p vdd} clrb}]
     set y [device_row $x $y vdd $units]
 
     # slow fold sinks, the stacks M16 M54 (a) and M17 M55 (b) between dummies
@@ -1301,7 +1723,7 @@ proc draw_ota_hold {} {
     set y [device_row $x $y vdd $units 1.8]
     set y [device_row $x $y vss [narrow $nfet 0.5 {m90 0.15 {tailoff vss} fon m94 0.15 {chgb vss} bleed
         m102 0.15 {pfonb vss} pfon m104 0.15 {tg vss} pfonb}]]
-    set units [narrow $nfet 1 {m6 1 {nsink vss} nsink m63 0.15 {vcas vslow} pfon m79 0.15 {park parkn} clr}]
+    set units [narrow $nfet 1 {m6 1 {nsink vss} nsink m63 0.15 {vcas vslow} tg m79 0.15 {park parkn} clr}]
     lappend units {*}[narrow $nfet 0.8 {m78 1 {parkn vss} nsink}]
     set y [device_row $x $y vss $units 0.6]
 
@@ -1313,8 +1735,8 @@ proc draw_ota_hold {} {
         [list m93 $pfet {w 4 l 0.15 nf 1 topc 0} {bleed vdd} tailoff]] 1.8]
 
     # fast fold sinks M18 (a) and M19 (b)
-    set y [device_row $x $y vss [matched m18 $nfet {w 3 l 1 nf 2 topc 0} {w 3 l 1 nf 1 topc 0} abba \
-        {vss ff1 vss} nsink {vss ff2 vss} nsink]]
+    set y [device_row $x $y vss [matched m18 $nfet {w 3 l 1 nf 4 topc 0} {w 3 l 1 nf 1 topc 0} abba \
+        [strip_nets {vss ff1} 4] nsink [strip_nets {vss ff2} 4] nsink]]
     set y [device_row $x $y vdd [list [list m65 $pfet {w 9 l 1 nf 1 topc 0} {vboost vdd} nref] \
         [list m28 $pfet {w 9 l 0.5 nf 3 topc 0} {vdd pfdrain vdd pfdrain} g] \
         [list m77 $pfet {w 9 l 0.5 nf 2 topc 0} {park vdd park} park 1] \
@@ -1322,13 +1744,13 @@ proc draw_ota_hold {} {
         [list m35 $pfet {w 8 l 1 nf 4 topc 0} {vdd p vdd p vdd} nref]] 1.8]
 
     # dump sink M69 and fold cascodes M22 (a) and M23 (b)
-    set units [list [list m69 $nfet {w 10 l 1 nf 4 topc 0} {vss fd vss fd vss} nsink]]
+    set units [list [list m69 $nfet {w 10 l 1 nf 8 topc 0} [strip_nets {vss fd} 8] nsink]]
     lappend units {*}[matched m22 $nfet {w 10 l 1 nf 1 topc 0} {w 10 l 1 nf 1 topc 0} abba {m1 f1} vcas {o f2} vcas]
     set y [device_row $x $y vss $units]
 
     # fast tail M9 and top mirror M24 M25
     set w10 {w 10 l 1 nf 1 topc 0}
-    set y [device_row $x $y vdd [list [list m9 $pfet {w 10 l 1 nf 4 topc 0} {tailsw tail tailsw tail tailsw} nref] \
+    set y [device_row $x $y vdd [list [list m9 $pfet {w 10 l 1 nf 8 topc 0} [strip_nets {tailsw tail} 8] nref] \
         [list m24_dl $pfet $w10 dummy {}] [list m24 $pfet $w10 {m1 vdd} m1 1] [list m25 $pfet $w10 {o vdd} m1] \
         [list m24_dr $pfet $w10 dummy {}]]]
     set y [device_row $x $y vss [list [list m71 $nfet {w 7 l 1 nf 2 topc 0} {dump vdd dump} vcas] \

@@ -28,6 +28,8 @@ module agc_ctrl #(
     logic [1:0] above_sync;
     logic [1:0] below_sync;
     logic [1:0] data_sync;
+    logic [1:0] data_sync_fall;
+    logic       data_seen;
     phase_t     phase;
     phase_t     phase_next;
     logic [3:0] phase_count;
@@ -54,6 +56,18 @@ module agc_ctrl #(
         end
     end
 
+    // data is sampled on both clock edges, because a lone one whose slicer output is a little shorter than the
+    // bit can fall between two rising edges, and two such misses make a line-code run of zeros look like the
+    // 10-clock silence of the release
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            data_sync_fall <= 2'b00;
+        end else begin
+            data_sync_fall <= {data_sync_fall[0], data};
+        end
+    end
+    assign data_seen = data_sync[1] || data_sync_fall[1];
+
     // above is ignored during clr and for the first clocks of acquisition
     assign armed     = phase == TRACK || (phase == ACQUIRE && phase_count >= 4'(REARM_CLOCKS));
     assign step_down = armed && above_sync[1] && gain != 2'd2;
@@ -65,7 +79,7 @@ module agc_ctrl #(
     // silence cannot restart the sequence. While below is asserted held already lies under the lower tap,
     // so the release stays off and below can persist to its step up
     assign reacquire = !step_down && !step_up && phase == TRACK && release_armed && !below_sync[1]
-                       && !data_sync[1] && low_count == 4'(RELEASE_CLOCKS - 1);
+                       && !data_seen && low_count == 4'(RELEASE_CLOCKS - 1);
 
     // every gain change and every release restarts the clear and acquisition sequence
     always_comb begin
@@ -127,14 +141,14 @@ module agc_ctrl #(
             low_count     <= '0;
             release_armed <= 1'b0;
         end else begin
-            if (phase != TRACK || data_sync[1] || reacquire) begin
+            if (phase != TRACK || data_seen || reacquire) begin
                 low_count <= '0;
             end else if (low_count != 4'(RELEASE_CLOCKS - 1)) begin
                 low_count <= low_count + 4'd1;
             end
             if (reacquire || step_down || step_up) begin
                 release_armed <= 1'b0;
-            end else if (phase != CLEAR && data_sync[1]) begin
+            end else if (phase != CLEAR && data_seen) begin
                 release_armed <= 1'b1;
             end
         end

@@ -15,9 +15,20 @@ xcore vdd vss o2p o2n clr fast data det held mid zb tap_lo tap_hi
 + ib_rect ib_det ib_rep ib_hold ib_buf ook_core
 
 * data and window slicers
-xsd vdd vss det mid data ib_sd slicer
+xsd vdd vss det mid data_mid ib_sd slicer
 xsh vdd vss held tap_hi above ib_sh slicer
 xsl vdd vss tap_lo held below ib_sl slicer
+
+* threshold floor at 0.18 of the lower tap above zb (6.4 mV at tt). data is asserted only while det lies above
+* both mid and the floor, so it stays low with no carrier, when mid sits on zb.
+xrfloor1 tap_lo floor vss sky130_fd_pr__res_high_po_0p35 l=285 mult=1 m=1
+xrfloor2 floor zb vss sky130_fd_pr__res_high_po_0p35 l=62.6 mult=1 m=1
+xsf vdd vss det floor data_floor ib_sf slicer
+xand data_mid data_floor vss vss vdd vdd data sky130_fd_sc_hd__and2_1
+
+* the floor slicer is biased through its own resistor, because the bias cell has no spare slicer output. It
+* takes about 5 uA at tt, half of the data slicer's bias, which only slows the floor slicer.
+xrbias_sf vdd ib_sf vss sky130_fd_pr__res_high_po_0p35 l=230 mult=1 m=1
 
 xbias vdd vss iref tap_hi ib_agc1 ib_agc2 ib_rect ib_det ib_rep ib_hold ib_buf ib_sd ib_sh ib_sl bias
 
@@ -35,6 +46,9 @@ cw_zb zb vss 10f
 cw_tap_hi tap_hi vss 5f
 cw_tap_lo tap_lo vss 5f
 cw_data data vss 10f
+cw_data_mid data_mid vss 5f
+cw_data_floor data_floor vss 5f
+cw_floor floor vss 5f
 cw_above above vss 10f
 cw_below below vss 10f
 cw_lo1 lo1 vss 20f

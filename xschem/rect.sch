@@ -242,9 +242,9 @@ C {devices/lab_pin.sym} 900 270 0 0 {name=l63 sel=true lab=vdd}
 C {devices/lab_pin.sym} 900 330 0 0 {name=l64 sel=true lab=dn}
 C {devices/lab_pin.sym} 880 300 0 0 {name=l65 sel=true lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 -300 0 0 {name=M12
-W=40
+W=640
 L=0.15
-nf=4
+nf=64
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -259,20 +259,20 @@ C {devices/lab_pin.sym} 2120 -270 0 0 {name=l66 sel=true lab=rect}
 C {devices/lab_pin.sym} 2080 -300 0 0 {name=l67 sel=true lab=go}
 C {devices/lab_pin.sym} 2120 -330 0 0 {name=l68 sel=true lab=vdd}
 C {devices/lab_pin.sym} 2120 -300 0 0 {name=l69 sel=true lab=vdd}
-T {output, class a near 0.3 ma} 2140 -280 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 0 0 0 {name=C3 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2100 -30 0 0 {name=l70 sel=true lab=dp}
+T {output, near 0.18 ma at rest, wide for a small threshold sigma} 2140 -280 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 0 0 0 {name=C3 model=cap_mim_m3_1 W=48 L=48 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2100 -30 0 0 {name=l70 sel=true lab=dpf}
 C {devices/lab_pin.sym} 2100 30 0 0 {name=l71 sel=true lab=go}
-T {gate coupling} 2120 20 0 0 0.25 0.25 {}
+T {gate coupling, large against the output gate} 2120 20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2100 300 0 0 {name=R9
-L=100
+L=10
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2100 270 0 0 {name=l72 sel=true lab=vgb}
 C {devices/lab_pin.sym} 2100 330 0 0 {name=l73 sel=true lab=go}
 C {devices/lab_pin.sym} 2080 300 0 0 {name=l74 sel=true lab=vss}
-T {gate bias, long so that the carrier on go stays off vgb and the idle copy's gate} 2120 320 0 0 0.25 0.25 {}
+T {gate bias, short because the wide output gate shifts go with the carrier and must settle within a bit; R12 and C4 keep the carrier on vgb off goi} 2120 320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 2100 600 0 0 {name=R10
 L=40
 model=res_high_po_1p41
@@ -283,9 +283,9 @@ C {devices/lab_pin.sym} 2100 630 0 0 {name=l76 sel=true lab=vss}
 C {devices/lab_pin.sym} 2080 600 0 0 {name=l77 sel=true lab=vss}
 T {r_in, raised with the diode load below for more swing at small inputs} 2120 620 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2500 -300 0 0 {name=M13
-W=40
+W=640
 L=0.15
-nf=4
+nf=64
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -322,9 +322,9 @@ C {devices/lab_pin.sym} 2500 570 0 0 {name=l87 sel=true lab=rect_idle}
 C {devices/lab_pin.sym} 2500 630 0 0 {name=l88 sel=true lab=vss}
 C {devices/lab_pin.sym} 2480 600 0 0 {name=l89 sel=true lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 900 0 0 {name=M24
-W=20
-L=1
-nf=4
+W=40
+L=2
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -341,9 +341,9 @@ C {devices/lab_pin.sym} 2120 930 0 0 {name=l92 sel=true lab=vss}
 C {devices/lab_pin.sym} 2120 900 0 0 {name=l93 sel=true lab=vss}
 T {sink holds the output gm when rect idle is low} 2140 920 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2500 900 0 0 {name=M25
-W=20
-L=1
-nf=4
+W=40
+L=2
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -359,9 +359,9 @@ C {devices/lab_pin.sym} 2480 900 0 0 {name=l95 sel=true lab=ib}
 C {devices/lab_pin.sym} 2520 930 0 0 {name=l96 sel=true lab=vss}
 C {devices/lab_pin.sym} 2520 900 0 0 {name=l97 sel=true lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 -300 0 0 {name=M11
-W=5
+W=320
 L=0.15
-nf=1
+nf=32
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -376,7 +376,7 @@ C {devices/lab_pin.sym} 1820 -270 0 0 {name=l98 sel=true lab=vgb}
 C {devices/lab_pin.sym} 1780 -300 0 0 {name=l99 sel=true lab=vgb}
 C {devices/lab_pin.sym} 1820 -330 0 0 {name=l100 sel=true lab=vdd}
 C {devices/lab_pin.sym} 1820 -300 0 0 {name=l101 sel=true lab=vdd}
-T {eighth copy of the output} 1840 -280 0 0 0.25 0.25 {}
+T {gate-bias diode; at its low drain voltage it carries about 2 ua at ff_hot, so vgb has about 40 kohm there} 1840 -280 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 0 0 0 {name=M4
 W=20
 L=0.5
@@ -577,7 +577,7 @@ C {devices/lab_pin.sym} 4500 -30 0 0 {name=l145 sel=true lab=ctlz}
 C {devices/lab_pin.sym} 4500 30 0 0 {name=l146 sel=true lab=vss}
 T {dominant pole of the bias loop} 4520 20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 4500 -300 0 0 {name=R17
-L=8
+L=24
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -586,9 +586,9 @@ C {devices/lab_pin.sym} 4500 -270 0 0 {name=l209 sel=true lab=ctlz}
 C {devices/lab_pin.sym} 4480 -300 0 0 {name=l210 sel=true lab=vss}
 T {zero near crossover, holds the margin at ff_hot where the rect_idle pole comes down} 4520 -280 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 1200 0 0 {name=M26
-W=8
+W=12
 L=0.5
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -605,9 +605,9 @@ C {devices/lab_pin.sym} 2120 1230 0 0 {name=l202 sel=true lab=vss}
 C {devices/lab_pin.sym} 2120 1200 0 0 {name=l203 sel=true lab=vss}
 T {square-law diode load compresses large swings, so the window spans more input} 2140 1220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2500 1200 0 0 {name=M27
-W=8
+W=12
 L=0.5
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -685,3 +685,48 @@ footprint=1206
 device="wire-load estimate"}
 C {devices/lab_pin.sym} 1600 1170 0 0 {name=lwCw91 sel=true lab=rz}
 C {devices/lab_pin.sym} 1600 1230 0 0 {name=lwCw92 sel=true lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 300 0 0 {name=M28
+W=120
+L=0.15
+nf=24
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 270 0 0 {name=l211 sel=true lab=vdd}
+C {devices/lab_pin.sym} 1780 300 0 0 {name=l212 sel=true lab=dp}
+C {devices/lab_pin.sym} 1820 330 0 0 {name=l213 sel=true lab=dpf}
+C {devices/lab_pin.sym} 1820 300 0 0 {name=l214 sel=true lab=vss}
+T {lvt follower drives the gate coupling, so the output devices can be wide; standard vt leaves the sink in triode at ss_cold} 1840 320 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 600 0 0 {name=M29
+W=180
+L=1
+nf=36
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 570 0 0 {name=l215 sel=true lab=dpf}
+C {devices/lab_pin.sym} 1780 600 0 0 {name=l216 sel=true lab=ib}
+C {devices/lab_pin.sym} 1820 630 0 0 {name=l217 sel=true lab=vss}
+C {devices/lab_pin.sym} 1820 600 0 0 {name=l218 sel=true lab=vss}
+T {follower sink, 90 x ib: at 45 x ib it slewed on strong carriers, so the mean of dpf rose and left go under vgb after each burst} 1840 620 0 0 0.25 0.25 {}
+C {devices/capa.sym} 1800 1200 0 0 {name=Cw10
+m=1
+value=5f
+footprint=1206
+device="wire-load estimate"}
+C {devices/lab_pin.sym} 1800 1170 0 0 {name=lwCw101 sel=true lab=dpf}
+C {devices/lab_pin.sym} 1800 1230 0 0 {name=lwCw102 sel=true lab=vss}

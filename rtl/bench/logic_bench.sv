@@ -190,6 +190,7 @@ module logic_bench;
     logic       above_seen[2];
     logic       below_seen[2];
     logic       data_seen[2];
+    logic       data_fall[2];
     phase_t     phase;
     int         phase_count;
     logic       release_armed;
@@ -244,7 +245,7 @@ module logic_bench;
         if (down || up || again) begin
             armed_next = 1'b0;
         end else begin
-            armed_next = release_armed || (phase != CLEAR && data_seen[1]);
+            armed_next = release_armed || (phase != CLEAR && (data_seen[1] || data_fall[1]));
         end
     endtask
 
@@ -252,6 +253,7 @@ module logic_bench;
         above_seen    = '{1'b0, 1'b0};
         below_seen    = '{1'b0, 1'b0};
         data_seen     = '{1'b0, 1'b0};
+        data_fall     = '{1'b0, 1'b0};
         phase         = CLEAR;
         phase_count   = 0;
         release_armed = 1'b0;
@@ -284,6 +286,10 @@ module logic_bench;
             end
             clear_history();
         end else begin
+            // data as the controller also samples it on this edge
+            data_fall[1] = data_fall[0];
+            data_fall[0] = data;
+
             clock_count++;
             if (clr) begin
                 phase_seen = CLEAR;
@@ -339,7 +345,7 @@ module logic_bench;
             last_gain = gain;
             last_clr  = clr;
             below_run = phase == TRACK && below_seen[1] ? below_run + 1 : 0;
-            low_run   = phase == TRACK && !data_seen[1] ? low_run + 1 : 0;
+            low_run   = phase == TRACK && !(data_seen[1] || data_fall[1]) ? low_run + 1 : 0;
             predict();
         end
     end
@@ -599,13 +605,43 @@ module logic_bench;
         end
     endtask
 
-    // inputs driven straight, changed at falling edges, to reach the rules' boundaries: runs of low data and of
-    // below one clock either side of their lengths, and above held on through clr and the re-arm
+    // inputs driven straight, changed a quarter clock after falling edges, to reach the rules' boundaries: runs
+    // of low data and of below one clock either side of their lengths, and above held on through clr and the
+    // re-arm. The quarter clock keeps each change clear of both edges on which data is sampled.
     task automatic hold_inputs(input logic high, input logic low, input logic ones, input int clocks);
+        #(CLOCK_NS / 4.0);
         above = high;
         below = low;
         data  = ones;
         repeat (clocks) @(negedge clk);
+    endtask
+
+    // two ones of 20 ns, each between two rising edges, after a run of four zeros and before one of three; a
+    // controller that samples data on rising edges alone misses them and reads the nine clocks, with the quarter
+    // clock of the next change, as the 10-clock silence of the release
+    task automatic short_ones();
+        direct = 1'b1;
+        begin_case("ones shorter than a clock between rising edges");
+        hold_inputs(1'b0, 1'b0, 1'b1, 1);
+        start(-30.0, 1'b1);
+        hold_inputs(1'b0, 1'b0, 1'b1, 40);
+        mark();
+        for (int repeat_count = 0; repeat_count < 4; repeat_count++) begin
+            hold_inputs(1'b0, 1'b0, 1'b0, 4);
+            repeat (2) begin
+                @(posedge clk);
+                #2.0 data = 1'b1;
+                #20.0 data = 1'b0;
+                @(negedge clk);
+            end
+            hold_inputs(1'b0, 1'b0, 1'b0, 3);
+            hold_inputs(1'b0, 1'b0, 1'b1, 1);
+        end
+        if (releases != 0) begin
+            fail($sformatf("%0d releases", releases));
+        end
+        direct = 1'b0;
+        end_case();
     endtask
 
     task automatic boundaries();
@@ -665,6 +701,7 @@ module logic_bench;
             silences();
         end
         boundaries();
+        short_ones();
         $display("failures = %0d", failures);
         $finish;
     end
