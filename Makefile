@@ -7,7 +7,7 @@ STIMULI := $(addprefix build/stim/,prbs48.spice prbs54.spice agcstep.spice unit_
 DEMO := build/signoff/ook.sim.prbs48/spec/prbs48/tt
 
 .PHONY: all netlists lvs rtl stimuli demo plots test test-measure signoff clean records record-long-prbs record-hunting \
-	record-tlo record-one-step record-hunt-mc record-window-mc record-model crossings layout extracted layout-plot model window logic flow datasheet-files
+	record-tlo record-one-step record-hunt-mc record-window-mc record-model record-det-budget record-acquire record-drop crossings layout extracted layout-plot model window logic flow datasheet-files
 .DELETE_ON_ERROR:
 
 all: netlists rtl stimuli lvs layout extracted model
@@ -153,7 +153,8 @@ signoff: all
 test: all test-measure signoff
 
 # long records and crossings, outside ci; doc/records.rst keeps their results
-records: record-long-prbs record-hunting record-tlo record-one-step record-hunt-mc record-model record-window-mc
+records: record-long-prbs record-hunting record-tlo record-one-step record-hunt-mc record-model record-window-mc \
+	record-det-budget record-acquire record-drop
 
 record-long-prbs: all
 	signoff sim records/records.toml long_prbs --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/records/long_prbs
@@ -164,6 +165,11 @@ record-hunting: all
 record-tlo: all
 	signoff sim records/records.toml tlo_prbs --corner tt --samples 30 --out build/records/tlo
 
+# the detector's offset budget at tt, its table copied to build/records/det_budget.txt
+record-det-budget: all
+	signoff sim records/records.toml det_budget --corner tt --out build/records/det_budget
+	cp build/records/det_budget/spec/det_budget/tt/det_budget.txt build/records/det_budget.txt
+
 record-window-mc: all
 	signoff sim records/records.toml window_trips --corner tt --samples 30 --out build/records/window_mc
 
@@ -173,6 +179,13 @@ record-hunt-mc: all
 # the model chain from reset at every 0.5 dB and through the 100 us level record, at every corner
 record-model: all
 	tclsh tools/model_records.tcl build/records/model
+
+# acquisition from reset at 11 levels and the four drops, at every corner
+record-acquire: all
+	signoff sim records/records.toml acquire --corner tt,ss_cold,ff_hot --samples 0 --out build/records/acquire
+
+record-drop: all
+	signoff sim records/records.toml drop --corner tt,ss_cold,ff_hot --out build/records/drop
 
 record-one-step: all
 	signoff sim records/records.toml acquire --corner tt --samples 30 --at level_dbm=-30 --out build/records/one_step

@@ -16,13 +16,20 @@ set fit_low 3e-6
 set fit_high 30e-6
 set i_ref 10e-6
 
+# the model's stack law is fitted from 1 uA up, and a zero series resistance is written as 1 ohm to keep its node
+set stack_low 1e-6
+set r_stack_floor 1.0
+
 # carrier runs: rest before the carrier, time at each amplitude, and the averaging span at its end
 set rest 150e-9
 set dwell 80e-9
 set span 30e-9
 set sweep_points 12
-set law_passes 8
-set knee_start 2e-3
+set law_passes 10
+set detector_points 8
+set detector_passes 6
+set knee_start 1.0
+set limit_start 1.0
 set fall_limit 12.5e-9
 
 proc environment {name} {
@@ -74,12 +81,8 @@ proc carrier_run {name title includes dut osdi amplitudes save} {
     simulate $name [template carrier.sp [list @TITLE@ $title @HEADER@ $::env(SIGNOFF_HEADER) \
         @INCLUDES@ $includes @ENVELOPE@ [join $envelope ", "] @DUT@ $dut @OSDI@ $osdi \
         @SAVE@ $save @STOP@ [format %.4g $stop] @TABLE@ $name.txt]]
-    set ends {}
-    for {set i 1} {$i <= [llength $amplitudes]} {incr i} {
-        lappend ends [expr {$::rest + $i * $::dwell}]
-    }
     set table [ook::read_table $name.txt]
-    return [list [model::steps $table $ends $::span] $table]
+    return [list [model::steps $table [model::ends [llength $amplitudes] $::rest $::dwell] $::span] $table]
 }
 
 proc model_card {name parameters} {
@@ -108,12 +111,23 @@ proc model_runs {name title amplitudes sets} {
     lassign [carrier_run $name $title {} [join $lines "\n"] "pre_osdi $::osdi" $amplitudes [join $save]] \
         first table
     set results [list $first]
-    set ends {}
-    for {set i 1} {$i <= [llength $amplitudes]} {incr i} {
-        lappend ends [expr {$::rest + $i * $::dwell}]
-    }
+    set ends [model::ends [llength $amplitudes] $::rest $::dwell]
     for {set k 1} {$k < [llength $sets]} {incr k} {
         lappend results [model::steps $table $ends $::span v(det$k) v(rep$k)]
+    }
+    return $results
+}
+
+# log ratio of each modelled step to the transistors' step, one list a parameter set; a step that is not positive
+# gives a large residual
+proc log_residuals {runs wanted} {
+    set results {}
+    foreach steps $runs {
+        set residuals {}
+        foreach modelled $steps target $wanted {
+            lappend residuals [expr {$modelled > 0 ? log($modelled / $target) : 10.0}]
+        }
+        lappend results $residuals
     }
     return $results
 }
@@ -131,15 +145,28 @@ proc law_residuals {points} {
         lappend sets $parameters
     }
     incr ::law_runs
-    set results {}
-    foreach steps [model_runs law$::law_runs "model at the sweep amplitudes" $::sweep $sets] {
-        set residuals {}
-        foreach modelled $steps wanted $::sweep_steps {
-            lappend residuals [expr {$modelled > 0 ? log($modelled / $wanted) : 10.0}]
+    return [log_residuals [model_runs law$::law_runs "model at the sweep amplitudes" $::sweep $sets] $::sweep_steps]
+}
+
+# residuals of the stack's slope factor at the carrier (log n) against the transistors' detector on a sine at rect
+proc detector_residuals {points} {
+    set sets {}
+    foreach point $points {
+        # a trial step far outside any slope factor is refused with large residuals, so the fit takes it back
+        if {abs([lindex $point 0]) > 5} {
+            return [lrepeat [llength $points] [lrepeat [llength $::detector_steps] 10.0]]
         }
-        lappend results $residuals
+        lassign $point log_n
+        set parameters $::parameters
+        foreach {key value} [model::stack_through $::stack_rest [dict get $::parameters i_spec] [expr {exp($log_n)}] \
+                $::ut] {
+            dict set parameters $key $value
+        }
+        lappend sets $parameters
     }
-    return $results
+    incr ::detector_runs
+    return [log_residuals [model_runs detector$::detector_runs "model detector on a sine at rect" $::crests $sets] \
+        $::detector_steps]
 }
 
 proc print_ideality {follower with_diode} {
@@ -191,6 +218,9 @@ proc main {} {
         dict set gains $setting $value
     }
 
+    # stack law over the whole I-V above the stack floor
+    set stack [model::stack_fit $currents [ook::column $iv stack] $ut $::stack_low]
+
     # discharge resistor, idle sink, fall
     set r_dis [model::resistance $currents [ook::column $iv hold] 1e-6]
     set low [last_row sink_low.txt]
@@ -215,38 +245,85 @@ proc main {} {
     set transistors "xrect vdd vss inp inn rect rect_idle ibr rect_idle rect
 xmain vdd vss rect det vss ibm pkdet
 xrep vdd vss rect_idle rep vss ibp pkdet"
-    set save "v(det) v(rep) v(rect_idle)"
+    set save "v(det) v(rep) v(rect_idle) v(rect)"
     lassign [carrier_run sweep "swing sweep of the rectifier and both detectors" ".include $netlist" \
         $transistors {} $sweep $save] sweep_steps sweep_table
     set times [ook::column $sweep_table time]
     set rect_idle [ook::mean $times [ook::column $sweep_table v(rect_idle)] [expr {$::rest - $::span}] $::rest]
     set zero [ook::mean $times [ook::column $sweep_table v(rep)] [expr {$::rest - $::span}] $::rest]
+    set rect_rest [ook::mean $times [ook::column $sweep_table v(rect)] [expr {$::rest - $::span}] $::rest]
+    set sweep_crests [model::crests $sweep_table [model::ends [llength $sweep] $::rest $::dwell] $::span v(rect) \
+        $rect_rest]
+
+    # admittance of rect with the main detector on it, and the small-signal gain into it, at the carrier
+    set log [simulate rect_pin [template rect_pin.sp [list @HEADER@ $header @NETLIST@ $netlist]]]
+    if {![regexp {(^|\n)gain ([-0-9.eE+]+)} $log -> -> rect_gain]} {
+        error "rect_pin run printed no gain"
+    }
+    if {![regexp {(^|\n)admittance ([-0-9.eE+]+) ([-0-9.eE+]+)} $log -> -> conductance capacitance]} {
+        error "rect_pin run printed no admittance"
+    }
+    model::require_numbers "rect pin figures" [list $rect_gain $conductance $capacitance]
+    if {$conductance <= 0 || $capacitance <= 0 || $rect_gain <= 0} {
+        error "rect pin gives conductance $conductance, capacitance $capacitance and gain $rect_gain"
+    }
+    set r_rect [expr {1.0 / $conductance}]
+    set tau_rect [expr {$capacitance / $conductance}]
+    set omega [expr {2 * acos(-1) * $model::carrier_hz}]
+    set small_gain [expr {$rect_gain * sqrt(1 + pow($omega * $tau_rect, 2))}]
 
     set ::sweep $sweep
     set ::sweep_steps $sweep_steps
-    set ::parameters [dict create gain 1 swing_max 1e3 offset 0 knee 1e-4 rect_idle $rect_idle m [dict get $with_diode m] \
-        i_ref $::i_ref v_ref [dict get $with_diode v_ref] r_dis $r_dis c_store [expr {$rc / $r_dis}] \
-        i_sink [dict get $sink i_sink] v_sink [dict get $sink v_sink]]
+    set ::parameters [dict create gain 1 swing_max 1e3 offset 0 knee 1e-2 rect_idle $rect_idle \
+        r_rect $r_rect c_rect $capacitance n_stack [dict get $stack n] i_spec [dict get $stack i_spec] \
+        v_th [dict get $stack v_th] r_stack [expr {max([dict get $stack r_stack], $::r_stack_floor)}] \
+        r_dis $r_dis c_store [expr {$rc / $r_dis}] i_sink [dict get $sink i_sink] v_sink [dict get $sink v_sink]]
 
-    # the model's detector alone, with a linear law, tabulated against its crest
-    set crests {}
-    for {set i 0} {$i < 33} {incr i} {
-        lappend crests [expr {2e-3 * pow(1.25, $i)}]
+    # the detectors alone on a sine at rect about rect_idle, and the model's detector behind a law that passes the
+    # input straight to rect, to fit the stack's law at the carrier
+    set smallest_crest [expr {0.8 * [tcl::mathfunc::min {*}$sweep_crests]}]
+    set largest_crest [tcl::mathfunc::max {*}$sweep_crests]
+    if {$smallest_crest <= 0} {
+        error "the swing sweep gives a rect crest of [tcl::mathfunc::min {*}$sweep_crests] V"
     }
-    lassign [model_runs table "model detector with a linear rectifier" $crests [list $::parameters]] table_steps
-    set table [ook::read_table table.txt]
-    set zero_model [ook::mean [ook::column $table time] [ook::column $table v(rep)] [expr {$::rest - $::span}] $::rest]
+    set ::crests {}
+    for {set i 0} {$i < $::detector_points} {incr i} {
+        lappend ::crests [expr {$smallest_crest * pow($largest_crest / $smallest_crest, \
+            double($i) / ($::detector_points - 1))}]
+    }
+    set detectors [format "brect rect 0 v = %.6g + v(inp) - v(inn)
+vidle idle 0 %.6g
+xmain vdd vss rect det vss ibm pkdet
+xrep vdd vss idle rep vss ibp pkdet" $rect_idle $rect_idle]
+    lassign [carrier_run detector "both detectors on a sine at rect" ".include $netlist" $detectors {} \
+        $::crests "v(det) v(rep)"] ::detector_steps
+    set passing $::parameters
+    foreach {key value} [list gain 1.0 offset -1.0 knee 1e-3 swing_max 1e3 c_rect 1e-18] {
+        dict set passing $key $value
+    }
+    set kept $::parameters
+    set ::parameters $passing
+    set ::detector_runs 0
+    set ::ut $ut
+    set ::stack_rest [dict create current $::i_ref volt [model::stack_volt $stack $::i_ref $ut] \
+        r_stack [dict get $::parameters r_stack]]
+    set fit [model::least_squares detector_residuals [list [expr {log([dict get $stack n])}]] {0.02} \
+        $::detector_passes]
+    set ::parameters $kept
+    lassign [dict get $fit parameters] log_n
+    foreach {key value} [model::stack_through $::stack_rest [dict get $stack i_spec] [expr {exp($log_n)}] $ut] {
+        dict set ::parameters $key $value
+    }
+    set detector_fit_steps {}
+    foreach residual [dict get $fit residuals] wanted $::detector_steps {
+        lappend detector_fit_steps [expr {$wanted * exp($residual)}]
+    }
+    set detector_error [model::step_error $detector_fit_steps $::detector_steps]
 
-    # law fit, started from the crests that the table gives for the swept steps
-    set targets {}
-    foreach step $sweep_steps {
-        lappend targets [model::invert $crests $table_steps $step]
-    }
-    set start [model::fit_law $sweep $targets]
+    # law fit, started from the small-signal gain at a centred knee of one UT and no compression
     set ::law_runs 0
-    set fit [model::least_squares law_residuals [list [expr {log([dict get $start gain])}] \
-        [dict get $start offset] [expr {log($::knee_start)}] [expr {log([dict get $start limit])}]] \
-        {0.02 0.3e-3 0.05 0.03} $::law_passes]
+    set fit [model::least_squares law_residuals [list [expr {log(2 * $small_gain)}] 0.0 \
+        [expr {log($::knee_start * $ut)}] [expr {log($::limit_start)}]] {0.02 0.3e-3 0.05 0.03} $::law_passes]
     lassign [dict get $fit parameters] log_gain offset log_knee log_limit
     set law [dict create gain [expr {exp($log_gain)}] offset $offset knee [expr {exp($log_knee)}] \
         limit [expr {exp($log_limit)}]]
@@ -264,6 +341,9 @@ xrep vdd vss rect_idle rep vss ibp pkdet"
     lassign [carrier_run levels "rectifier and both detectors at the level amplitudes" ".include $netlist" \
         $transistors {} $level_amplitudes "v(det) v(rep)"] transistor_steps
     lassign [model_runs model "model at the level amplitudes" $level_amplitudes [list $::parameters]] model_steps
+    set table [ook::read_table model.txt]
+    set zero_model [ook::mean [ook::column $table time] [ook::column $table v(rep)] [expr {$::rest - $::span}] \
+        $::rest]
     set error [model::step_error $model_steps $transistor_steps]
 
     foreach entry $plan transistor $transistor_steps modelled $model_steps {
@@ -272,14 +352,14 @@ xrep vdd vss rect_idle rep vss ibp pkdet"
             $level $setting [expr {$amplitude * 1e3}] [expr {$transistor * 1e3}] [expr {$modelled * 1e3}] \
             [expr {20 * log10($modelled / $transistor)}]]
     }
-    foreach amplitude $sweep step $sweep_steps modelled $law_steps crest $targets {
-        puts [format "sweep %.1f mV at the pins: step %.2f mV, model %.2f mV, law crest %.1f mV, fitted %.1f mV" \
+    foreach amplitude $sweep step $sweep_steps modelled $law_steps crest $sweep_crests {
+        puts [format "sweep %.1f mV at the pins: step %.2f mV, model %.2f mV, rect crest %.1f mV, model %.1f mV" \
             [expr {$amplitude * 1e3}] [expr {$step * 1e3}] [expr {$modelled * 1e3}] [expr {$crest * 1e3}] \
-            [expr {[model::law $law $amplitude] * 1e3}]]
+            [expr {[model::rect_crest $law $tau_rect $amplitude] * 1e3}]]
     }
 
     # storage-capacitor window at the weakest level
-    set crest_low [model::law $law [lindex $level_amplitudes 0]]
+    set crest_low [model::rect_crest $law $tau_rect [lindex $level_amplitudes 0]]
     set rc_ripple [model::ripple_rc [dict get $with_diode m] $ut $crest_low]
     set rc_ripple_follower [model::ripple_rc [dict get $follower m] $ut $crest_low]
 
@@ -295,12 +375,25 @@ xrep vdd vss rect_idle rep vss ibp pkdet"
     puts "gain_0_db = [format %.3f [dict get $gains 0]]"
     print_ideality $follower $with_diode
     puts "v_ref_mv = [format %.2f [expr {[dict get $with_diode v_ref] * 1e3}]]"
+    puts "stack_n = [format %.4f [dict get $stack n]]"
+    puts "stack_i_spec_ua = [format %.4f [expr {[dict get $stack i_spec] * 1e6}]]"
+    puts "stack_v_th_mv = [format %.2f [expr {[dict get $stack v_th] * 1e3}]]"
+    puts "stack_r_kohm = [format %.4f [expr {[dict get $stack r_stack] * 1e-3}]]"
+    puts "stack_rms_mv = [format %.3f [expr {[dict get $stack rms] * 1e3}]]"
+    puts "carrier_n = [format %.4f [dict get $::parameters n_stack]]"
+    puts "carrier_v_th_mv = [format %.2f [expr {[dict get $::parameters v_th] * 1e3}]]"
+    puts "detector_err_db = [format %.4f [dict get $detector_error error_db]]"
     puts "r_dis_kohm = [format %.4f [expr {$r_dis * 1e-3}]]"
     puts "rc_ns = [format %.4f [expr {$rc * 1e9}]]"
     puts "c_store_pf = [format %.4f [expr {$rc / $r_dis * 1e12}]]"
     puts "i_sink_ua = [format %.4f [expr {[dict get $sink i_sink] * 1e6}]]"
     puts "v_sink_mv = [format %.2f [expr {[dict get $sink v_sink] * 1e3}]]"
     puts "rect_idle_mv = [format %.2f [expr {$rect_idle * 1e3}]]"
+    puts "r_rect_kohm = [format %.4f [expr {$r_rect * 1e-3}]]"
+    puts "c_rect_pf = [format %.4f [expr {$capacitance * 1e12}]]"
+    puts "tau_rect_ns = [format %.4f [expr {$tau_rect * 1e9}]]"
+    puts "rect_gain = [format %.4f $rect_gain]"
+    puts "small_gain = [format %.4f $small_gain]"
     puts "zero_mv = [format %.2f [expr {$zero * 1e3}]]"
     puts "zero_model_mv = [format %.2f [expr {$zero_model * 1e3}]]"
     puts "law_gain = [format %.4f [dict get $law gain]]"

@@ -9,6 +9,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(data) v(gain1) v(gain0) i(vsense) v(xrx.xafe.det) v(xrx.xafe.zb) v(xrx.xafe.held) v(xrx.xafe.mid) v(xrx.xafe.o2p) v(xrx.xafe.o2n)
++ v(xrx.fast)
 tran 20p 1.75u 0 50p
 
 * segment from 700 ns: seven ones at bits 0 to 6, six zeros at bits 7 to 12
@@ -25,5 +26,6 @@ echo "idd_ma = $&idd_ma"
 echo "a48_mv = $&a48_mv"
 echo "step_mv = $&step_mv"
 wrdata prbs48.txt v(data) v(gain1) v(gain0) v(xrx.xafe.det) v(xrx.xafe.zb) v(xrx.xafe.held) v(xrx.xafe.mid)
++ v(xrx.fast)
 .endc
 .end

@@ -15,12 +15,13 @@ proc ramp {t t0 t1 v0 v1} {
 }
 
 # det steps from 0.1 to 0.2 V at 200 ns and falls linearly back over 3.2 to 3.6 us; mid_one is mid during the
-# burst, mid_drift its change over 2.9 to 3.2 us, zero_shift the zero level's move after the burst
-proc write_offset_case {path mid_one mid_drift zero_shift {data_falls 1}} {
+# burst, mid_drift its change over 2.9 to 3.2 us, zero_shift the zero level's move after the burst; held ramps
+# by held_slope (V/s) from 2.9 us, and glitch puts a 10 ns data pulse at 4.2 us, in the idle watch after the burst
+proc write_offset_case {path mid_one mid_drift zero_shift {data_falls 1} {held_slope 0.0} {glitch 0}} {
     set vdd 1.8
     set handle [open $path w]
     puts $handle "time v(data) v(xafe.det) v(xafe.zb) v(xafe.mid) v(xafe.held)"
-    for {set i 0} {$i <= 950} {incr i} {
+    for {set i 0} {$i <= 1190} {incr i} {
         set t [expr {$i * 4e-9}]
         set zero [expr {$t < 3.5e-6 ? 0.1 : 0.1 + $zero_shift}]
         if {$t < 200e-9} {
@@ -42,7 +43,11 @@ proc write_offset_case {path mid_one mid_drift zero_shift {data_falls 1}} {
         if {!$data_falls && $t >= 200e-9} {
             set data $vdd
         }
-        puts $handle [format "%.6e %.4f %.6f %.6f %.6f %.6f" $t $data $det 0.1 $mid 0.22]
+        if {$glitch && $t >= 4.2e-6 && $t < 4.21e-6} {
+            set data $vdd
+        }
+        set held [expr {0.22 + $held_slope * max(0.0, $t - 2.9e-6)}]
+        puts $handle [format "%.6e %.4f %.6f %.6f %.6f %.6f" $t $data $det 0.1 $mid $held]
     }
     close $handle
 }
@@ -68,5 +73,8 @@ write_offset_case [file join $cases offset_minus10.txt] 0.14 0.0 0.0
 write_offset_case [file join $cases offset_mid_drift.txt] 0.16 0.002 0.0
 write_offset_case [file join $cases offset_zero_moved.txt] 0.16 0.0 0.005
 write_offset_case [file join $cases offset_no_trip.txt] 0.16 0.0 0.0 0
+write_offset_case [file join $cases offset_held_rising.txt] 0.16 0.0 0.0 1 3000.0
+write_offset_case [file join $cases offset_held_falling.txt] 0.16 0.0 0.0 1 -1000.0
+write_offset_case [file join $cases offset_idle_glitch.txt] 0.16 0.0 0.0 1 0.0 1
 write_window_case [file join $cases window_trips.txt]
 write_window_case [file join $cases window_below_clear.txt] 0

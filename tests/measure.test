@@ -38,9 +38,9 @@ test prbs7-seed {a zero seed is refused} -body {
 } -returnCodes error -match glob -result "*seed*"
 
 # bit counting
-test bits-good {a perfect link gives all 40 bits} {
+test bits-good {a perfect link gives all 40 bits and no data before the carrier} {
     post prbs.tcl [case data_good.txt]
-} "correct_bits = 40"
+} "correct_bits = 40\nidle_edges = 0"
 test bits-late {a link one bit late loses the bits at every edge} {
     set text [post prbs.tcl [case data_late.txt]]
     regexp {correct_bits = (\d+)} $text -> count

@@ -50,6 +50,55 @@ test ideality-text {a word among the currents fails} -body {
     model::ideality {1e-6 2e-6 high 8e-6 1e-5} {0.1 0.2 0.3 0.4 0.5} $ut 1e-7 1e-4 1e-6
 } -returnCodes error -match glob -result "*not a number*"
 
+# stack law
+proc stack_curve {i_spec v_th n r_stack} {
+    set currents {}
+    set volts {}
+    for {set k 0} {$k <= 60} {incr k} {
+        set current [expr {1e-7 * pow(10, $k / 20.0)}]
+        lappend currents $current
+        set inversion [model::inversion [expr {$current / $i_spec}]]
+        lappend volts [expr {$v_th + 2 * $n * $::ut * $inversion + $r_stack * $current}]
+    }
+    return [list $currents $volts]
+}
+test inversion-limits {the inversion function is ln(i / i_spec) / 2 in weak and sqrt(i / i_spec) in strong inversion} {
+    list [format %.4f [expr {[model::inversion 1e-10] - 0.5 * log(1e-10)}]] [format %.4f [model::inversion 1e4]]
+} {0.0000 100.0000}
+test stack-known {a law of 2 uA, 0.3 V, n 1.3 and 2 kohm is found again from 1 uA up} {
+    lassign [stack_curve 2e-6 0.3 1.3 2e3] currents volts
+    set fit [model::stack_fit $currents $volts $ut 1e-6]
+    list [near [dict get $fit i_spec] 2e-6 2e-8] [near [dict get $fit v_th] 0.3 1e-3] \
+        [near [dict get $fit n] 1.3 0.01] [near [dict get $fit r_stack] 2e3 20] [expr {[dict get $fit rms] < 1e-5}]
+} {1 1 1 1 1}
+test stack-negative-r {a curve that needs a negative series resistance is fitted with none} {
+    lassign [stack_curve 2e-6 0.3 1.3 -500] currents volts
+    dict get [model::stack_fit $currents $volts $ut 1e-6] r_stack
+} 0.0
+test stack-few {a floor above most of the curve leaves too few points} -body {
+    lassign [stack_curve 2e-6 0.3 1.3 2e3] currents volts
+    model::stack_fit $currents $volts $ut 50e-6
+} -returnCodes error -match glob -result "*I-V points carry*"
+test stack-garbled {a word among the volts fails} -body {
+    lassign [stack_curve 2e-6 0.3 1.3 2e3] currents volts
+    lset volts 10 open
+    model::stack_fit $currents $volts $ut 1e-6
+} -returnCodes error -match glob -result "*not a number*"
+test stack-volt {the drop at i_spec is v_th + 2 n UT ln(e - 1) + r i} {
+    set stack [dict create i_spec 2e-6 v_th 0.3 n 1.3 r_stack 1e3]
+    near [model::stack_volt $stack 2e-6 $ut] [expr {0.3 + 2 * 1.3 * $ut * log(exp(1) - 1) + 2e-3}] 1e-9
+} 1
+test stack-through {a law of another i_spec and n still drops 0.5 V at the rest current} {
+    set rest [dict create current 10e-6 volt 0.5 r_stack 1e3]
+    set law [model::stack_through $rest 4e-6 0.8 $ut]
+    set stack [dict create i_spec 4e-6 v_th [dict get $law v_th] n 0.8 r_stack 1e3]
+    list [near [model::stack_volt $stack 10e-6 $ut] 0.5 1e-9] \
+        [near [dict get $law v_th] [expr {0.49 - 1.6 * $ut * [model::inversion 2.5]}] 1e-9]
+} {1 1}
+test stack-through-zero {a zero specific current fails} -body {
+    model::stack_through [dict create current 10e-6 volt 0.5 r_stack 1e3] 0 0.8 $ut
+} -returnCodes error -match glob -result "*positive i_spec*"
+
 # discharge resistor
 test resistance-known {hold over current gives the 10 kohm of the synthetic I-V} {
     set table [ook::read_table [case model_iv.txt]]
@@ -91,41 +140,84 @@ test sink-ratio {a lower point that carries more current fails} -body {
     model::sink 0.07 7e-6 0.44 6e-6
 } -returnCodes error -match glob -result "*outside the knee*"
 
-# inversion of the model's table
-test invert-known {a value between two points is interpolated} {
-    format %.3f [model::invert {1 2 4} {10 20 30} 25]
-} 3.000
-test invert-outside {a value beyond the table fails} -body {
-    model::invert {1 2 4} {10 20 30} 31
-} -returnCodes error -match glob -result "*outside the table*"
-test invert-falling {a table that does not rise fails} -body {
-    model::invert {1 2 4} {10 30 20} 15
-} -returnCodes error -match glob -result "*does not rise*"
-
 # rectifier law
-test law-known {crests of a known law give its gain, offset and limit back} {
-    set truth [dict create gain 8.0 offset 5e-3 limit 0.3]
-    set amplitudes {0.012 0.02 0.03 0.05 0.08 0.12 0.2 0.3}
-    set crests {}
-    foreach amplitude $amplitudes {
-        lappend crests [model::law $truth $amplitude]
+test drive-zero {no input gives no drive, whatever the offset} {
+    set law [dict create gain 8.0 offset 5e-3 knee 20e-3 limit 0.3]
+    near [model::drive $law 0.0] 0.0 1e-12
+} 1
+test drive-linear {far above the knee the drive rises at the gain} {
+    set law [dict create gain 8.0 offset 5e-3 knee 1e-3 limit 0.3]
+    format %.4f [expr {([model::drive $law 0.2] - [model::drive $law 0.1]) / 0.1}]
+} 8.0000
+test drive-exponential {far below the offset the drive falls to its floor, gain knee exp(-offset / knee) below zero} {
+    set law [dict create gain 8.0 offset 0.1 knee 10e-3 limit 0.3]
+    near [model::drive $law -0.5] [expr {-8.0 * 10e-3 * log(1 + exp(-10.0))}] 1e-9
+} 1
+test drive-sign {below the knee the positive half exceeds its mirror by exp(v / knee)} {
+    set law [dict create gain 8.0 offset 0.2 knee 10e-3 limit 0.3]
+    format %.3f [expr {[model::drive $law 0.01] / -[model::drive $law -0.01]}]
+} 2.718
+test load-square {the load is twice the swing where the swing reaches the limit, and linear below zero} {
+    set law [dict create gain 8.0 offset 0 knee 1e-3 limit 0.3]
+    list [format %.3f [model::load $law 0.3]] [format %.3f [model::load $law -0.3]]
+} {0.600 -0.300}
+test rect-crest-linear {a linear law behind a 0.9 ns pole gives g a / |1 + j w tau| at 480 MHz} {
+    set law [dict create gain 10.0 offset -1.0 knee 1e-3 limit 1e6]
+    set omega [expr {2 * acos(-1) * 480e6}]
+    near [model::rect_crest $law 0.9e-9 0.01] [expr {0.1 / sqrt(1 + pow($omega * 0.9e-9, 2))}] 2e-5
+} 1
+test rect-crest-fast {a pole far above the carrier gives the static crest, compressed by the diode} {
+    set law [dict create gain 10.0 offset -1.0 knee 1e-3 limit 0.1]
+    # 0.1 V of drive on swing (1 + swing / 0.1) gives a swing of 0.0618 V
+    near [model::rect_crest $law 1e-12 0.01 4 2048] [expr {0.05 * (sqrt(5) - 1)}] 2e-4
+} 1
+test rect-crest-tau {a zero time constant fails} -body {
+    model::rect_crest [dict create gain 10.0 offset 0 knee 1e-2 limit 1] 0 0.01
+} -returnCodes error -match glob -result "*positive time constant*"
+test rect-crest-missing {a law without its limit fails} -body {
+    model::rect_crest [dict create gain 10.0 offset 0 knee 1e-2] 1e-9 0.01
+} -returnCodes error -match glob -result "*no limit*"
+test rect-crest-garbled {a word for the gain fails} -body {
+    model::rect_crest [dict create gain ten offset 0 knee 1e-2 limit 1] 1e-9 0.01
+} -returnCodes error -match glob -result "*not a number*"
+
+# crests of the swing sweep
+proc crest_table {} {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 2000} {incr i} {
+        set t [expr {$i * 0.1e-9}]
+        lappend times $t
+        # 10 mV about 0.5 V up to 100 ns, then 30 mV
+        set amplitude [expr {$t <= 100e-9 ? 0.01 : 0.03}]
+        lappend values [expr {0.5 + $amplitude * sin(2 * acos(-1) * 480e6 * $t)}]
     }
-    set fit [model::fit_law $amplitudes $crests]
-    list [near [dict get $fit gain] 8.0 0.01] [near [dict get $fit offset] 5e-3 2e-5] \
-        [near [dict get $fit limit] 0.3 1e-3] [expr {[dict get $fit rms_db] < 0.01}]
-} {1 1 1 1}
-test law-knee {a knee softens the turn-on below a sharp law with the same offset} {
-    set sharp [dict create gain 8.0 offset 5e-3 limit 0.3]
-    set soft [dict create gain 8.0 offset 5e-3 knee 5e-3 limit 0.3]
-    list [expr {[model::law $soft 0.005] > 0}] [expr {[model::law $sharp 0.005] == 0}] \
-        [near [model::law $soft 0.3] [model::law $sharp 0.3] 5e-3]
-} {1 1 1}
-test law-negative {a negative crest fails} -body {
-    model::fit_law {0.01 0.02 0.03 0.04} {0.1 -0.2 0.3 0.4}
-} -returnCodes error -match glob -result "*positive*"
-test law-short {three points are too few} -body {
-    model::fit_law {0.01 0.02 0.03} {0.1 0.2 0.3}
-} -returnCodes error -match glob -result "*at least 4*"
+    return [dict create time $times v(rect) $values]
+}
+test crests-known {two dwells of 10 and 30 mV about 0.5 V give crests of 10 and 30 mV} {
+    set crests [model::crests [crest_table] {100e-9 200e-9} 30e-9 v(rect) 0.5]
+    list [near [lindex $crests 0] 0.01 2e-4] [near [lindex $crests 1] 0.03 5e-4]
+} {1 1}
+test crests-order {the crests follow the order of the end times} {
+    set crests [model::crests [crest_table] {200e-9 100e-9} 30e-9 v(rect) 0.5]
+    expr {[lindex $crests 0] > 2 * [lindex $crests 1]}
+} 1
+test crests-empty {a window beyond the table fails} -body {
+    model::crests [crest_table] {300e-9} 30e-9 v(rect) 0.5
+} -returnCodes error -match glob -result "*no v(rect) sample*"
+test crests-column {a table without rect fails} -body {
+    model::crests [crest_table] {100e-9} 30e-9 v(det) 0.5
+} -returnCodes error -match glob -result "*no column v(det)*"
+test crests-garbled {a word among the values fails} -body {
+    set table [crest_table]
+    set values [dict get $table v(rect)]
+    lset values 5 high
+    dict set table v(rect) $values
+    model::crests $table {100e-9} 30e-9 v(rect) 0.5
+} -returnCodes error -match glob -result "*not a number*"
+test ends-known {three dwells of 80 ns after 150 ns of rest end at 230, 310 and 390 ns} {
+    lmap end [model::ends 3 150e-9 80e-9] {format %.0f [expr {$end * 1e9}]}
+} {230 310 390}
 
 # damped Gauss-Newton
 test least-squares-known {a quadratic through known points is found from zero} {

@@ -69,6 +69,117 @@ proc model::ideality {currents volts ut i_low i_high i_ref} {
         points [llength $xs]]
 }
 
+# EKV inversion function of the stack, the voltage above v_th per 2 n UT at a current i over i_spec
+proc model::inversion {ratio} {
+    set root [expr {sqrt($ratio)}]
+    if {$root > 30} {
+        return $root
+    }
+    return [expr {log(exp($root) - 1)}]
+}
+
+# for one i_spec the stack law v = v_th + 2 n UT inversion(i / i_spec) + r_stack i is linear in its other three
+# parameters; with fixed_r the series resistance is held at zero
+proc model::stack_at {points ut i_spec fixed_r} {
+    set size [expr {$fixed_r ? 2 : 3}]
+    set normal {}
+    for {set i 0} {$i < $size} {incr i} {
+        lappend normal [lrepeat $size 0.0]
+    }
+    set vector [lrepeat $size 0.0]
+    foreach {volt current} $points {
+        set row [list 1.0 [expr {2 * $ut * [model::inversion [expr {$current / $i_spec}]]}] $current]
+        for {set i 0} {$i < $size} {incr i} {
+            lset vector $i [expr {[lindex $vector $i] + [lindex $row $i] * $volt}]
+            for {set j 0} {$j < $size} {incr j} {
+                lset normal $i $j [expr {[lindex $normal $i $j] + [lindex $row $i] * [lindex $row $j]}]
+            }
+        }
+    }
+    lassign [model::solve $normal $vector] v_th n r_stack
+    if {$fixed_r} {
+        set r_stack 0.0
+    }
+    set sum 0.0
+    foreach {volt current} $points {
+        set error [expr {$v_th + 2 * $n * $ut * [model::inversion [expr {$current / $i_spec}]] + $r_stack * $current \
+            - $volt}]
+        set sum [expr {$sum + $error * $error}]
+    }
+    return [dict create i_spec $i_spec v_th $v_th n $n r_stack $r_stack \
+        rms [expr {sqrt($sum / ([llength $points] / 2))}]]
+}
+
+# stack law fitted to the I-V over currents above i_low: a grid of i_spec from 1 nA to 1 mA, then a golden
+# section about the best point. A negative series resistance is not physical, so such a fit is repeated with
+# none.
+proc model::stack_fit {currents volts ut i_low} {
+    model::require_numbers currents $currents
+    model::require_numbers volts $volts
+    set points {}
+    foreach current $currents volt $volts {
+        if {$current >= $i_low} {
+            lappend points $volt $current
+        }
+    }
+    if {[llength $points] < 20} {
+        error "only [expr {[llength $points] / 2}] I-V points carry $i_low A or more"
+    }
+    foreach fixed_r {0 1} {
+        set best {}
+        for {set k 0} {$k <= 120} {incr k} {
+            set fit [model::stack_at $points $ut [expr {1e-9 * pow(10, $k / 20.0)}] $fixed_r]
+            if {$best eq {} || [dict get $fit rms] < [dict get $best rms]} {
+                set best $fit
+                set index $k
+            }
+        }
+        set golden [expr {(sqrt(5) - 1) / 2}]
+        set a [expr {($index - 1) / 20.0 - 9}]
+        set b [expr {($index + 1) / 20.0 - 9}]
+        for {set i 0} {$i < 30} {incr i} {
+            set c [expr {$b - $golden * ($b - $a)}]
+            set d [expr {$a + $golden * ($b - $a)}]
+            if {[dict get [model::stack_at $points $ut [expr {pow(10, $c)}] $fixed_r] rms] < \
+                    [dict get [model::stack_at $points $ut [expr {pow(10, $d)}] $fixed_r] rms]} {
+                set b $d
+            } else {
+                set a $c
+            }
+        }
+        set fit [model::stack_at $points $ut [expr {pow(10, ($a + $b) / 2)}] $fixed_r]
+        if {[dict get $fit rms] < [dict get $best rms]} {
+            set best $fit
+        }
+        if {[dict get $best r_stack] >= 0} {
+            break
+        }
+    }
+    if {[dict get $best n] <= 0} {
+        error "the stack's I-V gives a slope factor of [dict get $best n]"
+    }
+    dict set best points [expr {[llength $points] / 2}]
+    return $best
+}
+
+# drop of a fitted stack law at a current
+proc model::stack_volt {stack current ut} {
+    return [expr {[dict get $stack v_th] + 2 * [dict get $stack n] * $ut \
+        * [model::inversion [expr {$current / [dict get $stack i_spec]}]] + [dict get $stack r_stack] * $current}]
+}
+
+# stack law of a given i_spec and n whose v_th puts it through the rest point (current, volt) with series r_stack
+proc model::stack_through {rest i_spec n ut} {
+    model::require_numbers "stack rest point" [list [dict get $rest current] [dict get $rest volt] $i_spec $n]
+    if {$i_spec <= 0 || $n <= 0 || [dict get $rest current] <= 0} {
+        error "stack law needs a positive i_spec, n and rest current"
+    }
+    set current [dict get $rest current]
+    set v_th [expr {[dict get $rest volt] - 2 * $n * $ut * [model::inversion [expr {$current / $i_spec}]] \
+        - [dict get $rest r_stack] * $current}]
+    return [dict create i_spec $i_spec n_stack $n v_th $v_th]
+}
+
 # resistance through the origin, v = r i, over currents above i_floor
 proc model::resistance {currents volts i_floor} {
     model::require_numbers currents $currents
@@ -158,121 +269,6 @@ proc model::sink {v_low i_low v_high i_high} {
     return [dict create i_sink [expr {$i_high / (1 - exp(-$v_high / $knee))}] v_sink $knee]
 }
 
-# x at which a rising table reaches y, by linear interpolation
-proc model::invert {xs ys y} {
-    set count [llength $xs]
-    if {$count < 2 || $count != [llength $ys]} {
-        error "table to invert needs matching x and y lists"
-    }
-    for {set i 1} {$i < $count} {incr i} {
-        if {[lindex $ys $i] <= [lindex $ys [expr {$i - 1}]]} {
-            error "table to invert does not rise at point $i"
-        }
-    }
-    if {$y < [lindex $ys 0] || $y > [lindex $ys end]} {
-        error "$y lies outside the table's range [lindex $ys 0] to [lindex $ys end]"
-    }
-    for {set i 1} {$i < $count} {incr i} {
-        set y1 [lindex $ys $i]
-        if {$y <= $y1} {
-            set y0 [lindex $ys [expr {$i - 1}]]
-            set x0 [lindex $xs [expr {$i - 1}]]
-            set x1 [lindex $xs $i]
-            return [expr {$x0 + ($x1 - $x0) * ($y - $y0) / ($y1 - $y0)}]
-        }
-    }
-}
-
-# sharp law crest = g d / sqrt(1 + g d / limit) with d = amplitude - offset. For one offset 1 / crest^2 is linear
-# in 1 / d^2 and 1 / d, and the weights make the residual relative.
-proc model::law_at_offset {amplitudes crests offset} {
-    set saa 0.0
-    set sab 0.0
-    set sbb 0.0
-    set sa 0.0
-    set sb 0.0
-    foreach amplitude $amplitudes crest $crests {
-        set drive [expr {$amplitude - $offset}]
-        set a [expr {pow($crest / $drive, 2)}]
-        set b [expr {$crest * $crest / $drive}]
-        set saa [expr {$saa + $a * $a}]
-        set sab [expr {$sab + $a * $b}]
-        set sbb [expr {$sbb + $b * $b}]
-        set sa [expr {$sa + $a}]
-        set sb [expr {$sb + $b}]
-    }
-    set determinant [expr {$saa * $sbb - $sab * $sab}]
-    set p [expr {($sa * $sbb - $sb * $sab) / $determinant}]
-    set q [expr {($saa * $sb - $sab * $sa) / $determinant}]
-    # a law that does not compress keeps a limit far above every crest
-    if {$p > 0 && $q < 1e-3 * sqrt($p) / [tcl::mathfunc::max {*}$crests]} {
-        set q [expr {1e-3 * sqrt($p) / [tcl::mathfunc::max {*}$crests]}]
-        set p [expr {($sa - $q * $sab) / $saa}]
-    }
-    if {$p <= 0 || $q <= 0} {
-        return {}
-    }
-    set gain [expr {1.0 / sqrt($p)}]
-    set limit [expr {1.0 / ($gain * $q)}]
-    set fit [dict create gain $gain offset $offset limit $limit]
-    set sum 0.0
-    foreach amplitude $amplitudes crest $crests {
-        set sum [expr {$sum + pow(log([model::law $fit $amplitude] / $crest), 2)}]
-    }
-    dict set fit rms_db [expr {20 / log(10) * sqrt($sum / [llength $crests])}]
-    return $fit
-}
-
-proc model::fit_law {amplitudes crests} {
-    model::require_numbers amplitudes $amplitudes
-    model::require_numbers crests $crests
-    if {[llength $amplitudes] < 4 || [llength $amplitudes] != [llength $crests]} {
-        error "law fit needs at least 4 amplitudes with a crest each"
-    }
-    foreach amplitude $amplitudes crest $crests {
-        if {$amplitude <= 0 || $crest <= 0} {
-            error "law fit needs positive amplitudes and crests"
-        }
-    }
-    set smallest [tcl::mathfunc::min {*}$amplitudes]
-    set best {}
-    set steps 200
-    set low [expr {-$smallest}]
-    set width [expr {1.95 * $smallest / $steps}]
-    for {set i 0} {$i <= $steps} {incr i} {
-        set fit [model::law_at_offset $amplitudes $crests [expr {$low + $i * $width}]]
-        if {$fit ne {} && ($best eq {} || [dict get $fit rms_db] < [dict get $best rms_db])} {
-            set best $fit
-        }
-    }
-    if {$best eq {}} {
-        error "no rectifier law fits these crests"
-    }
-
-    # golden section about the best grid point
-    set golden [expr {(sqrt(5) - 1) / 2}]
-    set a [expr {[dict get $best offset] - $width}]
-    set b [expr {min([dict get $best offset] + $width, 0.99 * $smallest)}]
-    for {set i 0} {$i < 40} {incr i} {
-        set c [expr {$b - $golden * ($b - $a)}]
-        set d [expr {$a + $golden * ($b - $a)}]
-        set fit_c [model::law_at_offset $amplitudes $crests $c]
-        set fit_d [model::law_at_offset $amplitudes $crests $d]
-        set cost_c [expr {$fit_c eq {} ? 1e9 : [dict get $fit_c rms_db]}]
-        set cost_d [expr {$fit_d eq {} ? 1e9 : [dict get $fit_d rms_db]}]
-        if {$cost_c < $cost_d} {
-            set b $d
-        } else {
-            set a $c
-        }
-    }
-    set fit [model::law_at_offset $amplitudes $crests [expr {($a + $b) / 2}]]
-    if {$fit ne {} && [dict get $fit rms_db] < [dict get $best rms_db]} {
-        set best $fit
-    }
-    return $best
-}
-
 proc model::softplus {x} {
     if {$x > 0} {
         return [expr {$x + log(1 + exp(-$x))}]
@@ -280,20 +276,56 @@ proc model::softplus {x} {
     return [expr {log(1 + exp($x))}]
 }
 
-# crest of the rectifier at an amplitude; without a knee the turn-on is sharp
-proc model::law {fit amplitude} {
-    set offset [dict get $fit offset]
-    if {[dict exists $fit knee]} {
-        set knee [dict get $fit knee]
-        set drive [expr {[dict get $fit gain] * $knee * ([model::softplus [expr {($amplitude - $offset) / $knee}]] \
-            - [model::softplus [expr {-$offset / $knee}]])}]
-    } else {
-        set drive [expr {[dict get $fit gain] * ($amplitude - $offset)}]
+# driver current above idle, in volts across the rect load, at an instantaneous input v
+proc model::drive {law v} {
+    set knee [dict get $law knee]
+    set offset [dict get $law offset]
+    return [expr {[dict get $law gain] * $knee * ([model::softplus [expr {($v - $offset) / $knee}]] \
+        - [model::softplus [expr {-$offset / $knee}]])}]
+}
+
+# rect load in volts of drive at a swing above rect_idle; the diode adds a square law above zero
+proc model::load {law swing} {
+    if {$swing > 0} {
+        return [expr {$swing * (1 + $swing / [dict get $law limit])}]
     }
-    if {$drive <= 0} {
-        return $drive
+    return $swing
+}
+
+proc model::rect_slope {law tau amplitude omega t swing} {
+    set input [expr {$amplitude * sin($omega * $t)}]
+    return [expr {([model::drive $law $input] - [model::load $law $swing]) / $tau}]
+}
+
+# crest of rect above rect_idle on a carrier of the given amplitude, with the load's time constant tau, from
+# a fourth-order Runge-Kutta run of tau d(swing)/dt = drive - load; the crest is taken over the last period
+proc model::rect_crest {law tau amplitude {periods 20} {points 256}} {
+    foreach name {gain offset knee limit} {
+        if {![dict exists $law $name]} {
+            error "rect law has no $name"
+        }
+        model::require_numbers "rect law $name" [list [dict get $law $name]]
     }
-    return [expr {$drive / sqrt(1 + $drive / [dict get $fit limit])}]
+    model::require_numbers "rect time constant and amplitude" [list $tau $amplitude]
+    if {$tau <= 0 || $amplitude <= 0 || [dict get $law knee] <= 0 || [dict get $law limit] <= 0} {
+        error "rect crest needs a positive time constant, amplitude, knee and limit"
+    }
+    set omega [expr {2 * acos(-1) * $model::carrier_hz}]
+    set h [expr {1.0 / $model::carrier_hz / $points}]
+    set swing 0.0
+    set crest {}
+    for {set i 0} {$i < $periods * $points} {incr i} {
+        set t [expr {$i * $h}]
+        set k1 [model::rect_slope $law $tau $amplitude $omega $t $swing]
+        set k2 [model::rect_slope $law $tau $amplitude $omega [expr {$t + $h / 2}] [expr {$swing + $h * $k1 / 2}]]
+        set k3 [model::rect_slope $law $tau $amplitude $omega [expr {$t + $h / 2}] [expr {$swing + $h * $k2 / 2}]]
+        set k4 [model::rect_slope $law $tau $amplitude $omega [expr {$t + $h}] [expr {$swing + $h * $k3}]]
+        set swing [expr {$swing + $h * ($k1 + 2 * $k2 + 2 * $k3 + $k4) / 6}]
+        if {$i >= ($periods - 1) * $points && ($crest eq {} || $swing > $crest)} {
+            set crest $swing
+        }
+    }
+    return $crest
 }
 
 # largest difference in dB of the model's steps from the transistors', and where it lies
@@ -359,6 +391,37 @@ proc model::level_plan {levels ranges gains} {
         }
     }
     return $plan
+}
+
+# end times of each amplitude's dwell after the rest
+proc model::ends {count rest dwell} {
+    set ends {}
+    for {set i 1} {$i <= $count} {incr i} {
+        lappend ends [expr {$rest + $i * $dwell}]
+    }
+    return $ends
+}
+
+# largest value of a column less base over the span before each end time
+proc model::crests {table ends span column base} {
+    set times [ook::column $table time]
+    set values [ook::column $table $column]
+    model::require_numbers $column $values
+    set crests {}
+    foreach end $ends {
+        set from [expr {$end - $span}]
+        set crest {}
+        foreach t $times value $values {
+            if {$t >= $from && $t <= $end && ($crest eq {} || $value > $crest)} {
+                set crest $value
+            }
+        }
+        if {$crest eq {}} {
+            error "no $column sample lies between $from and $end s"
+        }
+        lappend crests [expr {$crest - $base}]
+    }
+    return $crests
 }
 
 # piecewise-linear envelope: rest, then each amplitude for dwell seconds, as time value pairs

@@ -389,3 +389,37 @@ proc ook::pp_ratio {times values from to step} {
     lassign [ook::extremes $times $values $from $to] low high
     return [expr {($high - $low) / $step}]
 }
+
+# runs of a logic signal at or above a level within a window; a signal that starts the window high counts once
+proc ook::runs_above {times values from to level} {
+    if {$to <= $from} {
+        error "empty window"
+    }
+    if {[llength $times] < 2 || [lindex $times 0] > $from || [lindex $times end] < $to} {
+        error "the waveform does not cover $from to $to"
+    }
+    set high [expr {[ook::value_at $times $values $from] >= $level}]
+    set runs $high
+    foreach t $times v $values {
+        if {$t <= $from} {
+            continue
+        }
+        if {$t > $to} {
+            break
+        }
+        if {$v >= $level && !$high} {
+            incr runs
+        }
+        set high [expr {$v >= $level}]
+    }
+    return $runs
+}
+
+# drift of a waveform in units per second: the mean of the second half of a window less that of the first,
+# over half the window
+proc ook::drift {times values from to} {
+    set middle [expr {0.5 * ($from + $to)}]
+    set early [ook::mean $times $values $from $middle]
+    set late [ook::mean $times $values $middle $to]
+    return [expr {($late - $early) / ($middle - $from)}]
+}
