@@ -8,8 +8,10 @@ The carrier enters through an on-chip 50 ohm termination and passes two AGC stag
 in 20 dB steps. A rectifier turns the stage-2 output into a half-wave current, and a source-follower peak detector
 with a res_high_po discharge resistor recovers the envelope on det. An idle replica of the rectifier and detector
 gives the zero level, which ota_buf drives onto the zero bus zb. ota_hold holds the one level on held, and the
-data slicer compares det with mid, the midpoint of held and zb. Two more slicers compare held with a window ladder
-above zb and tell the controller when the level is too high (above) or too low (below).
+data slicer compares det with mid, the midpoint of held and zb. data is asserted only while det also lies above a
+floor of 0.18 of the window ladder's lower tap above zb (6.4 mV at tt), which a slicer of its own checks, so data
+stays low with no carrier, when mid sits on zb. Two more slicers compare held with a window ladder above zb and
+tell the controller when the level is too high (above) or too low (below).
 
 The rectifier, both detectors, both OTAs, the hold capacitor, the threshold divider and the window ladder form
 ook_core, which is drawn in Magic and simulated from its extracted netlist (capacitance only). The AGC stages, the
@@ -167,7 +169,8 @@ the planned 18 dB, and the rectifier's conversion gain makes up the level.
      - 1
      - 1
 
-agc_ctrl synchronises above, below and data through two flip-flops each. It steps the gain down when above is
+agc_ctrl synchronises above, below and data through two flip-flops each, and data also through two flip-flops on
+the falling clock edge, so that a one shorter than a bit is still seen. It steps the gain down when above is
 seen once the hold is armed, and up when below has persisted for 80 clocks (2 us) of tracking. Every gain change
 and the release of reset run the same hold sequence.
 
@@ -237,8 +240,11 @@ whatever the controller does. A reset test reads every output for x or z from re
 Detector
 --------
 
-The rectifier is a differential pair whose output is AC-coupled into a PMOS driver biased near cut-off, which
-pushes one half-wave of current into its load at node rect. A bias loop inside the cell sets the driver's idle
+The rectifier is a differential pair whose output drives, through an lvt source follower and a coupling
+capacitor, a wide PMOS driver biased near cut-off, which pushes one half-wave of current into its load at node
+rect. The driver and its idle copy are wide (W = 640 um), which holds the detector's own offset sigma to 2.63 mV
+at tt on the schematic (``make record-det-budget`` on commit f3c5949, ``doc/design_notes.rst``, Detector offset
+budget). The drawn core still holds the first-cut rectifier. A bias loop inside the cell sets the driver's idle
 current so that a copy of the detector stack, driven from rect_idle, sits near 0.1 V, so the zero level stays put
 over the corners although the follower's threshold does not.
 
@@ -259,7 +265,9 @@ tap is 1.69, 1.40 and 1.87 at tt, ss_cold and ff_hot (``doc/design_notes.rst``, 
 
 On the extracted core the -48 dBm step is 39.2, 29.3 and 23.9 mV at tt, ss_cold and ff_hot (prbs48, CI of
 da2b06d and of 2255b65 alike), against 79.2, 61.8 and 52.6 mV on the schematic (prbs48 on commit 4de53de). The wiring capacitance
-of the rectifier's signal nets is the main cause (``doc/design_notes.rst``, Rectifier gain lost on the spine).
+of the rectifier's signal nets is the main cause (``doc/design_notes.rst``, Rectifier gain lost on the spine). With
+the detector block redrawn as one cluster, prbs48 on the extracted core of commit 585d855 gives 68.3, 52.6 and
+41.7 mV (``doc/records.rst``, Detector cluster), which no CI run has repeated yet.
 
 Detector model
 ~~~~~~~~~~~~~~
@@ -398,12 +406,12 @@ The residual offset is the error of mid against the midpoint of the one and zero
 own offset, referred to det and taken over the -48 dBm step. The offset bench draws 30 mismatch samples at tt, and
 the limit is a sixth of the step for mean and 3 sigma.
 
-In the clean-clone CI run of commit da2b06d, on the extracted core, 3 of the 30 samples gave a settled figure
-(-0.41, 0.24 and 0.27 of the 39 mV step), 2 printed a figure (0.50 and -0.32) and then stopped on a later check,
-so signoff took none from them, and 25 stopped with mid not settled, because held was still rising in the burst
-(``doc/design_notes.rst``, held still rising in the offset bench). The CI run of 2255b65 gave the same count of
-settled samples. The detector's own budget is 5.9 mV
-sigma between main and replica, of which the rectifier's output devices carry about 94 %.
+In the clean-clone CI run of commit d6937a6, on the extracted core, 23 of the 30 samples gave a settled figure, with
+a mean of -0.042 and a sigma of 0.165 of the step (-0.276 to +0.308), so mean and 3 sigma reach about 0.54 against
+the 0.1666 limit. In the other 7 mid was still drifting at the end of the burst, because held moves by 2 to 4 mV per
+us after fast mode (``doc/design_notes.rst``, held still rising in the offset bench). The detector's own sigma
+between main and replica is 2.6 mV at the lower tap on the schematic at tt (``make record-det-budget`` on commit
+6f7ff1c), so most of the spread now comes from held and zb.
 
 .. image:: offset_hist.png
 
@@ -411,7 +419,7 @@ The histogram is written by ``tools/plot_offset.tcl`` from the sample folders of
 and its title names the run and commit. It bins the figure of every sample whose post script finished, and shows
 apart the figures of samples whose post script printed one and then stopped on a later error, which signoff does not
 count. The samples that printed no figure are counted in the title. The plot committed now is ``make
-datasheet-files`` output (``tools/plot_offset.tcl``) on the run folder of the clean-clone CI run of commit da2b06d,
+datasheet-files`` output (``tools/plot_offset.tcl``) on the run folder of the clean-clone CI run of commit d6937a6,
 extracted core.
 
 Supply current
@@ -434,12 +442,11 @@ extracted core was used.
 
 The sensitivity row (sens_estimate) is an estimate from ``.noise`` at the operating point of the 40 dB setting,
 not a count of errors, because ngspice simulates no noise in a transient. ``doc/design_notes.rst`` (Noise
-estimate) gives the method. On commit bcc31df it gave -52.6 dBm at tt on the extracted core, against the stretch
-goal of -54 dBm, while prbs54 decodes 40 of 40 bits at -54 dBm.
+estimate) gives the method. In the clean-clone CI of commit d6937a6 it gave -56.02 dBm at tt on the extracted core,
+against the stretch goal of -54 dBm, and prbs54 decoded 40 of 40 bits at -54 dBm.
 
-The table committed now is from ``signoff sim signoff/ook.toml noise slicer startup ota_loop agc_loop
-rect_loop --samples 0`` on commit 1d3600b, which ran the block benches and the noise bench at their rows'
-corners and none of the chain benches. The chain rows of the CI run of 2255b65 are given in the sections above.
+The table committed now is from the clean-clone CI of commit d6937a6, which ran every row of
+``signoff/ook.toml``. Some sections above still quote earlier runs, each named where it is used.
 
 .. include:: results_table.rst
 
@@ -453,9 +460,10 @@ Layout
 ook_core is drawn by ``layout/ook_core.tcl`` from the PDK's Magic device generators as four blocks placed in a row
 and joined on channel tracks above them: the detector block (rect and both detectors), ota_buf, ota_hold, and the
 core's capacitors, resistors and switches. It measured 1.1829e+05 um2 on commit 5c67a00 (``doc/records.rst``, Layout
-checks). In the CI run of 2255b65, ``signoff/ook_core.toml`` passed DRC in Magic and KLayout, LVS against
+checks) and 93867 um2 on commit 585d855, after the detector block was redrawn (``doc/records.rst``, Detector
+cluster). In the CI run of 2255b65, ``signoff/ook_core.toml`` passed DRC in Magic and KLayout, LVS against
 ``build/lvs/ook_core.spice``, the extraction and its core bench. The plot is ``make layout-plot`` output on commit
-0c8b76b.
+585d855.
 
 Storage capacitor
 -----------------

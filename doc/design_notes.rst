@@ -72,6 +72,34 @@ Bias-loop amplifier in triode
    An lvt PMOS pair in the rectifier's bias-loop amplifier ran in triode with its output at 0.4 to 0.6 V, leaving
    a 49 mV loop error at ff_hot. A standard-Vt pair keeps it saturated.
 
+Follower slew on the output's turn-on half
+   With M12 and M13 at W = 640 um behind a follower on 300 uA, det_law flattened near 280 mV above a 0.25 V
+   swing at tt (commit 60da28c), because the follower's sink could not pull the 1 pF output gate down through
+   C3 on the half-wave that turns the PMOS output on. The sink was raised to 600 uA (commit 4c2e068), then set
+   at 450 uA (below).
+
+Follower headroom at ss_cold
+   A standard-Vt follower at 600 uA sat with its source at 85 mV at ss_cold, so its sink ran in triode, and the
+   det_law step at a 0.1 V swing fell from 120 to 46 mV (commit 4c2e068). The follower M28 is an nfet_01v8_lvt
+   at W = 120 um, and its sink M29 runs at 450 uA. A wider follower (W = 240 um) loaded dp and lost a quarter to a
+   third of the step at every swing (det_law at tt and ss_cold on the schematic of commit 0869c31 with that change alone,
+   not committed).
+   The sink now runs at 900 uA (Slow fall after strong bursts with the wide drivers, below).
+
+Slow settling of go with a large gate coupling
+   With C3 at 48 x 48 um and R9 at L = 40 um, det rose from 41 to 47 mV over 0.5 us after a carrier of 40 mV
+   differential peak started at tt, while the first-cut rectifier settled within 0.1 us (hand-written block deck of
+   the det_law fixture, not committed, on the schematic of commit 058c22e with R9 at L = 40 um). The wide output
+   gate's charge is not linear in its voltage, so the carrier shifts the mean of go, and go returns to vgb only with
+   R9 (C3 + Cgs). R9 is now 10 um long, and det settles to within 0.2 mV in 0.2 us in the same deck.
+
+Bias loop loaded by the gate-bias branch of go
+   With R9 at L = 10 um, go's 5 pF or so hung on vgb below a few MHz, and rect_loop_pm at ff_hot fell to 35 deg
+   (53 deg with R9 at L = 40 um, on the schematic of commit 058c22e with that change alone, not committed). M11 now
+   carries half of the output's idle current (W = 320 um), which lowers vgb's impedance fourfold, and the lead
+   zero's R17 is 24 um long. rect_loop_pm is then 90.4, 93.9 and 79.9 deg at tt, ss_cold and ff_hot (commit
+   f3c5949).
+
 Detector model from the rect crest
    A first model whose rectifier reproduced the measured crests of rect (up and down from its idle level) and
    whose follower took M from 3 to 30 uA gave 0.63 to 1.16 times the transistors' det step between 30 and 100 mV
@@ -88,8 +116,84 @@ Model law fitted once from a crest table
    in the turn-on brought the three corners to 0.21, 0.50 and 0.70 dB. The figures before the knee come from
    uncommitted cuts of the model bench, and the last three from the committed bench (below).
 
+Model against the resized rectifier
+   With M12 and M13 at W = 640 um behind the follower and C3, the model fitted to the first-cut rectifier missed
+   model_step at ss_cold and ff_hot (1.293 and 1.723 dB in the CI of f3d72ae). ``signoff sim`` of the model bench
+   on commit 294247c gave the same figures, and the law's own fit over the swing sweep left 1.28 and 1.55 dB, so
+   its form could not follow the new rectifier. At ss_cold the model was 1.0 dB low at -20 dBm and 1.2 to 1.3 dB
+   high at -38 and -18 dBm, the weakest amplitudes at the pins (19 to 25 mV). At ff_hot it was 1.2 to 1.7 dB low
+   from -28 to -42 dBm (83 to 139 mV at the pins). Hand-written probe decks of the same sweep with the inner nodes
+   saved (not committed) showed where the old model parted from the circuit:
+
+   - rect is no longer an instantaneous function of the input. The rect pin with the main detector on it is
+     2.45 kohm with 0.37 pF at ss_cold and 2.03 kohm with 0.45 pF at ff_hot at 480 MHz, a pole near 175 MHz. rect
+     swings both ways about rect_idle, with crest and trough +66.9 and -41.0 mV at 15 mV at the pins at ss_cold,
+     where it lags go by about 70 degrees. At the top it slews between the driver's current and the sink, with a
+     floor 260 mV under rect_idle (595 mV) at ss_cold. The old law gave the detector a half-wave pulse.
+   - The drivers in weak inversion make the crest exceed the trough by 1.5 to 1.7 times at small swings, and turn
+     linear above about 100 mV of gate swing.
+   - go follows the pins 1.01 to 1.12 times up to 100 mV, and the follower slews the turn-on half at the top at
+     ss_cold (go -188 mV against +251 mV at 309 mV at the pins). go's mean moves by -3.0 to +7.3 mV with the
+     carrier and returns through R9 (C3 + Cgs) over tens of ns, so the transistors' step overshoots in the first
+     dwells after rest (at 20 mV at ss_cold it reaches 14.1 mV 30 to 50 ns in and droops to 13.6 mV by 80 ns).
+     The model has no such path.
+   - The stack's I-V leaves the exponential law that the model's follower had. At ff_hot it is close to a
+     3.7 kohm resistor above 20 uA.
+   - The detector's conversion at 480 MHz exceeds what its DC I-V gives. The transistors' pkdet driven by the
+     transistors' own rect waveform gave the chain's steps within 0.3 dB from 23 mV at the pins up (1.3 and 1.9 dB
+     high at the two weakest amplitudes at ff_hot), while the model's detector with the DC stack law gave 1.2 to
+     2.4 dB less at ff_hot and 2.9 to 4.0 dB less at ss_cold. A 100 mV sine on rect at ss_cold raised the
+     transistors' det by 11.6 mV at 480 MHz and 2.9 mV at 10 MHz, against 4.9 and 2.7 mV for the model.
+     Gate-source, stack-node and diode capacitances of up to 300 fF in the model, or storage split into hold, filt
+     and out, moved its conversion by less than 1 dB, so the cause inside pkdet was not found.
+
+   The model now has rect as a node with the measured load, an EKV stack fitted to the whole I-V, and the stack's
+   slope factor fitted at the carrier against both detectors on a sine at rect (Detector model, below). On commit
+   c238ac8 that gives 0.513, 1.458 and 1.127 dB at tt, ss_cold and ff_hot, so ss_cold and ff_hot still miss.
+   Uncommitted cuts of the bench gave 1.23 and 1.57 dB at ss_cold and ff_hot with the rect node and the old
+   exponential follower, 3.07 and 1.29 dB with the EKV stack from the DC I-V alone, and 2.00 and 1.27 dB with
+   i_spec added to the law fit, which stayed near its start. Fitting i_spec and n_stack together at the carrier
+   gave 1.59 and 1.12 dB but moved the model's zero level to 115 mV against 63 mV at ss_cold. Holding that fit to
+   the DC drop at 10 uA (commit 4788224) gave 0.559, 1.569 and 1.284 dB, with i_spec driven to 1.8e8 uA at ff_hot
+   (a pure resistor), so only n_stack is fitted now. model_step stays open (``signoff/pending``).
+
 Hold OTA, zero-level buffer and slicer
 --------------------------------------
+
+Hold modes
+   No circuitry was removed from ota_hold in this pass. Each mode that remains, and what it is for:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Mode
+        - Set by
+        - What runs
+        - Purpose
+      * - clear
+        - clr
+        - held and mid preset to zb, g parked on a 0.5 uA diode, attack charger off
+        - starts every acquisition from the zero level with the chargers near the weakest level's current
+      * - fast
+        - fast
+        - 24 uA tail, 15 uA fold sinks, fast charger M28 and the bleed to zb
+        - raises the held pole so that held reaches the one level within the 10 clocks of fast mode
+      * - fade
+        - tg, fon and bleed after fast falls
+        - the fast tail and vcas first, then the fold sinks, then the fast charger and the bleed together
+        - limits the step of g when the fast currents stop
+      * - slow
+        - neither clr nor fast
+        - tail near 10 nA, slow charger M26 carrying the divider's leak
+        - tracks the one level over the data pattern
+      * - frozen
+        - gate low, or clr
+        - pair dumped into a node held at the fold level, g cut off the fold output
+        - holds g, and so the charger current, through zeros
+      * - attack
+        - det about 250 mV above held
+        - M37 from the M31 and M32 pair
+        - catches a level that rises faster than the slow loop
 
 Slicer headroom at 0.1 V common mode
    The pfet_01v8_lvt pair's drains sat on the mirror load's Vgs, so the pair ran in triode and never switched.
@@ -181,8 +285,20 @@ Wire loads
 held locked above the one level
    With the first stage gated by data, held could sit above twice det's one level with data low on every one, so
    the hold never fell. agc_ctrl now synchronises data, and when it stays low for 10 clocks (250 ns, against the
-   code's longest run of six zeros) in tracking, it reruns clear and fast at the same gain. The release re-arms
+   code's longest run of six zeros) in tracking, it reruns clear and fast at the same gain (data is sampled on
+   both clock edges, see Lone ones missed by the data synchroniser). The release re-arms
    only after data has been high, so silence cannot restart the sequence and below can still persist.
+
+Lone ones missed by the data synchroniser
+   In agcstep at tt on commit ae387ed (extracted core, the 0 dB setting at -8 dBm) held was cleared 64 bits after
+   the step in the middle of the segment, mid fell to zb, and one zero decoded as a one (39 of 40). The release
+   had fired although no run of zeros was longer than four bits. The bench's clock rises 7 ns into each bit, and
+   a lone one's data pulse ran from about 8 ns into its bit to under 7 ns into the next, so no rising edge saw
+   it, and two such misses turned 0000 1 0 1 000 into ten low clocks. agc_ctrl now also samples data on the
+   falling edge through its own two flops, and a clock counts as low only when neither edge saw data high, so a
+   pulse longer than half a clock is always seen. The controller's bench models the same rule and has a case of
+   two 20 ns ones between rising edges inside a run of zeros, which the earlier controller fails with three
+   faults.
 
 mid stale after a clear
    The divider's 0.3 us time constant kept the previous level on mid through fast mode, so the data slicer held
@@ -223,7 +339,8 @@ Fast-mode offset from the top mirror
    and o (0.91 V at a 10 mV step) gave held 3.9 mV above det in fast mode at tt (block op run blk/opf1). The fold
    sinks are now 7.5 uA against the 12 uA fast tail, which gives 1.0 mV there and 0.2 to 0.9 mV at the -48 dBm and
    T_lo levels over the corners (ota_loop, run ol1). An lvt top mirror put the diode at 1.13 V and gave -8 to
-   -27 mV, so it was not kept.
+   -27 mV, so it was not kept. With both doubled (Fast loop too slow to land, below) ota_loop gives 0.55 to
+   1.83 mV at -48 dBm and 1.18 to 2.51 mV at T_lo, the most at ss_cold.
 
 Park level above the weakest one level
    The 2 uA park diode left the fast charger at about 3 uA after clr, and with the fast bleed that holds held at
@@ -345,6 +462,28 @@ Release against the below timer
    (-12.2 dBm at tt), and the earlier 23 bits came from releases that kept the hold at a det step under the lower
    tap, not from the window.
 
+Data decided on the slicer's offset with no carrier
+   With no carrier det and mid both sit at the zero level, so data followed the data slicer's offset. In prbs48
+   at tt it was high for 130 ns before the carrier (commit aebc032), and two runs of data started between 100 and
+   200 ns. A threshold floor now keeps data low there (Budgets, Threshold floor), and prbs48 gives idle_edges = 0
+   at every corner (doc/records.rst, Hold settling and data without a carrier).
+
+Idle window from the start of prbs48
+   The first count of data before the carrier ran from 20 ns and found one run at tt even with the floor, because
+   the bench starts from an operating point with held near 0.9 V and zb still settling until about 85 ns, when
+   det lies 20 mV above zb. The window now starts at 100 ns.
+
+Hold bench at the schematic's lower releases
+   The hold bench first ran the 20 dB and 0 dB settings at -34 and -12.2 dBm, the lower releases found on the
+   schematic and by the hunt bench of 44fdb0d. On the extracted core they gave det steps of 16.1 and 17.9 mV at tt,
+   half the lower tap. The rows now use -30 dBm (35.8 mV) and -8.8 dBm (35.5 mV).
+
+Offset bench with a 2 us burst
+   Ending the burst at 2.2 us to keep the bench's length with the idle watch added failed in both samples that
+   ran at tt (run sim_offset3, commit 56931fa, a third was stopped to keep the run on two cores). In one, det's
+   own one level was still moving by 0.14 of the step per divider time constant at 1.9 to 2.2 us, and in the
+   other mid was. The burst ends at 3.2 us again, and the bench runs to 4.75 us.
+
 Budgets
 -------
 
@@ -407,6 +546,247 @@ Attempts at the offset
    3. The present rectifier: 5.68 mV of pair sigma on a 66.8 mV step. The row gave no figure in 4 of 6 samples,
       because held had not settled within the bench's 3.2 us burst (24 to 75 mV above det in five samples).
 
+Threshold floor
+   Before a carrier, and after clr with no carrier, det and mid both sit at the zero level, so the data slicer
+   decided on its own offset. In prbs48 at tt (extracted core, commit aebc032) data was high for 130 ns before
+   the carrier. data is now asserted only while det lies above both mid and a floor, which a second slicer
+   (xsf in ook_afe) compares with det and a kit and2 cell combines with the data slicer's output. The floor is
+   0.18 of the lower tap above zb, from a 285 kohm and 63 kohm divider between tap_lo and zb, which is 6.4 mV at
+   tt and follows iref and the poly sheet resistance as the taps do. The divider draws 1 % of the ladder current
+   from tap_lo. The floor slicer takes about 5 uA through a 230 kohm res_high_po from vdd, because the bias cell
+   has no spare slicer output, and the chain's supply current rises by 44 uA (3.717 mA against 3.673 mA in
+   prbs48 at tt, signoff sim on commits 56931fa and aebc032, extracted core).
+
+   The floor is sized from the offset that the limit admits, 0.1666 of the -48 dBm step, or 6.5 mV of the 39.2 mV
+   step at tt on the extracted core (prbs48 in the clean-clone CI of c163ef9). A larger floor would hold data low
+   over more of the mismatch spread (det less zb at rest has a sigma of 7.8 mV in the chain), but it must stay well
+   under the weakest step. At -54 dBm the step is 11.1 mV at tt, so the floor sets the threshold there at 58 % of
+   the step instead of mid's 50 %, which leaves 4.7 mV of margin to the one level instead of 5.6 mV, and prbs54
+   still decodes 40 of 40 bits at tt (signoff sim signoff/ook.toml prbs54 --corner tt on commits 5e0f57e and
+   9292a34, extracted core). At -48 dBm the floor lies at 27 % of the 23.9 mV step at ff_hot (prbs48 on 9292a34),
+   under mid, so it does not act there. The floor does not keep data low in a sample whose own det offset exceeds
+   it. After a burst held keeps the one level, so mid stays at half the step and data stays low in any case, which
+   the offset bench counts as idle_edges over 1 us after its burst.
+
+Detector offset budget
+   ``make record-det-budget`` runs the det_law fixture at tt on the rect and pkdet schematics, shifts every
+   MOSFET of rect and of both detectors by its own threshold sigma from the kit's mismatch model (the
+   coefficient over the square root of W L), one device a run, and reads det - rep at rest, at the -48 dBm swing
+   at the rect pins (72.5 to 72.9 mV, from the 40 dB setting's gain at 480 MHz into the rectifier) and at the swing
+   whose step puts det 35.5 mV above rep, where held sits at the lower tap. The total is the root sum of squares
+   of each column, and ``build/records/det_budget.txt`` holds the table. Both runs below are ``signoff sim
+   records/records.toml det_budget --corner tt`` on the schematic, before on commit 48edf8b and after on commit
+   f3c5949. The 5.9 mV of the earlier block runs (Offset budget, above) is the -48 dBm column of the first run,
+   and the column at rest is larger.
+
+   .. list-table:: change of det - rep for one sigma of each device, mV (rest, -48 dBm, lower tap)
+      :header-rows: 1
+
+      * - Device
+        - Before: W/L (um)
+        - Before
+        - After: W/L (um)
+        - After
+      * - output M12
+        - 40/0.15
+        - +5.30, +3.91, +5.40
+        - 640/0.15
+        - +1.53, +1.30, +1.64
+      * - idle copy M13
+        - 40/0.15
+        - -5.14, -3.97, -5.42
+        - 640/0.15
+        - -1.52, -1.30, -1.65
+      * - sink M24
+        - 20/1
+        - +0.96, +0.59, +0.91
+        - 40/2
+        - +0.39, +0.27, +0.38
+      * - sink M25
+        - 20/1
+        - -0.95, -0.72, -0.99
+        - 40/2
+        - -0.39, -0.33, -0.42
+      * - diode load M26
+        - 8/0.5
+        - +0.01, +0.36, +0.09
+        - 12/0.5
+        - +0.00, +0.26, +0.05
+      * - mirror input M1 of rect
+        - 2/1
+        - 0.00, +0.41, +0.56
+        - 2/1
+        - 0.00, +0.48, +0.53
+      * - follower M3, main and replica
+        - 120/0.15
+        - -0.55, -0.67, -0.62 and +0.55 each
+        - 120/0.15
+        - -0.55, -0.68, -0.62 and +0.55 each
+      * - stacked diode M4, main and replica
+        - 60/0.9
+        - -0.15, -0.32, -0.23 and +0.15 each
+        - 60/0.9
+        - -0.15, -0.33, -0.24 and +0.15 each
+      * - the other devices, root sum of squares
+        -
+        - 0.16, 1.15, 0.25
+        -
+        - 0.16, 0.79, 0.38
+      * - total sigma
+        -
+        - 7.55, 5.87, 7.84
+        -
+        - 2.37, 2.32, 2.63
+
+   The other devices move det - rep only with the carrier on. They set the idle point of both outputs alike, so
+   they change the step rather than the zero level. The step at the -48 dBm swing is 89.5 mV before and 90.7 mV
+   after.
+
+   The offset row holds the mean plus 3 sigma of mid's error under 0.1666 of the -48 dBm step. mid is half of
+   held, so the detector's sigma counts half there, and at zero mean the detector alone needs a step of
+   3 (sigma / 2) / 0.1666, which is 9.0 sigma. The 5.9 mV of the earlier runs needs 53 mV, and the 7.55 mV at rest
+   of the first run needs 68 mV (71 mV at the lower tap). The new rectifier's 2.63 mV needs 23.7 mV. These steps
+   count the detector alone, and ota_hold, ota_buf, the data slicer and the divider add to the sigma at mid.
+
+Attempts at the detector's sigma
+   Every figure is from ``signoff sim records/records.toml det_budget --corner tt`` (sigma at rest, at the -48 dBm
+   swing and at the lower tap, and the step at the -48 dBm swing) and from ``signoff sim signoff/ook.toml det_law``
+   and ``rect_loop``, all on the schematic of the commit named. The first cut gives 7.55, 5.87 and 7.84 mV and an
+   89.5 mV step (commit 48edf8b).
+
+   1. An nfet_01v8 follower M28 on 200 uA from dp drives C3 (20 x 20 um), so that M12 and M13 can be four times
+      wider (W = 160 um), with M11 scaled to keep its eighth (commit 82d04e2): 4.28, 3.67 and 4.55 mV, with a
+      97.0 mV step. rect_loop_pm 104.8 deg at tt. Missed.
+   2. A full-wave output, with a second follower from dn driving a second output device M32 and its idle copy
+      M33 (commit f8b1db9): 3.21, 3.47 and 3.70 mV, with an 87.6 mV step. The law is weaker at small swings
+      (2.5 against 3.4 mV at 10 mV at tt), because the follower takes rect's peak, and each peak comes from one
+      output device at half the idle current. Missed.
+   3. One half-wave again, M12 and M13 at W = 640 um, C3 at 40 x 40 um, the follower at W = 40 um on 300 uA, and
+      the sinks M24 and M25 at W = 40, L = 2 um (commit 60da28c): 2.38, 2.46 and 2.72 mV, with a 92.8 mV step.
+      det_law flattened at 280 mV from a 0.25 V swing at tt, against 447 mV at 0.5 V before (Follower slew on the
+      output's turn-on half).
+   4. The follower's sink at 600 uA (commit 4c2e068): 2.38, 2.48 and 2.66 mV, with a 95.8 mV step, and the law
+      reaches 464 mV at tt, but at ss_cold the step at a 0.1 V swing was 46 against 120 mV (Follower headroom at
+      ss_cold).
+   5. An lvt follower at W = 120 um, C3 at 48 x 48 um, R9 at L = 10 um and the diode loads M26 and M27 at
+      W = 12 um (commit 058c22e): 2.38, 2.30 and 2.62 mV, with a 91.7 mV step, but rect_loop_pm at ff_hot fell
+      to 34.9 deg (Bias loop loaded by the gate-bias branch of go).
+   6. M11 at W = 320 um and R17 at L = 24 um (commit 0869c31), and the follower's sink at 450 uA (commit f3c5949,
+      the present rectifier): 2.37, 2.32 and 2.63 mV, with a 90.7 mV step. rect_loop_pm is 90.4, 93.9 and
+      79.9 deg at tt, ss_cold and ff_hot.
+
+   Attempts 3 to 5 met the sigma but broke a figure that had to be kept, so six attempts were run in all. The
+   present rectifier keeps det_law's shape only roughly. Its step lies 10 % under the first cut's at a 10 mV swing
+   and 11 % over it at 0.5 V at tt, 4 to 22 % under it from 10 to 100 mV at ss_cold (21.2 against 27.2 mV at
+   30 mV), and 17 to 22 % under it up to 50 mV at ff_hot (det_law on commit f3c5949 against commit 48edf8b). The
+   lower tap therefore lies about 0.4 dB higher in input at tt. The follower adds 0.54 mA of idle current at tt
+   (1.38 against 0.85 mA in det_law with its four bias sources). The present rectifier is drawn (commit
+   6f36eec), and prbs48 on the extracted core is in ``doc/records.rst`` (Detector cluster). The offset bench has
+   not been run on it.
+
+   In the chain the present rectifier breaks rows that the first cut met. The clean-clone CI of commit f3d72ae
+   (extracted core) gave fall_hi40 17.5 ns at ss_cold against 12.5 ns (8.2 and 6.5 ns at tt and ff_hot), and
+   agcstep at ss_cold settled after 71 bits with 29 of 40 bits right after the step (12 and 11 bits, 40 of 40, at
+   tt and ff_hot). See Slow fall after strong bursts with the wide drivers. With the follower's sink doubled
+   (commit 6f7ff1c) these rows pass at every corner, and ``make record-det-budget`` gives 2.37, 2.29 and 2.61 mV
+   with an 89.97 mV step. zb_ripple at ff_hot is still missed (zb moved by the gate bias at ff_hot).
+
+Slow fall after strong bursts with the wide drivers
+   With M12 at W = 640 um behind C3 (48 x 48 um) and R9 at L = 10 um, go sits under vgb after a strong burst, and
+   it returns to vgb only through R9 into C3 and the drivers' gate capacitance. In a copy of the CI's hi40 deck
+   at ss_cold at -34.5 dBm with go, rect, vgb and dpf saved (not committed, run by hand on the CI folder of commit
+   f3d72ae), go sits 11 mV under vgb (0.861 against 0.872 V) 20 ns after a burst and recovers by only 7 mV over the
+   next 100 ns, so rect falls from 0.625 to 0.579 V over that time instead of within the bit, and det stays 11 to
+   32 mV above zb through the following zeros.
+
+   The cause is the follower's sink, not the drivers' gate charge. In a copy of the hi40 deck at ss_cold at
+   -34.475 dBm (0.5 dB under the trip of the ramp) with go, goi, vgb, dpf, rect, rect_idle, ctl, rep, det and zb
+   saved, run by hand on the extracted core of commit 294247c (not committed), fall_ns is 17.549 ns as in the CI.
+   dpf carries 0.52 V peak-to-peak in a burst, and M29 at 450 uA cannot pull C3 and the 640 um gate down that
+   fast on the turn-on half, so the mean of dpf rises from 0.368 to 0.413 V. C3 lifts go 20 mV above vgb at the
+   start of the burst and R9 pulls it back during the burst. When the carrier stops dpf falls back, and go lands
+   28 mV under vgb (0.842 against 0.871 V). M12 then stays on, and rect starts its fall from 0.727 V instead of
+   0.555 V. The same copy with edits of the extracted netlist gave the following fall_ns.
+
+   .. list-table:: fall_ns in the hi40 copy at ss_cold (extracted core of commit 294247c, netlist edited by hand)
+      :header-rows: 1
+
+      * - Change
+        - fall_ns
+      * - none
+        - 17.55
+      * - R9 at L = 3 um
+        - 13.98
+      * - M29 twice as wide (900 uA)
+        - 10.29
+      * - M29 twice as wide, R9 at L = 40 um
+        - 10.06
+      * - M29 twice as wide, R9 at L = 100 um
+        - 9.78
+
+   M29 is now W = 180 um (90 x ib), drawn with 18 fingers of 10 um (commit 6f7ff1c). A longer R9 gains little more
+   here and costs at tt (see zb moved by the gate bias at ff_hot, below). The wider sink adds 0.50 mA to the supply
+   current in prbs48 at tt (4.77 against 4.27 mA) and 0.67 mA at ff_hot (6.34 against 5.67 mA), and it leaves
+   rect_loop_pm and the detector's sigma as they were (``doc/records.rst``, Recovery after strong bursts).
+
+zb moved by the gate bias at ff_hot
+   At ff_hot M11 carries 1.9 uA while M12 and M13 carry 153 uA each at the same gate voltage (operating point of
+   the rect_loop deck on the schematic). Its drain sits only 0.22 V from vdd while the outputs' drains sit 1.7 V
+   away, and at L = 0.15 um that drain voltage lowers the outputs' threshold. vgb therefore has about 40 kohm there
+   (1/gm of M11), against 3.4 kohm at tt and 0.86 kohm at ss_cold. At -48 dBm the mean of dpf falls about 6 mV in
+   each burst, and C3 passes it to go, so go falls 5 to 6 mV. Through R9 at L = 10 um vgb follows by about 3 mV
+   within a bit, goi follows vgb through R12, and rect_idle rises 3 to 5 mV, so rep and zb move with the data.
+   The figures come from a copy of the prbs48 deck at ff_hot with the same nodes saved, run by hand on the
+   extracted core of commit 294247c (not committed), whose zb_pp_ratio is 0.1774 as in the CI.
+
+   .. list-table:: the prbs48 copy at ff_hot with the extracted netlist edited by hand
+      :header-rows: 1
+
+      * - Change
+        - zb_pp_ratio
+        - step_mv
+        - correct_bits
+      * - none
+        - 0.1774
+        - 39.91
+        - 40
+      * - 3 pF from vgb to vdd
+        - 0.1750
+        - 39.22
+        - 40
+      * - M29 twice as wide
+        - 0.1844
+        - 39.79
+        - 40
+      * - R9 at L = 40 um
+        - 0.0702
+        - 47.77
+        - 40
+      * - M29 twice as wide, R9 at L = 40 um
+        - 0.0727
+        - 48.63
+        - 40
+      * - M29 twice as wide, R9 at L = 100 um
+        - 0.0501
+        - 51.42
+        - 34
+
+   The capacitor took the carrier off vgb (1.2 against 10 mV peak-to-peak) but not the drop, which is slower than a
+   carrier period. In rect_loop on the schematic it lowered the phase margin at ff_hot from 79.9 to 73.2 deg
+   with 1 pF and to 63.3 deg with 3 pF. A resistor of 5.5 um of res_high_po_0p35 from vdd to vgb, with M4 three
+   times wider to sink its current, lowers vgb's impedance at ff_hot but raised the loop's crossover from 9.5
+   to 25 MHz at tt, where the margin fell to 25.5 deg, so the loop's compensation would have to be redone with
+   it. An lvt M11 at W = 320 um took 1.5 mA at tt, and at ss_cold zb sat at 16 mV and the loop gain never
+   crossed unity.
+
+   A longer R9 keeps more of go's shift off vgb, but it also slows go's return after every burst at the other
+   corners. In prbs48 at tt with M29 twice as wide and R9 at L = 40 um (the CI's deck on the extracted core of
+   commit 294247c, netlist edited by hand), det stood 25 mV above zb 25 ns after the run of seven ones and 15 mV
+   120 ns later, against 7.0 and 2.1 mV with R9 at L = 10 um, so the zero level rose from 2.8 to 16.6 mV of a
+   75.5 mV step. R9 therefore stays at L = 10 um, and zb_ripple at ff_hot stays open. A fix must lower vgb's
+   impedance at ff_hot within the bias loop's margin, for example a diode that runs at the outputs' drain
+   voltage, or keep the replica's gate off the node that go's bias current reaches.
+
 Clock budget of the -48 to -8 dBm step
    Times are in bits from the step, from agcstep at tt.
 
@@ -454,19 +834,22 @@ schematics at the corner.
    * - vss
      - ground of the followers, storage and idle sinks
 
-The rectifier is a half-wave transconductance with a soft turn-on into a load that turns from a resistor into a
-square-law diode (M26 on rect). With v = v(inp) - v(inn)::
+The output driver M12 pushes a current into rect above its idle value. It is exponential in the input below a
+knee, as the weak-inversion PMOS behind its gate coupling is, and linear above it. rect is a node of its own, with
+the load's resistance and capacitance and a square-law diode (M26) that takes over above swing_max, because the
+load's pole lies below the carrier. With v = v(inp) - v(inn) and x = rect - rect_idle::
 
-   d    = gain knee [ln(1 + exp((v - offset) / knee)) - ln(1 + exp(-offset / knee))]
-   rect = rect_idle + d / sqrt(1 + d / swing_max)     for d > 0, else rect_idle + d
+   d                        = gain knee [ln(1 + exp((v - offset) / knee)) - ln(1 + exp(-offset / knee))]
+   r_rect c_rect d(rect)/dt = d - x (1 + x / swing_max)     for x > 0, else d - x
 
-The follower stack charges the storage node with an exponential current of slope M UT, against the discharge
-resistor and the idle sink::
+Each follower stack (the lvt follower with its stacked native diode) is an EKV device with slope factor n_stack
+behind a series resistance r_stack, and it charges its storage node against the discharge resistor and the idle
+sink::
 
-   i_f                = i_ref exp((rect - det - v_ref) / (m UT))
+   i_f                = i_spec ln(1 + exp((rect - v_s - v_th) / (2 n_stack UT)))^2,   v_s - det = r_stack i_f
    c_store d(det)/dt  = i_f - (det - ret) / r_dis - i_sink (1 - exp(-det / v_sink))
 
-rep obeys the same equation with rect held at rect_idle, so the model's zero level comes from the same follower.
+rep obeys the same equations with rect held at rect_idle, so the model's zero level comes from the same stack.
 UT is kT/q at the simulator's temperature.
 
 .. list-table::
@@ -474,10 +857,19 @@ UT is kT/q at the simulator's temperature.
 
    * - Parameter
      - Extraction (block run of the schematic)
-   * - m, v_ref
-     - pkdet with ib off and ret at vss, in swept from 0 to 1.5 V: least-squares slope of ln I(vdd) against
-       v(in) - v(hold) from 3 to 30 uA, and the voltage of that line at i_ref = 10 uA. The same run against
-       v(in) - v(stack) gives m_follower, M of the follower alone.
+   * - i_spec, v_th, n, r_stack (DC)
+     - pkdet with ib off and ret at vss, in swept from 0 to 1.5 V: least-squares fit of
+       v(in) - v(hold) = v_th + 2 n UT ln(exp(sqrt(I / i_spec)) - 1) + r_stack I over I(vdd) from 1 uA up, linear
+       in v_th, n and r_stack for each i_spec, with i_spec on a grid of 20 points a decade from 1 nA to 1 mA and a
+       golden section about the best. A negative r_stack is refitted as zero, and the model takes at least 1 ohm.
+   * - n_stack, v_th (carrier)
+     - damped Gauss-Newton fit (6 passes) of n_stack against the transistors' det step with both detectors driven
+       by a sine about rect_idle at rect, 8 crests from 0.8 times the smallest rect crest of the swing sweep to the
+       largest. The model's detector is driven through a law that passes the input straight to rect. i_spec and
+       r_stack stay at their DC values, and v_th is set so that the law passes the DC fit's drop at 10 uA.
+   * - m_diode, m_follower
+     - the same I-V: least-squares slope of ln I(vdd) against v(in) - v(hold) and v(in) - v(stack) from 3 to 30
+       uA (rows model_m_diode and model_rc_ripple only)
    * - r_dis
      - v(hold) over I(vdd) in the same run, above 1 uA
    * - c_store
@@ -487,14 +879,20 @@ UT is kT/q at the simulator's temperature.
      - current into ret with ib at 10 uA and in at 0 V, ret at 0.1 V (hold near the zero level) and at 0.5 V
    * - rect_idle
      - mean of rect_idle at rest in the swing sweep
+   * - r_rect, c_rect
+     - rect with the main detector on it and no carrier: 1 / Re Y and Im Y / omega of the admittance Y at rect at
+       480 MHz (AC run)
    * - gain, offset, knee, swing_max
-     - damped Gauss-Newton fit (8 passes) of the model's det step to the transistors' over the swing sweep, 12
-       amplitudes from 0.8 times the weakest level's amplitude at the pins to 1.25 times the strongest. The first
-       estimate comes from a table of the model's step against a half-sine crest.
+     - damped Gauss-Newton fit (10 passes) of the model's det step to the transistors' over the swing sweep, 12
+       amplitudes from 0.8 times the weakest level's amplitude at the pins to 1.25 times the strongest. It starts
+       from twice the small-signal gain into rect (the AC gain at 480 MHz times |1 + j omega r_rect c_rect|), no
+       offset, a knee of one UT and swing_max at 1 V.
 
 The stack's log slope rises with current, because the native diode leaves weak inversion: 1.69, 2.61, 4.61 and
-7.60 from 0.1 to 1, 1 to 10, 3 to 30 and 10 to 60 uA at tt (1.64, 2.08, 2.91 and 4.14 for the follower alone).
-M is taken from 3 to 30 uA, about the replica's rest current of about 8 uA.
+7.60 from 0.1 to 1, 1 to 10, 3 to 30 and 10 to 60 uA at tt (1.64, 2.08, 2.91 and 4.14 for the follower alone), and
+at ff_hot the stack is close to a 3.7 kohm resistor above 20 uA. The EKV law with its series resistance follows
+that curve within 1.04 mV rms at the three corners, where the exponential law with M from 3 to 30 uA gives about
+0.5 mA at 0.63 V at ff_hot against 82 uA in the transistors.
 
 The model bench (``benches/model.tcl``, bench ``model`` in ``signoff/ook.toml``) then drives the rectifier with
 both detectors and the model alike, through 400 ohm a side at a 1.2 V common mode with 20 fF on det and rep, at
@@ -504,8 +902,10 @@ to -36.4 dBm, 20 dB from -40.5 to -16.4 dBm, 0 dB from -20.5 dBm up). The amplit
 amplitude is held for 80 ns in rising order, and the step is the mean of det less the mean of rep over its last
 30 ns. step_err_db is the largest difference of the two steps in dB over the 25 amplitudes.
 
-The figures below come from ``signoff sim signoff/ook.toml model --corner tt --out build/sim_model`` and from
-``make window`` (ss_cold, then ff_hot) on commit 6784fa2, block runs of the leaf schematics.
+The figures below come from ``signoff sim signoff/ook.toml model --corner CORNER --out build/sim8_CORNER`` at
+tt, ss_cold and ff_hot on commit c238ac8, block runs of the leaf schematics, one corner at a time on one core each
+(2 min 50 s, 3 min 3 s and 2 min 58 s). The same runs on commit 9578cf9, which only tidies the bench, printed the
+same figures.
 
 .. list-table::
    :header-rows: 1
@@ -515,17 +915,21 @@ The figures below come from ``signoff sim signoff/ook.toml model --corner tt --o
      - ss_cold
      - ff_hot
    * - step_err_db (model_step, at most 1)
-     - 0.214
-     - 0.501
-     - 0.700
+     - 0.513
+     - 1.458
+     - 1.127
    * - worst level (dBm) and setting (dB)
      - -32 at 20
-     - -38 at 40
+     - -20 at 0
      - -44 at 40
    * - largest difference over the swing sweep (dB)
-     - 0.203
-     - 0.851
-     - 0.703
+     - 0.374
+     - 1.133
+     - 1.040
+   * - largest difference of the detector fit on a sine at rect (dB)
+     - 0.678
+     - 0.688
+     - 1.487
    * - m_diode, m_follower
      - 4.610, 2.914
      - 5.609, 3.101
@@ -534,10 +938,18 @@ The figures below come from ``signoff sim signoff/ook.toml model --corner tt --o
      - 1.582
      - 1.809
      - 1.269
-   * - v_ref (mV)
-     - 425.6
-     - 577.9
-     - 222.0
+   * - stack DC fit: i_spec (uA), v_th (mV), n, r_stack (kohm)
+     - 0.510, 216.4, 0.812, 1.263
+     - 0.648, 332.1, 1.276, 0
+     - 17.56, 165.8, 1.368, 3.669
+   * - rms of the stack DC fit (mV)
+     - 0.904
+     - 0.493
+     - 1.041
+   * - n_stack and v_th (mV) at the carrier
+     - 0.453, 298.5
+     - 0.756, 427.8
+     - 0.683, 170.6
    * - r_dis (kohm)
      - 10.91
      - 11.87
@@ -555,38 +967,56 @@ The figures below come from ``signoff sim signoff/ook.toml model --corner tt --o
      - 6.19, 98.1
      - 5.74, 118.0
    * - rect_idle (mV)
-     - 446.1
-     - 596.0
-     - 237.8
+     - 445.4
+     - 594.9
+     - 236.9
+   * - r_rect (kohm), c_rect (pF)
+     - 2.278, 0.343
+     - 2.448, 0.369
+     - 2.030, 0.450
+   * - small-signal gain from the pins into rect
+     - 8.29
+     - 10.49
+     - 5.07
    * - zero level, transistors and model (mV)
-     - 60.4, 55.0
-     - 63.4, 56.6
-     - 54.2, 50.8
+     - 60.0, 51.5
+     - 63.0, 52.1
+     - 53.8, 47.7
    * - gain, offset (mV), knee (mV), swing_max (mV)
-     - 27.29, 13.54, 5.63, 73.1
-     - 19.68, -3.70, 12.34, 100.4
-     - 11.74, 21.47, 14.71, 150.8
+     - 14.61, -17.69, 21.37, 350.8
+     - 33.93, 16.22, 12.77, 58.9
+     - 15.12, 40.67, 20.35, 445.6
    * - stage gain at 40, 20 and 0 dB (dB)
-     - 35.26, 16.66, -5.49
-     - 33.65, 16.04, -4.41
-     - 34.90, 16.38, -5.70
-   * - rect crest at the weakest level (mV)
-     - 83.6
-     - 142.4
-     - 48.1
+     - 35.21, 16.62, -5.52
+     - 33.60, 15.99, -4.45
+     - 34.89, 16.36, -5.72
+   * - model's rect crest at the weakest amplitude (mV)
+     - 72.2
+     - 70.6
+     - 16.3
    * - least RC for the ripple, with the diode and without (ns)
-     - 2.61, 3.85
-     - 3.79, 4.79
-     - 0, 1.78
+     - 1.99, 3.52
+     - 1.18, 3.54
+     - 0, 0
    * - model_rc_ripple, RC less the first of these (ns, at least 0)
-     - 6.13
-     - 6.46
+     - 6.75
+     - 9.07
      - 7.36
 
-The law's four parameters trade against each other, so their values move between corners more than the steps
-they give. The planted fault ``tests/faults/pkdet_diode_shorted.patch`` wires the follower's source to hold. In a
-scratch copy of commit af28a43 with the patch applied, ``signoff sim signoff/ook.toml model --corner tt`` gave
-m_ratio 1.000 (m_diode and m_follower both 2.642), so model_m_diode failed, while model_step gave 0.202 dB.
+model_step is met at tt only. At ss_cold the worst levels are the weakest ones (-1.46 dB at -20 dBm, +1.10 and
++1.05 dB at -18 and -38 dBm), where the transistors' step carries go's overshoot after rest and barely rises from
+18.9 to 25.1 mV at the pins (13.5, 13.2, 14.6 and 16.0 mV). At ff_hot the model is 0.7 to 1.1 dB low from 88 to
+165 mV at the pins (-46 to -42 dBm at the 40 dB setting, -26 to -22 dBm at the 20 dB setting). The stack's slope
+factor at the carrier comes out at 0.45 to 0.76, below any physical slope factor, so it stands for the conversion
+at 480 MHz that the model's detector lacks, not for the devices. Because v_th is set from the DC fit's drop at 10
+uA rather than at the replica's own rest current, the model's zero level sits 6 to 11 mV under the transistors'.
+The law's four parameters trade against each other, so their values move between corners more than the steps they
+give.
+
+The planted fault ``tests/faults/pkdet_diode_shorted.patch`` wires the follower's source to hold. In a scratch
+clone of commit 4788224 with the patch applied and ``make netlists`` run, ``signoff sim signoff/ook.toml follower``
+gave m_ratio 1.000 at tt, ss_cold and ff_hot (m_diode and m_follower 2.642, 2.754 and 2.640), so model_m_diode
+failed at every corner. The follower bench does not run the stack and law fits that changed after that commit.
 
 Storage-capacitor window
    The bounds follow equations (3) to (5) of "A Wideband OOK Receiver for Wireless Capsule Endoscope" (Section
@@ -793,26 +1223,162 @@ $isunknown in Icarus
    first bench counted as unknown. The benches reduce the outputs with an exclusive or and compare the result
    with x instead.
 
+Floorplan of the detector
+-------------------------
+
+ook_det holds the rectifier's signal path and both peak detectors in one cluster about a vertical axis, and the
+rectifier's bias loop in rows at its side. The main path (rect and the detector xdet) lies on one side of the axis
+and the replica path (rect_idle and xrep) is its mirror image on the other, so each sees the same wiring. Each
+matched pair stands in one row across the axis with a dummy at both ends, and the shared ring bar on the axis runs
+between the halves. The rectifier's follower M28, its sink M29 and C3 (48 by 48 um) have no counterpart on the
+replica side, where goi is driven through C4 from vdd, so the main half reaches 71 um from the axis and the
+replica half 54 um. In signal order from the block's top edge the cluster holds:
+
+#. the inputs, which enter at the top edge beside C1 and C2, with the gate resistors R2/R3 between them on the
+   axis;
+#. the input pair M9/M10, with the tails M2 and M3 outside its dummies and R4 on the axis under it, and on the
+   main side M28 and M29 beyond the tail M2, under C3;
+#. C3 and C4 with their top edges level under the go and goi lines, R5 beyond C3 and R6 beside C4, and R9 and
+   R12 between the capacitors and the axis, next to the drivers' gates;
+#. the drivers M12/M13 (32 fingers of 20 um each), whose drains meet rect and rect_idle, two short straps under
+   the drivers that reach the diode loads M26/M27, the sinks M24/M25, the followers (M3 of xdet and xrep, and on
+   rect_idle the bias loop's sense follower M15, opposite a dummy follower) and the ends of R10 and R13, which
+   stand beyond the sinks;
+#. the stacked diodes M4 and the sinks M2 of both detectors, then each detector's hold node (C1, R1, R2) and
+   filter node (C2, R3).
+
+det and rep run back along the cluster's outer sides to the top edge. The main and replica hold nodes meet only
+end to end, 1.1 um apart at the sinks on the axis, and the filter nodes stand at least 34 um apart, so neither
+pair runs in parallel. C5 of the bias loop stands under the cluster, and the hold, mid and zb capacitors are in
+ook_passives.
+
+The targets of the wiring capacitance are 10 fF for each of gp, gn, dp, dn, dpf, go, goi, tailp and tailn, and
+25 fF for each of rect, rect_idle, det and rep. The table gives each net's capacitance in the extracted ook_core,
+read by ``tclsh tools/net_caps.tcl build/extracted/ook_core.spice NET ...`` after ``make extracted`` on commit
+6f36eec (nets of rect are named ``xrect_NET`` there), except dpf, go, goi and vgb, which are from commit 6f7ff1c,
+where M29 has twice as many fingers,
+both the whole net and the net less its lines to the other plate of its own coupling capacitor (that fringe is in
+parallel with the capacitor). For goi that is every line to vdd. det and rep include the core's channel tracks,
+and the second figure is from ook_det extracted alone (``signoff extract build/priv/ook_det.toml ook_det``, the
+private configuration of ``doc/records.rst``, Layout checks).
+
+.. list-table:: extracted wiring capacitance of the detector's signal nets, fF (commit 6f36eec)
+   :header-rows: 1
+
+   * - Net
+     - Target
+     - Whole net
+     - Less the capacitor's other net
+     - First-cut rectifier (commit 585d855)
+   * - gp
+     - 10
+     - 23.8
+     - 10.3 (inp)
+     - 23.8
+   * - gn
+     - 10
+     - 23.5
+     - 10.0 (inn)
+     - 23.5
+   * - dp
+     - 10
+     - 20.4
+     -
+     - 28.5
+   * - dn
+     - 10
+     - 8.2
+     -
+     - 8.6
+   * - dpf
+     - 10
+     - 251.4
+     - 52.2 (go)
+     -
+   * - go
+     - 10
+     - 288.1
+     - 88.9 (dpf)
+     - 31.7
+   * - goi
+     - 10
+     - 56.4
+     - 19.5 (vdd)
+     - 31.4
+   * - vgb
+     -
+     - 123.0
+     -
+     -
+   * - tailp
+     - 10
+     - 14.2
+     -
+     - 14.4
+   * - tailn
+     - 10
+     - 14.6
+     -
+     - 14.8
+   * - rect
+     - 25
+     - 136.6
+     -
+     - 26.4
+   * - rect_idle
+     - 25
+     - 145.7
+     -
+     - 34.5
+   * - det
+     - 25
+     - 66.3 (21.2 in ook_det)
+     -
+     - 64.2 (19.3 in ook_det)
+   * - rep
+     - 25
+     - 82.0 (18.9 in ook_det)
+     -
+     - 72.8 (13.7 in ook_det)
+
+gn, dn, and det and rep within ook_det meet their targets, and gp misses by 0.3 fF and tailp and tailn by 4.2 and
+4.6 fF, as with the first-cut rectifier. The rest grew with the devices. 47.5 fF of go is to vss, most of it the
+bottom plate of C3, which the schematic puts on go, and 19.0 fF is to vdd. Of dpf's 52.2 fF less go, 21.5 fF is
+to vdd and 16.9 fF to vss, the nets of M28's drain strips and M29's source strips, so dpf misses its target by
+42 fF (31 fF before M29 was doubled). vgb is a bias line with no target, and 69.1 fF of it is to vdd and
+28.9 fF to vss. goi is unchanged. rect and rect_idle carry 108 and 112 fF to vdd, the net of the source strips between their drain strips in
+drivers 16 times as wide as before. dp lost its line to C3 and now runs to R5 beyond C3 and to the gate of M28
+(9.8 fF to vss). The last column is the whole net in the extracted core of commit 585d855.
+
 Layout
 ------
 
 Four sub-blocks of the core are drawn by ``layout/ook_core.tcl`` from the kit's Magic generators, each as a top
 cell of its own that ``make layout`` writes: the detector block (ook_det: rect, the main detector xdet and the
 replica xrep), ota_buf, ota_hold, and the passives and switches of ook_core (ook_passives). The core is
-assembled from the four blocks (below). Every transistor group is a row of generator units whose guard rings overlap on their
-shared bars. In ota_buf, ota_hold and ook_passives every net runs on an m2 bus to its own m3 track in a spine
-column at the block's left edge, and so do the nets of ook_det that carry no carrier (bias, ctl, vref, the
-detectors' hold and filter nodes). The rectifier's signal path fills the lower part of ook_det. Its rows (the input
-pair M9/M10, the sinks M24/M25 with the tails M2 and M3, the drivers M12/M13, the diode loads M26/M27, the
-followers M3 of both detectors and the replica follower M15) end against a column of short local m3 tracks, one
-for each of gp, gn, dp, dn, go, goi, rect, rect_idle, tailp and tailn. In these rows the buses inside a row are
-spread over the height of the strips, and the gate buses stand 1.6 um apart. The path's passives (R9/R12, C3,
-R10/R13, R5/R6, R2/R3, C1, C2, R4 and C4, in that order) stand in one row on the other side of the column, and
-their signal ends reach it on m2 and then m4. rect and rect_idle reach their ports at the tops of their spine
-tracks by m4 stubs. The detectors' stacked diodes and sinks, the bias loop and their passives are placed above,
-on the spine. In ook_det the matched pairs alternate within their rows between end dummies (M12/M13, M24/M25, M26/M27, M9/M10, M3 and M4 of both detectors,
-R1, R2/R3, R9/R12, R5/R6, R10/R13), and the sinks M2 of both detectors are split in two about their mirror
-inputs M1.
+assembled from the four blocks (below). In ota_buf, ota_hold and ook_passives every transistor group is a row of
+generator units whose guard rings overlap on their shared bars, and every net runs on an m2 bus to its own m3
+track in a spine column at the block's left edge.
+
+ook_det follows the floorplan above. Its signal cluster is drawn as a cell of its own (det_path) with the inputs
+at the bottom and placed upside down in ook_det, so that inp, inn, det and rep end as m3 pins on the block's top
+edge. Each matched pair of the cluster is one row of generator units across the axis, on shared ring bars, and
+every wire is a point list on a named layer at coordinates computed from the units' strips, pads and rings. The
+cluster's rings carry metal on their side bars only, so gate and drain lines cross the top and bottom bars on m1,
+except the rings of the loads and sinks beside the followers, whose metal is on the top bar. The rings are tied
+to vss or vdd by via stacks on their bars, which meet m4 rails across the cluster, and the rails end on two m3
+columns at the cluster's left edge. The lines to the bias loop (vcm, vgb, rzs, ib_rect,
+ib_det and ib_rep) and the two columns leave the cluster on m2 at its left edge, where they go up to m4 and cross
+the bias column to the spine. The bias loop of the rectifier (M1, M4 to M8, M11, M16 to M23, R1, R16 and R17) and
+the detectors' mirror inputs M1 stand in rows of generator units on the spine at the block's left edge, as in
+ota_hold, and C5 stands under the cluster. The pair rows are M9/M10, M12/M13, the followers, M4 of both
+detectors (native, rings 0.6 um apart) and M2 of both detectors, each between dummies. Beside the followers each
+load M26 (M27) shares a ring with its sink M24 (M25). M28 and M29 stand side by side without dummies, their rings
+0.6 um apart. R2/R3 is one array of twice five 10 um stripes in series with a dummy stripe at both ends, R9 a
+single 10 um stripe, and R10 and R13 two 20 um stripes in series each, whose outer stripe ends on the ring. The
+rings of R9 and R12 are tied to an m2 line that runs under C3, because the top plate of C3 (m4) stands across
+the height where an m4 rail would pass. R4's ring, on the axis between the tail lines, is tied to the substrate
+only.
 
 In ota_hold the strips of the units 1 um wide and less (the logic, the switches and the long stacked devices)
 are too short for buses inside their rows. These units have their gate contact on top and take their strips,
@@ -822,13 +1388,16 @@ and the slow sink stacks M16 M54 and M17 M55 in abba order. M10/M11 and M24/M25 
 side by side. ota_hold covers 27892 um2 (ota_hold.area_um2 in sign-off).
 
 The top cell ook_core holds the sub-blocks as instances in one row, 3 um apart with their tops aligned, in the order
-ota_buf, ook_passives, ota_hold and ook_det. Because every port sits at a block's left edge, zb then crosses only
-ota_buf, held only ook_passives and det only ota_hold, and the long run is rep from ook_det back to ota_buf, which
+ota_buf, ook_passives, ota_hold and ook_det. The ports of ota_buf, ook_passives and ota_hold and the bias ports of
+ook_det sit at their blocks' left edges, so zb crosses only ota_buf and held only ook_passives. det leaves ook_det
+44 um from its left edge and crosses ota_hold, and the long run is rep from ook_det back to ota_buf, which
 carries a settled level. Each port track is carried straight up into a channel above the row, where a horizontal
 track joins the blocks. vss runs on m1 straight from the blocks' m1 tracks and vdd on m4 with three vias at each
 riser, both 2 um wide, and every other net runs on m4. The ports of ook_core are labelled on these tracks in the
-order of its ``.subckt`` line. The core measures 460 by 257 um, and signoff gives ``ook_core.area_um2=1.1829e+05``
-(ook_det 35451, ota_hold 27892, ook_passives 12122 and ota_buf 3354 um2 on their own), on commit 5c67a00.
+order of its ``.subckt`` line. The core measures 416 by 257 um, and signoff gives ``ook_core.area_um2=1.0697e+05``
+(``signoff run signoff/ook_core.toml --only drc,lvs`` on commit 6f36eec). ook_det measures 163.2 by 228.2 um
+(37230 um2, its GDS bounding box, the same as ``ook_det.area_um2`` from ``signoff run build/priv/ook_det.toml
+--only drc,lvs``), against 20658 um2 with the first-cut rectifier and 35451 um2 before the redraw.
 
 Empty selection read as a device
    Magic returns a box of one internal unit for a selection that holds nothing, so the terminal read-back of the
@@ -917,10 +1486,10 @@ Rectifier gain lost on the spine
    The extracted core at tt, with a fixed -20 dB (of 1 V) carrier at the rect pins, settled det at 0.097 V
    against 0.178 V on the schematic. Every net of ook_det ran to its own track in the spine column, and the
    path's resistors and capacitors stood in the far passive rows, so each signal net ran most of the block's
-   height beside its neighbours and carried 40 to 130 fF. The signal path now has its own rows, local tracks and
-   passives (above), and det settles at 0.152 V in the same bench, which is still short of the 0.170 V aim
+   height beside its neighbours and carried 40 to 130 fF. The signal path was then given its own rows, a column of local
+   tracks and a row of passives, and det settled at 0.152 V in the same bench, still short of the 0.170 V aim
    (5 % of the schematic). The table gives each net's total extracted capacitance, from the lines starting
-   with C in the extracted ook_core.
+   with C in the extracted ook_core, with every net on the spine and then on the local tracks.
 
    .. list-table:: extracted capacitance of the signal nets, fF
       :header-rows: 1
@@ -970,16 +1539,18 @@ Detector outputs side by side on the spine
    In the extracted core det and rep had 38 fF between them and the input tracks inp and inn 20 fF, because their
    spine tracks were neighbours. The main detector's data then reached zb through ota_buf, and prbs48 on the
    extracted core at tt gave a zb ripple of 0.054 of the step against the 0.05 allowed (commit 74e6cda). The spine
-   now keeps inp and inn two empty slots apart and puts bias tracks between det and rep. det to rep fell to
-   17 fF, which is now in the detector rows, and the ripple at tt to 0.039 (commit f5009a4, which also has the
-   detector capacitors below). ff_hot still misses at 0.053. The suspects are the main and replica hold and
-   filter nodes, which couple by 22 and 25 fF in the detector rows.
+   then kept inp and inn two empty slots apart and put bias tracks between det and rep. det to rep fell to
+   17 fF, which was then in the detector rows, and the ripple at tt to 0.039 (commit f5009a4, which also has the
+   detector capacitors below). ff_hot still missed at 0.053, with the main and replica hold and filter nodes
+   coupled by 22 and 25 fF in the detector rows. In the cluster of the floorplan the two halves stand apart
+   about the axis. The extracted core of commit 585d855 has no capacitance between det and rep or between the
+   filter nodes, and 0.27 fF between the hold nodes.
 
 Passive lines across the capacitor risers
    The first local column took the signal lines of the passives onto m4 at each passive's own end. Those lines
    crossed the m4 risers from the top plates of C3 and C4, and ook_det's LVS found two capacitors fewer, seven
-   nets fewer and a capacitor's bottom plate on vdd. Lines from the passives now run on m2 to the left edge of the passive
-   row and go up to m4 only there, as the spine's crossings do.
+   nets fewer and a capacitor's bottom plate on vdd. Lines from the passives then ran on m2 to the left edge of the
+   passive row and went up to m4 only there, as the spine's crossings do.
 
 Detector too slow after extraction
    On the first extracted core the wiring added about 70 fF to each detector's hold and filter nodes and 100 fF to
@@ -991,6 +1562,52 @@ Detector too slow after extraction
    alone is larger than it was. The estimates in pkdet carry the extracted values (55, 70, 70 and 100 fF on stack,
    hold, filt and out), so the block benches see the same loads. core_fall at ss_cold came back to 9.07 ns
    (``signoff sim signoff/ook_core.toml core --corner ss_cold``, extracted core, commit f5009a4).
+
+Rectifier gain lost on the local tracks
+   With the signal path in rows of its own, a column of local tracks and a row of passives, its nets still
+   carried 12 to 88 fF (rect 69.8, rect_idle 88.5, goi 48.5, go 42.7 fF), and the core's -48 dBm det step was
+   39.2 mV at tt against 79.2 mV on the schematic. Each group stood in its own row, every net ran to the column
+   and back, and inp and inn left at the block's bottom and rose through the whole block on the spine. ook_det
+   was redrawn as the cluster of the floorplan, with its inputs at the top edge. The step is 68.3 mV at tt
+   (``doc/records.rst``, Detector cluster), still short of the 70 mV aim. With every wiring capacitor on gp, gn,
+   go, goi, dp and dn left out of the extracted netlist (their own capacitors' plates kept), prbs48 at tt gave
+   81.5 mV on commit dd04dbe, so these nets hold most of what is left.
+
+Ring corners with metal on every bar
+   The first cluster had 32 mcon.2 and 10 met1.2 errors at the corners of the rings of M24/M26 and M25/M27, which
+   had contacts on their top and side bars at once. Their side bars carry no contacts now, their ring is tied
+   on its top bar, and one m1 bar covers the top of each pair of rings.
+
+Via stacks on neighbouring rings
+   The native rings of M4 stand 0.6 um apart, and a via stack on each bar put m3 and m4 landings 0.1 um apart
+   (met3.2, met4.2). The lines of ib_det and ib_rep went up to m4 0.6 um apart at the cluster's edge, with the
+   same result. Each native ring now has one stack, on a bar away from its neighbour, and the two bias lines
+   stand 1.0 um apart. The hold riser of each detector stood 0.25 um from the sink ring's stack, and it now
+   rises from an inner hold strip of M4.
+
+Gate line through a resistor ring
+   With R9 and R12 moved beside the drivers, the go and goi lines ran inside the resistor rings, and the via
+   from each driver's gate strap landed on the end contact of the inner dummy stripe, which is tied to vss.
+   DRC passed, and LVS found go and goi on vss. The rings now end 0.6 um under the go lines. The far ends of
+   R9 and R12 each leave on m2 at their own height, because a drop below the ring met the pair's dummy, and
+   since R9 became one 10 um stripe the two ends no longer stand level for one m4 line across the axis.
+
+dpf riser at the plate of C3
+   dpf first rose on m3 to 0.7 um under the bottom plate of C3 and changed to m4 there, which failed capm.11
+   (1.34 um from a MIM cap to unrelated m3) and capm.2b_a. The riser now stops 1.9 um short of the plate.
+
+C5 plate vias
+   Taking C5 out with the capacitor row put its top-plate via 1.2 um above the plate (capm.11, as for C1 of
+   ota_hold), and the first bottom-plate via stood 1.0 um below it. C5 is drawn on its own, with 3.6 um above
+   and 2.2 um below.
+
+Detector ripple after the redraw
+   C1 and C2 of pkdet were made smaller to give up the 70 fF that the first extracted hold and filter nodes
+   carried (Detector too slow after extraction, above). In the cluster these nodes carry 24 and 11.5 fF, so the
+   detector filters less, and ripple_lo rose to 0.1622 at tt, 0.0989 at ss_cold and 0.2618 at ff_hot against
+   0.25 (``signoff sim signoff/ook.toml ripple --corner CORNER``, extracted core, commit 585d855; the CI of
+   c163ef9 gave 0.078, 0.042 and 0.212). The fix belongs in the schematic, where C1 and C2 should return to about 10 and 11 um square and the
+   estimates of pkdet should take the new wiring, and it is listed in ``signoff/pending``.
 
 Noise estimate
 --------------
@@ -1098,10 +1715,87 @@ Held drop at the end of fast mode
    off. Switching vcas with tg is the closest so far, but the fold nodes still reach 20 mV while the fast sinks
    run, and in slow mode held is still rising 0.4 mV per 100 ns above det at 1.5 us.
 
+   vcas is now switched by tg (M63 and M66), drawn and extracted (commit 9292a34, LVS clean). In block runs with
+   det steady 40 mV above zb the lowest held after fast mode rose from 72 to 89 % of the step at tt, 73 to 91 % at
+   ss_cold and 74 to 84 % at ff_hot. In the chain it moved mid in prbs48 from 35.2 to 42.2 % of the step to 43.9
+   to 50.8 % at tt and from 33.1 to 44.2 % to 43.6 to 54.7 % at ss_cold (from 0.5 us after fast mode to the end of
+   the segment). The move of held in the 100 ns after fast mode in the hold bench at -48 dBm went from 18.0 to
+   15.1 % of the step at tt, but from 11.4 to 19.6 % at ss_cold and from 30.1 to 42.4 % at ff_hot, where held now
+   rises after the tail is off instead of falling during the fade. The kick is therefore not removed.
+
 Gated mean below the one level
    The first stage integrates det - held for as long as data is high, and data falls about 7 ns after det starts
    to fall, so every falling edge counts against held. In the block run at 80 mV (run blk/u3_0.08) held settles
    near 86 % of the one level through the 1010 preamble in fast mode and 95 % after 2.5 us of PRBS in slow mode.
+   The hold bench on the extracted core (forced settings, fast mode from 225 to 475 ns in the preamble) shows
+   the same in the chain: held ends fast mode 18 to 19 % under det's one level at tt and 35 to 37 % under it at
+   ss_cold at every setting, while at ff_hot it lands within -3.6 to +8.3 %. With det steady and gate high the
+   block lands within 2 % at 40 and 200 mV at every corner. That run integrates all the time, so it does not
+   separate the gating from the speed of the fast loop, and the loop turned out to set most of the error.
+   In prbs48, where the controller starts fast mode later in the preamble, held ends it near 96 % at tt.
+
+   On commit 8783e82 (extracted core, ``signoff sim signoff/ook.toml hold`` at each corner) held ends fast mode
+   15.0 to 17.8 % under the one level at tt, 29.9 to 33.7 % under it at ss_cold and 9.1 to 13.6 % under it at
+   ff_hot. held is not settled when fast mode ends. At ss_cold it still rises by about 6 mV over the last
+   preamble period, and on the schematic at tt it rises from 72 mV to 73 to 79 mV in the 100 ns after, against an
+   86 mV step. Most of that error is the fast loop's speed (Fast loop too slow to land, below), and the gating
+   leaves at most about 3 % at tt once the loop is fast enough.
+
+Hold window timed from the rise of data (not kept)
+   The first stage was opened about 3 ns after data rises and closed by a timer, so that it integrates only
+   while det sits on its one level. Two current-starved stages from ib (a 3 um and a 6.5 um MIM capacitor) set
+   the edges, a three-input NAND with clrb made the enable, and clr restarted the timer. These were plain
+   ``signoff sim --schematic`` runs and plain ngspice runs of the same decks on commit 8783e82 with the change
+   not committed. It failed for three reasons.
+
+   * The fast loop lost most of its gain. With the fast currents unchanged and a window of 11 ns, held ended
+     fast mode 60 to 64 % under the one level at tt. The fast tail, the fast fold sinks and the dump sink had to
+     grow by three (36 uA tail, 18.75 uA fold sinks), and ota_pm with the window held open then fell to 65.8 deg
+     at tt and 64.3 deg at ss_cold (ff_hot not run, 68.1 deg there with fold sinks 20 % wider). A Miller
+     capacitor of half the size with twice the currents gave 56.8 deg at tt. The fast offset in ota_loop rose
+     from 0.47 and 0.94 mV to 2.3 and 2.9 mV at ss_cold.
+   * The timer spreads too far. The window must close before det starts to fall, 18.5 to 21 ns after data rises
+     at tt and at ss_cold, and at ff_hot it must stay open for about 18 ns for the loop to acquire. The window
+     drawn from the bias current lasted 18 ns at tt, 11 ns at ff_hot and more than 24 ns at ss_cold, where it
+     never closed before data fell. A 250 um res_high_po with the 6.5 um capacitor gave 16 ns at ff_hot and at
+     least 25 ns at ss_cold, the same spread.
+   * With three times the fast currents held ended fast mode 4.3 to 6.1 % under the one level at tt, 13.9 %
+     under it at ss_cold and 36.4 to 47.4 % under it at ff_hot, on the schematic core. The unchanged schematic
+     gives -16.3 % at -48 dBm at tt, close to the extracted -15.0 %. A window stretched to 18 ns at ff_hot gave
+     -11.6 %, and one cut to 16 ns at ss_cold gave -10.9 %, both with held still rising when fast mode ended
+     (-48 dBm only).
+
+   A timer also leaves the first stage frozen with gate held high, so ota_loop had to hold the timer node open.
+   A gate that ends when det falls under held less a margin keeps the window long, but it never opens once held
+   lies more than the margin above det, and the frozen g then keeps held there. Such a gate needs a minimum open
+   time in every bit.
+
+   That gate was tried on the schematic with the fast currents three times the first. The timer above held the
+   first stage open for about 11 ns at tt, and after that a comparator of det against held (a 60 uA copy of the
+   slicer's first two stages with an equal pair, about 1.5 ns) kept it open while det stayed above held. Plain
+   ngspice runs of the hold deck at -48 dBm gave -3.1, -4.6 and -9.8 % at tt, ss_cold and ff_hot, against -8.8,
+   -10.7 and -11.1 % with the larger currents alone. A comparator with a wider det side (12 against 10 um),
+   which trips above held, closed on det's ripple and gave -24 % at ff_hot. It was not drawn. After the minimum window the comparator counts only
+   the time that det spends above held, so in long runs of ones held can drift up towards det's ripple peaks,
+   and a slow-mode bench (offset) must rule that out first. The schematic core also differs from the extracted
+   one here. The larger currents alone give -8.8 % at tt on the schematic and -1.8 % extracted, and -11.1 % at
+   ff_hot on the schematic and +21.8 % extracted.
+
+Fast loop too slow to land
+   The fast loop of the first stage had too little gain to bring held to the one level within the five ones of
+   fast mode. The fast tail, the fast fold sinks and the dump sink were doubled (24 uA tail, 15 uA sinks), which
+   keeps the sinks at 1.25 times half the tail, as before. On the extracted core (``signoff sim signoff/ook.toml
+   hold`` at each corner, commit 596c868) held ends fast mode 2.4 to 2.7 % under the one level at tt, 13.2 to
+   14.0 % under it at ss_cold and 13.3 to 20.5 % above it at ff_hot, against -15.0 to -17.8, -29.9 to -33.7 and
+   -9.1 to -13.6 % before. Three times the first currents (commit aa62acd) gave -0.6 to -1.8, -8.9 to -10.6 and
+   +18.6 to +24.0 %. At ff_hot held now saws by about 4 mV in every bit of fast mode. It rises while data is high
+   and falls through the zeros, where the frozen g leaves the fast charger under the bleed current, and the bench
+   reads it at the top of the tooth. The larger the fast currents, the larger the tooth, so twice was kept. ota_pm stays at 69.0 deg or
+   more, and held's move in the 100 ns after fast mode grows at ff_hot (39 to 45 % of the step, from 30 to 36 %).
+   prbs48 still decodes 40 of 40 bits with idle_edges = 0 at every corner, and at tt mid lies at 44.0 to 48.3 % of
+   the step after fast mode, against 42.4 to 47.5 % before (``doc/records.rst``, Hold settling and data without a
+   carrier). The handover is unchanged. In one offset sample held still falls by about 7 mV in the 100 ns after
+   fast mode and recovers only over microseconds (held still rising in the offset bench, below).
 
 held above the one level at the weakest levels
    In acquire at -19.5 dBm at tt (run acq195_c1) the 0 dB setting gives a 9.2 mV det step, and held ends fast
@@ -1111,9 +1805,28 @@ held above the one level at the weakest levels
    slicer's offset are the suspects). This is not yet found.
 
 held still rising in the offset bench
-   In two mismatch samples of the offset bench at tt (run offset_c1) held lies 2 to 10 mV above det 0.5 us into
-   the burst and keeps rising by 3 to 4 mV per microsecond with data high, to 10.4 and 22.1 mV above det at
-   3.1 us, so mid is not settled and the row gives no figure. Before the charger change held was 24 to 75 mV above
-   det there. The slow loop's error with data high is under 2 mV in ota_loop, so a charge into held that the slow
-   charger cannot take back (leakage through the fast charger's drain switch, or the attack charger) is the
-   suspect. This is not yet found.
+   In two mismatch samples of the offset bench at tt (run offset_c1) held lay 2 to 10 mV above det 0.5 us into
+   the burst and kept rising by 3 to 4 mV per microsecond with data high. The cause is not a leak. A block run of
+   ota_hold with det steady 40 mV above zb and gate high (tt, schematic, clr and fast as in the chain fixture)
+   shows the same rise, and a 0 V source in each charger's drain puts all of it in the slow charger M26, which
+   carries 44.8 nA at 2.5 us against the divider's 35.7 nA. The fast charger, the attack charger and the switches
+   carry pA. Two things leave M26 too strong when fast mode ends:
+
+   * The charger ratio is not the bleed ratio. In the block's operating point with fast mode on, the bleed
+     carries 187 times the divider current (not 255, because of the switch and the contact resistance of the
+     short resistor), while M28 carries only 74 times M26's current at the same gate voltage, because the narrow
+     L = 2 um device is stronger than its W/L. M26 at the fast-mode gate voltage therefore carries 2.5 times the
+     divider current, and slow mode needs g 40 to 91 mV higher over the corners and the 10 to 200 mV steps.
+   * The fade moves g on its own (the held drop at the end of fast mode below).
+
+   The slow loop cannot take such an error back within the burst. Its crossover is set by the held node's pole,
+   about (gm of M26 + 1/R of the divider)/C of held, near 0.9 Mrad/s at the -48 dBm level, so the loop settles over
+   several microseconds. In the block runs, doubling or quadrupling the slow tail, with or without fold sinks four
+   times larger, still left a drift of 3.0 to 4.7 mV per us at a 200 mV step, and a longer M26 (L = 3 to 6 um)
+   trims the ratio only at one level and corner (g moved from +11 to -68 mV over 10 to 200 mV at L = 6 um, tt),
+   because the long device reaches moderate inversion long before M28. A stack of L = 0.5 um units was worse,
+   because the 0.42 um units are narrower than M28's fingers. Every variant still drifted by more than 0.5 mV per
+   us somewhere (plain ngspice runs of the ota_hold schematic of commit 56931fa with the chain fixture's clr and
+   fast timing, not committed). This is not yet fixed. A handover that does not rely on the ratio needs a held pole
+   that is independent of the level, for example a constant sink on held that the one charger carries in both
+   modes, so that fast mode only changes the first stage.

@@ -201,8 +201,9 @@ Each finding has its failing case, and the bench or recorded run that covers it.
      - blocks
      - agc_ctrl synchronises data and, after 9 clocks of low data in tracking, reruns clear and fast at the same
        gain; the release re-arms only after data has been high. clr also presets mid.
-     - acquire at -39.5 and -37.4 dBm from reset (between the trips) at every corner, and the drop rows. At tt
-       -37.4 dBm still hunts across the window gap (R2), listed in signoff/pending.
+     - acquire at -39.5 and -37.4 dBm from reset (between the trips) at every corner, and the drop rows, both in
+       records/records.toml (make record-acquire and make record-drop, outside CI). At tt -37.4 dBm still hunts
+       across the window gap (R2), listed in signoff/pending.
    * - R2
      - The window (upper trip of a setting to the lower release of the next) was about 16 dB against the 20 dB step
        at tt, so the hunt margin was about -4 dB, and a level in the gap steps down below the next lower tap or
@@ -219,15 +220,16 @@ Each finding has its failing case, and the bench or recorded run that covers it.
      - blocks
      - clr parks the charger gate on its own diode, the fold keeps its headroom in fast mode, and the first stage
        fades out of fast mode before the fast charger and bleed drop. The fast-mode offset is 1.7 to 5.0 mV.
-     - acquire at -28.5 dBm from reset (one step at tt and ss_cold, a hunt at ff_hot that is listed), agcstep,
-       and the fast-mode pm_deg values of ota_loop.
+     - acquire at -28.5 dBm from reset (make record-acquire; one step at tt and ss_cold, a hunt at ff_hot that is
+       listed), agcstep, and the fast-mode pm_deg values of ota_loop.
    * - R4
      - After a burst near the top of the 0 dB range, a level near its bottom gave a 9.5 mV det step while held
        decayed from 80 mV over microseconds. 23 of 40 bits were right at every corner.
      - degrades
      - The data-low release of R1 reacquires the hold at the same gain after a drop. It stays off while below is
        asserted, because it restarted the below timer and the gain never stepped up after a -8 to -30 dBm drop.
-     - drop_0db, drop_20db, drop_step_up and drop_step_down at every corner. drop_step_up gives 105, 105 and 51
+     - drop_0db, drop_20db, drop_step_up and drop_step_down at every corner (make record-drop, outside CI since
+       commit 8783e82). drop_step_up gives 105, 105 and 51
        bits. drop_0db steps up at tt and ff_hot, because -19.5 dBm lies under the 0 dB setting's lower release
        (R2), and is listed in signoff/pending with drop_20db.
    * - R5
@@ -269,3 +271,116 @@ Each finding has its failing case, and the bench or recorded run that covers it.
      - The slicer pair's bodies go to vdd, so the pair stays saturated at 0.1 V common mode.
      - slicer bench (slicer_delay_lo and slicer_delay_hi at most 3 ns, at 0.1 and 0.65 V common mode) at every
        corner: at most 2.36 and 2.66 ns.
+
+Review of the drawn core
+------------------------
+
+The clean-clone CI of commit 83c8479 was read, the chain was run from reset and across the input range on the
+extracted core, and the netlists, the extracted core, the layout plots, the design notes and the waveforms were
+read.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The drawn core converts half as well as its schematic. The -48 dBm det step is 39.2, 29.3 and 23.9 mV at
+       tt, ss_cold and ff_hot on the extracted core against 79.2, 61.8 and 52.6 mV on the schematic. The
+       rectifier's signal nets carry 12 to 88 fF of wiring (rect_idle 88, rect 70, goi 48, go 43, gp and gn
+       37 fF), because every device group stands in its own row, its passives in another, and the nets between
+       them run to a column of tracks. The core covers 460 by 257 um for about 140 transistors.
+     - blocks
+     - The detector block is redrawn as one cluster about a mirror axis, main path on one side and replica on the
+       other, with dummies at the ends of each matched row (doc/design_notes.rst, Floorplan of the detector).
+       With the first-cut rectifier the step became 68.3, 52.6 and 41.7 mV at tt, ss_cold and ff_hot (commit
+       585d855). With the drivers resized for L2 it is 74.9, 60.2 and 39.9 mV (drawing of commit 6f36eec), and
+       rect, rect_idle, go and the follower node dpf carry 56 to 290 fF each, most of it on the wide drivers and
+       C3.
+     - step_m48 (at least 45 mV at every corner, listed in signoff/pending for ff_hot) and step_m48_tt (at least
+       70 mV at tt). The net table in doc/design_notes.rst. The rest of the core is not yet redrawn
+       (core_layout_script and core_area in signoff/pending).
+   * - L2
+     - The offset row has no figure: 27 of 30 samples stop with mid not settled, because held keeps rising by 3 to
+       4 mV per us with data high through the burst.
+     - blocks
+     - The detector's own sigma is cut from 7.8 to 2.6 mV on the schematic (make record-det-budget): the drivers
+       M12 and M13 are 640 um wide in weak inversion, driven through C3 by a follower. The cause of held rising
+       with data high is found, not removed: the slow charger leaves fast mode 2.5 times too strong, because its
+       ratio to the fast charger is 74 against the bleed's 187. In the clean-clone CI of d6937a6, 23 of 30 samples
+       settle, with a mean of -0.042 and a sigma of 0.165 of the step, so held's landing and drift now set the
+       spread.
+     - offset over 30 samples at tt, and hold_drift (under 0.5 mV per us over 30 samples), both listed in
+       signoff/pending.
+   * - L3
+     - In prbs48 at tt held sits near 58 % of the step at the end of fast mode and creeps towards 76 % over 1.7 us,
+       so mid lies at 26 to 36 % of the step. At the weakest level of a setting held settles at 1.4 to 1.7 times
+       the one level.
+     - degrades
+     - Not fixed. vcas of ota_hold switches with tg, which brings mid to 43.9 to 50.8 % of the step at tt in
+       prbs48 (commit 9292a34, first-cut rectifier). The fast loop was found too slow to land within fast mode, and
+       its tail, fold sinks and dump sink are now twice as large: held ends fast mode within 2.4 to 2.7 % of the
+       one level at tt, but 13 to 14 % under it at ss_cold and 13 to 21 % over it at ff_hot (hold bench, commit
+       596c868), and the handover after fast mode is unchanged.
+     - hold_error_m48, hold_error_20db and hold_error_0db (within 4 % at every corner, hold bench) and
+       hold_acquisition, listed in signoff/pending.
+   * - L4
+     - zb_ripple is 0.053 of the step at ff_hot against 0.05. The main detector's hold and filter nodes couple 22
+       and 25 fF into the replica's, and det to rep 17 fF. zb dips by about 23 mV at tt when clear ends and fast
+       mode starts, and by about 8 mV at tt and 10 mV at ff_hot (40 % of the step there) some 100 ns after fast
+       mode ends.
+     - degrades
+     - With the first-cut rectifier the redrawn cluster brought zb_ripple to 0.0064, 0.0061 and 0.0109 (commit
+       585d855). With the resized rectifier ff_hot gives 0.18, with zb moving with the data. The cause is found
+       and not removed: at ff_hot the diode M11 carries only 1.9 uA, so vgb has about 40 kOhm, go's mean moves by
+       5 to 6 mV in each burst and vgb follows it through R9 into goi and the replica. A decoupling capacitor, a
+       resistor from vdd, an lvt diode and a longer R9 each broke another figure (doc/design_notes.rst). The
+       kicks at the ends of fast mode are not removed.
+     - zb_ripple at every corner and hold_kick_m48 (at most 10 % in the hold bench), listed in signoff/pending
+       with hold_kicks_chain.
+   * - L5
+     - The clean-clone CI took 4217 s on 8 cores.
+     - degrades
+     - Not fixed. A chain run costs about 89 s of one core per simulated microsecond, and a larger time step
+       loses 13 to 15 % of the step (doc/records.rst). Acquisition from reset and the drops (45 chain runs)
+       became make targets of the records, which takes about 2,600 s of wall time out of CI; the offset bench's
+       30 samples of 4.75 us remain the longest part.
+     - The CI time printed by .ci/run, and ci_time in signoff/pending.
+   * - L6
+     - Without a carrier det and mid both sit at the zero level, so the data slicer decides on its own offset. In
+       prbs48 at tt data is high for 130 ns between 20 and 200 ns, and between 10 and 90 % of the supply for
+       27 ns. The same holds in any silence after the divider has brought mid down to zb.
+     - degrades
+     - data is asserted only while det lies above both mid and a floor of 0.18 of the lower tap above zb (6.4 mV
+       at tt), from a second slicer and a kit and2 cell in ook_afe. prbs54 still decodes 40 of 40 bits at tt.
+     - idle_data_reset (prbs48 before the carrier, every corner) and idle_data_offset (1 us after the offset
+       bench's burst, 30 samples, listed in signoff/pending).
+   * - L7
+     - The layout script had grown into a small router: 1469 lines and 61 procedures, with spine and channel track
+       assignment and a search for a free height, which is also what produced L1.
+     - degrades
+     - Not fixed. The detector cluster is drawn with placed rows and explicit wires, and the local tracks and
+       the free-height search are gone, but the script has grown to 1,900 lines and 66 procedures. The rectifier's bias loop, ota_buf, ota_hold, ook_passives and the top
+       assembly still use the spine and channel tracks.
+     - core_layout_script in signoff/pending.
+   * - L8
+     - With the resized rectifier the detector fell slowly after strong bursts at ss_cold (fall_hi40 17.55 ns,
+       agc_settle 71 bits, 29 of 40 bits after the step, clean-clone CI of f3d72ae).
+     - blocks
+     - The follower's sink M29 could not slew C3 and the drivers' gates down, so dpf's mean rose by 45 mV in a
+       burst and go ended 28 mV under vgb. M29 is doubled to 90 times ib, which gave 9.78 ns, 17 bits and 40 of
+       40 at ss_cold on the merged core (commit ae387ed) for 0.5 mA more supply at tt.
+     - fall_hi40, agc_settle, agc_after_step and ripple_lo at every corner.
+   * - L9
+     - In agcstep at tt on the merged core the hold was released in the middle of the segment at the 0 dB
+       setting and one bit was lost (39 of 40), with no run of zeros longer than four bits.
+     - blocks
+     - agc_ctrl sampled data only on the rising clock edge, which can fall outside a lone one whose data pulse is
+       shorter than a bit. It now also samples data on the falling edge, and a clock counts as low only when
+       neither edge saw it high.
+     - agc_after_step, and the controller bench's case of two 20 ns ones between rising edges, which the earlier
+       controller fails.

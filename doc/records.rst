@@ -195,6 +195,12 @@ The gain step falls to 16.6 dB at ff_hot_lv, where the stages' high gain drops w
 setting's loss shrinks. The slicer's delay at the low common mode comes closest to its bound at ff_passive_high
 (2.89 ns of 3).
 
+``make crossings`` on commit ae387ed (the resized rectifier with the doubled follower sink, and ota_hold with twice
+the fast-mode currents) again met every row at every crossing: the lowest ota_pm was 68.1 deg (ff_passive_high), the
+lowest agc_loop_pm 77.6 deg (ss_cold_hv), start-up 0.56 to 0.60 us, the slicer delays 1.80 to 2.89 ns at the low
+common mode and 1.89 to 2.38 ns at the high one, the slicer supply 87.7 to 122.3 uA, and rect_loop_pm 83.2 to
+105.6 deg.
+
 Chain runs at the corners
 -------------------------
 
@@ -452,6 +458,132 @@ commit named. The -48 dBm step is the det step of prbs48; every run decoded 40 o
      - ``signoff sim signoff/ook_core.toml core --corner ss_cold``
      - core_fall 9.07 ns
 
+Detector cluster
+----------------
+
+ook_det was redrawn as the cluster of ``doc/design_notes.rst`` (Floorplan of the detector). On commit 585d855
+``make layout`` and ``make extracted`` ran, and these checks passed: ``signoff run build/priv/ook_det.toml --only
+drc,lvs`` (DRC in Magic and KLayout, LVS of 72 devices and 36 nets, ``ook_det.area_um2=20658``) and ``signoff run
+signoff/ook_core.toml --only drc,lvs,pex,faults`` (``ook_core.area_um2=93867``), where the planted fault
+``tests/faults/det_sink_finger_moved.patch`` failed LVS as it must. Antenna and density rules were not run. The
+fault was also applied by hand with ``patch -p1`` to a copy of the project's files in ``build/scratch``, where
+``make layout`` and ``signoff run signoff/ook_core.toml --only lvs`` failed LVS with xdet/hold and xrep/hold
+unmatched.
+
+The chain's -48 dBm step on the extracted core, ``signoff sim signoff/ook.toml prbs48 --corner CORNER --out
+build/sim_prbs48`` (``build/sim_prbs48_CORNER`` for the other corners) on commit 585d855:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - step_mv
+     - a48_mv
+     - zb_pp_ratio
+     - correct_bits
+     - step_mv before (CI of c163ef9)
+   * - tt
+     - 68.33
+     - 68.18
+     - 0.0064
+     - 40
+     - 39.2
+   * - ss_cold
+     - 52.64
+     - 58.98
+     - 0.0061
+     - 40
+     - 29.3
+   * - ff_hot
+     - 41.66
+     - 63.90
+     - 0.0109
+     - 40
+     - 23.9
+
+The schematic gives 79.2, 61.8 and 52.6 mV (prbs48 on commit 4de53de). The steps on the way, all prbs48 at tt on
+the extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - Change
+     - step_mv
+     - a48_mv
+   * - 4049892
+     - first cluster, inputs at the block's bottom
+     - 57.69
+     - 61.07
+   * - dd04dbe
+     - cluster turned upside down, inputs at the top edge
+     - 67.52
+     - 68.23
+   * - 585d855
+     - R9 and R12 beside the drivers' gates, sinks' bias line off rect
+     - 68.33
+     - 68.18
+
+The ripple bench on the same core, ``signoff sim signoff/ook.toml ripple --corner CORNER --out
+build/sim_ripple_CORNER`` on commit 585d855, gave ripple_ratio 0.1622, 0.0989 and 0.2618 at tt, ss_cold and
+ff_hot against 0.25, where the CI of c163ef9 gave 0.078, 0.042 and 0.212 (``doc/design_notes.rst``, Detector
+ripple after the redraw).
+
+Three runs of prbs48 at tt had wiring capacitors taken out of ``build/extracted/ook_core.merged.spice`` by hand,
+and the file was restored after each. On commit 4049892, without the capacitors on inp and inn other than those
+to gp and gn, the step was 68.29 mV (a48_mv 68.68). On commit dd04dbe, without the capacitors on rect and
+rect_idle, it was 74.53 mV, and without those on gp, gn, go, goi, dp and dn other than those to inp, inn, dp, go,
+goi and vdd, 81.46 mV.
+
+The resized rectifier of commit f3c5949 (``doc/design_notes.rst``, Attempts at the detector's sigma) was drawn
+into the cluster on commit 6f36eec, with C3 at 48 by 48 um on the main side and M28 and M29 under it. ``make
+all`` ran, and ``signoff run build/priv/ook_det.toml --only drc,lvs`` (LVS of 74 devices and 37 nets,
+``ook_det.area_um2=37230``) and ``signoff run signoff/ook_core.toml --only drc,lvs``
+(``ook_core.area_um2=1.0697e+05``) passed. pex and the planted fault were not run through signoff. The fault
+patch was refreshed for the moved lines on commit c0d777e, and applied by hand with ``patch -p1`` in a scratch
+worktree of commit 6f36eec, where ``make netlists lvs layout`` and ``signoff run signoff/ook_core.toml --only
+lvs`` failed LVS with xdet/hold and xrep/hold unmatched. prbs48 on the extracted core, ``signoff sim
+signoff/ook.toml prbs48 --corner CORNER --out build/sim_prbs48`` (``build/sim_prbs48_ss`` and
+``build/sim_prbs48_ff`` for the other corners), ran at tt on commit 6f36eec and at ss_cold and ff_hot on commit
+c0d777e, which changes only the fault patch:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - step_mv
+     - a48_mv
+     - zb_pp_ratio
+     - correct_bits
+     - idd_ma
+     - step_mv with the first-cut rectifier (585d855)
+   * - tt
+     - 74.94
+     - 67.81
+     - 0.0172
+     - 40
+     - 4.22
+     - 68.33
+   * - ss_cold
+     - 60.22
+     - 58.67
+     - 0.0142
+     - 40
+     - 3.37
+     - 52.64
+   * - ff_hot
+     - 39.92
+     - 63.71
+     - 0.1781
+     - 40
+     - 5.57
+     - 41.66
+
+The step rose by 6.6 mV at tt and 7.6 mV at ss_cold and fell by 1.7 mV at ff_hot. zb_pp_ratio at ff_hot is
+0.1781 against the 0.05 of row zb_ripple and 0.0109 with the first-cut rectifier. The extracted core holds no
+wiring capacitance above 0.3 fF between a main net of the rectifier or detector and a replica net, and the
+cause was not looked into further.
+
 Netlists each bench simulates
 -----------------------------
 
@@ -487,6 +619,214 @@ extraction for its checks and its core bench.
    * - startup
      - bias schematic
 
+Hold settling and data without a carrier
+----------------------------------------
+
+Each run below is one ``signoff sim signoff/ook.toml BENCH --corner CORNER`` on the extracted core (the chain
+benches' own netlist), one bench and one corner at a time. The runs on commit 56931fa have the threshold floor,
+and those on commit 9292a34 also have vcas switched by tg inside ota_hold, drawn and extracted, with LVS clean
+(``signoff run signoff/ook_core.toml --only lvs``). prbs48 on aebc032, before both, gave 40 of 40 bits at tt with
+data high for 130 ns before the carrier (two runs of data between 100 and 200 ns).
+
+.. list-table:: prbs48 (40 bits right at every run)
+   :header-rows: 1
+
+   * - Commit, corner
+     - idle_edges
+     - mid over the step (%)
+     - zb_pp_ratio
+     - Supply (mA)
+   * - 56931fa, tt
+     - 0
+     - 35.2 to 42.2
+     - 0.0380
+     - 3.717
+   * - 56931fa, ss_cold
+     - 0
+     - 33.1 to 44.2
+     - 0.0340
+     - 2.925
+   * - 56931fa, ff_hot
+     - 0
+     - 37.1 to 46.1
+     - 0.0587
+     - 4.925
+   * - 9292a34, tt
+     - 0
+     - 43.9 to 50.8
+     - 0.0378
+     - 3.711
+   * - 9292a34, ss_cold
+     - 0
+     - 43.6 to 54.7
+     - 0.0325
+     - 2.924
+   * - 9292a34, ff_hot
+     - 0
+     - 56.3 to 62.4
+     - 0.0552
+     - 4.923
+
+mid is read from 0.5 us after fast mode falls to the end of the segment. prbs54 at tt decoded 40 of 40 bits with an
+11.1 mV step and idle_edges = 0 on 5e0f57e (the floor alone) and on 9292a34.
+
+.. list-table:: hold bench: held less det's one level when fast mode ends, and held's largest move in the next
+   100 ns, both over the step (%)
+   :header-rows: 1
+
+   * - Level, setting
+     - tt
+     - ss_cold
+     - ff_hot
+   * - -48 dBm, 40 dB, 56931fa
+     - -17.9, 18.0
+     - -36.3, 11.4
+     - -3.6, 30.1
+   * - -30 dBm, 20 dB, 56931fa
+     - -18.1, 18.9
+     - -36.8, 10.6
+     - 0.5, 32.3
+   * - -8.8 dBm, 0 dB, 56931fa
+     - -18.9, 18.5
+     - -34.7, 8.3
+     - 8.2, 35.8
+   * - -48 dBm, 40 dB, 9292a34
+     - -17.9, 15.1
+     - -36.3, 19.6
+     - -3.6, 42.4
+   * - -30 dBm, 20 dB, 9292a34
+     - -18.0, 16.1
+     - -36.7, 19.1
+     - 0.6, 46.0
+   * - -8.8 dBm, 0 dB, 9292a34
+     - -18.8, 15.7
+     - -34.7, 16.5
+     - 8.3, 51.5
+   * - -48 dBm, 40 dB, 8783e82
+     - -15.0, 9.7
+     - -33.7, 17.7
+     - -13.1, 29.9
+   * - -30 dBm, 20 dB, 8783e82
+     - -16.3, 10.8
+     - -33.2, 17.4
+     - -13.6, 30.6
+   * - -8.8 dBm, 0 dB, 8783e82
+     - -17.8, 11.6
+     - -29.9, 14.7
+     - -9.1, 36.0
+
+The -48 dBm det step in the hold bench is 41.0, 30.7 and 24.5 mV at tt, ss_cold and ff_hot. On 56931fa at tt the
+20 dB setting gave 16.1 mV at -34 dBm, 35.8 mV at -30 dBm and 62.5 mV at -27 dBm, and the 0 dB setting 17.9 mV at
+-12.2 dBm, 34.2 mV at -9 dBm and 41.7 mV at -8 dBm, from which the rows' levels were taken. Each hold run
+(0.6 us) took 50 to 60 s of one core at tt, and a corner needs three, because hold_kick_m48 shares the -48 dBm run.
+
+On 8783e82, which adds the detector cluster and the resized rectifier, the -48 dBm step is 72.8, 54.5 and 39.7 mV
+at tt, ss_cold and ff_hot, and the -30 and -8.8 dBm steps are 65.2 and 59.3 mV at tt, 57.7 and 75.1 mV at
+ss_cold and 35.4 and 29.3 mV at ff_hot, so the rows' levels no longer give steps equal to the lower tap. A corner
+took 68 s with the three levels run side by side (``signoff sim signoff/ook.toml hold --corner tt``, and
+``-j 2`` at ss_cold and ff_hot).
+
+The hold window timed from the rise of data (``doc/design_notes.rst``) was run on the schematic core with
+``signoff sim signoff/ook.toml hold --schematic -j 2`` on 8783e82 with the change not committed:
+
+.. list-table:: hold bench with the timed window and three times the fast currents, schematic core: held less
+   det's one level when fast mode ends, and held's largest move in the next 100 ns, both over the step (%)
+   :header-rows: 1
+
+   * - Level, setting
+     - tt
+     - ss_cold
+     - ff_hot
+   * - -48 dBm, 40 dB
+     - -4.25, 5.97
+     - -13.85, 13.27
+     - -36.39, 22.98
+   * - -30 dBm, 20 dB
+     - -4.95, 5.74
+     - -13.87, 13.07
+     - -40.29, 24.62
+   * - -8.8 dBm, 0 dB
+     - -6.10, 5.26
+     - -13.95, 12.22
+     - -47.43, 26.80
+
+With the fast currents unchanged the same bench gave -60.02, -61.95 and -63.51 % at tt. ``signoff sim
+signoff/ook.toml ota_loop`` with the timer node of each copy held at vdd gave a lowest ota_pm of 66.6, 65.5 and
+68.1 deg at tt, ss_cold and ff_hot with fold sinks of 22.5 uA, and plain ngspice runs of the same deck gave 65.8
+and 64.3 deg at tt and ss_cold with the 18.75 uA sinks of the table. The unchanged ota_hold gives 74.2 deg at tt
+in the same deck. None of it was drawn.
+
+The fast currents were then doubled and drawn (``doc/design_notes.rst``, Fast loop too slow to land), after a
+first cut at three times. ``make all`` and ``signoff run signoff/ook_core.toml --only drc,lvs`` passed on both
+commits, with ook_core at 106,760 um2 on aa62acd and 106,970 um2 on 596c868. The hold runs are ``signoff sim
+signoff/ook.toml hold`` on the extracted core, one corner at a time with ``-j 2`` (``-j 1`` at tt on aa62acd).
+
+.. list-table:: hold bench with larger fast currents, extracted core: held less det's one level when fast mode
+   ends, and held's largest move in the next 100 ns, both over the step (%)
+   :header-rows: 1
+
+   * - Level, setting, commit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - -48 dBm, 40 dB, aa62acd (three times)
+     - -1.75, 12.97
+     - -8.89, 10.64
+     - 21.78, 53.82
+   * - -30 dBm, 20 dB, aa62acd
+     - -1.23, 13.26
+     - -9.36, 9.98
+     - 18.58, 46.26
+   * - -8.8 dBm, 0 dB, aa62acd
+     - -0.59, 13.42
+     - -10.55, 7.98
+     - 23.95, 50.86
+   * - -48 dBm, 40 dB, 596c868 (twice)
+     - -2.74, 11.09
+     - -13.24, 12.31
+     - 13.34, 39.32
+   * - -30 dBm, 20 dB, 596c868
+     - -2.37, 10.98
+     - -13.51, 11.64
+     - 15.60, 41.06
+   * - -8.8 dBm, 0 dB, 596c868
+     - -2.63, 10.53
+     - -13.99, 9.48
+     - 20.54, 44.82
+
+The -48 dBm step in these runs is 72.3, 54.0 and 38.6 mV on 596c868. Fold sinks of 22.5 uA with the three times
+tail gave +26.1 % and 43.5 % at ff_hot at -48 dBm, so the sinks' ratio to the tail does not set the overshoot.
+``signoff sim signoff/ook.toml ota_loop`` on 596c868 gave a lowest ota_pm of 69.5, 69.0 and 70.8 deg at tt,
+ss_cold and ff_hot (65.9, 65.1 and 67.2 deg on aa62acd), with fast offsets of 0.78 and 1.37 mV at tt, 1.83 and
+2.51 mV at ss_cold and 0.55 and 1.18 mV at ff_hot at the -48 dBm and T_lo levels.
+
+prbs48 (``signoff sim signoff/ook.toml prbs48 --corner CORNER`` on 596c868, extracted core) decoded 40 of 40 bits
+at every corner with idle_edges = 0. mid lay at 44.0 to 48.3 % of the step at tt, 38.4 to 45.5 % at ss_cold and
+41.1 to 57.6 % at ff_hot, zb_pp_ratio was 0.0182, 0.0148 and 0.1782, and the supply 4.270, 3.400 and 5.654 mA.
+The same bench on 8783e82 at tt gave 40 bits, idle_edges = 0, mid at 42.4 to 47.5 %, zb_pp_ratio 0.0182 and 4.270 mA,
+so the larger fast currents leave the supply where it was.
+
+The offset bench (``signoff sim signoff/ook.toml offset --corner tt --samples 3 -j 1`` on 596c868) gave
+idle_edges = 0 in all three samples. Sample 2 gave an offset of -0.190 of the 82.6 mV step with held 14.6 mV under
+det and hold_drift_mv_us 2.374, and sample 3 -0.003 of the 73.1 mV step with held 9.6 mV over det and -0.495. In
+sample 1 mid did not settle (hold_drift_mv_us 2.518), so its post printed no offset. In sample 2 held rose to
+137 mV by 0.5 us of simulated time against det's 146.5 mV, fell to 130 mV by 0.6 us, and then stayed between
+129.6 and 133.8 mV to the end of the burst at 3.3 us.
+
+The offset bench with ``--samples 2 -j 1`` at tt on 9292a34 gave one settled sample (offset 0.502 of the 29.3 mV
+step, held 19.3 mV under det, hold_drift_mv_us 0.672, idle_edges 0) and one whose mid did not settle (its post
+printed hold_drift_mv_us 3.534 and idle_edges 0 before it stopped). The same bench with a 2 us burst on 56931fa
+stopped in both samples that ran, one with det's one level and one with mid not settled (hold_drift_mv_us 4.507
+and 0.743); a third sample was stopped by hand to keep the run on two cores.
+
+The other chain benches whose rows the floor and the tg change could move were run once at tt on 9292a34:
+agcstep settled in 12 bits with 40 of 40 bits after the step, hi40 decoded 40 bits with a fall of 8.70 ns (8.47 ns
+in the CI of c163ef9), ripple gave 0.071, and acquire decoded 40 of 40 bits with the code held at -48 and
+-19.5 dBm (``--at level_dbm=-48,-19.5``). In that acquire run at -48 dBm fast mode ended at 458 ns with held
+98.6 mV above ground, and held moved by at most 7.5 mV (19 % of the step) in the next 100 ns. ota_loop gave
+74.1 deg as before, and ``signoff run signoff/ook_core.toml --only drc`` and ``--only lvs`` passed on the drawn
+change. The other benches, and these at ss_cold and ff_hot, were not rerun.
+
 CI on commit c163ef9
 --------------------
 
@@ -504,6 +844,321 @@ margin. The offset bench gave a figure in 2 of 30 samples (-0.054 and -0.206 of 
 settled and one (sample 9) with data not falling on the linear fall. An earlier clean-clone run of commit 477a7f6
 (70 ps and the shorter offset bench, fingers apart) was stopped after 54 minutes, when its offset samples were taking
 about 720 s each against about 350 s with the merged core.
+
+Acquisition and drops on commit 2071a63
+---------------------------------------
+
+``make record-acquire`` and ``make record-drop`` ran at once on commit 2071a63 (the circuits of d6937a6, extracted
+core), so sixteen ngspice runs shared the 8 cores. The acquire target was stopped after about 45 minutes with the
+runs at ff_hot from -42.2 to -8 dBm and at -30 dBm unfinished, and the three drop_step_up runs (160 bits after the
+drop) hit the bench's 30-minute time-out under that load, so they gave no value.
+
+.. list-table:: acquire, bits right of the segment (extra gain changes where not 0)
+   :header-rows: 1
+
+   * - Level (dBm)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - -48, -47
+     - 40, 40
+     - 40, 40
+     - 40, 40
+   * - -42.2, -39.5
+     - 40, 40
+     - 40, 40
+     - not finished
+   * - -37.4
+     - 38 (2 extra, code moves in the segment)
+     - 40
+     - not finished
+   * - -28.5
+     - 40
+     - 40
+     - not finished
+   * - -19.5, -17.4
+     - 23, 23
+     - 40, 36
+     - not finished
+   * - -14.2, -9, -8
+     - 40, 40, 40
+     - 40, 40, 40
+     - not finished
+
+The drops gave drop_step_down 5, 10 and 0 bits at tt, ss_cold and ff_hot (met), and 80 bits, the run's length, for
+drop_0db and drop_20db at every corner (missed, as in the CI of f3d72ae).
+
+CI on commit d6937a6
+--------------------
+
+A clean-clone ``.ci/run`` (empty HOME, nothing else running) of the core with the doubled follower sink, ota_hold
+with twice the fast-mode currents and the controller that samples data on both clock edges, after acquisition
+and the drops left CI. The 305 measurement tests passed, and the sign-off of ``signoff/ook.toml`` ended SIGNOFF OPEN
+after 3770 s of spec runs, 28 of 38 items passing and every failure on the pending list, with its faults check
+passing (3 of 3). prbs48 gave 40 of 40 bits at every corner, a step of 75.72, 70.48 and 39.39 mV at tt, ss_cold and
+ff_hot, zb_pp_ratio 0.0185, 0.0214 and 0.1835, no idle edges, and 4.77 mA at tt. agcstep settled after 12, 17 and
+11 bits with 40 bits right after the step at every corner, hi40 fell in 7.58, 9.78 and 6.24 ns, and ripple gave
+0.0991, 0.0551 and 0.2381. The model bench gave step_err_db 0.444, 5.131 and 1.118 dB. The noise bench estimated
+-56.02 dBm and prbs54 decoded 40 of 40 at tt. The offset bench gave a settled figure in 23 of 30 samples (mean
+-0.042, sigma 0.165 of the step, -0.276 to +0.308), idle_edges 0 in all 30, and held's drift from -2.11 to
++3.97 mV per us (24 samples outside 0.5). The hold bench gave hold_error -2.7, -12.5 and +14.0 % at -48 dBm (-2.3,
+-13.5 and +16.4 % at -30 dBm, -2.4, -13.8 and +21.7 % at -8.8 dBm) and hold_kick 10.9, 11.7 and 40.3 %. The hunt
+bench gave -4.73 and -8.57 dB at tt and -2.81 and -6.06 dB at ss_cold, and no lasting release at ff_hot. ota_pm was
+at least 69.0 deg, agc_loop_pm 78.8 deg and rect_loop_pm 79.8 deg, and the flow met its rows with slacks of 0.487
+and 0.122 ns.
+
+CI on commit f3d72ae
+--------------------
+
+This is the first clean-clone ``.ci/run`` (empty HOME, nothing else running) of the core with the redrawn detector
+cluster, the resized rectifier of the detector's sigma cut, the threshold floor on data and vcas of ota_hold switched
+by tg.
+Its sign-off of ``signoff/ook.toml`` ended SIGNOFF FAIL after 6072 s of spec runs, with 21 of 45 items failing:
+agc_settle, agc_after_step, fall_hi40, model_step, drop_step_down and idle_data_offset were not on the pending
+list (the last because the offset post stops in the 7 unsettled samples after printing idle_edges 0), and every
+other failure was. ``make test`` stopped there, so ``signoff/ook_core.toml`` did not run, and about 6,400 s had passed. prbs48 gave 40 of 40 bits at every corner, a step of 74.89, 60.20 and 39.91 mV at tt, ss_cold and
+ff_hot, zb_pp_ratio 0.0182, 0.0149 and 0.1774, and idle_edges 0. hi40 fell in 8.21, 17.55 and 6.47 ns, ripple gave
+0.0967, 0.0542 and 0.2535, and agcstep settled after 12, 71 and 11 bits with 40, 29 and 40 bits right after the
+step. The model bench gave step_err_db 0.406, 1.293 and 1.723 dB. prbs54 decoded 40 of 40 at tt, and the noise
+bench estimated -55.67 dBm. The offset bench gave a settled figure in 23 of 30 samples (mean 0.007, sigma 0.186 of
+the step), held's drift from -1.70 to +3.73 mV per us, and idle_edges 0 in all 30. The hunt bench gave -4.80 and
+-8.47 dB at tt and -2.29 and -5.13 dB at ss_cold, and no lasting release at ff_hot. The drops gave drop_step_up 90,
+107 and 58 bits, drop_step_down 9, 33 and 5 bits, and 80 bits for drop_0db and drop_20db at every corner. acquire at
+tt decoded 40 of 40 from -48 to -28.5 dBm (with two extra gain changes at -37.4 dBm) and 23 bits at -17.4 and
+-19.5 dBm.
+
+Time step and CI load on the resized rectifier
+----------------------------------------------
+
+The prbs48 deck of ``signoff sim signoff/ook.toml prbs48 --corner tt`` on commit 294247c (extracted core with the
+resized rectifier) was rerun with ngspice alone in copies of its run folder, with signoff's start-up file and only
+the maximum step or one option changed, two to four runs at once:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - step_mv
+     - Run time
+   * - 35 ps
+     - 75.46
+     - 351 s
+   * - 50 ps (the bench as committed, run by signoff sim)
+     - 74.89
+     - 227 s
+   * - 50 ps, sparse solver
+     - 74.89
+     - 270 s
+   * - 50 ps, gear integration
+     - 72.23
+     - 268 s
+   * - 100 ps
+     - 65.44
+     - 126 s
+   * - 150 ps
+     - 63.88
+     - 92 s
+   * - 200 ps with trtol = 1
+     - 64.92
+     - 107 s
+
+The step moves by 0.8 % from 35 to 50 ps but loses 13 to 15 % above 100 ps, and a tighter truncation-error bound
+does not bring it back, so the chain benches keep their 50 and 70 ps caps and the default solver. The clean-clone CI
+of f3d72ae spent 47,342 s of run time in the spec runs of ``signoff/ook.toml`` (from the run folders' file times):
+offset 18,055 s (30 runs), acquire 13,566 s (33), drop 6,910 s (12), hunt 1,995 s, ripple 1,689 s, hi40 1,576 s,
+agcstep 1,316 s, prbs48 1,100 s, hold 728 s and the rest under 210 s each. With ``signoff/ook_core.toml`` after it
+that CI needs about 7,100 s, which its two hours do not hold with any margin; a CI run of commit 294247c did not
+finish within its 7,200 s, after ``signoff/ook.toml`` had ended OPEN and the core's DRC, LVS and extraction had
+passed. Acquisition from reset across the input range and the drops within a setting are therefore
+make targets of the records (``make record-acquire`` and ``make record-drop``, rows in ``records/records.toml``),
+which takes about 20,500 s of run time, some 2,600 s of wall time, out of CI.
+
+Model bench on the resized rectifier
+------------------------------------
+
+Each run is ``signoff sim signoff/ook.toml BENCH --corner CORNER --out FOLDER`` on the leaf schematics, one bench
+and one corner at a time on one core, with at most two running at once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - Bench
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 294247c (model fitted to the first-cut rectifier)
+     - model: step_err_db, sweep fit (dB)
+     - not run
+     - 1.293, 1.283 (worst -18 dBm at 0 dB)
+     - 1.723, 1.548 (worst -44 dBm at 40 dB)
+   * - 4788224 (rect node, EKV stack, i_spec and n_stack at the carrier through the DC drop at 10 uA)
+     - model: step_err_db, sweep fit (dB)
+     - 0.559, 0.460
+     - 1.569, 1.198
+     - 1.284, 1.161
+   * - 4788224
+     - follower: m_ratio
+     - 1.582
+     - 1.809
+     - 1.269
+   * - c238ac8 (n_stack alone at the carrier)
+     - model: step_err_db, sweep fit (dB)
+     - 0.513, 0.374 (worst -32 dBm at 20 dB)
+     - 1.458, 1.133 (worst -20 dBm at 0 dB)
+     - 1.127, 1.040 (worst -44 dBm at 40 dB)
+   * - c238ac8
+     - model: model_rc_fall, model_rc_ripple (ns)
+     - 8.735, 6.749
+     - 10.251, 9.067
+     - 7.360, 7.360
+   * - 9578cf9 (comments and line lengths)
+     - model: step_err_db (dB)
+     - 0.513
+     - 1.458
+     - 1.127
+
+model_step fails at ss_cold and ff_hot on every commit above, and model_m_diode, model_rc_fall and model_rc_ripple
+pass at every corner. On c238ac8 the runs took 2 min 50 s, 3 min 3 s and 2 min 58 s, and on 9578cf9 2 min 56 s,
+3 min 6 s and 3 min 15 s, with every figure that both print equal. The follower bench was run on
+4788224 only. It stops before the stack and law fits, which are all that changed after it, and the model bench on
+c238ac8 and 9578cf9 printed the same m_diode and m_follower.
+
+The planted fault ``tests/faults/pkdet_diode_shorted.patch`` was checked by hand in a scratch clone of 4788224
+(patched, ``make netlists``, then the follower bench at each corner), which was removed afterwards: m_ratio 1.000
+at tt, ss_cold and ff_hot, so model_m_diode failed at every corner as the fault requires.
+
+``make record-model``, ``make window`` and the clean-clone CI were not run on these commits.
+
+Recovery after strong bursts
+----------------------------
+
+These runs find and fix the slow fall after strong bursts and look for the cause of zb_ripple at ff_hot
+(``doc/design_notes.rst``, Slow fall after strong bursts with the wide drivers, and zb moved by the gate bias at
+ff_hot). Each is ``signoff sim signoff/ook.toml BENCH --corner CORNER -j 1 --out build/sim_NAME``, one bench at one
+corner on the extracted core. The first column is commit 294247c, whose rectifier is that of the CI of f3d72ae,
+and it reproduces that CI's figures. The second is commit 6f7ff1c, where the follower's sink M29 is twice as wide
+(90 x ib) and nothing else changed. rect_loop and det_budget run on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and corner
+     - Commit 294247c
+     - Commit 6f7ff1c
+   * - hi40, ss_cold
+     - trip -33.975 dBm, fall_ns 17.546, 40 bits
+     - trip -35.522 dBm, fall_ns 9.778, 40 bits
+   * - agcstep, ss_cold
+     - settle_bits 71, correct_bits 29
+     - settle_bits 19, correct_bits 40
+   * - prbs48, tt
+     - step_mv 74.894, zb_pp_ratio 0.0182, 40 bits, idle_edges 0, 4.27 mA, mid 42.4 to 47.5 % of the step
+     - step_mv 75.729, zb_pp_ratio 0.0185, 40 bits, idle_edges 0, 4.77 mA, mid 41.6 to 46.5 % of the step
+   * - prbs48, ff_hot
+     - step_mv 39.914, zb_pp_ratio 0.1774, 40 bits, idle_edges 0, 5.67 mA, mid 37.4 to 54.7 % of the step
+     - step_mv 39.386, zb_pp_ratio 0.1836, 40 bits, idle_edges 0, 6.34 mA, mid 37.3 to 54.6 % of the step
+   * - prbs48, ss_cold
+     - not run (step_mv 60.20, zb_pp_ratio 0.0149 and 40 bits in the CI of f3d72ae)
+     - step_mv 70.632, zb_pp_ratio 0.0211, 40 bits, idle_edges 0, 3.80 mA, mid 31.9 to 38.2 % of the step
+   * - rect_loop, tt, ss_cold and ff_hot (pm_deg)
+     - 90.38, 93.85, 79.88
+     - 91.32, 94.16, 79.81
+   * - ``make record-det-budget`` (det_sigma_mv at rest, -48 dBm and the lower tap; step at -48 dBm)
+     - not run (2.37, 2.32 and 2.63 mV and 90.7 mV on commit f3c5949)
+     - 2.369, 2.293 and 2.611 mV, 89.97 mV
+
+On commit 6f7ff1c ``make all`` and ``signoff run signoff/ook_core.toml --only drc,lvs`` passed (DRC in Magic and
+KLayout, ``ook_core.area_um2=1.0697e+05``, the same as before, since the wider M29 stays inside the block's outline).
+Antenna and density rules were not run. The planted fault ``tests/faults/det_sink_finger_moved.patch`` was applied
+with ``patch -p1`` (at an offset of 9 lines) to a copy of the committed files in ``build/fault_check``, where
+``make layout`` and ``signoff run signoff/ook_core.toml --only lvs`` failed LVS with xdet/hold and xrep/hold
+unmatched, as it must.
+
+The other corners of the rows that the slow recovery broke, on commit 6f7ff1c with the same command. The drop
+runs pass ``--at level_dbm=-30 --at drop_dbm=-8 --at after_bits=80``, the levels of drop_step_down, so of the drop
+rows that signoff sim prints only drop_step_down is at its own levels.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ff_hot
+     - Before (CI of f3d72ae)
+   * - hi40: trip_dbm, fall_ns, correct_bits
+     - -37.432, 7.565, 40
+     - -35.522, 9.778, 40
+     - -34.807, 6.239, 40
+     - fall_ns 8.21, 17.55 and 6.47
+   * - agcstep: settle_bits, correct_bits
+     - 12, 40
+     - 19, 40
+     - 11, 40
+     - 12, 71 and 11; 40, 29 and 40
+   * - ripple: release_dbm, ripple_ratio
+     - -33.088, 0.0971
+     - -33.112, 0.0546
+     - -29.34, 0.1754
+     - 0.0967, 0.0542 and 0.2535
+   * - drop at -30 to -8 dBm: recover_bits
+     - 5 (code 1 to 2)
+     - 10 (code 1 to 2)
+     - 0 (code 1 to 2)
+     - 9, 33 and 5
+
+fall_hi40, agc_settle, agc_after_step, ripple_lo and drop_step_down pass at every corner on commit 6f7ff1c. The upper trip of the 40 dB
+setting in hi40 lies 1.5 dB lower at ss_cold than on commit 294247c (-35.52 against -33.98 dBm), because the
+follower no longer slews at large swings, so det grows more there. The hunt bench was not run, so its effect on
+the 40/20 dB hunt margin is not known.
+
+Model bench after the follower's sink was doubled
+-------------------------------------------------
+
+``signoff sim signoff/ook.toml model --corner C --out build/sim_model_C`` on commit ae387ed (leaf schematics, the
+refitted model, M29 at W = 180 um) gave step_err_db 0.444, 5.131 and 1.118 dB at tt, ss_cold and ff_hot, with
+model_rc_fall 8.73, 10.25 and 7.36 ns. At ss_cold the worst level is the first 80 ns dwell after the 150 ns rest
+(-20 dBm at the 0 dB setting, 18.9 mV at the pins), where the transistors give a 14.47 mV step against 12.48 and
+10.20 mV at the next two dwells (19.9 and 23.9 mV at the pins), so their step at the first dwell has not settled
+after the carrier starts. A scratch copy of the bench with 160 ns dwells (not committed) gave 3.33 dB at ss_cold,
+with 11.76 mV at the first dwell against 9.45 mV at the second. The dwells stay at 80 ns.
+
+Merged core before its CI
+-------------------------
+
+``signoff sim signoff/ook.toml BENCH --corner C --out build/pre_BENCH_C`` on commit ae387ed (extracted core with the
+doubled follower sink and ota_hold's doubled fast currents), up to eight runs at once:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ff_hot
+   * - prbs48: bits, step_mv, zb_pp_ratio, idd_ma
+     - 40, 75.72, 0.0185, 4.77
+     - 40, 70.48, 0.0214, 3.80
+     - 40, 39.39, 0.1835, 6.32
+   * - agcstep: settle_bits, correct_bits
+     - 12, 39
+     - 17, 40
+     - 11, 40
+   * - hi40 fall_ns
+     - not run
+     - 9.778 (trip -35.52 dBm, 40 bits)
+     - not run
+   * - ripple ripple_ratio
+     - not run
+     - not run
+     - 0.2381 (release -33.25 dBm)
+
+The bit lost in agcstep at tt came from a release of the hold in the segment (design notes, Lone ones missed by
+the data synchroniser). With data also sampled on the falling clock edge, agcstep at tt gave 12 and 40 and prbs48
+at tt the same figures as above; ``make logic`` gave 0 failures and 0 unknown outputs (and 3 faults in the new
+case of short ones between rising edges with the earlier controller), and ``make flow`` gave 124 cells, no routing violation and
+slacks of 0.487 and 0.122 ns at the slow and fast corners.
 
 Window trips over mismatch
 --------------------------
