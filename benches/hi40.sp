@@ -18,7 +18,10 @@ alterparam ramp_start_dbm = $&ramp_start
 alterparam ramp_db_per_us = $&ramp_rate
 reset
 save v(above) v(half)
+* the ramp ends where above trips (the condition is met at the first step past the crossing)
+stop when time > 500n when v(above) > v(half)
 tran 50p 3.5u 0 70p
+delete all
 let t_above = -1
 meas tran t_above when v(above)=v(half) rise=1 from=500n
 if t_above > 0

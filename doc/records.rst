@@ -6,6 +6,15 @@ command that made it, the commit of the design it ran on, and its result, failur
 from the schematic netlists with estimated wire loads, except the layout checks and the runs at the end, which
 name the extracted core where they used it.
 
+Commits named here and not in the history
+-----------------------------------------
+
+The entries that name commits from f3d72ae to d6937a6 and 2071a63 (and 294247c, 596c868, c238ac8, ae387ed and
+others of the same line of work) ran on commits that were not kept in the history: that work was committed again,
+unchanged, as fb5e367 (circuits, controller, layout and model), c72a198 (benches and records) and fa5f024 (documents),
+whose circuits are those of d6937a6. Their figures stand as the runs printed them; the later CI entries name
+commits that are in the history.
+
 Long records
 ------------
 
@@ -596,8 +605,9 @@ signoff/ook.toml prbs48 --corner tt``) gave the CI's figures of da2b06d to every
 idd 3.67282 mA, zb_pp_ratio 0.0389 and 40 bits. Over 40 seeds with mismatch on, one 10 um finger with mult=4 and m=4
 gave a drain current sigma of 2.67 uA against 2.55 uA for four separate fingers in parallel, the same within the
 spread of 40 samples. Four copies of a 0.35 us cut of prbs48 of each netlist, run at once, took 57 to 73 s each
-with the merged core against 87 to 104 s with the fingers apart. ``signoff/ook_core.toml`` keeps Magic's own
-extraction for its checks and its core bench.
+with the merged core against 87 to 104 s with the fingers apart. ``signoff/ook_core.toml`` runs Magic's own
+extraction for its checks, and its core bench now takes the merged netlist too (CI load: the core bench on the
+merged core).
 
 .. list-table::
    :header-rows: 1
@@ -887,6 +897,25 @@ drop) hit the bench's 30-minute time-out under that load, so they gave no value.
 
 The drops gave drop_step_down 5, 10 and 0 bits at tt, ss_cold and ff_hot (met), and 80 bits, the run's length, for
 drop_0db and drop_20db at every corner (missed, as in the CI of f3d72ae).
+
+CI load: the core bench on the merged core
+-----------------------------------------
+
+``signoff/ook_core.toml`` took about 1,050 s in the CI of d6937a6, nearly all of it the core bench on signoff's
+own extraction of the core (336 transistors, 48 of them shorted dummies). It now simulates the merged netlist of
+``make extracted``, as the chain benches of ``signoff/ook.toml`` do, and the ramp of the core and hi40 benches ends
+at the step where above trips (``stop when``), where the rest of the 3.5 us ramp gave nothing. On fa5f024 with
+these changes, ``signoff sim signoff/ook_core.toml core --corner tt,ss_cold,ff_hot`` took 114 s before the ramp
+change and 121 s after it with six hi40 and ripple runs beside it, with the same figures both times: trip at
+-12.72, -12.02 and -10.76 dB, 40 of 40 bits and core_fall 6.49, 8.55 and 5.25 ns at tt, ss_cold and ff_hot (merged
+extracted core). The core figures of the CI of d6937a6 on signoff's own extraction were not kept in these records,
+so the two extractions were not compared on this bench; the merged netlist was compared with the unmerged one on
+prbs48 (Netlists each bench simulates). ``signoff sim signoff/ook.toml hi40
+--corner tt,ss_cold,ff_hot`` with the shorter ramp gave the CI's figures to every printed digit (trip at -37.43,
+-35.52 and -34.81 dBm, fall 7.583, 9.778 and 6.237 ns). The same stop at below's release in the ripple bench moved
+the release at ff_hot from -33.252 to -33.340 dBm and ripple_ratio from 0.2381 to 0.2403 (``signoff sim
+signoff/ook.toml ripple``, both decks run on fa5f024), because the stop's time condition changes the ramp's steps;
+the ripple bench keeps its full ramp.
 
 CI on commit d6937a6
 --------------------
