@@ -47,11 +47,12 @@ $(LAYOUT_CELLS:%=build/layout/%.gds) &: layout/ook_core.tcl spice/ook_core.spice
 	for cell in $(LAYOUT_CELLS); do test -s build/layout/$$cell.gds || exit 1; done
 
 # the extracted core that the chain benches of signoff/ook.toml simulate: Magic's extraction through signoff,
-# with the parallel fingers merged (tools/merge_parallel.tcl)
+# with the parallel fingers merged (tools/merge_parallel.tcl); core_netlist is set empty for the extraction, because
+# signoff extract refuses a configuration whose extracted netlist does not exist yet
 extracted: build/extracted/ook_core.merged.spice
 
 build/extracted/ook_core.merged.spice: build/layout/ook_core.gds build/lvs/ook_core.spice tools/merge_parallel.tcl
-	signoff extract signoff/ook_core.toml ook_core
+	signoff extract signoff/ook_core.toml ook_core -D core_netlist=
 	tclsh tools/merge_parallel.tcl build/extracted/ook_core.spice $@
 
 # layout plot of one cell; magic's own pnm plot comes out blank under -dnull, because its colours are the

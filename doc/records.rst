@@ -917,6 +917,13 @@ the release at ff_hot from -33.252 to -33.340 dBm and ripple_ratio from 0.2381 t
 signoff/ook.toml ripple``, both decks run on fa5f024), because the stop's time condition changes the ramp's steps;
 the ripple bench keeps its full ramp.
 
+The first clean-clone ``.ci/run`` of d1c5df7 stopped at its first sign-off command: ``signoff extract
+signoff/ook_core.toml ook_core`` refuses a configuration whose ``extracted`` netlist does not exist yet, and the
+merged netlist is made from that extraction. The netlist is now an entry of ``[vars]``, ``core_netlist``, which
+``make extracted`` sets empty for the extraction (``-D core_netlist=``). With that change, and each run alone on
+the machine, ``signoff run signoff/ook_core.toml`` ended SIGNOFF PASS in 133 s on the merged core and in 332 s with
+the ``extracted`` key left out (signoff's own extraction), both with core_fall 8.547 ns (the run's figure, ss_cold).
+
 CI on commit d6937a6
 --------------------
 
