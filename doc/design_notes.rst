@@ -282,6 +282,16 @@ Wire loads
    removed once the core was drawn, because the chain benches now simulate its extracted netlist. The leaf cells
    keep their Cw* for the block benches, which simulate the schematics.
 
+   The Cw* of rect.sch and pkdet.sch now hold the extracted wiring of the drawn core, rounded to the femtofarad
+   (the table of Floorplan of the detector; for pkdet the main detector's hold, filt, stack and det nets), in
+   place of the first 5 to 100 fF guesses: go 89 fF (was 5), vgb 123 fF (was 10), dpf 52 fF, rzs 66 fF, and new
+   loads on gp, gn, tailp, tailn, rect (137 fF) and rect_idle (146 fF). layout/block_netlist.tcl leaves the Cw*
+   out of the LVS netlist, so the layout and the extracted chain do not change. On the schematic (``signoff sim
+   signoff/ook.toml BENCH --corner tt,ss_cold,ff_hot``, run with the new loads before they were committed) rect_loop_pm
+   became 86.9, 90.2 and 77.8 deg at tt, ss_cold and ff_hot (79.8 deg or more in the CI of d6937a6), agc_loop_pm at
+   least 79.2, 78.8 and 81.3 deg, model_m_diode 1.58, 1.81 and 1.27, and model_step 0.713, 4.609 and 1.298 dB
+   (0.444, 5.131 and 1.118 dB in the CI of d6937a6), so model_step stays open at ss_cold and ff_hot.
+
 held locked above the one level
    With the first stage gated by data, held could sit above twice det's one level with data low on every one, so
    the hold never fell. agc_ctrl now synchronises data, and when it stays low for 10 clocks (250 ns, against the
@@ -1255,14 +1265,15 @@ ook_passives.
 The targets of the wiring capacitance are 10 fF for each of gp, gn, dp, dn, dpf, go, goi, tailp and tailn, and
 25 fF for each of rect, rect_idle, det and rep. The table gives each net's capacitance in the extracted ook_core,
 read by ``tclsh tools/net_caps.tcl build/extracted/ook_core.spice NET ...`` after ``make extracted`` on commit
-6f36eec (nets of rect are named ``xrect_NET`` there), except dpf, go, goi and vgb, which are from commit 6f7ff1c,
-where M29 has twice as many fingers,
+d1c5df7 (nets of rect are named ``xrect_NET`` there; the layout is the one that the CI of the README ran),
 both the whole net and the net less its lines to the other plate of its own coupling capacitor (that fringe is in
-parallel with the capacitor). For goi that is every line to vdd. det and rep include the core's channel tracks,
-and the second figure is from ook_det extracted alone (``signoff extract build/priv/ook_det.toml ook_det``, the
-private configuration of ``doc/records.rst``, Layout checks).
+parallel with the capacitor). For goi that is every line to vdd. Every whole-net and less-the-capacitor figure
+equals the earlier readings on commits 6f36eec and 6f7ff1c, which are not in the history (``doc/records.rst``,
+Commits named here and not in the history). det and rep include the core's channel tracks, and the second figure
+is from ook_det extracted alone on commit 6f36eec (``signoff extract build/priv/ook_det.toml ook_det``, the private
+configuration of ``doc/records.rst``, Layout checks), which was not rerun.
 
-.. list-table:: extracted wiring capacitance of the detector's signal nets, fF (commit 6f36eec)
+.. list-table:: extracted wiring capacitance of the detector's signal nets, fF (commit d1c5df7)
    :header-rows: 1
 
    * - Net

@@ -119,31 +119,31 @@ mult=1}
 C {devices/lab_pin.sym} 2100 -30 0 0 {name=l33 sel=true lab=filt}
 C {devices/lab_pin.sym} 2100 30 0 0 {name=l34 sel=true lab=out}
 C {devices/lab_pin.sym} 2080 0 0 0 {name=l35 sel=true lab=vss}
-T {third pole on the wiring of out alone, about 100 fF extracted} 2120 20 0 0 0.25 0.25 {}
+T {third pole on the wiring of out alone, about 66 fF on det and 82 fF on rep extracted} 2120 20 0 0 0.25 0.25 {}
 C {devices/capa.sym} 600 600 0 0 {name=Cw4
 m=1
-value=100f
+value=66f
 footprint=1206
 device="wire-load estimate"}
 C {devices/lab_pin.sym} 600 570 0 0 {name=lwCw41 sel=true lab=out}
 C {devices/lab_pin.sym} 600 630 0 0 {name=lwCw42 sel=true lab=vss}
 C {devices/capa.sym} 0 600 0 0 {name=Cw1
 m=1
-value=55f
+value=34f
 footprint=1206
 device="wire-load estimate"}
 C {devices/lab_pin.sym} 0 570 0 0 {name=lwCw11 sel=true lab=stack}
 C {devices/lab_pin.sym} 0 630 0 0 {name=lwCw12 sel=true lab=vss}
 C {devices/capa.sym} 200 600 0 0 {name=Cw2
 m=1
-value=70f
+value=24f
 footprint=1206
 device="wire-load estimate"}
 C {devices/lab_pin.sym} 200 570 0 0 {name=lwCw21 sel=true lab=hold}
 C {devices/lab_pin.sym} 200 630 0 0 {name=lwCw22 sel=true lab=vss}
 C {devices/capa.sym} 400 600 0 0 {name=Cw3
 m=1
-value=70f
+value=12f
 footprint=1206
 device="wire-load estimate"}
 C {devices/lab_pin.sym} 400 570 0 0 {name=lwCw31 sel=true lab=filt}

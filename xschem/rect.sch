@@ -624,63 +624,63 @@ C {devices/lab_pin.sym} 2520 1230 0 0 {name=l206 sel=true lab=vss}
 C {devices/lab_pin.sym} 2520 1200 0 0 {name=l207 sel=true lab=vss}
 C {devices/capa.sym} 0 1200 0 0 {name=Cw1
 m=1
-value=5f
+value=20f
 footprint=1206
 device="wire-load estimate"}
 C {devices/lab_pin.sym} 0 1170 0 0 {name=lwCw11 sel=true lab=dp}
 C {devices/lab_pin.sym} 0 1230 0 0 {name=lwCw12 sel=true lab=vss}
 C {devices/capa.sym} 200 1200 0 0 {name=Cw2
 m=1
-value=5f
+value=8f
 footprint=1206
 device="wire-load estimate"}
 C {devices/lab_pin.sym} 200 1170 0 0 {name=lwCw21 sel=true lab=dn}
 C {devices/lab_pin.sym} 200 1230 0 0 {name=lwCw22 sel=true lab=vss}
 C {devices/capa.sym} 400 1200 0 0 {name=Cw3
 m=1
-value=5f
+value=89f
 footprint=1206
 device="wire-load estimate"}
 C {devices/lab_pin.sym} 400 1170 0 0 {name=lwCw31 sel=true lab=go}
 C {devices/lab_pin.sym} 400 1230 0 0 {name=lwCw32 sel=true lab=vss}
 C {devices/capa.sym} 600 1200 0 0 {name=Cw4
 m=1
-value=5f
+value=20f
 footprint=1206
 device="wire-load estimate"}
 C {devices/lab_pin.sym} 600 1170 0 0 {name=lwCw41 sel=true lab=goi}
 C {devices/lab_pin.sym} 600 1230 0 0 {name=lwCw42 sel=true lab=vss}
 C {devices/capa.sym} 800 1200 0 0 {name=Cw5
 m=1
-value=10f
+value=123f
 footprint=1206
 device="wire-load estimate"}
 C {devices/lab_pin.sym} 800 1170 0 0 {name=lwCw51 sel=true lab=vgb}
 C {devices/lab_pin.sym} 800 1230 0 0 {name=lwCw52 sel=true lab=vss}
 C {devices/capa.sym} 1000 1200 0 0 {name=Cw6
 m=1
-value=10f
+value=15f
 footprint=1206
 device="wire-load estimate"}
 C {devices/lab_pin.sym} 1000 1170 0 0 {name=lwCw61 sel=true lab=pcm}
 C {devices/lab_pin.sym} 1000 1230 0 0 {name=lwCw62 sel=true lab=vss}
 C {devices/capa.sym} 1200 1200 0 0 {name=Cw7
 m=1
-value=5f
+value=22f
 footprint=1206
 device="wire-load estimate"}
 C {devices/lab_pin.sym} 1200 1170 0 0 {name=lwCw71 sel=true lab=ctl}
 C {devices/lab_pin.sym} 1200 1230 0 0 {name=lwCw72 sel=true lab=vss}
 C {devices/capa.sym} 1400 1200 0 0 {name=Cw8
 m=1
-value=5f
+value=66f
 footprint=1206
 device="wire-load estimate"}
 C {devices/lab_pin.sym} 1400 1170 0 0 {name=lwCw81 sel=true lab=rzs}
 C {devices/lab_pin.sym} 1400 1230 0 0 {name=lwCw82 sel=true lab=vss}
 C {devices/capa.sym} 1600 1200 0 0 {name=Cw9
 m=1
-value=5f
+value=22f
 footprint=1206
 device="wire-load estimate"}
 C {devices/lab_pin.sym} 1600 1170 0 0 {name=lwCw91 sel=true lab=rz}
@@ -725,8 +725,51 @@ C {devices/lab_pin.sym} 1820 600 0 0 {name=l218 sel=true lab=vss}
 T {follower sink, 90 x ib: at 45 x ib it slewed on strong carriers, so the mean of dpf rose and left go under vgb after each burst} 1840 620 0 0 0.25 0.25 {}
 C {devices/capa.sym} 1800 1200 0 0 {name=Cw10
 m=1
-value=5f
+value=52f
 footprint=1206
 device="wire-load estimate"}
 C {devices/lab_pin.sym} 1800 1170 0 0 {name=lwCw101 sel=true lab=dpf}
 C {devices/lab_pin.sym} 1800 1230 0 0 {name=lwCw102 sel=true lab=vss}
+C {devices/capa.sym} 2000 1200 0 0 {name=Cw11
+m=1
+value=10f
+footprint=1206
+device="wire-load estimate"}
+C {devices/lab_pin.sym} 2000 1170 0 0 {name=lwCw111 sel=true lab=gp}
+C {devices/lab_pin.sym} 2000 1230 0 0 {name=lwCw112 sel=true lab=vss}
+C {devices/capa.sym} 2200 1200 0 0 {name=Cw12
+m=1
+value=10f
+footprint=1206
+device="wire-load estimate"}
+C {devices/lab_pin.sym} 2200 1170 0 0 {name=lwCw121 sel=true lab=gn}
+C {devices/lab_pin.sym} 2200 1230 0 0 {name=lwCw122 sel=true lab=vss}
+C {devices/capa.sym} 2400 1200 0 0 {name=Cw13
+m=1
+value=14f
+footprint=1206
+device="wire-load estimate"}
+C {devices/lab_pin.sym} 2400 1170 0 0 {name=lwCw131 sel=true lab=tailp}
+C {devices/lab_pin.sym} 2400 1230 0 0 {name=lwCw132 sel=true lab=vss}
+C {devices/capa.sym} 2600 1200 0 0 {name=Cw14
+m=1
+value=15f
+footprint=1206
+device="wire-load estimate"}
+C {devices/lab_pin.sym} 2600 1170 0 0 {name=lwCw141 sel=true lab=tailn}
+C {devices/lab_pin.sym} 2600 1230 0 0 {name=lwCw142 sel=true lab=vss}
+C {devices/capa.sym} 2800 1200 0 0 {name=Cw15
+m=1
+value=137f
+footprint=1206
+device="wire-load estimate"}
+C {devices/lab_pin.sym} 2800 1170 0 0 {name=lwCw151 sel=true lab=rect}
+C {devices/lab_pin.sym} 2800 1230 0 0 {name=lwCw152 sel=true lab=vss}
+C {devices/capa.sym} 3000 1200 0 0 {name=Cw16
+m=1
+value=146f
+footprint=1206
+device="wire-load estimate"}
+C {devices/lab_pin.sym} 3000 1170 0 0 {name=lwCw161 sel=true lab=rect_idle}
+C {devices/lab_pin.sym} 3000 1230 0 0 {name=lwCw162 sel=true lab=vss}
+T {wire-load estimates Cw1 to Cw16: each net's wiring in the extracted ook_core (tools/net_caps.tcl), less the lines to the other plate of its own coupling capacitor on gp, gn, go, dpf and goi} 0 1300 0 0 0.25 0.25 {}
