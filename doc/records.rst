@@ -898,6 +898,70 @@ drop) hit the bench's 30-minute time-out under that load, so they gave no value.
 The drops gave drop_step_down 5, 10 and 0 bits at tt, ss_cold and ff_hot (met), and 80 bits, the run's length, for
 drop_0db and drop_20db at every corner (missed, as in the CI of f3d72ae).
 
+Acquisition at ff_hot and drop_step_up on commit 9a39532
+--------------------------------------------------------
+
+The runs that the section above left unfinished were run again on commit 9a39532, whose chain (ook_afe, ook_rx,
+the merged extracted core and the schematics of the AGC stages, slicers and bias) is that of 2071a63, each set
+alone on the machine: ``signoff sim records/records.toml acquire --corner ff_hot --samples 0 -j 5 --out
+build/records/acquire_ff`` (11 levels, about 10 minutes) beside ``signoff sim records/records.toml drop --corner
+tt,ss_cold,ff_hot --at level_dbm=-8 --at drop_dbm=-30 --at after_bits=160 --out build/records/drop_up`` (the point
+of drop_step_up).
+
+.. list-table:: acquire at ff_hot, from reset
+   :header-rows: 1
+
+   * - Level (dBm)
+     - correct_bits
+     - final_code
+     - gain_changes, extra_changes
+     - code_holds
+   * - -48, -47, -42.2, -39.5
+     - 40
+     - 0
+     - 0, 0
+     - 1
+   * - -37.4
+     - 29
+     - 1
+     - 1, 0
+     - 1
+   * - -28.5, -19.5
+     - 40
+     - 1
+     - 1, 0
+     - 1
+   * - -17.4
+     - 23
+     - 2
+     - 2, 0
+     - 1
+   * - -14.2
+     - 27
+     - 1
+     - 3, 2
+     - 0
+   * - -9
+     - 40
+     - 1
+     - 3, 2
+     - 0
+   * - -8
+     - 40
+     - 2
+     - 2, 0
+     - 1
+
+acquire_bits misses at -37.4, -17.4 and -14.2 dBm and the code moves at -14.2 and -9 dBm, as at tt and ss_cold
+near the settings' edges. The waveforms at -14.2 and -9 dBm show the AGC window: the controller steps to the 0 dB
+setting at 458 ns, held settles 25 to 30 mV above zb there, under tap_lo, and below persists for its 2 us, so the
+code falls back to the 20 dB setting at 2783 ns, inside the segment; at -17.4 dBm the same release comes at
+2858 ns. These are the misses of the window (agc_window in ``signoff/pending``), on which no attempt was spent here.
+
+drop_step_up gave 105, 107 and 75 bits at tt, ss_cold and ff_hot (at most 128, met), each with the code going from
+2 to 1. The same command printed drop_0db, drop_20db and drop_step_down against these runs, because ``--at`` sets
+the point of every row; those three figures are not the rows' own and are left out.
+
 CI load: the core bench on the merged core
 -----------------------------------------
 
