@@ -6,20 +6,23 @@
 // gap is the analog window's own failure (pending rows agc_window and hunt_margin).
 //
 // The chains sweep ranges wider than the measured chain gave:
-//   upper trip of the 40 dB setting, -40 to -29 dBm: the hunt and hi40 benches gave -37.89 to -34.25 dBm at
-//     tt, ss_cold and ff_hot on the schematic (signoff sim of every bench, doc/records.rst, chain runs at the
-//     corners, commit 12de173), and hi40 gave -29.5 dBm at ss_cold on the extracted core
+//   upper trip of the 40 dB setting, -40 to -29 dBm: the hunt and hi40 benches gave -38.16 to -34.81 dBm at
+//     tt, ss_cold and ff_hot on the extracted core (signoff run signoff/ook.toml, clean-clone CI of commit
+//     bd3cc3b), and hi40 gave -29.5 dBm at ss_cold on the extracted first-cut core
 //     (signoff sim signoff/ook.toml hi40 --corner ss_cold, commit e5aaca8)
-//   gain steps, 16.5 to 21.5 dB: agc_ac gave 19.02 to 20.78 dB a stage at the corners on the first cut
-//     (doc/datasheet.rst, AGC stages) and 16.6 dB at the ff_hot_lv crossing (make crossings, commit 44fdb0d,
-//     schematic), and the hunt bench put the 20 dB setting's upper trip 18.6 dB above the 40 dB setting's at
-//     tt (signoff sim signoff/ook.toml hunt --corner tt, commit 44fdb0d)
+//   gain steps, 16.5 to 21.5 dB: agc_ac gave 18.97 to 20.78 dB a stage at the corners (signoff sim
+//     signoff/ook.toml agc_ac --corner tt,ss_cold,ff_hot, commit bd3cc3b, schematic) and 16.66 dB at the
+//     ff_hot_lv crossing (make crossings, commit bd3cc3b, schematic), and the hunt bench put the 20 dB
+//     setting's upper trip 17.6 to 18.6 dB above the 40 dB setting's (clean-clone CI of commit bd3cc3b)
 //   hunt margin, 2 to 8 dB above the larger step
 //   fast mode, a time constant of 5 to 40 ns of data high: in agcstep at tt held crossed tap_hi 61 ns into
-//     fast mode (commit 12de173), and the -48 to -8 dBm step settled in 12, 20 and 11 bits at tt, ss_cold and
-//     ff_hot (signoff run signoff/ook.toml, clean-clone CI of commit 2255b65, extracted core)
-//   fast mode landing, 0.96 to 1.04 of the one level, the 4 % that fast mode is held to; prbs48 at tt still
-//     lands near 58 % (pending row hold_acquisition), which is not claimed here
+//     fast mode (commit 12de173), and the -48 to -8 dBm step settled in 12, 17 and 11 bits at tt, ss_cold and
+//     ff_hot (clean-clone CI of commit bd3cc3b, extracted core)
+//   fast mode landing, 0.96 to 1.04 of the one level, the 4 % that fast mode is held to; the hold bench gives
+//     -2.3 to -2.7 % at tt, -12.5 to -13.8 % at ss_cold and +14.0 to +21.7 % at ff_hot (clean-clone CI of commit
+//     bd3cc3b, extracted core; pending rows hold_error_*), which is not claimed here: with c3 landing at 0.86
+//     and c4 at 1.22 (make logic on bd3cc3b with only that changed) c4 failed silence under the lower tap at
+//     codes 1 and 2 (doc/design_notes.rst, Controller bench at the chain's landing)
 //   slow mode, a time constant of 0.5 to 5 us, about the divider's 2.0 to 3.05 us
 
 module logic_bench;
