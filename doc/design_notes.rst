@@ -1078,7 +1078,21 @@ Windows narrower than the gain step are not claimed. With such a window a level 
 and the next setting's lower release steps down and back up whatever the controller does, and that gap is the
 analog window's own failure (agc_window and hunt_margin in ``signoff/pending``). Every model chain's window is wider
 than its larger gain step by 2 to 8 dB. The landing of fast mode is swept within 4 % of the one level only, so the
-chain's present landing near 58 % at tt (hold_acquisition) lies outside what the bench claims.
+chain's present landing (hold bench, -2.3 to -2.7 % at tt, -12.5 to -13.8 % at ss_cold and +14.0 to +21.7 % at
+ff_hot) lies outside what the bench claims at ss_cold and ff_hot.
+
+Controller bench at the chain's landing
+   With chain c3's landing moved from 0.96 to 0.86 and c4's from 1.04 to 1.22, the corners' landings, and nothing
+   else changed (``make logic`` on commit bd3cc3b, not committed), c4 failed the case silence under the lower
+   tap at codes 1 and 2: below was not asserted 1 us after the drop to 2 dB under the setting's lower release,
+   and c3's -48 to -8 dBm step took 20.9 bits to its final code against 14.1 to 15.9 for the others. By the
+   model chain's equations (worked from the bench's source, not traced in a waveform): c4's window is 29.5 dB
+   wide for the 16.9 dB between the taps, so det follows the input with a slope of 0.573, and 2 dB under the
+   lower release gives 0.876 of tap_lo. After the drop data stays low, the release reruns fast mode, and a
+   landing of 1.22 puts held at 1.07 times tap_lo, from where the 5 us slow mode needs more than the case's
+   1 us to bring it under. A landing of 1.04 gives 0.91 times tap_lo. The case's margin is therefore tied to the
+   landing, and by the same equations a chain that lands 22 % high asserts below late after such a drop. The ranges stay at 0.96 to
+   1.04, and the landing is held to 4 % by the pending rows hold_error_m48, hold_error_20db and hold_error_0db.
 
 .. list-table:: Ranges of the nine model chains
    :header-rows: 1
@@ -1088,25 +1102,26 @@ chain's present landing near 58 % at tt (hold_acquisition) lies outside what the
      - Measured on the chain
    * - upper trip of the 40 dB setting
      - -40 to -29 dBm
-     - -37.89 to -34.25 dBm from hunt and hi40 at the three corners (``signoff sim`` of every bench, schematic,
-       commit 12de173), -29.5 dBm from hi40 at ss_cold (``signoff sim signoff/ook.toml hi40 --corner ss_cold``,
-       extracted core, commit e5aaca8)
+     - -38.16 to -34.81 dBm from hunt and hi40 at the three corners (clean-clone CI of commit bd3cc3b,
+       extracted core), -29.5 dBm from hi40 at ss_cold on the first-cut core (``signoff sim signoff/ook.toml hi40
+       --corner ss_cold``, extracted core, commit e5aaca8)
    * - gain step of each stage
      - 16.5 to 21.5 dB
-     - 19.02 to 20.78 dB from agc_ac at the corners (first cut), 16.6 dB at the ff_hot_lv crossing (``make
-       crossings``, commit 44fdb0d), and 18.6 dB between the 40 and 20 dB upper trips from hunt at tt (commit
-       44fdb0d)
+     - 18.97 to 20.78 dB from agc_ac at the corners (``signoff sim signoff/ook.toml agc_ac``, commit bd3cc3b,
+       schematic), 16.66 dB at the ff_hot_lv crossing (``make crossings``, commit bd3cc3b), and 17.6 to 18.6 dB
+       between the 40 and 20 dB upper trips from hunt (clean-clone CI of commit bd3cc3b)
    * - hunt margin (window less the larger step)
      - 2 to 8 dB
-     - -3.9, -2.2 and -5.2 dB for the 40/20 dB pair from hunt (CI of commit ae02378, schematic), the gap that is
-       not claimed
+     - -4.73 and -2.81 dB for the 40/20 dB pair at tt and ss_cold and no lasting release at ff_hot from hunt
+       (clean-clone CI of commit bd3cc3b, extracted core), the gap that is not claimed
    * - fast-mode time constant while data is one
      - 5 to 40 ns
-     - held crossed tap_hi 61 ns into fast mode in agcstep at tt (commit 12de173), and agc_settle gave 12, 20
-       and 11 bits (clean-clone CI of commit 2255b65, extracted core)
+     - held crossed tap_hi 61 ns into fast mode in agcstep at tt (commit 12de173), and agc_settle gave 12, 17
+       and 11 bits (clean-clone CI of commit bd3cc3b, extracted core)
    * - fast-mode landing
      - 0.96 to 1.04 of the one level
-     - near 0.58 at tt (hold_acquisition, not claimed)
+     - 0.973 to 0.977 at tt, 0.862 to 0.875 at ss_cold and 1.140 to 1.217 at ff_hot (hold bench, clean-clone CI
+       of commit bd3cc3b, extracted core; not claimed outside 0.96 to 1.04)
    * - slow-mode time constant
      - 0.5 to 5 us
      - the divider's 2.0 to 3.05 us

@@ -345,11 +345,14 @@ read.
    * - L5
      - The clean-clone CI took 4217 s on 8 cores.
      - degrades
-     - Not fixed. A chain run costs about 89 s of one core per simulated microsecond, and a larger time step
-       loses 13 to 15 % of the step (doc/records.rst). Acquisition from reset and the drops (45 chain runs)
-       became make targets of the records, which takes about 2,600 s of wall time out of CI; the offset bench's
-       30 samples of 4.75 us remain the longest part.
-     - The CI time printed by .ci/run, and ci_time in signoff/pending.
+     - A chain run costs about 89 s of one core per simulated microsecond on the machine as it was, and a larger
+       time step loses 13 to 15 % of the step (doc/records.rst). Acquisition from reset and the drops (45 chain
+       runs) became make targets of the records, the core bench now simulates the merged extracted core, and the
+       core and hi40 ramps end where above trips. The clean-clone CI of bd3cc3b took 1603 s on this machine,
+       which now has 8 cores of one thread each; the same chain figures took about 4,960 s on d6937a6 on the
+       machine as it was then. The offset bench's 30 samples of 4.75 us are still about two thirds of the run
+       time, and their burst is not shortened while the hold drifts.
+     - The CI time printed by .ci/run, and offset_bench_length in signoff/pending.
    * - L6
      - Without a carrier det and mid both sit at the zero level, so the data slicer decides on its own offset. In
        prbs48 at tt data is high for 130 ns between 20 and 200 ns, and between 10 and 90 % of the supply for

@@ -100,6 +100,67 @@ where the plan's settings overlap and are 4 to 9 dB wide, so the model's window 
 gain step at each pair, against the -2.2 to -7.1 dB hunt margins that the hunt bench found on the schematic.
 The controller itself does what its rules say in every run.
 
+make records on commit bd3cc3b
+------------------------------
+
+``make -k record-long-prbs record-hunting record-model`` and ``make -k record-tlo record-one-step record-hunt-mc
+record-window-mc record-acquire record-drop`` ran at once on commit bd3cc3b (the design of its clean-clone CI,
+extracted core), after ``make record-det-budget`` and ``make crossings`` (Crossings, below) on the same commit, with up to about 14
+ngspice runs on the 8 cores. ``tools/model_records.tcl`` stopped after tt, because signoff sim exits 1 where the
+model bench misses model_step (ss_cold), so the script now takes the bench's log as the test and its ss_cold and
+ff_hot corners ran again with ``tclsh tools/model_records.tcl build/records/model ss_cold,ff_hot``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Target
+     - Result
+   * - record-det-budget
+     - passed: the detector's sigma between main and replica 2.37 mV at rest, 2.44 mV at -48 dBm and 2.64 mV at
+       the lower tap at tt on the schematic, with a 68.87 mV step at -48 dBm (det_sigma, at most 3 mV); M12 and
+       M13 give 1.49 to 1.66 mV each, the main follower M3 0.55 to 0.66 mV
+   * - record-long-prbs
+     - failed at ff_hot: 40, 40 and 39 of 40 bits at tt, ss_cold and ff_hot after 400 bits of prbs at -48 dBm, code
+       0 held, no gain change. At ff_hot held lies 19 mV above zb for a 44 mV step at 10.25 us (mid at 25 % of the
+       step) and zb moves from 79 to 85 mV through a run of ones; at tt and ss_cold mid lies at 39 and 46 % of
+       the step
+   * - record-hunting
+     - passed its row with hunting: hi40's upper trip at ss_cold -35.52 dBm, and at -35.02 dBm 40 of 40 bits with
+       the code held through the segment but 5 gain changes in the 10 us (4 more than the level needs)
+   * - record-tlo
+     - failed: in 3 of 30 samples (1, 19 and 25) below never fell, so the measure of the release found nothing
+       and the sample gave no figure; of the other 27, 13 decoded 40 of 40 and 14 fewer (17 to 39), with the
+       release from 1.16 to 2.29 us into the run
+   * - record-one-step
+     - failed: 28 of 30 samples stepped once to code 1 (24 of them with 40 of 40 bits, 4 with 27 to 29); samples 10
+       and 15 ended at code 0 after 2 extra gain changes with 38 bits
+   * - record-hunt-mc
+     - failed: 15 of 30 samples gave a 40/20 dB margin, from -7.53 to -2.53 dB, and 5 a 20/0 dB margin, from
+       -8.68 to -5.98 dB; the others found no lasting release of below (up40 from -40.1 to -35.3 dBm)
+   * - record-window-mc
+     - failed: in 27 samples held above zb at the below release had a mean of 37.9 mV and a sigma of 10.6 mV (12.3
+       to 61.8 mV), and at the above trip 252.2 mV and 12.1 mV (214.6 to 269.4 mV), against 4 mV each (sample
+       sigma over the 27, from the post logs); in samples 1, 19 and 25 below was clear where the ramp starts
+   * - record-acquire
+     - failed: from reset, 40 of 40 bits with the code held at every level except -37.4 dBm at tt (38 bits, 2
+       extra gain changes, the code moving), -19.5 and -17.4 dBm at tt (23 bits each), -17.4 dBm at ss_cold (36
+       bits), and -37.4, -17.4 and -14.2 dBm at ff_hot (29, 23 and 27 bits) with the code moving at -14.2 and
+       -9 dBm at ff_hot (2 extra changes each); the same figures, level for level, as the runs on 2071a63 and
+       9a39532 above
+   * - record-drop
+     - failed: drop_step_up 105, 107 and 75 bits at tt, ss_cold and ff_hot (at most 128, met, code 2 to 1) and
+       drop_step_down 5, 10 and 0 bits (met, code 1 to 2); drop_0db (-9 to -19.5 dBm) and drop_20db (-17.4 to
+       -39.5 dBm) gave 80 bits, the run's length, at every corner (missed); before the -17.4 dBm drop the code
+       stood at 2, not at the 20 dB setting, at every corner, and after it at 1
+   * - record-model
+     - failed at every corner, in the window gap only. model_acquire from reset at every 0.5 dB: at tt 2 extra
+       gain changes from -38 to -31 dBm (39 bits from -32 to -31 dBm) and from -19.5 to -11.5 dBm; at ss_cold
+       from -31.5 to -28.5 dBm (39 bits) and -14 to -11 dBm, and the code moving at -33 dBm; at ff_hot from -36 to
+       -28.5 dBm and -17.5 to -7.5 dBm, and 39 bits at -37.5 dBm; 40 of 40 with the code held elsewhere.
+       model_levels (100 us through ten levels): at most 1 error in a 200-bit piece at every corner, with up to
+       8 gain changes at -38 and -18 dBm at tt, 6 at -13 dBm at ss_cold, and 6 to 9 at -33, -18, -13 and -8 dBm
+       at ff_hot
+
 Crossings
 ---------
 
@@ -209,6 +270,13 @@ the fast-mode currents) again met every row at every crossing: the lowest ota_pm
 lowest agc_loop_pm 77.6 deg (ss_cold_hv), start-up 0.56 to 0.60 us, the slicer delays 1.80 to 2.89 ns at the low
 common mode and 1.89 to 2.38 ns at the high one, the slicer supply 87.7 to 122.3 uA, and rect_loop_pm 83.2 to
 105.6 deg.
+
+``make crossings`` on commit bd3cc3b (the same circuits, with the wire-load estimates of rect.sch and pkdet.sch
+set to the extracted wiring) met every row at every crossing again: the lowest ota_pm was 68.1 deg
+(ff_passive_high), the lowest agc_loop_pm 77.6 deg (ss_cold_hv), start-up 0.56 to 0.60 us, the slicer delays 1.80
+to 2.89 ns at the low common mode and 1.89 to 2.38 ns at the high one, the slicer supply 87.7 to 122.3 uA, and
+rect_loop_pm 78.1 deg at ss_cold_hv, 100.4 at ff_hot_lv, 102.4 at ss_passive_low and 97.4 at ff_passive_high.
+agc_ac gave gain steps of 16.66 and 16.78 dB a stage at ff_hot_lv and 18.10 to 21.21 dB at the other crossings.
 
 Chain runs at the corners
 -------------------------
@@ -987,6 +1055,33 @@ merged netlist is made from that extraction. The netlist is now an entry of ``[v
 ``make extracted`` sets empty for the extraction (``-D core_netlist=``). With that change, and each run alone on
 the machine, ``signoff run signoff/ook_core.toml`` ended SIGNOFF PASS in 133 s on the merged core and in 332 s with
 the ``extracted`` key left out (signoff's own extraction), both with core_fall 8.547 ns (the run's figure, ss_cold).
+
+CI on commit bd3cc3b
+--------------------
+
+A clean-clone ``.ci/run`` (empty HOME, nothing else running) of the design of d6937a6 with the wire-load estimates
+of rect.sch and pkdet.sch set to the extracted wiring, the core bench on the merged extracted core and the shorter
+core and hi40 ramps. It exited 0 after 1603 s (``make test`` 1601 s). The 305 measurement tests passed.
+``signoff/ook.toml`` ended SIGNOFF OPEN after 1372 s of spec runs, 28 of 38 items passing and every failure on the
+pending list, with its faults check passing (3 of 3), and ``signoff/ook_core.toml`` ended SIGNOFF PASS (pex 8 s,
+LVS 9 s, DRC 17 s, the core bench 137 s, the layout fault 10 s; area 106,970 um2). Every chain figure equals
+that of the CI of d6937a6 to the printed digit (prbs48, agcstep, hi40, ripple, offset, hold, hunt, noise and
+prbs54, all on the extracted core). The block benches on the leaf schematics moved with the new wire loads:
+model_step 0.7134, 4.609 and 1.298 dB at tt, ss_cold and ff_hot, model_rc_fall 6.686, 7.928 and 5.546 ns (8.735,
+10.25 and 7.36 before), rect_loop_pm 86.86, 90.21 and 77.82 deg, with agc_loop_pm (78.8 deg least) and ota_pm
+(69.0 deg least) unchanged.
+
+From the time stamps of the run folders (each run's deck written to its log's last write), the offset bench's 30
+samples took 6469 s of run time (about 216 s each, at most 248 s), the hunt bench 776 s, ripple 657 s, agcstep
+436 s, hi40 422 s, prbs48 330 s and hold 305 s, of about 9,600 s in all for the decks (the model, logic, flow and
+follower commands not counted). The machine now reports 8 cores with one thread each (``lscpu``); the CI of
+d6937a6, with the same chain figures, took about 4,960 s on the machine as it was then (CI load on this machine,
+below).
+
+After this run, and not run by CI since, the ``window`` target of the Makefile and ``tools/model_records.tcl``
+take the model bench's log in place of signoff sim's exit status (which is 1 where model_step is missed), and the
+comments of ``rtl/bench/logic_bench.sv`` name the runs of bd3cc3b; ``make logic`` on the changed bench gave 0
+failures and 0 unknown outputs, and ``make test-measure`` passed 305 of 305.
 
 CI on commit d6937a6
 --------------------

@@ -25,7 +25,7 @@ and the long records and crossing runs in `doc/records.rst`.
 
 ## Results
 
-The table comes from the clean-clone `.ci/run` of commit d6937a6 (`signoff run signoff/ook.toml` and
+The table comes from the clean-clone `.ci/run` of commit bd3cc3b (`signoff run signoff/ook.toml` and
 `signoff/ook_core.toml`). The chain benches simulate ook_core as extracted from its layout (capacitance only, with
 its parallel fingers merged by `make extracted`) with the schematics of the AGC stages, the slicers and the bias
 cell, the block benches simulate the leaf schematics (`doc/records.rst` lists the netlists of each bench), the
@@ -46,7 +46,7 @@ limits files. `doc/results_table.rst` holds every row of the same run with its f
 | ripple_lo: ripple over the step at the weakest input | at most 0.25 | 0.099 | 0.055 | 0.238 | met |
 | offset: residual offset over the -48 dBm step, 3 sigma of 30 samples | -0.1666 to 0.1666 | 23 of 30 settled, mean -0.042, sigma 0.165 | | | missed |
 | supply: mean supply current (mA) | at most 8 | 4.77 | | | met |
-| model_step: model against transistors, -48 to -8 dBm (dB) | at most 1 | 0.444 | 5.131 | 1.118 | missed at ss_cold and ff_hot |
+| model_step: model against transistors, -48 to -8 dBm (dB) | at most 1 | 0.713 | 4.609 | 1.298 | missed at ss_cold and ff_hot |
 | ota_pm: each OTA in its own loop, lowest (deg) | at least 60 | 69.5 | 69.0 | 70.8 | met |
 | agc_loop_pm: each AGC offset loop, lowest (deg) | at least 60 | 79.2 | 78.8 | 81.3 | met |
 | startup: bias start-up after the supply ramp (us) | at most 2 | | | | met, 0.56 to 0.60 |
@@ -64,7 +64,7 @@ limits files. `doc/results_table.rst` holds every row of the same run with its f
 | step_m48 (own): -48 dBm det step on the extracted core (mV) | at least 45 (70 at tt) | 75.72 | 70.48 | 39.39 | missed at ff_hot |
 | slicer_delay_lo, slicer_delay_hi (own): at 0.1 and 0.65 V common mode, worst (ns) | at most 3 | | | | met, 2.36 and 2.66 |
 | slicer_supply (own): one slicer with its bias (uA) | at most 150 | | | 139.9 | met |
-| rect_loop_pm (own): rectifier bias loop (deg) | at least 60 | 91.3 | 94.2 | 79.8 | met |
+| rect_loop_pm (own): rectifier bias loop (deg) | at least 60 | 86.9 | 90.2 | 77.8 | met |
 | model_m_diode, model_rc_fall, model_rc_ripple (own) | | | | | met |
 
 `signoff/ook.toml` ended SIGNOFF OPEN, with every failure on the pending list and its faults check passing, and
@@ -91,9 +91,9 @@ simulate the leaf schematics. `make layout-plot` draws a cell of `build/layout/`
 
 ![the -48 dBm link at tt](doc/prbs48_tt.png)
 
-The plot is `tools/plot_link.tcl` (as `make demo` runs it) on the prbs48 waveform at tt of the clean-clone CI of
-commit d6937a6 (extracted core): det, held, mid and zb above, the sliced data below. data is high from about 20 to
-80 ns while the supply and bias settle, before the controller leaves reset at 150 ns.
+The plot is `make plots` output on commit bd3cc3b (`tools/plot_link.tcl` on the prbs48 run of `make demo` at tt,
+extracted core): det, held, mid and zb above, the sliced data below. data is high from about 20 to 80 ns while
+the supply and bias settle, before the controller leaves reset at 150 ns.
 
 ## Use
 
@@ -102,14 +102,17 @@ Two commands do all the set-up on a fresh machine with the EDA tools of this pro
     make demo    # the -48 dBm link at typical, plotted to build/demo/prbs48.png
     make test    # the measurement tests, then the sign-off of every configuration in signoff/
 
-The clean-clone `.ci/run` of commit d6937a6 took about 4,960 s on this machine's 8 cores with nothing else
-running, of which the sign-off spec run of `signoff/ook.toml` took 3770 s and the whole of
-`signoff/ook_core.toml` about 1,050 s (`.ci/run` printed a `make test` time of 4851 s). That is within CI's two hours but far over the 30 minutes that CI aims at,
-because eight ngspice runs give only about 3.9 times the throughput of one here (`doc/records.rst`, CI load on
-this machine). The slowest bench is offset (30 mismatch samples of the whole chain, about 390 s each to
-4.75 us in signoff sim on 9292a34). Acquisition from reset at 11 levels and the four drops within a setting, at
+The clean-clone `.ci/run` of commit bd3cc3b took 1603 s with nothing else running (`.ci/run` printed a `make
+test` time of 1601 s), of which the sign-off spec run of `signoff/ook.toml` took 1372 s and the checks of
+`signoff/ook_core.toml` 181 s. The machine now reports 8 cores with one thread each. The clean-clone CI of
+d6937a6, whose chain figures are the same to the printed digit, took about 4,960 s on the machine as it was then,
+where eight ngspice runs gave only about 3.9 times the throughput of one (`doc/records.rst`, CI load on this
+machine), and its core bench ran on the unmerged extraction for about 1,050 s. The slowest bench is offset: its
+30 mismatch samples of the whole chain to 4.75 us took about 216 s each, about two thirds of the runs' time in
+this CI. Acquisition from reset at 11 levels and the four drops within a setting, at
 every corner, took 20,500 s of run time in the CI of f3d72ae and now run outside CI as `make record-acquire` and
-`make record-drop`. `make records` and `make crossings` run the long records and the crossing corners outside CI, and
+`make record-drop`. `make records` and `make crossings` run the long records and the crossing corners outside CI (both
+ran on commit bd3cc3b, `doc/records.rst`), and
 `make record-model` runs the model chain of the records (`doc/records.rst`, Records on the model). `make logic`
 runs the controller's self-checking bench and reset test in Icarus (about 17 s), `make flow` takes agc_ctrl through
 the stock OpenROAD flow on sky130hd into `build/flow` (about 2.5 minutes on 2 cores), and `make window` draws the
