@@ -209,8 +209,8 @@ Controller checks
 
 agc_ctrl is checked in Icarus against a behavioural model of the chain whose window is wider than the gain step by
 2 to 8 dB, over nine model chains with upper trips of -40 to -29 dBm at the 40 dB setting, gain steps of 16.5 to
-21.5 dB, fast-mode time constants of 5 to 40 ns, fast-mode landings within 4 % of the one level and slow-mode time
-constants of 0.5 to 5 us. Every clock's outputs are compared with the rules above, from reset at every 0.5 dB from
+21.5 dB, fast-mode time constants of 5 to 40 ns, fast-mode landings of 0.86 to 1.22 of the one level (the hold
+bench gives 0.86 to 1.22 over the corners) and slow-mode time constants of 0.5 to 5 us. Every clock's outputs are compared with the rules above, from reset at every 0.5 dB from
 -50 to -6 dBm, through steps between the settings, drops within a setting, 10 us at each window edge and silence.
 Windows narrower than the gain step, like the present chain's, are not covered, because a level in the gap hunts
 whatever the controller does. A reset test reads every output for x or z from reset onwards.

@@ -1082,6 +1082,9 @@ After this run, and not run by CI since, the ``window`` target of the Makefile a
 take the model bench's log in place of signoff sim's exit status (which is 1 where model_step is missed), and the
 comments of ``rtl/bench/logic_bench.sv`` name the runs of bd3cc3b; ``make logic`` on the changed bench gave 0
 failures and 0 unknown outputs, and ``make test-measure`` passed 305 of 305.
+Then the controller bench's chains c3 and c4 took fast-mode landings of 0.86 and 1.22, and its case of silence
+under the lower tap drops by the tolerance and 0.5 dB (``doc/design_notes.rst``, Controller bench at the chain's
+landing); the next clean-clone CI below runs it.
 
 CI on commit d6937a6
 --------------------
