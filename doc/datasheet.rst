@@ -215,7 +215,7 @@ bench gives 0.86 to 1.22 over the corners) and slow-mode time constants of 0.5 t
 Windows narrower than the gain step, like the present chain's, are not covered, because a level in the gap hunts
 whatever the controller does. A reset test reads every output for x or z from reset onwards.
 
-.. list-table:: Controller figures (the logic and flow benches of the clean-clone CI of commit bd3cc3b)
+.. list-table:: Controller figures (the logic and flow benches of the clean-clone CI of commit 2015616)
    :header-rows: 1
 
    * - Figure
@@ -225,7 +225,7 @@ whatever the controller does. A reset test reads every output for x or z from re
    * - unknown outputs after reset
      - 0
    * - -48 to -8 dBm step, code final after (model chains)
-     - 14.1 to 15.9 bits
+     - 14.1 to 20.9 bits (20.9 with the landing at 0.86)
    * - cells after synthesis (sky130hd)
      - 124
    * - routing violations after the stock OpenROAD flow
@@ -430,8 +430,8 @@ The histogram is written by ``tools/plot_offset.tcl`` from the sample folders of
 and its title names the run and commit. It bins the figure of every sample whose post script finished, and shows
 apart the figures of samples whose post script printed one and then stopped on a later error, which signoff does not
 count. The samples that printed no figure are counted in the title. The plot committed now is ``make
-datasheet-files`` output (``tools/plot_offset.tcl``) on the run folder of the clean-clone CI run of commit bd3cc3b,
-extracted core.
+datasheet-files`` output (``tools/plot_offset.tcl``) on the run folder of the clean-clone CI run of commit 2015616,
+extracted core, whose samples gave the figures of bd3cc3b.
 
 Supply current
 --------------
@@ -455,7 +455,7 @@ not a count of errors, because ngspice simulates no noise in a transient. ``doc/
 estimate) gives the method. In the clean-clone CI of commit bd3cc3b it gave -56.02 dBm at tt on the extracted core,
 against the stretch goal of -54 dBm, and prbs54 decoded 40 of 40 bits at -54 dBm.
 
-The table committed now is from the clean-clone CI of commit bd3cc3b, which ran every row of
+The table committed now is from the clean-clone CI of commit 2015616, whose figures equal those of bd3cc3b, and which ran every row of
 ``signoff/ook.toml``. Some sections above still quote earlier runs, each named where it is used.
 
 .. include:: results_table.rst

@@ -1056,6 +1056,18 @@ merged netlist is made from that extraction. The netlist is now an entry of ``[v
 the machine, ``signoff run signoff/ook_core.toml`` ended SIGNOFF PASS in 133 s on the merged core and in 332 s with
 the ``extracted`` key left out (signoff's own extraction), both with core_fall 8.547 ns (the run's figure, ss_cold).
 
+CI on commit 2015616
+--------------------
+
+A clean-clone ``.ci/run`` (empty HOME, nothing else running) after the controller bench's landings were widened.
+It exited 0 after 1129 s (``make test`` 1127 s). The 305 measurement tests passed, ``signoff/ook.toml`` ended
+SIGNOFF OPEN after 949 s of spec runs, 28 of 38 items passing and every failure on the pending list, with its
+faults check passing (3 of 3), and ``signoff/ook_core.toml`` ended SIGNOFF PASS (pex 5 s, LVS 5 s, DRC 10 s, the
+core bench 108 s, the layout fault 9 s). ``make datasheet-files`` on its run folder wrote a results table that
+differs from that of bd3cc3b only in its caption, so every row's figure is the same. The logic bench gave
+failures = 0 and unknown_outputs = 0, with the strong step final after 14.1 to 20.9 bits (20.9 in chain c3, which
+lands at 0.86).
+
 CI on commit bd3cc3b
 --------------------
 
@@ -1084,7 +1096,7 @@ comments of ``rtl/bench/logic_bench.sv`` name the runs of bd3cc3b; ``make logic`
 failures and 0 unknown outputs, and ``make test-measure`` passed 305 of 305.
 Then the controller bench's chains c3 and c4 took fast-mode landings of 0.86 and 1.22, and its case of silence
 under the lower tap drops by the tolerance and 0.5 dB (``doc/design_notes.rst``, Controller bench at the chain's
-landing); the next clean-clone CI below runs it.
+landing); the clean-clone CI of 2015616 (the section above) ran it.
 
 CI on commit d6937a6
 --------------------

@@ -25,9 +25,9 @@ and the long records and crossing runs in `doc/records.rst`.
 
 ## Results
 
-The table comes from the clean-clone `.ci/run` of commit bd3cc3b (`signoff run signoff/ook.toml` and
-`signoff/ook_core.toml`). The chain benches simulate ook_core as extracted from its layout (capacitance only, with
-its parallel fingers merged by `make extracted`) with the schematics of the AGC stages, the slicers and the bias
+The table comes from the clean-clone `.ci/run` of commit 2015616 (`signoff run signoff/ook.toml` and
+`signoff/ook_core.toml`), whose figures are all those of the CI of bd3cc3b. The chain benches simulate ook_core
+as extracted from its layout (capacitance only, with its parallel fingers merged by `make extracted`) with the schematics of the AGC stages, the slicers and the bias
 cell, the block benches simulate the leaf schematics (`doc/records.rst` lists the netlists of each bench), the
 model bench compares the detector's Verilog-A model with block runs of the rect and pkdet schematics, and the
 logic and flow benches run the controller's RTL and its stock flow. signoff words the status "met on the
@@ -102,14 +102,14 @@ Two commands do all the set-up on a fresh machine with the EDA tools of this pro
     make demo    # the -48 dBm link at typical, plotted to build/demo/prbs48.png
     make test    # the measurement tests, then the sign-off of every configuration in signoff/
 
-The clean-clone `.ci/run` of commit bd3cc3b took 1603 s with nothing else running (`.ci/run` printed a `make
-test` time of 1601 s), of which the sign-off spec run of `signoff/ook.toml` took 1372 s and the checks of
-`signoff/ook_core.toml` 181 s. The machine now reports 8 cores with one thread each. The clean-clone CI of
-d6937a6, whose chain figures are the same to the printed digit, took about 4,960 s on the machine as it was then,
+The clean-clone `.ci/run` of commit 2015616 took 1129 s with nothing else running (`.ci/run` printed a `make
+test` time of 1127 s), of which the sign-off spec run of `signoff/ook.toml` took 949 s and the checks of
+`signoff/ook_core.toml` 137 s; that of bd3cc3b took 1603 s the same way. The machine now reports 8 cores with one
+thread each. The clean-clone CI of d6937a6, whose chain figures are the same to the printed digit, took about 4,960 s on the machine as it was then,
 where eight ngspice runs gave only about 3.9 times the throughput of one (`doc/records.rst`, CI load on this
 machine), and its core bench ran on the unmerged extraction for about 1,050 s. The slowest bench is offset: its
 30 mismatch samples of the whole chain to 4.75 us took about 216 s each, about two thirds of the runs' time in
-this CI. Acquisition from reset at 11 levels and the four drops within a setting, at
+the CI of bd3cc3b. Acquisition from reset at 11 levels and the four drops within a setting, at
 every corner, took 20,500 s of run time in the CI of f3d72ae and now run outside CI as `make record-acquire` and
 `make record-drop`. `make records` and `make crossings` run the long records and the crossing corners outside CI (both
 ran on commit bd3cc3b, `doc/records.rst`), and
