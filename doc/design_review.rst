@@ -348,7 +348,7 @@ read.
      - A chain run costs about 89 s of one core per simulated microsecond on the machine as it was, and a larger
        time step loses 13 to 15 % of the step (doc/records.rst). Acquisition from reset and the drops (45 chain
        runs) became make targets of the records, the core bench now simulates the merged extracted core, and the
-       core and hi40 ramps end where above trips. The clean-clone CI of bd3cc3b took 1603 s on this machine,
+       core and hi40 ramps end where above trips. The clean-clone CIs of bd3cc3b and 2015616 took 1603 and 1129 s here,
        which now has 8 cores of one thread each; the same chain figures took about 4,960 s on d6937a6 on the
        machine as it was then. The offset bench's 30 samples of 4.75 us are still about two thirds of the run
        time, and their burst is not shortened while the hold drifts.
