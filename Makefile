@@ -122,14 +122,15 @@ plots: demo
 	cp build/demo/prbs48.png doc/prbs48_tt.png
 
 # storage-capacitor window from the model bench at ss_cold and ff_hot; signoff sim exits 1 when a row of the bench
-# is missed (model_step is open in signoff/pending), so its status is not the plot's: the log must exist, and
-# plot_window.tcl fails when a figure that it reads is missing
+# is missed (model_step is open in signoff/pending), so its status is not the plot's: the run folder is emptied
+# first, its log must exist, and plot_window.tcl fails when a figure that it reads is missing
 window: doc/rc_window.png
 
 doc/rc_window.png: model/pkdet.va benches/model.tcl benches/lib/model.tcl $(wildcard benches/model/*.sp) \
 		tools/plot_window.tcl $(NETLISTS)
 	mkdir -p build/window
 	for corner in ss_cold ff_hot; do \
+		rm -rf build/window/$$corner; \
 		signoff sim signoff/ook.toml model --corner $$corner --out build/window/$$corner; \
 		cp build/window/$$corner/spec/model/$$corner/command.log build/window/model_$$corner.log || exit 1; \
 	done

@@ -29,7 +29,9 @@ proc record {args} {
 foreach corner $corners {
     set bench [file join $out model_$corner]
     # signoff sim exits 1 when a row of the model bench is missed (model_step is open at ss_cold and ff_hot), so
-    # the bench's own log decides: it must exist and hold every gain and the card read below
+    # the bench's own log decides: the folder is emptied first, and the log must exist and hold every gain and the
+    # card read below
+    file delete -force $bench
     record signoff/ook.toml model --corner $corner --out $bench
     set folder [file join $bench spec model $corner]
     set log [read_file [file join $folder command.log]]
