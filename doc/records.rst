@@ -1068,6 +1068,11 @@ differs from that of bd3cc3b only in its caption, so every row's figure is the s
 failures = 0 and unknown_outputs = 0, with the strong step final after 14.1 to 20.9 bits (20.9 in chain c3, which
 lands at 0.86).
 
+After the window target and ``tools/model_records.tcl`` were made to empty the model bench's run folder first
+(commit 99ac1f1, with the documents of this run), a clean-clone ``.ci/run`` of 99ac1f1 exited 0 after 1237 s:
+305 tests passed, ``signoff/ook.toml`` ended SIGNOFF OPEN with 28 of 38 items passing after 1037 s of spec runs
+and its faults check passing (3 of 3), and ``signoff/ook_core.toml`` ended SIGNOFF PASS.
+
 CI on commit bd3cc3b
 --------------------
 
