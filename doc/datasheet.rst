@@ -358,7 +358,7 @@ so no margin was measured there (hunt_margin and agc_window in ``signoff/pending
 Acquisition after a step
 ------------------------
 
-.. list-table:: Acquisition on the extracted core (agc_settle and agc_after_step from the clean-clone CI of bd3cc3b, acquire_bits and the drop rows from make record-acquire and make record-drop on bd3cc3b)
+.. list-table:: Acquisition on the extracted core (agc_settle and agc_after_step from signoff sim of agcstep over 220 bits after the step, acquire_bits and the drop rows from make record-acquire and make record-drop on bd3cc3b)
    :header-rows: 1
 
    * - Case
@@ -370,7 +370,7 @@ Acquisition after a step
      - at most 32
      - 12
      - 17
-     - 11
+     - 220, missed
    * - bits right of the next 40-bit segment (agc_after_step)
      - at least 40
      - 40

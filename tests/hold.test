@@ -80,6 +80,25 @@ test acquire-garbled {a garbled waveform fails} -body {
     post acquire.tcl [case garbled.txt]
 } -returnCodes error -match glob -result "*line*"
 
+# agcstep post script
+test agcstep-settled {a code final 13 bits after the step and held to the end gives 13, and the segment decodes} {
+    set text [post agcstep.tcl [case agcstep_settled.txt]]
+    list [figure $text settle_bits] [figure $text code_changes] [figure $text correct_bits]
+} {13 2 40}
+test agcstep-return {a code that leaves 2 late in the run and returns is not final} {
+    set text [post agcstep.tcl [case agcstep_return.txt]]
+    list [figure $text settle_bits] [figure $text code_changes]
+} {220 4}
+test agcstep-short {a run that ends before the hold could be seen fails} -body {
+    post agcstep.tcl [case agcstep_short.txt]
+} -returnCodes error -match glob -result "*before*"
+test agcstep-missing {a missing waveform fails} -body {
+    post agcstep.tcl [case no_such_file.txt]
+} -returnCodes error -match glob -result "*no waveform*"
+test agcstep-garbled {a waveform without the low gain bit fails} -body {
+    post agcstep.tcl [case agcstep_no_gain0.txt]
+} -returnCodes error -match glob -result "*gain0*"
+
 # drop post script
 test drop-late {data wrong for 12 bits after the drop recovers at 12} {
     set text [post drop.tcl [case hold_drop_late.txt]]

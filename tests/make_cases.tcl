@@ -78,3 +78,57 @@ proc link_fall_rows {} {
 }
 write_case [file join $cases link_fall_core.txt] "time v(data) v(det) v(zb)" [link_fall_rows]
 write_case [file join $cases link_fall_chain.txt] "time v(data) v(xafe.det) v(xafe.zb)" [link_fall_rows]
+
+# the agcstep waveform: data of a perfect link on the segment 32 bits after the step, 4 ns late, and the gain
+# bits stepping at the given bit times after the step, {bit code} each, 0.2 ns edges; the run ends end_bits
+# after the step
+proc agcstep_rows {changes end_bits} {
+    set period [expr {$ook::bit_ns * 1e-9}]
+    set step [expr {$ook::carrier_start_s + 32 * $period}]
+    set segment_start [expr {$step + 32 * $period + 4e-9}]
+    set edges {}
+    set level 0
+    set t $segment_start
+    foreach bit [ook::segment] {
+        if {$bit != $level} {
+            lappend edges [list $t data $bit]
+            set level $bit
+        }
+        set t [expr {$t + $period}]
+    }
+    foreach change $changes {
+        lassign $change bit code
+        set t [expr {$step + $bit * $period}]
+        lappend edges [list $t gain1 [expr {$code >> 1}]] [list $t gain0 [expr {$code & 1}]]
+    }
+    set times [list 0.0 [expr {$step + $end_bits * $period}]]
+    foreach edge $edges {
+        lappend times [lindex $edge 0] [expr {[lindex $edge 0] + 0.2e-9}]
+    }
+    set rows {}
+    foreach t [lsort -real -unique $times] {
+        set values {}
+        foreach signal {data gain1 gain0} {
+            set value 0.0
+            foreach edge [lsort -real -index 0 $edges] {
+                lassign $edge at name target
+                if {$name ne $signal || $at >= $t} {
+                    continue
+                }
+                set value [expr {$t >= $at + 0.2e-9 ? $target : $value + ($target - $value) * ($t - $at) / 0.2e-9}]
+            }
+            lappend values [format %.4f [expr {1.8 * $value}]]
+        }
+        lappend rows [format "%.6e %s" $t [join $values " "]]
+    }
+    return $rows
+}
+set header "time v(data) v(gain1) v(gain0)"
+write_case [file join $cases agcstep_settled.txt] $header [agcstep_rows {{6.3 1} {12.3 2}} 220]
+write_case [file join $cases agcstep_return.txt] $header [agcstep_rows {{6.3 1} {12.3 2} {181 1} {187 2}} 220]
+write_case [file join $cases agcstep_short.txt] $header [agcstep_rows {{6.3 1} {12.3 2}} 76]
+set rows {}
+foreach row [agcstep_rows {{6.3 1} {12.3 2}} 220] {
+    lappend rows [join [lrange $row 0 2] " "]
+}
+write_case [file join $cases agcstep_no_gain0.txt] "time v(data) v(gain1)" $rows

@@ -127,6 +127,13 @@ test settle-late {a code that returns after leaving counts from its last arrival
 test settle-never {a code that never ends at its final value gives the run's length} {
     list [ook::settle_bits {0 1 2 2 1} 2] [ook::settle_bits {0 0 0 0 0} 2]
 } {5 5}
+test settle-hold {a final code held for fewer than the hold bits gives the run's length} {
+    list [ook::settle_bits {0 1 2 2 2 2 2} 2 5] [ook::settle_bits {0 1 2 2 2 2 2} 2 6] \
+        [ook::settle_bits {0 2 2 2 1 2 2} 2 3] [ook::settle_bits {0 2 2 1 2 2 2} 2 3]
+} {2 7 7 4}
+test settle-hold-garbled {a hold longer than the run fails} -body {
+    ook::settle_bits {0 1 2} 2 4
+} -returnCodes error -match glob -result "*does not fit*"
 test settle-empty {no code samples fail} -body {
     ook::settle_bits {} 2
 } -returnCodes error -match glob -result "*no code*"

@@ -67,18 +67,21 @@ set start $ook::carrier_start_s
 set edge 1e-9
 set preamble [repeat {1 0} [expr {$ook::preamble_bits / 2}]]
 set segment [ook::segment]
-set filler [lrange [ook::prbs7 200 0x35] 0 end]
+set filler [ook::prbs7 400 0x35]
 
 write_source [file join $outdir prbs48.spice] env \
     [envelope $start $edge [list [list [source_peak -48] [concat $preamble $segment {0 0}]]]]
 write_source [file join $outdir prbs54.spice] env \
     [envelope $start $edge [list [list [source_peak -54] [concat $preamble $segment {0 0}]]]]
 
-# agcstep: 32 bits at -48 dBm, then -8 dBm for 32 bits of filler and the checked segment
+# agcstep: 32 bits at -48 dBm, then -8 dBm for 32 bits of filler, the checked segment and filler to the end
+# of the run, so that the below timer can expire twice after a late gain change
+set after_segment [expr {$ook::agcstep_bits - 32 - $ook::segment_bits}]
 write_source [file join $outdir agcstep.spice] env \
     [envelope $start $edge [list \
         [list [source_peak -48] [concat $preamble [lrange $filler 0 11]]] \
-        [list [source_peak -8] [concat [lrange $filler 12 43] $segment {0 0}]]]]
+        [list [source_peak -8] [concat [lrange $filler 12 43] $segment \
+            [lrange $filler 44 [expr {43 + $after_segment}]]]]]]
 
 # hi40 second pass: preamble and segment at unit amplitude, scaled in the deck
 write_source [file join $outdir unit_prbs.spice] envu \

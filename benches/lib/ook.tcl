@@ -11,6 +11,8 @@ namespace eval ook {
     variable level_pieces {{-48 400} {-38 400} {-28 400} {-18 400} {-8 400} {-13 400} {-23 400} {-33 400} {-43 400}
         {-48 400}}
     variable level_settle_bits 200
+    variable agcstep_bits 220
+    variable agcstep_hold_bits 160
 }
 
 # figures printed by a deck as "name = number", each exactly once
@@ -252,11 +254,15 @@ proc ook::ripple_ratio {times values from to zero} {
     return [expr {($high - $low) / $step}]
 }
 
-# bits until the code reaches its final value and holds to the end, or the run's length when it never does
-proc ook::settle_bits {codes final_code} {
+# bits until the code reaches its final value and holds to the end, or the run's length when it never does or
+# when it holds for fewer than hold bits at the end
+proc ook::settle_bits {codes final_code {hold 0}} {
     set count [llength $codes]
     if {$count == 0} {
         error "no code samples"
+    }
+    if {$hold < 0 || $hold > $count} {
+        error "a hold of $hold bits does not fit $count code samples"
     }
     if {[lindex $codes end] != $final_code} {
         return $count
@@ -267,6 +273,9 @@ proc ook::settle_bits {codes final_code} {
             break
         }
         set settled $i
+    }
+    if {$count - $settled < $hold} {
+        return $count
     }
     return $settled
 }

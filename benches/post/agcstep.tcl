@@ -18,16 +18,19 @@ set period [expr {$ook::bit_ns * 1e-9}]
 set step_s [expr {$ook::carrier_start_s + 32 * $period}]
 set segment_s [expr {$step_s + $step_bits * $period}]
 
-set codes {}
-set gain1 [ook::column $table v(gain1)]
-set gain0 [ook::column $table v(gain0)]
-for {set i 0} {$i <= $step_bits + $ook::segment_bits} {incr i} {
-    set t [expr {$step_s + $i * $period}]
-    set high [expr {[ook::value_at $times $gain1 $t] > $threshold}]
-    set low [expr {[ook::value_at $times $gain0 $t] > $threshold}]
-    lappend codes [expr {2 * $high + $low}]
+# the code once a bit over the whole run; it counts as final only when it holds for the last
+# agcstep_hold_bits, twice the controller's below timer
+set end_s [expr {$step_s + $ook::agcstep_bits * $period}]
+if {[lindex $times end] < $end_s - 1e-12} {
+    error "the run ends at [lindex $times end] s, before $end_s s"
 }
-puts "settle_bits = [ook::settle_bits $codes $final_code]"
+set samples {}
+for {set i 0} {$i < $ook::agcstep_bits} {incr i} {
+    lappend samples [expr {$step_s + $i * $period}]
+}
+set codes [ook::codes $times [ook::column $table v(gain1)] [ook::column $table v(gain0)] $samples $threshold]
+puts "settle_bits = [ook::settle_bits $codes $final_code $ook::agcstep_hold_bits]"
+puts "code_changes = [ook::code_changes $codes]"
 
 set bits [ook::sample_bits $times [ook::column $table v(data)] $segment_s $ook::segment_bits $latency_s $threshold]
 puts "correct_bits = [ook::count_correct [ook::segment] $bits]"

@@ -39,7 +39,7 @@ limits files. `doc/results_table.rst` holds every row of the same run with its f
 |---|---|---|---|---|---|
 | main_tt: bits right of the -48 dBm segment, typical corner | at least 40 | 40 | | | met |
 | main, ber_m48: the same at every corner, core extracted | at least 40 | 40 | 40 | 40 | met |
-| agc_settle: bits from a -48 to -8 dBm step to the final code | at most 32 | 12 | 17 | 11 | met |
+| agc_settle: bits from a -48 to -8 dBm step to the final code | at most 32 | 12 | 17 | 220 | missed at ff_hot |
 | agc_after_step: bits right of the segment after that step | at least 40 | 40 | 40 | 40 | met |
 | ber_hi40: bits right at the 40 dB setting's strongest input | at least 40 | 40 | 40 | 40 | met |
 | fall_hi40: fall to 30 % of the step there (ns) | at most 12.5 | 7.58 | 9.78 | 6.24 | met |
