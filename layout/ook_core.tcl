@@ -863,7 +863,7 @@ proc draw_path {x_left} {
     # their own, since the capacitors' top plates leave no room for an m4 rail at that height
     set y_vss3 [expr {$y_go - 8.0}]
     set rail_vss3 {}
-    foreach side $sides l {10 20} nx {1 3} u {5.23 3.57} {
+    foreach side $sides l {6 20} nx {1 3} u {5.23 3.57} {
         set array [res_at [expr {$side < 0 ? "r9" : "r12"}] $po $l $nx [side_x $side $u] [expr {$y_go - $l - 5.89}]]
         set ends [dict get $array ends]
         if {$side > 0} {set ends [lreverse $ends]}
@@ -888,8 +888,8 @@ proc draw_path {x_left} {
 
     # drivers M12 M13 between dummies
     set y_p [expr {$y_go + 1.5}]
-    set unit {w 20 l 0.15 nf 32}
-    set dummy {w 20 l 0.15 nf 1}
+    set unit {w 20 l 0.25 nf 32}
+    set dummy {w 20 l 0.25 nf 1}
     set row [pair_row $y_p [list [list d12l $pfet [cell_params $dummy 100 0]] [list m12 $pfet [cell_params $unit 0 100]] \
         [list m13 $pfet [cell_params $unit 100 0]] [list d12r $pfet [cell_params $dummy 0 100]]]]
     lassign [ring_of $row m12] - ry0 - ry1
@@ -1152,7 +1152,7 @@ proc draw_path {x_left} {
             }
             lappend rail_d $rx0 $rx1
         }
-        set cap [mim [expr {$side < 0 ? "c2a" : "c2b"}] [side_x $side 27.0] [expr {$y_filt + 2.4 + 4.7}] {w 9 l 9}]
+        set cap [mim [expr {$side < 0 ? "c2a" : "c2b"}] [side_x $side 27.0] [expr {$y_filt + 2.4 + 4.2}] {w 10 l 10}]
         lassign [dict get $cap top] xt yt
         wire m4 [list $xt $yt $xt $y_filt]
         via $xt $y_filt m4 m2
@@ -1194,7 +1194,7 @@ proc bias_rows {x y} {
     set y [device_row $x $y vss [matched m16 $nvt {w 10 l 0.9 nf 2 topc 0} {w 10 l 0.9 nf 1 topc 0} aaa \
         {rzs rz rzs} rzs {} {}] 0.6]
     set y [device_row $x $y vss [list [list m4 $lvt {w 10 l 0.5 nf 2 topc 0} {vss vgb vss} ctl]]]
-    set y [device_row $x $y vdd [list [list m11 $pfet {w 10 l 0.15 nf 32} [strip_nets {vgb vdd} 32] vgb 1]]]
+    set y [device_row $x $y vdd [list [list m11 $pfet {w 10 l 0.25 nf 32} [strip_nets {vgb vdd} 32] vgb 1]]]
 
     # mirror inputs M1 of the rectifier and both detectors, M5, and the amplifier's load M22 M23
     set w2 {w 2 l 1 nf 1 topc 0}
@@ -1222,7 +1222,7 @@ proc draw_det {} {
     set row_right $x
     set y [bias_rows $x 0.0]
     res_row $x $y [list [list r1c $po 20 1 {{cmb vss}}] [list r16 $po 8.7 1 {{vref vss}}] \
-        [list r17 $po 24 1 {{ctlz ctl}}]]
+        [list r17 $po 12 1 {{ctlz ctl}}]]
     set x_path [expr {$row_right + 2.0}]
 
     # the cluster is drawn with its inputs at the bottom and placed upside down, so that inp, inn, det and rep
@@ -1735,7 +1735,7 @@ proc draw_ota_hold {} {
         [list m93 $pfet {w 4 l 0.15 nf 1 topc 0} {bleed vdd} tailoff]] 1.8]
 
     # fast fold sinks M18 (a) and M19 (b)
-    set y [device_row $x $y vss [matched m18 $nfet {w 3 l 1 nf 4 topc 0} {w 3 l 1 nf 1 topc 0} abba \
+    set y [device_row $x $y vss [matched m18 $nfet {w 4.5 l 1 nf 4 topc 0} {w 4.5 l 1 nf 1 topc 0} abba \
         [strip_nets {vss ff1} 4] nsink [strip_nets {vss ff2} 4] nsink]]
     set y [device_row $x $y vdd [list [list m65 $pfet {w 9 l 1 nf 1 topc 0} {vboost vdd} nref] \
         [list m28 $pfet {w 9 l 0.5 nf 3 topc 0} {vdd pfdrain vdd pfdrain} g] \
@@ -1750,7 +1750,7 @@ proc draw_ota_hold {} {
 
     # fast tail M9 and top mirror M24 M25
     set w10 {w 10 l 1 nf 1 topc 0}
-    set y [device_row $x $y vdd [list [list m9 $pfet {w 10 l 1 nf 8 topc 0} [strip_nets {tailsw tail} 8] nref] \
+    set y [device_row $x $y vdd [list [list m9 $pfet {w 10 l 1 nf 12 topc 0} [strip_nets {tailsw tail} 12] nref] \
         [list m24_dl $pfet $w10 dummy {}] [list m24 $pfet $w10 {m1 vdd} m1 1] [list m25 $pfet $w10 {o vdd} m1] \
         [list m24_dr $pfet $w10 dummy {}]]]
     set y [device_row $x $y vss [list [list m71 $nfet {w 7 l 1 nf 2 topc 0} {dump vdd dump} vcas] \

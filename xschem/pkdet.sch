@@ -107,8 +107,8 @@ mult=1}
 C {devices/lab_pin.sym} 1500 -30 0 0 {name=l28 sel=true lab=hold}
 C {devices/lab_pin.sym} 1500 30 0 0 {name=l29 sel=true lab=filt}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l30 sel=true lab=vss}
-T {second pole near 0.8 ns filters the ripple, shortened to bring the fall under 12.5 ns at ss_cold} 1520 20 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 0 0 0 {name=C2 model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
+T {second pole near 1 ns filters the ripple at the weakest level; each step of it adds to the fall at ss_cold} 1520 20 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 0 0 0 {name=C2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 -30 0 0 {name=l31 sel=true lab=filt}
 C {devices/lab_pin.sym} 1800 30 0 0 {name=l32 sel=true lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2100 0 0 0 {name=R3
@@ -143,7 +143,7 @@ C {devices/lab_pin.sym} 200 570 0 0 {name=lwCw21 sel=true lab=hold}
 C {devices/lab_pin.sym} 200 630 0 0 {name=lwCw22 sel=true lab=vss}
 C {devices/capa.sym} 400 600 0 0 {name=Cw3
 m=1
-value=12f
+value=13f
 footprint=1206
 device="wire-load estimate"}
 C {devices/lab_pin.sym} 400 570 0 0 {name=lwCw31 sel=true lab=filt}

@@ -243,8 +243,8 @@ C {devices/lab_pin.sym} 900 330 0 0 {name=l64 sel=true lab=dn}
 C {devices/lab_pin.sym} 880 300 0 0 {name=l65 sel=true lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 -300 0 0 {name=M12
 W=640
-L=0.15
-nf=64
+L=0.25
+nf=32
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -259,20 +259,20 @@ C {devices/lab_pin.sym} 2120 -270 0 0 {name=l66 sel=true lab=rect}
 C {devices/lab_pin.sym} 2080 -300 0 0 {name=l67 sel=true lab=go}
 C {devices/lab_pin.sym} 2120 -330 0 0 {name=l68 sel=true lab=vdd}
 C {devices/lab_pin.sym} 2120 -300 0 0 {name=l69 sel=true lab=vdd}
-T {output, near 0.18 ma at rest, wide for a small threshold sigma} 2140 -280 0 0 0.25 0.25 {}
+T {output, near 0.19 ma at rest, wide for a small threshold sigma; l=0.25 because at 0.15 its dibl set the rect load and halved the conversion at ff_hot} 2140 -280 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 0 0 0 {name=C3 model=cap_mim_m3_1 W=48 L=48 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 -30 0 0 {name=l70 sel=true lab=dpf}
 C {devices/lab_pin.sym} 2100 30 0 0 {name=l71 sel=true lab=go}
 T {gate coupling, large against the output gate} 2120 20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2100 300 0 0 {name=R9
-L=10
+L=6
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2100 270 0 0 {name=l72 sel=true lab=vgb}
 C {devices/lab_pin.sym} 2100 330 0 0 {name=l73 sel=true lab=go}
 C {devices/lab_pin.sym} 2080 300 0 0 {name=l74 sel=true lab=vss}
-T {gate bias, short because the wide output gate shifts go with the carrier and must settle within a bit; R12 and C4 keep the carrier on vgb off goi} 2120 320 0 0 0.25 0.25 {}
+T {gate bias, short because the wide output gate shifts go with the carrier and must settle within a bit (l=6 for the longer outputs); R12 and C4 keep the carrier on vgb off goi} 2120 320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 2100 600 0 0 {name=R10
 L=40
 model=res_high_po_1p41
@@ -284,8 +284,8 @@ C {devices/lab_pin.sym} 2080 600 0 0 {name=l77 sel=true lab=vss}
 T {r_in, raised with the diode load below for more swing at small inputs} 2120 620 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2500 -300 0 0 {name=M13
 W=640
-L=0.15
-nf=64
+L=0.25
+nf=32
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -360,7 +360,7 @@ C {devices/lab_pin.sym} 2520 930 0 0 {name=l96 sel=true lab=vss}
 C {devices/lab_pin.sym} 2520 900 0 0 {name=l97 sel=true lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 -300 0 0 {name=M11
 W=320
-L=0.15
+L=0.25
 nf=32
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -376,7 +376,7 @@ C {devices/lab_pin.sym} 1820 -270 0 0 {name=l98 sel=true lab=vgb}
 C {devices/lab_pin.sym} 1780 -300 0 0 {name=l99 sel=true lab=vgb}
 C {devices/lab_pin.sym} 1820 -330 0 0 {name=l100 sel=true lab=vdd}
 C {devices/lab_pin.sym} 1820 -300 0 0 {name=l101 sel=true lab=vdd}
-T {gate-bias diode; at its low drain voltage it carries about 2 ua at ff_hot, so vgb has about 40 kohm there} 1840 -280 0 0 0.25 0.25 {}
+T {gate-bias diode, l as the outputs so that it carries about 40 % of their idle current at every corner} 1840 -280 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 0 0 0 {name=M4
 W=20
 L=0.5
@@ -577,14 +577,14 @@ C {devices/lab_pin.sym} 4500 -30 0 0 {name=l145 sel=true lab=ctlz}
 C {devices/lab_pin.sym} 4500 30 0 0 {name=l146 sel=true lab=vss}
 T {dominant pole of the bias loop} 4520 20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 4500 -300 0 0 {name=R17
-L=24
+L=12
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 4500 -330 0 0 {name=l208 sel=true lab=ctl}
 C {devices/lab_pin.sym} 4500 -270 0 0 {name=l209 sel=true lab=ctlz}
 C {devices/lab_pin.sym} 4480 -300 0 0 {name=l210 sel=true lab=vss}
-T {zero near crossover, holds the margin at ff_hot where the rect_idle pole comes down} 4520 -280 0 0 0.25 0.25 {}
+T {zero near crossover; short, because the long outputs raised rect_idle's impedance and with it the loop gain} 4520 -280 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 1200 0 0 {name=M26
 W=12
 L=0.5
@@ -638,21 +638,21 @@ C {devices/lab_pin.sym} 200 1170 0 0 {name=lwCw21 sel=true lab=dn}
 C {devices/lab_pin.sym} 200 1230 0 0 {name=lwCw22 sel=true lab=vss}
 C {devices/capa.sym} 400 1200 0 0 {name=Cw3
 m=1
-value=89f
+value=100f
 footprint=1206
 device="wire-load estimate"}
 C {devices/lab_pin.sym} 400 1170 0 0 {name=lwCw31 sel=true lab=go}
 C {devices/lab_pin.sym} 400 1230 0 0 {name=lwCw32 sel=true lab=vss}
 C {devices/capa.sym} 600 1200 0 0 {name=Cw4
 m=1
-value=20f
+value=25f
 footprint=1206
 device="wire-load estimate"}
 C {devices/lab_pin.sym} 600 1170 0 0 {name=lwCw41 sel=true lab=goi}
 C {devices/lab_pin.sym} 600 1230 0 0 {name=lwCw42 sel=true lab=vss}
 C {devices/capa.sym} 800 1200 0 0 {name=Cw5
 m=1
-value=123f
+value=120f
 footprint=1206
 device="wire-load estimate"}
 C {devices/lab_pin.sym} 800 1170 0 0 {name=lwCw51 sel=true lab=vgb}
@@ -760,14 +760,14 @@ C {devices/lab_pin.sym} 2600 1170 0 0 {name=lwCw141 sel=true lab=tailn}
 C {devices/lab_pin.sym} 2600 1230 0 0 {name=lwCw142 sel=true lab=vss}
 C {devices/capa.sym} 2800 1200 0 0 {name=Cw15
 m=1
-value=137f
+value=130f
 footprint=1206
 device="wire-load estimate"}
 C {devices/lab_pin.sym} 2800 1170 0 0 {name=lwCw151 sel=true lab=rect}
 C {devices/lab_pin.sym} 2800 1230 0 0 {name=lwCw152 sel=true lab=vss}
 C {devices/capa.sym} 3000 1200 0 0 {name=Cw16
 m=1
-value=146f
+value=139f
 footprint=1206
 device="wire-load estimate"}
 C {devices/lab_pin.sym} 3000 1170 0 0 {name=lwCw161 sel=true lab=rect_idle}
