@@ -7,7 +7,7 @@ STIMULI := $(addprefix build/stim/,prbs48.spice prbs54.spice agcstep.spice unit_
 DEMO := build/signoff/ook.sim.prbs48/spec/prbs48/tt
 
 .PHONY: all netlists lvs rtl stimuli demo plots test test-measure signoff clean records record-long-prbs record-hunting \
-	record-tlo record-one-step record-hunt-mc record-window-mc record-model record-det-budget record-acquire record-drop crossings layout extracted layout-plot model window logic flow datasheet-files
+	record-tlo record-one-step record-hunt-mc record-window-mc record-model record-det-budget record-acquire record-drop record-power-up crossings layout extracted layout-plot model window logic flow datasheet-files
 .DELETE_ON_ERROR:
 
 all: netlists rtl stimuli lvs layout extracted model
@@ -158,7 +158,7 @@ test: all test-measure signoff
 
 # long records and crossings, outside ci; doc/records.rst keeps their results
 records: record-long-prbs record-hunting record-tlo record-one-step record-hunt-mc record-model record-window-mc \
-	record-det-budget record-acquire record-drop
+	record-det-budget record-acquire record-drop record-power-up
 
 record-long-prbs: all
 	signoff sim records/records.toml long_prbs --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/records/long_prbs
@@ -190,6 +190,10 @@ record-acquire: all
 
 record-drop: all
 	signoff sim records/records.toml drop --corner tt,ss_cold,ff_hot --out build/records/drop
+
+# the zero bus and the supply current from a supply ramp with rst_n held low, at every corner
+record-power-up: all
+	signoff sim records/records.toml power_up --corner tt,ss_cold,ff_hot --out build/records/power_up
 
 record-one-step: all
 	signoff sim records/records.toml acquire --corner tt --samples 30 --at level_dbm=-30 --out build/records/one_step

@@ -20,7 +20,8 @@ xsh vdd vss held tap_hi above ib_sh slicer
 xsl vdd vss tap_lo held below ib_sl slicer
 
 * threshold floor at 0.18 of the lower tap above zb (6.4 mV at tt). data is asserted only while det lies above
-* both mid and the floor, so it stays low with no carrier, when mid sits on zb.
+* both mid and the floor, which keeps data low with no carrier while det's offset against zb stays under the
+* floor. With mismatch, data can stay high in silence once mid has settled on zb.
 xrfloor1 tap_lo floor vss sky130_fd_pr__res_high_po_0p35 l=285 mult=1 m=1
 xrfloor2 floor zb vss sky130_fd_pr__res_high_po_0p35 l=62.6 mult=1 m=1
 xsf vdd vss det floor data_floor ib_sf slicer

@@ -119,7 +119,7 @@ foreach folder {link/tt offset/tt_sample_1 noise/tt} {
         "* The cells of bench [file dirname $folder]\n* ook_core, extracted by Magic\n.subckt ook_core vdd vss\n.ends\n"
 }
 write_text [file join $run spec slicer tt cells.spice] \
-    "* The cells of bench slicer\n* slicer\n.subckt slicer vdd vss\n.ends\n"
+    "* The cells of bench slicer\n* slicer\n.subckt slicer vdd vss\n.ends\n.subckt sky130_fd_sc_hd__inv_1 A Y\n.ends\n* bias\n.subckt bias vdd vss\n.ends\n"
 
 # offset samples with the post script's output in post.log, as signoff leaves it: three settled figures, one
 # post script that stopped before the figure, one that stopped after it, one sample without a post log

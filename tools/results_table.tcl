@@ -105,17 +105,27 @@ proc bench_netlist {run_dir bench} {
         return {}
     }
     set extracted {}
+    set cells {}
     foreach path $files {
         foreach line [split [read_text $path] \n] {
             if {[regexp {^\* (\S+), extracted by Magic} $line -> cell] && $cell ni $extracted} {
                 lappend extracted $cell
+            }
+            if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> cell] && ![string match sky130_* $cell] \
+                    && $cell ni $cells} {
+                lappend cells $cell
             }
         }
     }
     if {$extracted ne {}} {
         return "extracted [join $extracted {, }]"
     }
-    return "schematic"
+    if {$cells eq {}} {
+        return "schematic"
+    }
+
+    # a block bench names the cells that it holds, so that a figure of one cell is not read as the chain's
+    return "schematic of [join $cells {, }]"
 }
 
 lassign $argv run_dir run_name commit config
