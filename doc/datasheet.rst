@@ -9,8 +9,10 @@ in 20 dB steps. A rectifier turns the stage-2 output into a half-wave current, a
 with a res_high_po discharge resistor recovers the envelope on det. An idle replica of the rectifier and detector
 gives the zero level, which ota_buf drives onto the zero bus zb. ota_hold holds the one level on held, and the
 data slicer compares det with mid, the midpoint of held and zb. data is asserted only while det also lies above a
-floor of 0.18 of the window ladder's lower tap above zb (6.4 mV at tt), which a slicer of its own checks, so data
-stays low with no carrier, when mid sits on zb. Two more slicers compare held with a window ladder above zb and
+floor of 0.18 of the window ladder's lower tap above zb (6.4 mV at tt), which a slicer of its own checks. The
+floor keeps data low with no carrier while det's offset against zb stays under it. With mismatch, data can stay
+high in silence once mid has settled on zb, and the idle_data_offset row watches only the first microsecond after
+a burst, while held and mid still lie above zb. Two more slicers compare held with a window ladder above zb and
 tell the controller when the level is too high (above) or too low (below).
 
 The rectifier, both detectors, both OTAs, the hold capacitor, the threshold divider and the window ladder form
@@ -21,9 +23,9 @@ ngspice through d_cosim and Icarus.
 Every figure below names the run that made it and the netlist it came from. The chain benches simulate ook_core
 extracted from its layout with the schematics of the cells around it, the block benches simulate the leaf
 schematics, and the model bench simulates the detector's Verilog-A model against block runs of the leaf
-schematics. Each section names the run of its figures: the clean-clone CI run of commit bd3cc3b (``signoff run
-signoff/ook.toml`` and ``signoff run signoff/ook_core.toml``, the README's table), a ``signoff sim`` or make run
-on the same commit, or a run that ``doc/records.rst`` names.
+schematics. Each section names the run of its figures: ``signoff run signoff/ook.toml`` on commit 50ca7d1 and
+``signoff run signoff/ook_core.toml`` on commit b72675d (the README's table, one design), a ``signoff sim`` or
+make run on those commits, or a run that ``doc/records.rst`` names.
 
 Ports
 -----
@@ -48,7 +50,8 @@ Ports
      - 40 MHz controller clock, asynchronous to the data
    * - rst_n
      - input
-     - active-low reset, which selects the 40 dB setting
+     - active-low reset, which selects the 40 dB setting; held low for at least 4 us after the supply reaches
+       90 % (Operating conditions)
    * - data
      - output
      - sliced data, full swing
@@ -78,6 +81,19 @@ Operating conditions
      - 40 MHz
    * - output load
      - one kit inverter (sky130_fd_sc_hd__inv_1) and 20 fF
+   * - reset after power-up
+     - rst_n low for at least 4 us after the supply reaches 90 %
+
+rst_n must stay low after power-up until the zero bus has settled. The rectifier's idle-bias loop and ota_buf
+bring zb within 2 mV of its final value 1.73, 2.88 and 1.13 us after the supply reaches 90 % at tt, ss_cold and
+ff_hot, and the supply current within 5 % of its final value after 1.49, 2.49 and 0.90 us (``make
+record-power-up`` on commit 50ca7d1, a 20 ns supply ramp with rst_n low and no carrier, extracted core). If the
+controller leaves reset earlier, the hold is cleared and acquired on a zero bus that is still rising, and data
+can fail for microseconds. At ss_cold, with rst_n released 0.28 us after the ramp and -48 dBm from 0.4 us, data
+stayed low through the whole 40-bit segment, and once zb had risen, near 3 us, held lay 35 mV under it. With
+rst_n released 4 us after the supply reached 90 % and -48 dBm from 72 ns later, every bit from the third on
+decoded at ss_cold and every bit at tt (hand-written copies of that deck with the prbs48 stimulus, not committed;
+``doc/records.rst``, Reset after power-up). The startup row below covers the bias cell's outputs alone.
 
 Every row is simulated at three corners. The mismatch rows run at tt.
 
@@ -114,7 +130,7 @@ between the split tails of each stage gives its 20 dB step. The inputs are AC-co
 loop returns its own output to its own gate bias, so the correction is input-referred and holds across a gain
 switch. Stage 1 steps down first and stage 2 steps up first.
 
-.. list-table:: AGC gain at 480 MHz in dB from the terminated pin, stage 2 loaded by the rectifier (``signoff sim signoff/ook.toml agc_ac --corner tt,ss_cold,ff_hot`` on commit bd3cc3b, schematic)
+.. list-table:: AGC gain at 480 MHz in dB from the terminated pin, stage 2 loaded by the rectifier (``signoff sim signoff/ook.toml agc_ac`` at each corner on commit b72675d, schematic)
    :header-rows: 1
 
    * - Figure
@@ -208,14 +224,14 @@ Controller checks
 -----------------
 
 agc_ctrl is checked in Icarus against a behavioural model of the chain whose window is wider than the gain step by
-2 to 8 dB, over nine model chains with upper trips of -40 to -29 dBm at the 40 dB setting, gain steps of 16.5 to
+2 to 8 dB, over nine model chains with upper trips of -42 to -29 dBm at the 40 dB setting, gain steps of 16.5 to
 21.5 dB, fast-mode time constants of 5 to 40 ns, fast-mode landings of 0.86 to 1.22 of the one level (the hold
-bench gives 0.86 to 1.22 over the corners) and slow-mode time constants of 0.5 to 5 us. Every clock's outputs are compared with the rules above, from reset at every 0.5 dB from
+bench gives 0.91 to 1.07 over the corners) and slow-mode time constants of 0.5 to 5 us. Every clock's outputs are compared with the rules above, from reset at every 0.5 dB from
 -50 to -6 dBm, through steps between the settings, drops within a setting, 10 us at each window edge and silence.
 Windows narrower than the gain step, like the present chain's, are not covered, because a level in the gap hunts
 whatever the controller does. A reset test reads every output for x or z from reset onwards.
 
-.. list-table:: Controller figures (the logic and flow benches of the clean-clone CI of commit 2015616)
+.. list-table:: Controller figures (the logic and flow benches of ``signoff run signoff/ook.toml`` on commit 50ca7d1)
    :header-rows: 1
 
    * - Figure
@@ -242,10 +258,14 @@ Detector
 
 The rectifier is a differential pair whose output drives, through an lvt source follower and a coupling
 capacitor, a wide PMOS driver biased near cut-off, which pushes one half-wave of current into its load at node
-rect. The driver and its idle copy are wide (W = 640 um), which holds the detector's own offset sigma between
-main and replica to 2.37 mV at rest, 2.44 mV at -48 dBm and 2.64 mV at the lower tap at tt on the schematic
-(``make record-det-budget`` on commit bd3cc3b, ``doc/design_notes.rst``, Detector offset budget). The drawn core
-holds the same rectifier (LVS match in the clean-clone CI of bd3cc3b). A bias loop inside the cell sets the driver's idle
+rect. The driver and its idle copy are wide (W = 640 um) for their threshold match, and long enough
+(L = 0.25 um) that their own output conductance no longer sets the rect load: at L = 0.15 um it did, and at
+1.98 V and 70 C it halved the conversion (``doc/design_notes.rst``, Output DIBL at ff_hot and the 0 dB setting).
+The detector's own offset sigma between main and replica is 4.41 mV at rest, 3.35 mV at -48 dBm and 4.61 mV at
+the lower tap at tt on the schematic (``make record-det-budget`` on commit b72675d), against the 3 mV that the
+budget allows (records:spec:det_sigma in ``signoff/pending``), because the higher rect load also turns a
+threshold step of a driver into a larger move of rect. The drawn core holds the same rectifier (LVS match in
+``signoff run signoff/ook_core.toml`` on commit b72675d). A bias loop inside the cell sets the driver's idle
 current so that a copy of the detector stack, driven from rect_idle, sits near 0.1 V, so the zero level stays put
 over the corners although the follower's threshold does not.
 
@@ -254,20 +274,19 @@ nfet_03v3_nvt at L = 0.9 um. The native device stays in subthreshold near 0 V of
 series, which raises the ideality factor at little cost in headroom. The storage node is a cap_mim_m3_1 capacitor
 discharged through res_high_po into vss, so the fall is exponential at any amplitude, and two more RC sections
 before det cut the carrier ripple. Both detectors' resistors return to vss, so zb moves with the follower's
-current and sits near 60 mV at tt (59.7 mV, rect_loop bench in the clean-clone CI of bd3cc3b, schematic).
+current and sits near 60 mV at tt (59.1 mV, rect_loop bench in the signoff run of 50ca7d1, schematic).
 
 .. image:: det_law.png
 
 The plot shows the det step (det less zb) against the differential peak at the rect pins at tt, ss_cold and ff_hot.
-It is ``make plots`` output of the det_law bench on commit bd3cc3b, on the schematics of rect, pkdet and ota_buf
+It is ``make plots`` output of the det_law bench on commit 50ca7d1, on the schematics of rect, pkdet and ota_buf
 with their wire-load estimates, with the rect pins driven through 400 ohm a side. The law is nearly square at small
 inputs and compresses near the top, where the diode load on the rectifier output limits rect. Its local slope at
 the lower tap was 1.69, 1.40 and 1.87 at tt, ss_cold and ff_hot with the first-cut rectifier (``doc/design_notes.rst``,
 Window closure); it was not measured again on this one.
 
-On the extracted core the -48 dBm step is 75.72, 70.48 and 39.39 mV at tt, ss_cold and ff_hot (prbs48, clean-clone
-CI of bd3cc3b), against the project's own rows of 45 mV at every corner and 70 mV at tt, so ff_hot misses
-(step_m48 in ``signoff/pending``). The detector block is drawn as one cluster around the signal path, and the
+On the extracted core the -48 dBm step is 111.8, 88.4 and 99.2 mV at tt, ss_cold and ff_hot (prbs48, signoff run
+of 50ca7d1), against the project's own rows of 45 mV at every corner and 70 mV at tt. The detector block is drawn as one cluster around the signal path, and the
 extracted wiring of each signal net is tabulated in ``doc/design_notes.rst`` (Floorplan of the detector).
 
 Detector model
@@ -281,7 +300,7 @@ discharge resistor and the idle sink, and the replica follows the same equation 
 bench extracts the parameters at each corner from block runs of the schematics (``doc/design_notes.rst``,
 Detector model).
 
-.. list-table:: Model against transistors (the model bench of the clean-clone CI of commit bd3cc3b, block runs of the schematics)
+.. list-table:: Model against transistors (the model bench of ``signoff run signoff/ook.toml`` on commit 50ca7d1, block runs of the schematics)
    :header-rows: 1
 
    * - Figure
@@ -289,9 +308,9 @@ Detector model).
      - ss_cold
      - ff_hot
    * - largest step difference from -48 to -8 dBm, dB (model_step, at most 1)
-     - 0.713
-     - 4.609 (missed)
-     - 1.298 (missed)
+     - 0.820
+     - 4.271 (missed)
+     - 2.469 (missed)
    * - M of the follower alone, 3 to 30 uA
      - 2.91
      - 3.10
@@ -301,9 +320,9 @@ Detector model).
      - 5.61
      - 3.55
    * - RC of the fall, ns
-     - 6.69
-     - 7.93
-     - 5.55
+     - 7.24
+     - 8.61
+     - 5.98
 
 The model misses model_step at ss_cold and ff_hot, where it has no path for the move of the rectifier's gate bias
 after the carrier starts and converts less at 480 MHz than the transistors (``doc/design_notes.rst``, Model against
@@ -325,7 +344,7 @@ res_high_po. above is asserted when held exceeds tap_hi, and below while held li
    * - tap_lo
      - 35.5 mV
 
-.. list-table:: Window in input level on the extracted core (dBm, clean-clone CI of commit bd3cc3b)
+.. list-table:: Window in input level on the extracted core (dBm, ``signoff run signoff/ook.toml`` on commit 50ca7d1)
    :header-rows: 1
 
    * - Edge
@@ -333,32 +352,33 @@ res_high_po. above is asserted when held exceeds tap_hi, and below while held li
      - ss_cold
      - ff_hot
    * - upper trip of the 40 dB setting (hi40)
-     - -37.43
-     - -35.52
-     - -34.81
+     - -39.88
+     - -37.13
+     - -39.15
    * - lower release of the 20 dB setting (ripple)
-     - -33.41
-     - -33.52
-     - -33.25
+     - -37.07
+     - -36.28
+     - -40.49
    * - hunt margin of the 40/20 dB pair, dB (hunt)
-     - -4.73
-     - -2.81
+     - -3.49
+     - -1.59
      - no lasting release
    * - hunt margin of the 20/0 dB pair, dB (hunt)
-     - -8.57
-     - -6.06
+     - -6.72
+     - -4.39
      - no lasting release
 
 The window is narrower than the 20 dB gain step. The 40 dB setting trips above before the 20 dB setting would
 release below, so a level between the two edges steps down and back up. The hunt bench measures the edges in ramps of
-its own and put the 40 dB setting's upper trip at -38.16, -36.34 and -36.31 dBm (up40_dbm), 0.7 to 1.5 dB under
-hi40's. At ff_hot the hunt bench found no lasting release of below at the 20 dB and 0 dB settings,
+its own and put the 40 dB setting's upper trip at -40.59, -37.89 and -40.60 dBm (up40_dbm), 0.7 to 1.5 dB under
+hi40's. With the longer drivers the whole window lies lower in input, so the 40 dB setting's upper trip is now
+8.1 to 10.9 dB above -48 dBm. At ff_hot the hunt bench found no lasting release of below at the 20 dB and 0 dB settings,
 so no margin was measured there (hunt_margin and agc_window in ``signoff/pending``).
 
 Acquisition after a step
 ------------------------
 
-.. list-table:: Acquisition on the extracted core (agc_settle and agc_after_step from signoff sim of agcstep over 220 bits after the step, acquire_bits and the drop rows from make record-acquire and make record-drop on bd3cc3b)
+.. list-table:: Acquisition on the extracted core (agc_settle and agc_after_step from ``signoff run signoff/ook.toml`` on commit 50ca7d1, agcstep over 220 bits after the step; acquire_bits and the drop rows from make record-acquire and make record-drop on commit b72675d)
    :header-rows: 1
 
    * - Case
@@ -368,9 +388,9 @@ Acquisition after a step
      - ff_hot
    * - bits from a -48 to -8 dBm step until the code is final (agc_settle)
      - at most 32
-     - 12
+     - 11
      - 17
-     - 220, missed
+     - 11
    * - bits right of the next 40-bit segment (agc_after_step)
      - at least 40
      - 40
@@ -378,19 +398,19 @@ Acquisition after a step
      - 40
    * - bits right of 40, 64 bits after reset, over 11 levels (acquire_bits)
      - at least 40
-     - 23 to 40
-     - 36 to 40
-     - 23 to 40
+     - 28 to 40
+     - 33 to 40
+     - 24 to 40
    * - bits from a -8 to -30 dBm drop, through one step up, to 40 right bits (drop_step_up)
      - at most 128
      - 105
      - 107
-     - 75
+     - 160, missed
    * - bits from a -30 to -8 dBm rise, through one step down, to 40 right bits (drop_step_down)
      - at most 32
-     - 5
+     - 9
      - 10
-     - 0
+     - 5
    * - bits from a drop within the 0 dB setting, -9 to -19.5 dBm (drop_0db)
      - at most 32
      - 80
@@ -402,13 +422,17 @@ Acquisition after a step
      - 80
      - 80
 
-A step down and a step up settle within their limits at every corner. From reset, -37.4 dBm at tt steps down and
-back up (38 bits), -19.5 and -17.4 dBm at tt give 23 bits each and -17.4 dBm at ss_cold 36, and at ff_hot -37.4,
--17.4 and -14.2 dBm give 29, 23 and 27 bits, with the code moving inside the segment at -14.2 and -9 dBm (make
-record-acquire on commit bd3cc3b, extracted core; ``doc/records.rst``, make records on commit bd3cc3b). Both
-drops within a setting end under its lower release, so below persists or the gain steps, and no 40-bit run decodes
-within the 80 bits simulated (80 is the run's length). These misses come from the window gap above and stand in
-``signoff/pending``.
+The -48 to -8 dBm step settles in 11 to 17 bits, and the code then holds for the rest of the 220 bits at every
+corner. A step down settles within its limit at every corner, and a step up at tt and ss_cold. At ff_hot the
+drop from -8 to -30 dBm needs more than the 160 bits simulated: the release after the drop reruns clear and
+acquire, the start of fast mode kicks det up and held down, data goes high for 15 ns, and the fast charger lifts
+held just over the lower tap, so the below timer restarts (records:spec:drop_step_up in ``signoff/pending``).
+From reset, -39.5 dBm at tt, -37.4 dBm at ss_cold and -37.4 and -39.5 dBm at ff_hot step down and back up with
+the code moving in the segment, and -17.4 and -19.5 dBm land in the 0 dB setting near its bottom, where 24 to 34
+bits decode (make record-acquire on commit b72675d, extracted core; ``doc/records.rst``, make records on commit
+b72675d). Both drops within a setting end under its lower release, so below persists or the gain steps, and no
+40-bit run decodes within the 80 bits simulated (80 is the run's length). These misses come from the window gap
+above and stand in ``signoff/pending``.
 
 Offset
 ------
@@ -417,12 +441,12 @@ The residual offset is the error of mid against the midpoint of the one and zero
 own offset, referred to det and taken over the -48 dBm step. The offset bench draws 30 mismatch samples at tt, and
 the limit is a sixth of the step for mean and 3 sigma.
 
-In the clean-clone CI run of commit bd3cc3b, on the extracted core, 23 of the 30 samples gave a settled figure, with
-a mean of -0.042 and a sigma of 0.165 of the step (-0.276 to +0.308), so mean and 3 sigma reach about 0.54 against
-the 0.1666 limit. In the other 7 mid was still drifting at the end of the burst, because held moves by 2 to 4 mV per
-us after fast mode (``doc/design_notes.rst``, held still rising in the offset bench). The detector's own sigma
-between main and replica is 2.64 mV at the lower tap on the schematic at tt (``make record-det-budget`` on commit
-bd3cc3b), so most of the spread now comes from held and zb.
+In ``signoff run signoff/ook.toml`` on commit 50ca7d1, on the extracted core, 18 of the 30 samples gave a settled
+figure, with a mean of -0.081 and a sigma of 0.134 of the step (-0.253 to +0.228), so mean and 3 sigma reach about
+0.48 against the 0.1666 limit. In the other 12 mid was still drifting at the end of the burst, because held moves
+by up to 7.2 mV per us after fast mode (``doc/design_notes.rst``, held still rising in the offset bench). The
+detector's own sigma between main and replica is 3.35 mV at -48 dBm on the schematic at tt (``make
+record-det-budget`` on commit b72675d), about 3.2 % of the step, so most of the spread comes from held and zb.
 
 .. image:: offset_hist.png
 
@@ -430,14 +454,14 @@ The histogram is written by ``tools/plot_offset.tcl`` from the sample folders of
 and its title names the run and commit. It bins the figure of every sample whose post script finished, and shows
 apart the figures of samples whose post script printed one and then stopped on a later error, which signoff does not
 count. The samples that printed no figure are counted in the title. The plot committed now is ``make
-datasheet-files`` output (``tools/plot_offset.tcl``) on the run folder of the clean-clone CI run of commit 2015616,
-extracted core, whose samples gave the figures of bd3cc3b.
+datasheet-files`` output (``tools/plot_offset.tcl``) on the run folder of ``signoff run signoff/ook.toml`` on
+commit 50ca7d1, extracted core.
 
 Supply current
 --------------
 
-The mean supply current over the -48 dBm segment is 4.77, 3.80 and 6.32 mA at tt, ss_cold and ff_hot on the
-extracted core (prbs48, clean-clone CI of bd3cc3b), against the 8 mA limit at tt. One slicer with its bias draws
+The mean supply current over the -48 dBm segment is 4.84, 3.83 and 6.35 mA at tt, ss_cold and ff_hot on the
+extracted core (prbs48, signoff run of 50ca7d1), against the 8 mA limit at tt. One slicer with its bias draws
 101, 76 and 140 uA at tt, ss_cold and ff_hot (slicer bench on the schematic, the same run).
 
 Results
@@ -452,11 +476,11 @@ extracted core was used.
 
 The sensitivity row (sens_estimate) is an estimate from ``.noise`` at the operating point of the 40 dB setting,
 not a count of errors, because ngspice simulates no noise in a transient. ``doc/design_notes.rst`` (Noise
-estimate) gives the method. In the clean-clone CI of commit bd3cc3b it gave -56.02 dBm at tt on the extracted core,
-against the stretch goal of -54 dBm, and prbs54 decoded 40 of 40 bits at -54 dBm.
+estimate) gives the method and the figure, -55.90 dBm at tt on the extracted core in the signoff run of commit
+50ca7d1, against the stretch goal of -54 dBm; prbs54 decoded 40 of 40 bits at -54 dBm in the same run.
 
-The table committed now is from the clean-clone CI of commit 2015616, whose figures equal those of bd3cc3b, and which ran every row of
-``signoff/ook.toml``. Some sections above still quote earlier runs, each named where it is used.
+The table committed now is from ``signoff run signoff/ook.toml`` on commit 50ca7d1, which ran every row of
+``signoff/ook.toml``. Some sections above quote other runs, each named where it is used.
 
 .. include:: results_table.rst
 
@@ -469,12 +493,12 @@ Layout
 
 ook_core is drawn by ``layout/ook_core.tcl`` from the PDK's Magic device generators as four blocks placed in a row
 and joined on channel tracks above them: the detector block (rect and both detectors), ota_buf, ota_hold, and the
-core's capacitors, resistors and switches. It measures 106,970 um2 (416 by 257 um) with the resized rectifier, as
-``signoff run signoff/ook_core.toml`` printed in the clean-clone CI of bd3cc3b, where it passed DRC in Magic and
+core's capacitors, resistors and switches. It measures 107,590 um2 (416 by 258 um) with the drivers at
+L = 0.25 um, as ``signoff run signoff/ook_core.toml`` printed on commit b72675d, where it passed DRC in Magic and
 KLayout, LVS against ``build/lvs/ook_core.spice``, the extraction, its core bench on the merged extracted core and
-its planted layout fault. Earlier it measured 1.1829e+05 um2 on commit 5c67a00 (``doc/records.rst``, Layout
+its planted layout fault. With the drivers at L = 0.15 um it measured 106,970 um2. Earlier it measured 1.1829e+05 um2 on commit 5c67a00 (``doc/records.rst``, Layout
 checks) and 93867 um2 on commit 585d855 with the first-cut rectifier (``doc/records.rst``, Detector cluster). The
-plot is ``make layout-plot`` output on commit bd3cc3b.
+plot is ``make layout-plot`` output on commit b72675d.
 
 Storage capacitor
 -----------------
@@ -484,15 +508,15 @@ Storage capacitor
 The plot shows the window of the storage capacitor's RC between the ripple and fall bounds against the ideality
 factor at ss_cold and ff_hot, with the RC fitted from the block runs marked at the M of the follower alone and of
 the stack with its diode. It is ``make window`` output (``tools/plot_window.tcl`` from the model bench at ss_cold and ff_hot, commit
-bd3cc3b, block runs of the schematics with their wire-load estimates).
+b72675d, block runs of the schematics with their wire-load estimates).
 
 The ripple bound follows equations (3) to (5) of "A Wideband OOK Receiver for Wireless Capsule Endoscope"
 (Section III.B), with the constant discharge current replaced by res_high_po. A droop of a quarter of the step
 needs RC of at least t_off/ln(4/3), where t_off = Tc (1 - acos(1 - M UT/V_c)/pi) is the follower's off-time in a
 carrier period Tc and V_c is the rect crest at the weakest level. The fall to 30 % of the step in 12.5 ns needs RC
-of at most 10.38 ns. The RC fitted to the fall is 7.93 ns at ss_cold and 5.55 ns at ff_hot. With the stacked
+of at most 10.38 ns. The RC fitted to the fall is 8.61 ns at ss_cold and 5.98 ns at ff_hot. With the stacked
 diode the ripple bound is zero at both corners, where the follower conducts over the whole period at the weakest
-level's crest (47.4 mV at ss_cold and 13.9 mV at ff_hot). Without the diode it would be 2.30 ns at ss_cold and zero
-at ff_hot, so the diode widens the window by 2.3 ns at ss_cold.
+level's crest (54.1 mV at ss_cold and 12.8 mV at ff_hot). Without the diode it would be 2.80 ns at ss_cold and zero
+at ff_hot, so the diode widens the window by 2.8 ns at ss_cold.
 The bound counts the droop on the step alone, as for a resistor returned to zb. In ook_core the resistor returns
 to vss, and the filter sections after the storage node, which cut the ripple at det, are not counted.

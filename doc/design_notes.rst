@@ -157,6 +157,49 @@ Model against the resized rectifier
    the DC drop at 10 uA (commit 4788224) gave 0.559, 1.569 and 1.284 dB, with i_spec driven to 1.8e8 uA at ff_hot
    (a pure resistor), so only n_stack is fitted now. model_step stays open (``signoff/pending``).
 
+Output DIBL at ff_hot and the 0 dB setting
+   Run over 220 bits after the step, agcstep showed that the code was never final at ff_hot: it reached 2 after
+   10 bits, left it at 166 bits and came back at 172 (``signoff sim signoff/ook.toml agcstep --corner ff_hot`` on
+   commit 86a4397, extracted core). -8 dBm in the 0 dB setting gave held 37.4 mV above zb from 2.0 to 2.9 us and
+   29.4 mV from 4 to 5 us, against a lower tap of 32.6 mV, so below persisted and the gain stepped up. With the
+   gain forced to 0 dB, a -8 dBm carrier gave a det step of 0.95 of the lower tap at ff_hot and 2.02 at tt, while
+   the stage-2 output was only 1.1 dB smaller at ff_hot (hand-written probe deck on ook_afe, extracted core, not
+   committed), so the loss was in the rectifier. At rest the outputs M12 and M13 at L = 0.15 um had a gm/gds of
+   5.4 at ff_hot and 8.0 at tt, because at 1.98 V about 1.7 V lies across them, and their own output conductance
+   was 70 % of the rect node's, which set the conversion. The gate-bias diode M11, at 0.26 V of drain, carried
+   3.3 uA at ff_hot against the 104 uA that its width asks, so vgb was a high-impedance node there (operating
+   points of the schematic at rest). At L = 0.25 um for M11, M12 and M13 the outputs' gds falls from 0.36 to
+   0.07 mS at tt and from 0.52 to 0.06 mS at ff_hot, R10 sets the rect load, and M11 carries about 40 % of the
+   outputs' current at every corner. With the changes below, -8 dBm in the 0 dB setting gives a det step of 2.42
+   to 6.01 times the lower tap over the twelve crossings of 1.62 and 1.98 V, 0 and 70 C and tt, ss and ff devices
+   (typical passives), and 2.53, 3.10 and 3.47 times at ff_hot, tt and ss_cold, and held lies at least 75.8 mV
+   above zb from 0.7 to 1.1 us after its acquisition (the same probe deck on commit b72675d, ``doc/records.rst``, The 0 dB
+   setting at ff_hot). agcstep then settles in 11, 17 and 11 bits at tt, ss_cold and ff_hot.
+
+   The longer outputs raise the conversion at every corner: the -48 dBm step in prbs48 is 111.8, 88.4 and
+   99.2 mV at tt, ss_cold and ff_hot against 75.7, 70.5 and 39.4 mV before (commit b72675d, extracted core). Four
+   more changes follow from that, each found by the benches on the extracted core in scratch checkouts that were
+   not committed:
+
+   - the bias loop's gain rose with rect_idle's impedance, and rect_loop_pm fell to 44.2 deg at ff, 1.98 V, 70 C
+     with high passives. R17 at 12 um brings the lowest margin over the corners and crossings to 73.3 deg.
+   - the larger step left held 6.1, 5.8 and 6.2 % under det's one level at the end of fast mode at tt (hold
+     bench), outside the 4 % of the own rows (Fast mode against the larger step, below).
+   - prbs48 at ss_cold decoded 38 of 40 bits. In long runs of ones det rose to 87 to 91 mV against 79 to 81 mV in
+     the preamble that fast mode acquires on, so mid lay at 31 to 37 % of the step, and the first zero after the
+     run of seven ones was read as a one. The likely cause is go's mean, which the longer outputs' gate charge
+     moves further with the carrier and which returns to vgb through R9. R9 at 6 um instead of 10 um gives 40
+     of 40.
+   - ripple_lo at ff_hot rose from 0.238 to between 0.255 and 0.258. C2 of pkdet at 10 by 10 um brings it to
+     0.2278, with fall_hi40 at ss_cold 11.22 ns against 9.78 ns before; 10.6 by 10.6 um gave 0.2126 and
+     11.70 ns.
+
+   A faster rect node was tried first for the hold and the fall: outputs of 320 um with R10 and R13 at 15 um gave
+   a hold error of -4.5 % at tt with the first fast stage, and a ripple of 0.40 at ff_hot, and 0.327 with R10 at
+   40 um. With 640 um outputs and R10 at 20, 30 and 40 um the ripple was 0.272, 0.252 and 0.2345 and the hold
+   error at tt -3.26, -4.01 and -4.55 % (fast stage 1.25 times wider). The ripple at the weakest level follows the rect node's capacitance more
+   than its resistance, so the rect node keeps its width and the filter after the follower takes the ripple.
+
 Hold OTA, zero-level buffer and slicer
 --------------------------------------
 
@@ -176,7 +219,7 @@ Hold modes
         - starts every acquisition from the zero level with the chargers near the weakest level's current
       * - fast
         - fast
-        - 24 uA tail, 15 uA fold sinks, fast charger M28 and the bleed to zb
+        - 36 uA tail, about 23 uA fold sinks, fast charger M28 and the bleed to zb
         - raises the held pole so that held reaches the one level within the 10 clocks of fast mode
       * - fade
         - tg, fon and bleed after fast falls
@@ -212,6 +255,15 @@ Fast mode against the leak pole
    Fast mode raises the hold pole by switching a bleed to zb (1/255 of the divider) together with a 255 times
    larger charger. Both drop at once, so the slow charger carries exactly the divider leak at the same gate
    voltage.
+
+Fast mode against the larger step
+   With the outputs at L = 0.25 um the -48 dBm step at tt grew from 71 to 108 mV in the hold bench, and held
+   ended fast mode 6.1 % under det's one level (-2.7 % before). held follows the same path in millivolts as with
+   the smaller step, so the fast loop does not scale with the level, and det also rises about 1 ns later. The fast
+   tail M9 (24 to 36 uA) and the fast fold sinks M18 and M19 (about 15 to 23 uA) are 1.5 times wider, which gives
+   -3.69, -3.27 and -3.14 % at tt, -5.45, -7.22 and -9.49 % at ss_cold and +2.66, +4.01 and +7.07 % at ff_hot
+   at the three levels of the hold rows (hold bench on commit b72675d, extracted core). 1.25 times gave -1.6 to
+   -4.6 % at tt over the rect variants above. hold_kick_m48 at tt rises from 10.9 to 13.9 % of the step.
 
 Charge dumped by the fast charger switch
    A source switch released about 0.3 pC into held when it opened. It is now a small, long drain switch.
@@ -575,8 +627,9 @@ Threshold floor
    still decodes 40 of 40 bits at tt (signoff sim signoff/ook.toml prbs54 --corner tt on commits 5e0f57e and
    9292a34, extracted core). At -48 dBm the floor lies at 27 % of the 23.9 mV step at ff_hot (prbs48 on 9292a34),
    under mid, so it does not act there. The floor does not keep data low in a sample whose own det offset exceeds
-   it. After a burst held keeps the one level, so mid stays at half the step and data stays low in any case, which
-   the offset bench counts as idle_edges over 1 us after its burst.
+   it. Shortly after a burst held still lies near the one level, so mid stays near half the step and data stays
+   low, which the offset bench counts as idle_edges over 1 us after its burst. Once mid has settled on zb in a
+   longer silence, the floor alone decides, and a sample whose det offset exceeds it can hold data high.
 
 Detector offset budget
    ``make record-det-budget`` runs the det_law fixture at tt on the rect and pkdet schematics, shifts every
@@ -1270,7 +1323,7 @@ replica half 54 um. In signal order from the block's top edge the cluster holds:
    main side M28 and M29 beyond the tail M2, under C3;
 #. C3 and C4 with their top edges level under the go and goi lines, R5 beyond C3 and R6 beside C4, and R9 and
    R12 between the capacitors and the axis, next to the drivers' gates;
-#. the drivers M12/M13 (32 fingers of 20 um each), whose drains meet rect and rect_idle, two short straps under
+#. the drivers M12/M13 (32 fingers of 20 um each, L = 0.25 um), whose drains meet rect and rect_idle, two short straps under
    the drivers that reach the diode loads M26/M27, the sinks M24/M25, the followers (M3 of xdet and xrep, and on
    rect_idle the bias loop's sense follower M15, opposite a dummy follower) and the ends of R10 and R13, which
    stand beyond the sinks;
@@ -1285,15 +1338,14 @@ ook_passives.
 The targets of the wiring capacitance are 10 fF for each of gp, gn, dp, dn, dpf, go, goi, tailp and tailn, and
 25 fF for each of rect, rect_idle, det and rep. The table gives each net's capacitance in the extracted ook_core,
 read by ``tclsh tools/net_caps.tcl build/extracted/ook_core.spice NET ...`` after ``make extracted`` on commit
-d1c5df7 (nets of rect are named ``xrect_NET`` there; the layout is the one that the CI of the README ran),
-both the whole net and the net less its lines to the other plate of its own coupling capacitor (that fringe is in
-parallel with the capacitor). For goi that is every line to vdd. Every whole-net and less-the-capacitor figure
-equals the earlier readings on commits 6f36eec and 6f7ff1c, which are not in the history (``doc/records.rst``,
-Commits named here and not in the history). det and rep include the core's channel tracks, and the second figure
+b72675d (nets of rect are named ``xrect_NET`` there), both the whole net and the net less its lines to the other
+plate of its own coupling capacitor (that fringe is in parallel with the capacitor). For goi that is every line to
+vdd. On d1c5df7, with the drivers at L = 0.15 um, go read 288.1 and 88.9 fF, goi 56.4 and 19.5 fF, vgb 123.0 fF,
+rect 136.6 fF and rect_idle 145.7 fF, and every other net as now. det and rep include the core's channel tracks, and the second figure
 is from ook_det extracted alone on commit 6f36eec (``signoff extract build/priv/ook_det.toml ook_det``, the private
 configuration of ``doc/records.rst``, Layout checks), which was not rerun.
 
-.. list-table:: extracted wiring capacitance of the detector's signal nets, fF (commit d1c5df7)
+.. list-table:: extracted wiring capacitance of the detector's signal nets, fF (commit b72675d)
    :header-rows: 1
 
    * - Net
@@ -1328,17 +1380,17 @@ configuration of ``doc/records.rst``, Layout checks), which was not rerun.
      -
    * - go
      - 10
-     - 288.1
-     - 88.9 (dpf)
+     - 298.7
+     - 99.6 (dpf)
      - 31.7
    * - goi
      - 10
-     - 56.4
-     - 19.5 (vdd)
+     - 67.5
+     - 25.1 (vdd)
      - 31.4
    * - vgb
      -
-     - 123.0
+     - 120.3
      -
      -
    * - tailp
@@ -1353,32 +1405,33 @@ configuration of ``doc/records.rst``, Layout checks), which was not rerun.
      - 14.8
    * - rect
      - 25
-     - 136.6
+     - 130.3
      -
      - 26.4
    * - rect_idle
      - 25
-     - 145.7
+     - 139.3
      -
      - 34.5
    * - det
      - 25
-     - 66.3 (21.2 in ook_det)
+     - 66.4 (21.2 in ook_det)
      -
      - 64.2 (19.3 in ook_det)
    * - rep
      - 25
-     - 82.0 (18.9 in ook_det)
+     - 82.1 (18.9 in ook_det)
      -
      - 72.8 (13.7 in ook_det)
 
 gn, dn, and det and rep within ook_det meet their targets, and gp misses by 0.3 fF and tailp and tailn by 4.2 and
 4.6 fF, as with the first-cut rectifier. The rest grew with the devices. 47.5 fF of go is to vss, most of it the
-bottom plate of C3, which the schematic puts on go, and 19.0 fF is to vdd. Of dpf's 52.2 fF less go, 21.5 fF is
+bottom plate of C3, which the schematic puts on go, and 24.5 fF is to vdd. Of dpf's 52.2 fF less go, 21.5 fF is
 to vdd and 16.9 fF to vss, the nets of M28's drain strips and M29's source strips, so dpf misses its target by
-42 fF (31 fF before M29 was doubled). vgb is a bias line with no target, and 69.1 fF of it is to vdd and
-28.9 fF to vss. goi is unchanged. rect and rect_idle carry 108 and 112 fF to vdd, the net of the source strips between their drain strips in
-drivers 16 times as wide as before. dp lost its line to C3 and now runs to R5 beyond C3 and to the gate of M28
+42 fF (31 fF before M29 was doubled). vgb is a bias line with no target, and 66.4 fF of it is to vdd and
+29.2 fF to vss. rect and rect_idle carry 96.5 and 100.1 fF to vdd, the net of the source strips between their
+drain strips in drivers 16 times as wide as the first cut's. The longer drivers of b72675d added about 11 fF to go
+and 6 fF to goi and took about 6 fF off rect and rect_idle. dp lost its line to C3 and now runs to R5 beyond C3 and to the gate of M28
 (9.8 fF to vss). The last column is the whole net in the extracted core of commit 585d855.
 
 Layout
@@ -1652,23 +1705,27 @@ makes four ``.noise`` runs and one short transient:
 - one res_high_po (10.9 kohm) and one res_generic_po like the termination (50.1 ohm), each against 4kTR at 1 MHz.
   Both gave a ratio of 1.000, and the post script fails the run outside 0.95 to 1.05.
 - the carrier band, 460 to 500 MHz, at the rectifier pins (o2p against o2n) referred to the source voltage. This
-  is -80.4 dBm of available noise, a noise figure of 17.4 dB at 27 C.
-- the data band, 0.1 to 20 MHz, at the data slicer's inputs (det against mid). This is 1.83 mV rms. The lower
+  is -80.43 dBm of available noise, a noise figure of 17.37 dB at 27 C.
+- the data band, 0.1 to 20 MHz, at the data slicer's inputs (det against mid). This is 3.69 mV rms. The lower
   edge of 0.1 MHz is where the mid divider starts to follow, and the data slicer's own noise is not included.
-- a -54 dBm carrier for 140 ns from the operating point, whose det step over zb is 11.1 mV.
+- a -54 dBm carrier for 140 ns from the operating point, whose det step over zb is 48.7 mV.
 
 ``benches/post/noise.tcl`` turns these into a level. A 40-bit segment is free of errors with a probability of
 0.999 at a bit error rate of 2.5e-5. The paper "A Wideband OOK Receiver for Wireless Capsule Endoscope"
 (Section IV) takes 12 dB of SNR for 1e-3, and the Gaussian margin (step over twice the rms noise) grows from 3.09
-to 4.06 between the two rates, so the required SNR is 14.4 dB. The carrier band alone then gives -66.1 dBm. The
-data band gives a margin of 3.04 at -54 dBm, and the step is taken to fall with input power below it, as the
-detector's square law does. With both noises added at the decision, the estimate is -52.6 dBm against the
-stretch row's -54 dBm. The stretch row gates nothing, so the miss stands in ``signoff/pending`` as
-det_noise_sensitivity and not under the row's own key. These figures are from
-``signoff sim signoff/ook.toml noise --corner tt`` on commit bcc31df (extracted core, about 70 s of one core).
+to 4.06 between the two rates, so the required SNR is 14.36 dB. The carrier band alone then gives -66.07 dBm. The
+data band gives a margin of 6.60 at -54 dBm, and the step is taken to fall with input power below it, as the
+detector's square law does. With both noises added at the decision, the estimate is -55.90 dBm against the
+stretch row's -54 dBm. These figures are from ``signoff sim signoff/ook.toml noise --corner tt`` on commit b72675d
+(extracted core).
 
-Two more ``.noise`` runs were made by hand on the bench's run deck at tt and are not part of the bench. With mid
-alone as the output the data band carries 0.08 mV, so almost all of the 1.83 mV is on det. The per-device
+The first run of the bench, on commit bcc31df with the first-cut rectifier, gave -52.6 dBm, from a -54 dBm step
+of 11.1 mV and 1.83 mV rms in the data band. The rectifier's drivers were then made 16 times as wide, and on
+b72675d their length went from 0.15 to 0.25 um, so the step at -54 dBm grew about fourfold while the data-band
+noise only doubled, and the estimate moved under the stretch row (-56.02 dBm in the clean-clone CI of bd3cc3b).
+
+Two more ``.noise`` runs were made by hand on the bench's run deck at tt on commit bcc31df and are not part of
+the bench. With mid alone as the output the data band carried 0.08 mV, so almost all of the 1.83 mV was on det. The per-device
 summary of the det against mid run puts the largest shares on the bias core's diode transistor (XM1), the input
 device of the rectifier's bias mirror inside ook_core and the mirror's output device in the bias cell (XMo_rect),
 with flicker and channel noise both, because the rectifier's idle current reaches det with no filter. A filter on

@@ -361,7 +361,7 @@ read.
      - data is asserted only while det lies above both mid and a floor of 0.18 of the lower tap above zb (6.4 mV
        at tt), from a second slicer and a kit and2 cell in ook_afe. prbs54 still decodes 40 of 40 bits at tt.
      - idle_data_reset (prbs48 before the carrier, every corner) and idle_data_offset (1 us after the offset
-       bench's burst, 30 samples, listed in signoff/pending).
+       bench's burst, 30 samples). Silence after mid has settled on zb is not covered.
    * - L7
      - The layout script had grown into a small router: 1469 lines and 61 procedures, with spine and channel track
        assignment and a search for a free height, which is also what produced L1.
@@ -387,3 +387,8 @@ read.
        neither edge saw it high.
      - agc_after_step, and the controller bench's case of two 20 ns ones between rising edges, which the earlier
        controller fails.
+   * - L10
+     - At ff_hot the 0 dB setting held -8 dBm under the lower tap, so the code left 2 after 166 bits.
+     - blocks
+     - Rectifier outputs and M11 at L = 0.25 um, out of DIBL.
+     - agcstep over 220 bits, every corner.

@@ -100,6 +100,219 @@ where the plan's settings overlap and are 4 to 9 dB wide, so the model's window 
 gain step at each pair, against the -2.2 to -7.1 dB hunt margins that the hunt bench found on the schematic.
 The controller itself does what its rules say in every run.
 
+The 0 dB setting at ff_hot
+--------------------------
+
+``signoff sim signoff/ook.toml agcstep --corner ff_hot`` on commit 86a4397, the first with agcstep run over 220
+bits after the step, gave settle_bits 220 (extracted core): the code went to 1 at 3.4 bits, to 2 at 10.3 bits,
+back to 1 at 166.3 bits and to 2 again at 172.3 bits, with held 37.4, 33.7 and 29.4 mV above zb from 2.0 to 2.9,
+2.9 to 3.6 and 4 to 5 us against a lower tap of 32.6 mV. tt and ss_cold gave 12 and 17 bits on the same bench.
+
+The level at each crossing comes from a hand-written deck that was not committed: ook_afe with the extracted core
+and the controls of ``benches/lib/afe_fixture.spice``, lo1 and lo2 held at the 0 dB or the 40 dB setting, a CW
+carrier from 200 ns through 50 ohm and the 100 pF coupling capacitor, clr to 225 ns and fast to 475 ns, and det,
+held and tap_lo averaged over zb from 1.2 to 1.6 us. The twelve crossings have typical passives, the three corners
+their own. On commit 86a4397 -8 dBm in the 0 dB setting gave 0.95 of the lower tap at ff_hot and 2.02 at tt.
+
+.. list-table:: det step over the lower tap, and held above zb, on the extracted core of commit b72675d (the -48 dBm column of 86a4397 is the same deck on that commit)
+   :header-rows: 1
+
+   * - Devices, supply, temperature
+     - -8 dBm, 0 dB setting, det step over tap_lo
+     - held above zb there, mV
+     - -48 dBm, 40 dB setting, det step over tap_lo
+     - the same on 86a4397
+   * - tt, 1.62 V, 0 C
+     - 3.41
+     - 109.4
+     - 3.02
+     - 2.00
+   * - tt, 1.62 V, 70 C
+     - 5.11
+     - 168.3
+     - 1.88
+     - 0.99
+   * - tt, 1.98 V, 0 C
+     - 3.01
+     - 104.2
+     - 4.26
+     - 3.14
+   * - tt, 1.98 V, 70 C
+     - 2.94
+     - 103.0
+     - 3.40
+     - 2.18
+   * - ss, 1.62 V, 0 C
+     - 4.21
+     - 129.0
+     - 2.43
+     - 2.07
+   * - ss, 1.62 V, 70 C
+     - 6.01
+     - 185.5
+     - 1.27
+     - 0.90
+   * - ss, 1.98 V, 0 C
+     - 2.61
+     - 89.0
+     - 3.89
+     - 3.46
+   * - ss, 1.98 V, 70 C
+     - 3.04
+     - 101.3
+     - 3.03
+     - 2.48
+   * - ff, 1.62 V, 0 C
+     - 3.37
+     - 113.5
+     - 3.77
+     - 1.78
+   * - ff, 1.62 V, 70 C
+     - 3.66
+     - 128.2
+     - 1.99
+     - 0.65
+   * - ff, 1.98 V, 0 C
+     - 3.72
+     - 131.4
+     - 5.22
+     - 2.81
+   * - ff, 1.98 V, 70 C
+     - 2.42
+     - 87.4
+     - 3.67
+     - 1.39
+   * - tt corner
+     - 3.10
+     - 104.9
+     - 3.45
+     -
+   * - ss_cold corner
+     - 3.47
+     - 127.4
+     - 2.26
+     -
+   * - ff_hot corner
+     - 2.53
+     - 75.8
+     - 3.37
+     -
+
+At 1.62 V and 70 C the 40 dB setting converts least, because the AGC stages lose gain at 480 MHz there, and
+-48 dBm lies under the lower tap on 86a4397 at every device corner; on b72675d it lies 1.27 to 1.99 times above.
+
+The rectifier variants below ran in scratch checkouts of 86a4397 with the layout script changed to match (DRC and
+LVS passed except where noted), each bench by ``signoff sim signoff/ook.toml BENCH --corner C`` on the merged
+extracted core. None of them was committed. "Fast stage" is the width of ota_hold's fast tail and fast fold sinks
+against 86a4397.
+
+.. list-table:: rectifier variants
+   :header-rows: 1
+
+   * - Variant
+     - Result
+   * - M11, M12, M13 at L = 0.25 um, nothing else
+     - agcstep 11, 17 and 11 bits; hold_error at tt -6.05, -5.79 and -6.19 % (missed); prbs48 38 of 40 at
+       ss_cold; rect_loop_pm 63.6 deg at tt and 44.2 deg at ff_passive_high (records/crossings.toml)
+   * - the same, R17 at 12 um
+     - rect_loop_pm at least 72.4 deg over ten corner settings (a copy of the rect_loop deck, not committed);
+       ripple_lo 0.2038 at ff_hot; fall_hi40 10.46 ns at ss_cold
+   * - outputs 320 um, R10 and R13 at 15 um
+     - hold_error at tt -4.48, -4.24 and -4.50 %; prbs48 40 of 40 at ss_cold; -8 dBm in the 0 dB setting 2.12
+       times the lower tap at ff_hot
+   * - the same, R4 at 1 um
+     - hold_error at tt -3.96, -3.74 and -4.05 %; -8 dBm 1.89 times the lower tap at ff_hot
+   * - the same, fast stage 1.25 times
+     - hold_error at tt -2.23, -1.56 and -1.63 %, at ff_hot +6.65, +11.0 and +12.4 %
+   * - outputs 320 um, R10 at 15 um, fast stage 1.25 times, R17 at 18 um
+     - ripple_lo 0.4024 at ff_hot (missed); hold_error at tt -3.0 %
+   * - the same with R10 at 40 um
+     - ripple_lo 0.3274 at ff_hot; hold_error at tt -4.04 %
+   * - outputs 640 um, fast stage 1.25 times, R10 at 20, 30 and 40 um
+     - ripple_lo 0.2721, 0.2517 and 0.2345 at ff_hot; hold_error at tt -3.26, -4.01 and -4.55 %
+   * - outputs 640 um, R10 at 40 um, fast stage 1.5 times
+     - hold_error at tt -3.38, -3.38 and -2.90 %, at ss_cold -4.84, -6.27 and -9.15 %, at ff_hot +1.82, +3.17 and
+       +5.34 %; prbs48 38 of 40 at ss_cold, where det reached 87 to 91 mV in long runs of ones against 79 to
+       81 mV in the preamble
+   * - the same, R9 at 6 um
+     - prbs48 40 of 40 at ss_cold; ripple_lo 0.2551 at ff_hot; fall_hi40 10.49 ns at ss_cold
+   * - the same, C2 at 10 um (as committed in b72675d; the first cut of its layout failed DRC, and the extraction
+       of that cut was simulated)
+     - ripple_lo 0.2278 at ff_hot; fall_hi40 11.22 ns at ss_cold; prbs48 40 of 40 at ss_cold
+   * - the same, C2 at 10.6 um (failed DRC, extraction simulated)
+     - ripple_lo 0.2126; fall_hi40 11.70 ns at ss_cold
+
+Reset after power-up
+--------------------
+
+``make record-power-up`` on commit 50ca7d1 (``signoff sim records/records.toml power_up --corner
+tt,ss_cold,ff_hot``, extracted core) ramps the supply from 0 to its corner value between 10 and 30 ns with rst_n
+held low and no carrier. zb came within 2 mV of its final value (60.6, 45.7 and 80.1 mV) 1.73, 2.88 and 1.13 us
+after the supply reached 90 % at tt, ss_cold and ff_hot, and the supply current within 5 % of its final value
+(4.96, 3.91 and 6.55 mA) after 1.49, 2.49 and 0.90 us.
+
+Two hand-written copies of that deck (not committed) added the prbs48 stimulus. With rst_n released 4 us after the
+supply reached 90 % and -48 dBm from 4.1 us, every bit from the third on decoded at ss_cold, the segment with it,
+and every bit at tt. At ss_cold with rst_n released 0.28 us after the ramp and -48 dBm from 0.4 us, data stayed low
+throughout (23 of the segment's 40 bits, its zeros), zb was still under 5 mV at 2 us, and held lay 35.4 mV under
+zb at 3 us and 15.2 mV under it at 6 us.
+
+make records on commit b72675d
+------------------------------
+
+``make -k record-long-prbs record-hunting record-model record-det-budget`` and ``make -k record-tlo
+record-one-step record-hunt-mc record-window-mc record-acquire record-drop`` ran at once on commit b72675d (the
+rectifier outputs at L = 0.25 um, extracted core), after ``make crossings`` (Crossings, below) on the same commit,
+with up to about 14 ngspice runs on the 8 cores; the two groups took 80.6 and 74.4 minutes of wall time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Target
+     - Result
+   * - record-det-budget
+     - failed: the detector's sigma between main and replica 4.41 mV at rest, 3.35 mV at -48 dBm and 4.61 mV at
+       the lower tap at tt on the schematic, with a 103.83 mV step at -48 dBm (det_sigma, at most 3 mV, missed);
+       M12 and M13 give 2.9 to 3.0 mV each. Against the -48 dBm step the sigma is 3.2 %, against 3.5 % on
+       bd3cc3b
+   * - record-long-prbs
+     - passed: 40 of 40 bits at tt, ss_cold and ff_hot after 400 bits of prbs at -48 dBm, code 0 held, no gain
+       change
+   * - record-hunting
+     - failed: hi40's upper trip at ss_cold -37.13 dBm (ber_hi40 40 bits, fall_hi40 11.22 ns, both met), and at
+       -36.63 dBm 37 of 40 bits with 7 gain changes in the 10 us (6 more than the level needs)
+   * - record-tlo
+     - failed: in sample 6 below never fell, so the measure of the release found nothing and the sample gave no
+       figure; of the other 29, 20 decoded fewer than 40 bits (17 to 39)
+   * - record-one-step
+     - passed its rows: all 30 samples stepped once to code 1 with no extra change; samples 10 and 12 decoded 25
+       and 21 bits, the others 40 (acquire_bits at tt without mismatch: 40)
+   * - record-hunt-mc
+     - failed: 22 of 30 samples gave a 40/20 dB margin, from -5.62 to -0.49 dB, and 23 a 20/0 dB margin, from
+       -9.58 to -3.64 dB; the others found no lasting release of below; up40 from -41.75 to -37.45 dBm. Without
+       mismatch -3.49 and -6.72 dB
+   * - record-window-mc
+     - failed: in 29 samples held above zb at the below release had a mean of 38.4 mV and a sigma of 10.8 mV (11.9
+       to 62.2 mV), and at the above trip 251.4 mV and 13.2 mV (215.3 to 270.0 mV), against 4 mV each; in sample
+       6 below was clear where the ramp starts
+   * - record-acquire
+     - failed: from reset, 40 of 40 bits with the code held at every level except -39.5 dBm at tt (39 bits, 2
+       extra gain changes, the code moving), -17.4 and -19.5 dBm at tt (34 and 28 bits), -37.4 dBm at ss_cold
+       (40 bits, the code moving with 2 extra changes), -19.5 dBm at ss_cold (33 bits), and at ff_hot -37.4 dBm
+       (39 bits, the code moving), -39.5 dBm (40 bits, the code moving), -17.4 and -19.5 dBm (34 and 24 bits)
+   * - record-drop
+     - failed: drop_step_up 105, 107 and 160 bits at tt, ss_cold and ff_hot (at most 128, missed at ff_hot,
+       code 2 to 1) and drop_step_down 9, 10 and 5 bits (met, code 1 to 2); drop_0db (-9 to -19.5 dBm) and
+       drop_20db (-17.4 to -39.5 dBm) gave 80 bits, the run's length, at every corner (missed); before the -17.4
+       dBm drop the code stood at 2 at every corner, and after it at 2 at tt and 1 at ss_cold and ff_hot
+   * - record-model
+     - failed at every corner, in the window gap only. model_acquire from reset at every 0.5 dB had extra gain
+       changes from -40.5 to -34 dBm and -22 to -13.5 dBm at tt, -33.5 to -30 dBm and -15.5 to -12 dBm at
+       ss_cold, and -40.5 to -30.5 dBm and -22 to -10 dBm at ff_hot, with at least 39, 39 and 23 of 40 bits
+       (the 23 at -22 dBm at ff_hot); 40 of 40 with the code held elsewhere. model_levels (100 us through ten
+       levels): at most 3, 2 and 2 errors in a 200-bit piece and up to 8, 6 and 8 extra gain changes at tt,
+       ss_cold and ff_hot. model_step 0.820, 4.271 and 2.469 dB (missed at ss_cold and ff_hot)
+
 make records on commit bd3cc3b
 ------------------------------
 
@@ -277,6 +490,13 @@ set to the extracted wiring) met every row at every crossing again: the lowest o
 to 2.89 ns at the low common mode and 1.89 to 2.38 ns at the high one, the slicer supply 87.7 to 122.3 uA, and
 rect_loop_pm 78.1 deg at ss_cold_hv, 100.4 at ff_hot_lv, 102.4 at ss_passive_low and 97.4 at ff_passive_high.
 agc_ac gave gain steps of 16.66 and 16.78 dB a stage at ff_hot_lv and 18.10 to 21.21 dB at the other crossings.
+
+``make crossings`` on commit b72675d (the rectifier outputs and their gate-bias diode at L = 0.25 um, R9 and
+R17 shortened, pkdet's C2 and ota_hold's fast tail enlarged) met every row at every crossing: the lowest ota_pm was
+64.7 deg (ff_passive_high), the lowest agc_loop_pm 77.6 deg (ss_cold_hv), start-up 0.56 to 0.60 us, the slicer
+delays 1.80 to 2.89 ns at the low common mode and 1.89 to 2.38 ns at the high one, the slicer supply 87.7 to 122.3
+uA, and rect_loop_pm 80.3 deg at ss_cold_hv, 88.5 at ff_hot_lv, 83.9 at ss_passive_low and 73.3 at
+ff_passive_high. The run took 51 s.
 
 Chain runs at the corners
 -------------------------

@@ -114,10 +114,14 @@ estimate,tt,-52.64,dBm,schematic
 set run [file join $cases report_run]
 write_text [file join $run spec table.md] "$table_header$table_rows"
 write_text [file join $run spec values.csv] $values
-foreach folder {link/tt offset/tt_sample_1 noise/tt} {
+foreach folder {link/tt offset/tt_sample_1} {
     write_text [file join $run spec $folder cells.spice] \
         "* The cells of bench [file dirname $folder]\n* ook_core, extracted by Magic\n.subckt ook_core vdd vss\n.ends\n"
 }
+
+# a netlist that the project extracted and merged, as the chain benches now simulate
+write_text [file join $run spec noise tt cells.spice] \
+    "* The cells of bench noise\n* ook_core, extracted by the project\n* ook_core\n.subckt ook_core vdd vss\n.ends\n"
 write_text [file join $run spec slicer tt cells.spice] \
     "* The cells of bench slicer\n* slicer\n.subckt slicer vdd vss\n.ends\n.subckt sky130_fd_sc_hd__inv_1 A Y\n.ends\n* bias\n.subckt bias vdd vss\n.ends\n"
 

@@ -108,7 +108,7 @@ proc bench_netlist {run_dir bench} {
     set cells {}
     foreach path $files {
         foreach line [split [read_text $path] \n] {
-            if {[regexp {^\* (\S+), extracted by Magic} $line -> cell] && $cell ni $extracted} {
+            if {[regexp {^\* (\S+), extracted by \S} $line -> cell] && $cell ni $extracted} {
                 lappend extracted $cell
             }
             if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> cell] && ![string match sky130_* $cell] \

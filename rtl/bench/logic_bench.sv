@@ -6,9 +6,9 @@
 // gap is the analog window's own failure (pending rows agc_window and hunt_margin).
 //
 // The chains sweep ranges wider than the measured chain gave:
-//   upper trip of the 40 dB setting, -40 to -29 dBm: the hunt and hi40 benches gave -38.16 to -34.81 dBm at
-//     tt, ss_cold and ff_hot on the extracted core (signoff run signoff/ook.toml, clean-clone CI of commit
-//     bd3cc3b), and hi40 gave -29.5 dBm at ss_cold on the extracted first-cut core
+//   upper trip of the 40 dB setting, -42 to -29 dBm: the hunt and hi40 benches gave -40.60 to -37.13 dBm at
+//     tt, ss_cold and ff_hot on the extracted core (signoff sim signoff/ook.toml hunt and hi40, commit
+//     b72675d), and hi40 gave -29.5 dBm at ss_cold on the extracted first-cut core
 //     (signoff sim signoff/ook.toml hi40 --corner ss_cold, commit e5aaca8)
 //   gain steps, 16.5 to 21.5 dB: agc_ac gave 18.97 to 20.78 dB a stage at the corners (signoff sim
 //     signoff/ook.toml agc_ac --corner tt,ss_cold,ff_hot, commit bd3cc3b, schematic) and 16.66 dB at the
@@ -16,11 +16,12 @@
 //     setting's upper trip 17.6 to 18.6 dB above the 40 dB setting's (clean-clone CI of commit bd3cc3b)
 //   hunt margin, 2 to 8 dB above the larger step
 //   fast mode, a time constant of 5 to 40 ns of data high: in agcstep at tt held crossed tap_hi 61 ns into
-//     fast mode (commit 12de173), and the -48 to -8 dBm step settled in 12, 17 and 11 bits at tt, ss_cold and
-//     ff_hot (clean-clone CI of commit bd3cc3b, extracted core)
-//   fast mode landing, 0.86 to 1.22 of the one level: the hold bench gives -2.3 to -2.7 % at tt, -12.5 to
-//     -13.8 % at ss_cold and +14.0 to +21.7 % at ff_hot (clean-clone CI of commit bd3cc3b, extracted core;
-//     pending rows hold_error_*, which hold it to 4 %)
+//     fast mode (commit 12de173), and the -48 to -8 dBm step settled in 11, 17 and 11 bits at tt, ss_cold and
+//     ff_hot (signoff sim signoff/ook.toml agcstep, commit b72675d, extracted core)
+//   fast mode landing, 0.86 to 1.22 of the one level: the hold bench gives -3.1 to -3.7 % at tt, -5.5 to
+//     -9.5 % at ss_cold and +2.7 to +7.1 % at ff_hot (signoff sim signoff/ook.toml hold, commit b72675d,
+//     extracted core), and gave -12.5 to -13.8 % at ss_cold and +14.0 to +21.7 % at ff_hot on bd3cc3b
+//     (pending rows hold_error_*, which hold it to 4 %)
 //   slow mode, a time constant of 0.5 to 5 us, about the divider's 2.0 to 3.05 us
 
 module logic_bench;
@@ -62,7 +63,7 @@ module logic_bench;
 
     // model chains: upper trip at 40 dB (dBm), the two steps and the hunt margin (dB), fast-mode time constant
     // (ns), landing as a share of the one level, slow-mode time constant (ns), bit phase against the clock (ns)
-    real chain_upper40[CHAINS]  = '{-36.0, -40.0, -29.0, -40.0, -31.0, -36.0, -33.0, -38.0, -34.0};
+    real chain_upper40[CHAINS]  = '{-36.0, -42.0, -29.0, -40.0, -31.0, -36.0, -33.0, -38.0, -34.0};
     real chain_step1[CHAINS]    = '{ 20.0,  18.0,  18.5,  21.5,  21.0,  20.0,  19.0,  21.0, 16.5};
     real chain_step2[CHAINS]    = '{ 20.0,  21.5,  18.0,  18.0,  21.5,  20.0,  21.0,  19.0, 17.0};
     real chain_margin[CHAINS]   = '{  2.0,   2.0,   2.0,   8.0,   8.0,   4.0,   2.0,   6.0, 3.0};

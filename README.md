@@ -25,8 +25,8 @@ and the long records and crossing runs in `doc/records.rst`.
 
 ## Results
 
-The table comes from the clean-clone `.ci/run` of commit 2015616 (`signoff run signoff/ook.toml` and
-`signoff/ook_core.toml`), whose figures are all those of the CI of bd3cc3b. The chain benches simulate ook_core
+The table comes from `signoff run signoff/ook.toml` and `signoff/ook_core.toml` on commit 50ca7d1, the design of
+commit b72675d. The chain benches simulate ook_core
 as extracted from its layout (capacitance only, with its parallel fingers merged by `make extracted`) with the schematics of the AGC stages, the slicers and the bias
 cell, the block benches simulate the leaf schematics (`doc/records.rst` lists the netlists of each bench), the
 model bench compares the detector's Verilog-A model with block runs of the rect and pkdet schematics, and the
@@ -39,44 +39,46 @@ limits files. `doc/results_table.rst` holds every row of the same run with its f
 |---|---|---|---|---|---|
 | main_tt: bits right of the -48 dBm segment, typical corner | at least 40 | 40 | | | met |
 | main, ber_m48: the same at every corner, core extracted | at least 40 | 40 | 40 | 40 | met |
-| agc_settle: bits from a -48 to -8 dBm step to the final code | at most 32 | 12 | 17 | 220 | missed at ff_hot |
+| agc_settle: bits from a -48 to -8 dBm step to the final code, over 220 bits | at most 32 | 11 | 17 | 11 | met |
 | agc_after_step: bits right of the segment after that step | at least 40 | 40 | 40 | 40 | met |
 | ber_hi40: bits right at the 40 dB setting's strongest input | at least 40 | 40 | 40 | 40 | met |
-| fall_hi40: fall to 30 % of the step there (ns) | at most 12.5 | 7.58 | 9.78 | 6.24 | met |
-| ripple_lo: ripple over the step at the weakest input | at most 0.25 | 0.099 | 0.055 | 0.238 | met |
-| offset: residual offset over the -48 dBm step, 3 sigma of 30 samples | -0.1666 to 0.1666 | 23 of 30 settled, mean -0.042, sigma 0.165 | | | missed |
-| supply: mean supply current (mA) | at most 8 | 4.77 | | | met |
-| model_step: model against transistors, -48 to -8 dBm (dB) | at most 1 | 0.713 | 4.609 | 1.298 | missed at ss_cold and ff_hot |
-| ota_pm: each OTA in its own loop, lowest (deg) | at least 60 | 69.5 | 69.0 | 70.8 | met |
+| fall_hi40: fall to 30 % of the step there (ns) | at most 12.5 | 8.53 | 11.22 | 7.16 | met |
+| ripple_lo: ripple over the step at the weakest input | at most 0.25 | 0.066 | 0.039 | 0.228 | met |
+| offset: residual offset over the -48 dBm step, 3 sigma of 30 samples | -0.1666 to 0.1666 | 18 of 30 settled, mean -0.081, sigma 0.134 | | | missed |
+| supply: mean supply current (mA) | at most 8 | 4.84 | | | met |
+| model_step: model against transistors, -48 to -8 dBm (dB) | at most 1 | 0.820 | 4.271 | 2.469 | missed at ss_cold and ff_hot |
+| ota_pm: each OTA in its own loop, lowest (deg) | at least 60 | 66.6 | 65.5 | 68.2 | met |
 | agc_loop_pm: each AGC offset loop, lowest (deg) | at least 60 | 79.2 | 78.8 | 81.3 | met |
-| startup: bias start-up after the supply ramp (us) | at most 2 | | | | met, 0.56 to 0.60 |
+| startup: the bias cell's outputs after the supply ramp (us) | at most 2 | 0.571 | 0.598 | 0.561 | met |
 | logic_bench, logic_reset: failures, unknown outputs after reset | 0 | 0, 0 | | | met (RTL) |
 | flow_route, flow_derate: routing violations, derate (%) | 0, at least 5 | 0, 5 | | | met |
 | slack_slow, slack_fast: worst slack at the slow and fast corners (ns) | at least 0 | 0.487, 0.122 | | | met |
 | sens_m54 (stretch): bits right at -54 dBm | at least 40 | 40 | | | met |
-| sens_estimate (stretch): sensitivity estimated from .noise (dBm) | at most -54 | -56.02 | | | met (estimate) |
-| hunt_margin (own): upper trip less the next setting's lower release, 40/20 and 20/0 dB (dB) | at least 2 | -4.73, -8.57 | -2.81, -6.06 | no release | missed |
-| hold_error_m48, _20db, _0db (own): held against det's one level when fast mode ends (%) | -4 to 4 | -2.7, -2.3, -2.4 | -12.5, -13.5, -13.8 | +14.0, +16.4, +21.7 | missed at ss_cold and ff_hot |
-| hold_kick_m48 (own): move of held in the 100 ns after fast mode (%) | at most 10 | 10.9 | 11.7 | 40.3 | missed |
-| hold_drift (own): held's drift with data high, 30 samples (mV/us) | -0.5 to 0.5 | -2.11 to 3.97 | | | missed in 24 samples |
+| sens_estimate (stretch): sensitivity estimated from .noise (dBm) | at most -54 | -55.90 | | | met (estimate) |
+| hunt_margin (own): upper trip less the next setting's lower release, 40/20 and 20/0 dB (dB) | at least 2 | -3.49, -6.72 | -1.59, -4.39 | no release | missed |
+| hold_error_m48, _20db, _0db (own): held against det's one level when fast mode ends (%) | -4 to 4 | -3.7, -3.3, -3.1 | -5.5, -7.2, -9.5 | +2.7, +4.0, +7.1 | missed at ss_cold and ff_hot |
+| hold_kick_m48 (own): move of held in the 100 ns after fast mode (%) | at most 10 | 13.9 | 9.8 | 22.2 | missed at tt and ff_hot |
+| hold_drift (own): held's drift with data high, 30 samples (mV/us) | -0.5 to 0.5 | -2.25 to 7.20 | | | missed in 29 samples |
 | idle_data_offset, idle_data_reset (own): data runs with no carrier | 0 | 0 | 0 | 0 | met |
-| zb_ripple (own): zb peak-to-peak over the -48 dBm step | at most 0.05 | 0.0185 | 0.0214 | 0.1835 | missed at ff_hot |
-| step_m48 (own): -48 dBm det step on the extracted core (mV) | at least 45 (70 at tt) | 75.72 | 70.48 | 39.39 | missed at ff_hot |
+| zb_ripple (own): zb peak-to-peak over the -48 dBm step | at most 0.05 | 0.0199 | 0.0257 | 0.0358 | met |
+| step_m48 (own): -48 dBm det step on the extracted core (mV) | at least 45 (70 at tt) | 111.8 | 88.4 | 99.2 | met |
 | slicer_delay_lo, slicer_delay_hi (own): at 0.1 and 0.65 V common mode, worst (ns) | at most 3 | | | | met, 2.36 and 2.66 |
 | slicer_supply (own): one slicer with its bias (uA) | at most 150 | | | 139.9 | met |
-| rect_loop_pm (own): rectifier bias loop (deg) | at least 60 | 86.9 | 90.2 | 77.8 | met |
+| rect_loop_pm (own): rectifier bias loop (deg) | at least 60 | 78.6 | 85.4 | 90.0 | met |
 | model_m_diode, model_rc_fall, model_rc_ripple (own) | | | | | met |
 
-`signoff/ook.toml` ended SIGNOFF OPEN, with every failure on the pending list and its faults check passing, and
-`signoff/ook_core.toml` ended SIGNOFF PASS (DRC, LVS, extraction, the core bench on the extracted core and its
-layout fault). Acquisition from reset at 11 levels and the drops within a setting are make targets of the records
-(`make record-acquire`, `make record-drop`), whose results are in `doc/records.rst`.
+`signoff/ook.toml` ended SIGNOFF OPEN once `signoff/pending` held every failure, with its faults check passing,
+and `signoff/ook_core.toml` ended SIGNOFF PASS (DRC, LVS, extraction, the core bench on the extracted core and its
+layout fault). The startup row covers the bias cell's outputs into diode loads; the zero bus settles later, so
+rst_n must stay low for 4 us after power-up (`doc/datasheet.rst`, Operating conditions). Acquisition from reset
+at 11 levels and the drops within a setting are make targets of the records (`make record-acquire`, `make
+record-drop`), whose results are in `doc/records.rst`.
 
 What is not met or not built stands in `signoff/pending`, which every run prints. The main gaps are an AGC window
 that is still narrower than the 20 dB gain step (so levels in the gap hunt, and a drop can land outside a
 setting), the offset over mismatch, which held's landing and drift after fast mode now set more than the detector
-does, the zero bus's ripple at ff_hot, and the model's match at ss_cold. ook_core covers 106,970 um2 (416 by
-257 um).
+does, the hold's landing at ss_cold and ff_hot, and the model's match at ss_cold and ff_hot. ook_core covers
+107,590 um2 (416 by 258 um).
 
 The detector core is drawn by `layout/ook_core.tcl` from the PDK's Magic device generators, as four blocks (the
 detector block with rect and both detectors, ota_buf, ota_hold, and the core's capacitors, resistors and
@@ -91,7 +93,7 @@ simulate the leaf schematics. `make layout-plot` draws a cell of `build/layout/`
 
 ![the -48 dBm link at tt](doc/prbs48_tt.png)
 
-The plot is `make plots` output on commit bd3cc3b (`tools/plot_link.tcl` on the prbs48 run of `make demo` at tt,
+The plot is `make plots` output on commit 50ca7d1 (`tools/plot_link.tcl` on the prbs48 run of `make demo` at tt,
 extracted core): det, held, mid and zb above, the sliced data below. data is high from about 20 to 80 ns while
 the supply and bias settle, before the controller leaves reset at 150 ns.
 
@@ -112,7 +114,8 @@ machine), and its core bench ran on the unmerged extraction for about 1,050 s. T
 the CI of bd3cc3b. Acquisition from reset at 11 levels and the four drops within a setting, at
 every corner, took 20,500 s of run time in the CI of f3d72ae and now run outside CI as `make record-acquire` and
 `make record-drop`. `make records` and `make crossings` run the long records and the crossing corners outside CI (both
-ran on commit bd3cc3b, `doc/records.rst`), and
+ran on commit b72675d, `doc/records.rst`), `make record-power-up` runs the chain from a supply ramp with rst_n
+held low, and
 `make record-model` runs the model chain of the records (`doc/records.rst`, Records on the model). `make logic`
 runs the controller's self-checking bench and reset test in Icarus (about 17 s), `make flow` takes agc_ctrl through
 the stock OpenROAD flow on sky130hd into `build/flow` (about 2.5 minutes on 2 cores), and `make window` draws the
