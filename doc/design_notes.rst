@@ -200,6 +200,15 @@ Output DIBL at ff_hot and the 0 dB setting
    error at tt -3.26, -4.01 and -4.55 % (fast stage 1.25 times wider). The ripple at the weakest level follows the rect node's capacitance more
    than its resistance, so the rect node keeps its width and the filter after the follower takes the ripple.
 
+   The change costs matching in millivolts. ``make record-det-budget`` on commit b72675d gives a sigma of det
+   against the replica of 4.61 mV at the lower tap at tt on the schematic, against 2.64 mV on bd3cc3b and the
+   3 mV of the budget, with M12 and M13 at 2.9 to 3.0 mV each instead of 1.49 to 1.66 mV: with R10 rather than
+   the outputs' own conductance as the rect load, the same threshold step of a driver moves rect further. The
+   -48 dBm step grew more, so the sigma fell from 3.5 to 3.2 % of it, but the lower tap and the data floor are
+   fixed in millivolts. Halving the drivers' share would take four times their gate area on go, which C3 couples
+   from the follower and which sets the conversion at 480 MHz; that was not tried, and det_sigma stands in
+   ``signoff/pending``.
+
 Hold OTA, zero-level buffer and slicer
 --------------------------------------
 
