@@ -1276,6 +1276,22 @@ merged netlist is made from that extraction. The netlist is now an entry of ``[v
 the machine, ``signoff run signoff/ook_core.toml`` ended SIGNOFF PASS in 133 s on the merged core and in 332 s with
 the ``extracted`` key left out (signoff's own extraction), both with core_fall 8.547 ns (the run's figure, ss_cold).
 
+CI on commit c03b00f
+--------------------
+
+A clean-clone ``.ci/run`` (empty HOME, nothing else running) of the rectifier outputs at L = 0.25 um (b72675d)
+with agcstep run over 220 bits after its step (86a4397) and the documents of 50ca7d1 and c03b00f. The clone
+had no ``../shared`` beside it, so both lock checks printed N/A and the limits were not compared with the lock
+in this run (the CI of 50ca7d1 passed its lock check, 2 of 2, and the limits files have not changed since). It exited
+0 after 1605 s (``make test`` 1602 s). The 313 measurement tests passed. ``signoff/ook.toml`` ended SIGNOFF OPEN
+after 1381 s of spec runs, 30 of 38 items passing and every failure on the pending list, with its faults check
+passing (3 of 3), and ``signoff/ook_core.toml`` ended SIGNOFF PASS (pex 8 s, LVS 9 s, DRC 18 s, the core bench
+116 s, the layout fault 12 s; area 107,590 um2). Every figure of ``report.json`` equals that of ``signoff run
+signoff/ook.toml`` on commit 50ca7d1, whose figures the README and the datasheet quote. From the time stamps of
+the run folders, the offset bench's 30 samples took 6521 s of run time (about 217 s each, at most 265 s),
+agcstep 971 s, ripple 635 s, the hunt bench 589 s, hi40 341 s, prbs48 340 s and hold 274 s, of about 9,880 s in
+all for the decks.
+
 CI on commit 2015616
 --------------------
 
