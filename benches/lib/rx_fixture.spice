@@ -18,9 +18,4 @@ rref vdd iref 10meg
 vclk clk 0 pulse(0 {vdd} 7n 200p 200p 12.3n 25n)
 vrst rst_n 0 pwl(0 0 150n 0 150.2n {vdd})
 
-xrx vdd 0 rfin iref clk rst_n data gain1 gain0 ook_rx
-.model agc_ctrl_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/agc_ctrl.vvp"]
-
-* output load
-xload data 0 0 vdd vdd data_load sky130_fd_sc_hd__inv_1
-cload data 0 20f
+.include $ROOT/benches/lib/rx_harness.spice
