@@ -533,6 +533,15 @@ Release against the below timer
    (-12.2 dBm at tt), and the earlier 23 bits came from releases that kept the hold at a det step under the lower
    tap, not from the window.
 
+   With the longer rectifier outputs of b72675d, drop_step_up at ff_hot is 160 bits again, against 128 (105 and
+   107 at tt and ss_cold; make record-drop on commit b72675d, extracted core). -8 dBm now lies over the 0 dB
+   setting's lower tap at ff_hot, so below is clear before the drop and the data-low release reruns clear and
+   fast after it. When fast mode starts, det kicks about 8 mV up and held about 17 mV down, data goes high for
+   15 ns, and the fast charger lifts held to about 35 mV above zb, over the 32.6 mV lower tap, so below falls and
+   its timer restarts. The 75 bits of bd3cc3b came from below already asserted before the drop, because -8 dBm
+   lay under the lower tap there. Not yet mended; the kick is that of hold_kick_m48, and the row stands in
+   ``signoff/pending``.
+
 Data decided on the slicer's offset with no carrier
    With no carrier det and mid both sit at the zero level, so data followed the data slicer's offset. In prbs48
    at tt it was high for 130 ns before the carrier (commit aebc032), and two runs of data started between 100 and

@@ -19,11 +19,12 @@ Long records
 ------------
 
 The make targets ``record-long-prbs``, ``record-hunting``, ``record-tlo``, ``record-one-step`` and ``record-hunt-mc``
-(all five are ``make records``) run through ``records/records.toml``, which includes ``signoff/ook.toml``. They ran
+(five of the targets of ``make records``) run through ``records/records.toml``, which includes ``signoff/ook.toml``. They ran
 on commit 44fdb0d from a separate checkout, each with the target's command and two or three cores (``-j 2``,
 ``-j 3`` for the hunt samples). That commit predates the rectifier's R9 and R4 changes and the hold's charger
 change. The -8 to
--30 dBm drop through a step up is the drop_step_up row of the drop bench, which CI runs at every corner.
+-30 dBm drop through a step up is the drop_step_up row of the drop bench, which ``make record-drop`` runs at
+every corner, outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -1275,6 +1276,63 @@ merged netlist is made from that extraction. The netlist is now an entry of ``[v
 ``make extracted`` sets empty for the extraction (``-D core_netlist=``). With that change, and each run alone on
 the machine, ``signoff run signoff/ook_core.toml`` ended SIGNOFF PASS in 133 s on the merged core and in 332 s with
 the ``extracted`` key left out (signoff's own extraction), both with core_fall 8.547 ns (the run's figure, ss_cold).
+
+CI on commit 658c186
+--------------------
+
+A clean-clone ``.ci/run`` (empty HOME, ``../shared`` beside the clone, nothing else running) after the chain
+benches' receiver, controller and output load moved into ``benches/lib/rx_harness.spice``. It exited 0 after
+1422 s (``make test`` 1419 s). The 313 measurement tests passed. ``signoff/ook.toml`` ended SIGNOFF OPEN after
+1196 s of spec runs, with its lock check passing (2 of 2), 30 of 38 spec items passing and every failure on the
+pending list, and its faults check passing (3 of 3); ``signoff/ook_core.toml`` ended SIGNOFF PASS (lock, pex 7 s,
+LVS 7 s, DRC 13 s, the core bench 117 s, the layout fault 11 s; area 107,590 um2). Every figure of
+``report.json`` equals that of the CI of c03b00f and of ``signoff run signoff/ook.toml`` on 50ca7d1. From the
+time stamps of the run folders, the offset bench's 30 samples took 5618 s of run time (about 187 s each, at most
+217 s), agcstep 885 s, ripple 592 s, the hunt bench 475 s, hi40 309 s, prbs48 289 s and hold 209 s, of about
+8,540 s in all for the decks.
+
+Extracted core against its schematic on commit 658c186
+------------------------------------------------------
+
+``signoff sim signoff/ook.toml prbs48 --corner tt,ss_cold,ff_hot --schematic -j 3`` ran the chain with the
+schematic of ook_core that LVS compares (``build/lvs/ook_core.spice``, whose rect and pkdet carry no wire-load
+estimates), against the extracted core of the CI above. Both decoded 40 of 40 bits at every corner.
+
+.. list-table:: prbs48, -48 dBm, schematic core and extracted core
+   :header-rows: 1
+
+   * - Corner
+     - step_mv, schematic
+     - step_mv, extracted
+     - a48_mv, schematic
+     - a48_mv, extracted
+     - zb_pp_ratio, schematic
+     - zb_pp_ratio, extracted
+   * - tt
+     - 113.00
+     - 111.83
+     - 69.79
+     - 67.82
+     - 0.0113
+     - 0.0199
+   * - ss_cold
+     - 78.64
+     - 88.39
+     - 60.98
+     - 58.62
+     - 0.0094
+     - 0.0257
+   * - ff_hot
+     - 99.42
+     - 99.23
+     - 64.60
+     - 63.70
+     - 0.0267
+     - 0.0358
+
+The extracted step is 1.0 % under the schematic's at tt and 0.2 % under it at ff_hot. At ss_cold it is 12.4 %
+over it, with a48 (the stage-2 swing) 3.9 % under; the cause of the higher step at ss_cold was not looked into.
+zb's ripple over the step is higher on the extracted core at every corner, within the 0.05 of its row.
 
 CI on commit c03b00f
 --------------------

@@ -67,7 +67,7 @@ limits files. `doc/results_table.rst` holds every row of the same run with its f
 | rect_loop_pm (own): rectifier bias loop (deg) | at least 60 | 78.6 | 85.4 | 90.0 | met |
 | model_m_diode, model_rc_fall, model_rc_ripple (own) | | | | | met |
 
-In the clean-clone CI of commit c03b00f, `signoff/ook.toml` ended SIGNOFF OPEN with every failure on
+In the clean-clone CI of commit 658c186, `signoff/ook.toml` ended SIGNOFF OPEN with every failure on
 `signoff/pending` and its faults check passing, and `signoff/ook_core.toml` ended SIGNOFF PASS (DRC, LVS, extraction, the core bench on the extracted core and its
 layout fault). The startup row covers the bias cell's outputs into diode loads; the zero bus settles later, so
 rst_n must stay low for 4 us after power-up (`doc/datasheet.rst`, Operating conditions). Acquisition from reset
@@ -104,14 +104,14 @@ Two commands do all the set-up on a fresh machine with the EDA tools of this pro
     make demo    # the -48 dBm link at typical, plotted to build/demo/prbs48.png
     make test    # the measurement tests, then the sign-off of every configuration in signoff/
 
-The clean-clone `.ci/run` of commit c03b00f took 1605 s with nothing else running (`.ci/run` printed a `make
-test` time of 1602 s), of which the sign-off spec run of `signoff/ook.toml` took 1381 s and the checks of
-`signoff/ook_core.toml` about 165 s; that of 2015616 took 1129 s the same way, before agcstep ran 220 bits after
-its step. The machine reports 8 cores with one thread each. The clean-clone CI of d6937a6 took about 4,960 s on the machine as it was then,
+The clean-clone `.ci/run` of commit 658c186 took 1422 s with nothing else running (`.ci/run` printed a `make
+test` time of 1419 s), of which the sign-off spec run of `signoff/ook.toml` took 1196 s and the checks of
+`signoff/ook_core.toml` about 155 s; that of c03b00f took 1605 s the same way, and that of 2015616 1129 s, before
+agcstep ran 220 bits after its step. The machine reports 8 cores with one thread each. The clean-clone CI of d6937a6 took about 4,960 s on the machine as it was then,
 where eight ngspice runs gave only about 3.9 times the throughput of one (`doc/records.rst`, CI load on this
 machine), and its core bench ran on the unmerged extraction for about 1,050 s. The slowest bench is offset: its
-30 mismatch samples of the whole chain to 4.75 us took about 217 s each, about two thirds of the runs' time in
-the CI of c03b00f, and agcstep's three corners to 6.5 us took 971 s. Acquisition from reset at 11 levels and the four drops within a setting, at
+30 mismatch samples of the whole chain to 4.75 us took about 187 s each, about two thirds of the runs' time in
+the CI of 658c186, and agcstep's three corners to 6.5 us took 885 s. Acquisition from reset at 11 levels and the four drops within a setting, at
 every corner, took 20,500 s of run time in the CI of f3d72ae and now run outside CI as `make record-acquire` and
 `make record-drop`. `make records` and `make crossings` run the long records and the crossing corners outside CI (both
 ran on commit b72675d, `doc/records.rst`), `make record-power-up` runs the chain from a supply ramp with rst_n
