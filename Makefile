@@ -2,12 +2,12 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := agc_stage1 agc_stage2 bias rect pkdet ota_hold ota_buf slicer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-STIMULI := $(addprefix build/stim/,prbs48.spice prbs54.spice agcstep.spice unit_prbs.spice acquire.spice drop.spice \
+STIMULI := $(addprefix build/stim/,prbs48.spice prbs54.spice agcstep.spice agchold.spice unit_prbs.spice acquire.spice drop.spice \
 	long_prbs.spice model_levels.spice)
 DEMO := build/signoff/ook.sim.prbs48/spec/prbs48/tt
 
 .PHONY: all netlists lvs rtl stimuli demo plots test test-measure signoff clean records record-long-prbs record-hunting \
-	record-tlo record-one-step record-hunt-mc record-window-mc record-model record-det-budget record-acquire record-drop record-power-up crossings layout extracted layout-plot model window logic flow datasheet-files
+	record-tlo record-one-step record-hunt-mc record-window-mc record-model record-det-budget record-acquire record-drop record-power-up record-agc-hold crossings layout extracted layout-plot model window logic flow datasheet-files
 .DELETE_ON_ERROR:
 
 all: netlists rtl stimuli lvs layout extracted model
@@ -158,7 +158,7 @@ test: all test-measure signoff
 
 # long records and crossings, outside ci; doc/records.rst keeps their results
 records: record-long-prbs record-hunting record-tlo record-one-step record-hunt-mc record-model record-window-mc \
-	record-det-budget record-acquire record-drop record-power-up
+	record-det-budget record-acquire record-drop record-power-up record-agc-hold
 
 record-long-prbs: all
 	signoff sim records/records.toml long_prbs --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/records/long_prbs
@@ -194,6 +194,10 @@ record-drop: all
 # the zero bus and the supply current from a supply ramp with rst_n held low, at every corner
 record-power-up: all
 	signoff sim records/records.toml power_up --corner tt,ss_cold,ff_hot --out build/records/power_up
+
+# the code and the hold for 800 bits after the -48 to -8 dBm step, at every corner
+record-agc-hold: all
+	signoff sim records/records.toml agchold --corner tt,ss_cold,ff_hot -j 3 --out build/records/agc_hold
 
 record-one-step: all
 	signoff sim records/records.toml acquire --corner tt --samples 30 --at level_dbm=-30 --out build/records/one_step

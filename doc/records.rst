@@ -258,6 +258,47 @@ and every bit at tt. At ss_cold with rst_n released 0.28 us after the ramp and -
 throughout (23 of the segment's 40 bits, its zeros), zb was still under 5 mV at 2 us, and held lay 35.4 mV under
 zb at 3 us and 15.2 mV under it at 6 us.
 
+The AGC code for 800 bits after the step
+---------------------------------------
+
+``make record-agc-hold`` (``signoff sim records/records.toml agchold --corner tt,ss_cold,ff_hot -j 3``, extracted
+core) runs the agcstep pattern with 800 bits of -8 dBm prbs7 after the -48 to -8 dBm step at 1.0 us, and takes
+settle_bits from the last code change over the whole run. Held less zb below is the mean over each microsecond.
+
+On the design of commit e536ff0 (18 minutes for the three corners on three cores) the row agc_settle_800 failed
+at ff_hot:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - settle_bits
+     - held less zb, 1 to 2 us after the step
+     - 8 to 9 us
+     - 19 to 20 us
+     - tap_lo less zb
+   * - tt
+     - 11
+     - 96.3 mV
+     - 75.9 mV
+     - 53.2 mV
+     - 35.2 mV
+   * - ss_cold
+     - 17
+     - 95.7 mV
+     - 94.1 mV
+     - 83.6 mV
+     - 37.2 mV
+   * - ff_hot
+     - 438
+     - 78.4 mV
+     - 38.9 mV
+     - 43.6 mV
+     - 32.6 mV
+
+At ff_hot held crossed tap_lo 9 to 10 us after the step, below persisted, and the code went from 2 to 1 at 430
+bits and back to 2 at 437, after which held fell again in the same way.
+
 make records on commit b72675d
 ------------------------------
 

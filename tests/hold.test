@@ -92,6 +92,23 @@ test agcstep-return {a code that leaves 2 late in the run and returns is not fin
 test agcstep-short {a run that ends before the hold could be seen fails} -body {
     post agcstep.tcl [case agcstep_short.txt]
 } -returnCodes error -match glob -result "*before*"
+test agcstep-long {a code that leaves 2 at 444 bits and returns at 451 settles at 452 of 800 bits} {
+    set text [post agcstep.tcl [case agcstep_long_return.txt] 800]
+    list [figure $text settle_bits] [figure $text code_changes]
+} {452 4}
+test agcstep-long-default {the same run watched for the default 220 bits misses the late change} {
+    set text [post agcstep.tcl [case agcstep_long_return.txt]]
+    list [figure $text settle_bits] [figure $text code_changes]
+} {13 2}
+test agcstep-long-short {a 220-bit run watched for 800 bits fails} -body {
+    post agcstep.tcl [case agcstep_return.txt] 800
+} -returnCodes error -match glob -result "*before*"
+test agcstep-bits-garbled {a bit count that is not a whole number fails} -body {
+    post agcstep.tcl [case agcstep_long_return.txt] 8O0
+} -returnCodes error -match glob -result "*whole number*"
+test agcstep-bits-small {a watch shorter than the segment and the hold fails} -body {
+    post agcstep.tcl [case agcstep_long_return.txt] 100
+} -returnCodes error -match glob -result "*covers*"
 test agcstep-missing {a missing waveform fails} -body {
     post agcstep.tcl [case no_such_file.txt]
 } -returnCodes error -match glob -result "*no waveform*"

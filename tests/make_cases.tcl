@@ -127,6 +127,8 @@ set header "time v(data) v(gain1) v(gain0)"
 write_case [file join $cases agcstep_settled.txt] $header [agcstep_rows {{6.3 1} {12.3 2}} 220]
 write_case [file join $cases agcstep_return.txt] $header [agcstep_rows {{6.3 1} {12.3 2} {181 1} {187 2}} 220]
 write_case [file join $cases agcstep_short.txt] $header [agcstep_rows {{6.3 1} {12.3 2}} 76]
+write_case [file join $cases agcstep_long_return.txt] $header \
+    [agcstep_rows {{6.3 1} {12.3 2} {444.3 1} {451.3 2}} 800]
 set rows {}
 foreach row [agcstep_rows {{6.3 1} {12.3 2}} 220] {
     lappend rows [join [lrange $row 0 2] " "]

@@ -83,6 +83,14 @@ write_source [file join $outdir agcstep.spice] env \
         [list [source_peak -8] [concat [lrange $filler 12 43] $segment \
             [lrange $filler 44 [expr {43 + $after_segment}]]]]]]
 
+# agchold: the agcstep pattern with filler to agchold_bits after the step, for the long watch of the hold
+set long_filler [ook::prbs7 [expr {44 + $ook::agchold_bits}] 0x35]
+write_source [file join $outdir agchold.spice] env \
+    [envelope $start $edge [list \
+        [list [source_peak -48] [concat $preamble [lrange $long_filler 0 11]]] \
+        [list [source_peak -8] [concat [lrange $long_filler 12 43] $segment \
+            [lrange $long_filler 44 [expr {43 + $ook::agchold_bits - 32 - $ook::segment_bits}]]]]]]
+
 # hi40 second pass: preamble and segment at unit amplitude, scaled in the deck
 write_source [file join $outdir unit_prbs.spice] envu \
     [envelope $start $edge [list [list 1.0 [concat $preamble $segment {0 0}]]]]

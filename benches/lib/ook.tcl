@@ -13,6 +13,7 @@ namespace eval ook {
     variable level_settle_bits 200
     variable agcstep_bits 220
     variable agcstep_hold_bits 160
+    variable agchold_bits 800
 }
 
 # figures printed by a deck as "name = number", each exactly once
