@@ -7,7 +7,7 @@ STIMULI := $(addprefix build/stim/,prbs48.spice prbs54.spice agcstep.spice agcho
 DEMO := build/signoff/ook.sim.prbs48/spec/prbs48/tt
 
 .PHONY: all netlists lvs rtl stimuli demo plots test test-measure signoff clean records record-long-prbs record-hunting \
-	record-tlo record-one-step record-hunt-mc record-window-mc record-model record-det-budget record-acquire record-drop record-power-up record-agc-hold crossings layout extracted layout-plot model window logic flow datasheet-files
+	record-tlo record-one-step record-hunt-mc record-window-mc record-model record-det-budget record-acquire record-drop record-power-up record-agc-hold crossings crossings-agc-hold layout extracted layout-plot model window logic flow datasheet-files
 .DELETE_ON_ERROR:
 
 all: netlists rtl stimuli lvs layout extracted model
@@ -198,6 +198,11 @@ record-power-up: all
 # the code and the hold for 800 bits after the -48 to -8 dBm step, at every corner
 record-agc-hold: all
 	signoff sim records/records.toml agchold --corner tt,ss_cold,ff_hot -j 3 --out build/records/agc_hold
+
+# the same at the other crossings of process, supply and temperature
+crossings-agc-hold: all
+	signoff sim records/crossings.toml agchold --corner tt_cold_lv,tt_cold_hv,tt_hot_lv,tt_hot_hv,ss_cold_hv,ss_hot_lv,ss_hot_hv,ff_cold_lv,ff_cold_hv,ff_hot_lv \
+		-j 8 --out build/records/agc_hold_crossings
 
 record-one-step: all
 	signoff sim records/records.toml acquire --corner tt --samples 30 --at level_dbm=-30 --out build/records/one_step

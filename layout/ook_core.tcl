@@ -1683,8 +1683,10 @@ proc draw_ota_hold {} {
     cellname create ota_hold
     load ota_hold
     set order {vdd vss det held clr fast gate ib bleed}
-    set inner {nref vcas pfon vslow vboost nsink tail t1 t2 t3 tailsw tg d1 d2 en f1 f2 enb dump s67 fd fon s16 s17
-        ff1 ff2 m1 o g chgb pfdrain park fat fn p clrb mid_nand pnor parkn tailoff pfonb}
+    # the logic nets keep to the left; the fold and output nets sit between bias tracks, each side of the
+    # fold mirrored, because a femtofarad from en or enb onto one fold node moves g by millivolts at nA
+    set inner {pfon pnor pfonb tg clrb mid_nand pu pn zsel osel hsel dsel en enb chgb tailoff fon - nref vboost vslow t1 t2 t3 tailsw parkn
+        park pfdrain fat fn p ff1 ff2 fd s67 dump - vcas d1 f1 s16 s17 f2 d2 nsink - m1 o g - tail dg}
     set x [spine_setup [concat [lrange $order 2 end] vdd $inner] 0.5]
     set row_right $x
     set y 0.0
@@ -1695,8 +1697,8 @@ proc draw_ota_hold {} {
     set y [device_row $x $y vdd [narrow $pfet 0.42 {m7 10 {tail t1} nref m49 10 {t1 t2} nref m56 10 {t2 t3} nref
         m57 10 {t3 vdd} nref m26 2 {held vdd} g m105 4 {tg vdd} pfonb}]]
     set y [device_row $x $y vss [narrow $nfet 0.5 {m29 0.15 {g park} clr m39 0.15 {clrb vss} clr
-        m43 0.15 {enb mid_nand} gate m44 0.15 {mid_nand vss} clrb m47 0.15 {en vss} enb m50 0.15 {pfon vss} fast
-        m51 0.15 {pfon vss} clr}]]
+        m43 0.15 {enb mid_nand} gate m106 0.15 {enb mid_nand} chgb m44 0.15 {mid_nand vss} clrb m47 0.15 {en vss} enb
+        m50 0.15 {pfon vss} fast m51 0.15 {pfon vss} clr}]]
 
     # nref mirror M3 M2 M5 between dummies
     set dummy {w 1 l 1 nf 1 topc 1 botc 0}
@@ -1714,8 +1716,8 @@ proc draw_ota_hold {} {
     lappend units [list m16_dr $nfet $dummy dummy {}]
     set y [device_row $x $y vss $units]
     set y [device_row $x $y vdd [narrow $pfet 1 {m40 0.15 {clrb vdd} clr m42 0.15 {fon vdd} tg
-        m45 0.15 {enb vdd} gate m46 0.15 {enb vdd} clrb m48 0.15 {en vdd} enb m52 0.15 {pfon pnor} fast
-        m53 0.15 {pnor vdd} clr}]]
+        m45 0.15 {pu vdd} gate m107 0.15 {enb pu} chgb m46 0.15 {enb vdd} clrb m48 0.15 {en vdd} enb
+        m52 0.15 {pfon pnor} fast m53 0.15 {pnor vdd} clr}]]
     set y [device_row $x $y vss [narrow $nfet 0.42 {m67 10 {dump s67} nsink m68 10 {s67 vss} nsink
         m4 4 {vcas vss} vcas m41 4 {fon vss} tg m92 1 {bleed vss} tailoff}]]
     set units [narrow $pfet 1 {m91 0.15 {tailoff vdd} fon m95 0.15 {chgb vdd} bleed m103 0.15 {pfonb vdd} pfon}]
@@ -1735,8 +1737,8 @@ proc draw_ota_hold {} {
         [list m93 $pfet {w 4 l 0.15 nf 1 topc 0} {bleed vdd} tailoff]] 1.8]
 
     # fast fold sinks M18 (a) and M19 (b)
-    set y [device_row $x $y vss [matched m18 $nfet {w 4.5 l 1 nf 4 topc 0} {w 4.5 l 1 nf 1 topc 0} abba \
-        [strip_nets {vss ff1} 4] nsink [strip_nets {vss ff2} 4] nsink]]
+    set y [device_row $x $y vss [matched m18 $nfet {w 4.5 l 1 nf 7 topc 0} {w 4.5 l 1 nf 1 topc 0} abba \
+        [strip_nets {vss ff1} 7] nsink [strip_nets {vss ff2} 7] nsink]]
     set y [device_row $x $y vdd [list [list m65 $pfet {w 9 l 1 nf 1 topc 0} {vboost vdd} nref] \
         [list m28 $pfet {w 9 l 0.5 nf 3 topc 0} {vdd pfdrain vdd pfdrain} g] \
         [list m77 $pfet {w 9 l 0.5 nf 2 topc 0} {park vdd park} park 1] \
@@ -1744,21 +1746,29 @@ proc draw_ota_hold {} {
         [list m35 $pfet {w 8 l 1 nf 4 topc 0} {vdd p vdd p vdd} nref]] 1.8]
 
     # dump sink M69 and fold cascodes M22 (a) and M23 (b)
-    set units [list [list m69 $nfet {w 10 l 1 nf 8 topc 0} [strip_nets {vss fd} 8] nsink]]
+    set units [list [list m69 $nfet {w 10 l 1 nf 14 topc 0} [strip_nets {vss fd} 14] nsink]]
     lappend units {*}[matched m22 $nfet {w 10 l 1 nf 1 topc 0} {w 10 l 1 nf 1 topc 0} abba {m1 f1} vcas {o f2} vcas]
     set y [device_row $x $y vss $units]
 
     # fast tail M9 and top mirror M24 M25
     set w10 {w 10 l 1 nf 1 topc 0}
-    set y [device_row $x $y vdd [list [list m9 $pfet {w 10 l 1 nf 12 topc 0} [strip_nets {tailsw tail} 12] nref] \
+    set y [device_row $x $y vdd [list [list m9 $pfet {w 10 l 1 nf 21 topc 0} [strip_nets {tailsw tail} 21] nref] \
         [list m24_dl $pfet $w10 dummy {}] [list m24 $pfet $w10 {m1 vdd} m1 1] [list m25 $pfet $w10 {o vdd} m1] \
         [list m24_dr $pfet $w10 dummy {}]]]
     set y [device_row $x $y vss [list [list m71 $nfet {w 7 l 1 nf 2 topc 0} {dump vdd dump} vcas] \
         [list m64 $nfet {w 8 l 1 nf 1 topc 0} {vslow vss} vcas] [list m0 $nfet {w 2 l 2 nf 1 topc 0} {ib vss} ib 1]] 0.6]
 
+    # input switches for M11 with their select logic in two rows next to the pair, to keep dg and the selects short
+    set units [narrow $pfet 1 {m110 0.15 {pn vdd} gate m111 0.15 {zsel pn} bleed m114 0.15 {osel vdd} zsel}]
+    lappend units {*}[narrow $pfet 0.42 {m118 0.5 {dsel vdd} zsel m120 0.5 {hsel vdd} osel}]
+    set y [device_row $x $y vdd $units 1.8]
+    set y [device_row $x $y vss [narrow $nfet 0.5 {m108 0.15 {zsel vss} gate m109 0.15 {zsel vss} bleed
+        m113 0.15 {osel vss} zsel m117 0.15 {dsel vss} zsel m119 0.15 {hsel vss} osel m115 0.15 {dg det} dsel
+        m116 0.15 {dg held} hsel}]]
+
     # first stage pair M10 (a) and M11 (b) in their own well on tail
     set y [device_row $x $y tail [matched m10 $plvt {w 4 l 2 nf 1 topc 0} {w 4 l 2 nf 1 topc 0} ab \
-        {tail d1} held {tail d2} det]]
+        {tail d1} held {tail d2} dg]]
 
     # attack mirror: M33 between the halves of M34
     set w5 {w 5 l 0.5 nf 1 topc 0}
