@@ -228,24 +228,70 @@ Hold modes
         - starts every acquisition from the zero level with the chargers near the weakest level's current
       * - fast
         - fast
-        - 36 uA tail, about 23 uA fold sinks, fast charger M28 and the bleed to zb
+        - 63 uA tail, about 40 uA fold sinks, fast charger M28 and the bleed to zb
         - raises the held pole so that held reaches the one level within the 10 clocks of fast mode
       * - fade
         - tg, fon and bleed after fast falls
         - the fast tail and vcas first, then the fold sinks, then the fast charger and the bleed together
         - limits the step of g when the fast currents stop
       * - slow
-        - neither clr nor fast
-        - tail near 10 nA, slow charger M26 carrying the divider's leak
+        - neither clr nor fast, once bleed has fallen
+        - tail near 10 nA, slow charger M26 carrying the divider's leak; pair on the fold and g on o throughout
         - tracks the one level over the data pattern
+      * - held input
+        - gate low in slow mode
+        - M11 takes held through M116 in place of det through M115
+        - stops the slow first stage's integration through zeros with no switch on the fold, o or g
       * - frozen
-        - gate low, or clr
+        - gate low in fast mode and the fade, or clr
         - pair dumped into a node held at the fold level, g cut off the fold output
         - holds g, and so the charger current, through zeros
       * - attack
         - det about 250 mV above held
         - M37 from the M31 and M32 pair
         - catches a level that rises faster than the slow loop
+
+held drooping in slow mode after the step to -8 dBm
+   At ff_hot held less zb fell from 78.4 mV 1 to 2 us after the -48 to -8 dBm step to 32.1 mV 9 to 10 us after it,
+   under tap_lo (32.6 mV), and the code left 2 at 430 bits (make record-agc-hold on the design of e536ff0,
+   extracted core). The runs below forced the 0 dB setting with -8 dBm prbs7 through ook_afe and the fixture's clr
+   and fast sequence, in a hand-written deck that was not committed, on the extracted core unless named otherwise.
+   In slow mode the first stage (about 6.6 nA tail, 13 nA fold sinks) was frozen in zeros by dumping the pair and
+   cutting g off o. The drawn ota_hold had en's spine track beside f1 (4.0 fF) and enb's beside f2 (7.7 fF), so
+   every data edge drove f1 and f2 about 0.1 V apart. At nA the fold nodes relax over hundreds of ns into o, and g
+   took about 7 mV from o each time it was cut off, against the few hundred aC that the stage delivers in a bit.
+   On the schematic core held stayed at 67.5 mV at ff_hot and 99 mV at tt over 4 us.
+
+   Three changes were tried, each run for 10 us at tt, ss_cold and ff_hot:
+
+   #. The spine tracks reordered, logic nets apart from the fold and output nets. en and enb then coupled 0.6 fF
+      to each fold node, with 1.3 to 1.7 fF left unequal, and held rose past det's one level at every corner
+      (112 mV at ff_hot, 136 mV at tt and 139 mV at ss_cold after 9 us, against det's peak of 92 to 107 mV).
+   #. In slow mode the pair kept to the fold and g to o, and an NMOS shorted f1 to f2 in zeros. The schematic core
+      held steady. Drawn, with the short's gate 0.74 fF from f2 and 1.55 fF from o, held still rose about
+      1.3 mV/us, and with the short mirrored between M12 and M13 (1.9 and 3.4 fF from its gate to f1 and f2) it
+      ran to 112 mV at tt. A short that opens while one fold node is kicked keeps the kick as a difference.
+   #. The gating moved to the input. In slow mode M11's gate dg takes det through M115 while data is one and held
+      through M116 in zeros, and the fold, o and g see no switch at the data rate. The charge that dg exchanges
+      goes to det and held, where the loop's charger absorbs it. Drawn first with slow drivers spread over the
+      cell (37 to 43 fF on each select), dg floated 40 to 110 mV under held for 10 ns at every edge, and held fell to
+      50 mV at tt. The select logic now sits in two rows beside the pair, and its drivers fall fast and rise
+      through L = 0.5 um pull-ups, so each switch opens about 0.1 ns before the other closes.
+
+   Without the en and enb kicks on the fold, fast mode landed held 7.6 % under det's one level at -48 dBm at tt,
+   so the fast tail, the fast fold sinks and the dump sink are 1.75 times wider (63 uA tail). 1.5 and 2 times left
+   tt under -4 % or ff_hot and ss_cold over +4 % (``doc/records.rst``, Fast tail after the slow-mode input
+   switches).
+
+   On commit a0faadd the code stays at 2 for the 800 bits after the step and settles in 12, 19 and 11 bits at tt,
+   ss_cold and ff_hot, and at tt_hot_hv, ss_hot_lv and ff_hot_lv (make record-agc-hold and make
+   crossings-agc-hold, extracted core; seven other crossings were stopped before they ended). held less zb ends at 73.3, 75.3 and 56.9 mV against tap_lo's 35.2, 37.2
+   and 32.6 mV. held still falls by about 0.7 mV per us at ss_cold at 20 us, and it settles well under det's
+   one level (prbs48 in the sign-off run of a0faadd puts mid at 34.8 to 38.8 % of the step at tt, 41.8 to 45.8 %
+   on 50ca7d1), an offset that
+   listed rows carry (hold_acquisition, offset). The dump and the g switch stay for fast mode, the fade and clr,
+   where tens of uA settle the fold within ns. The model's hold already integrates only while data is one, so
+   its parameters are unchanged.
 
 Slicer headroom at 0.1 V common mode
    The pfet_01v8_lvt pair's drains sat on the mirror load's Vgs, so the pair ran in triode and never switched.
@@ -269,10 +315,11 @@ Fast mode against the larger step
    With the outputs at L = 0.25 um the -48 dBm step at tt grew from 71 to 108 mV in the hold bench, and held
    ended fast mode 6.1 % under det's one level (-2.7 % before). held follows the same path in millivolts as with
    the smaller step, so the fast loop does not scale with the level, and det also rises about 1 ns later. The fast
-   tail M9 (24 to 36 uA) and the fast fold sinks M18 and M19 (about 15 to 23 uA) are 1.5 times wider, which gives
-   -3.69, -3.27 and -3.14 % at tt, -5.45, -7.22 and -9.49 % at ss_cold and +2.66, +4.01 and +7.07 % at ff_hot
+   tail M9 (24 to 36 uA) and the fast fold sinks M18 and M19 (about 15 to 23 uA) were made 1.5 times wider, which
+   gave -3.69, -3.27 and -3.14 % at tt, -5.45, -7.22 and -9.49 % at ss_cold and +2.66, +4.01 and +7.07 % at ff_hot
    at the three levels of the hold rows (hold bench on commit b72675d, extracted core). 1.25 times gave -1.6 to
-   -4.6 % at tt over the rect variants above. hold_kick_m48 at tt rises from 10.9 to 13.9 % of the step.
+   -4.6 % at tt over the rect variants above. hold_kick_m48 at tt rose from 10.9 to 13.9 % of the step. The
+   slow-mode input switches of a0faadd took 1.75 times more again (held drooping in slow mode, above).
 
 Charge dumped by the fast charger switch
    A source switch released about 0.3 pC into held when it opened. It is now a small, long drain switch.

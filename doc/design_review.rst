@@ -392,3 +392,8 @@ read.
      - blocks
      - Rectifier outputs and M11 at L = 0.25 um, out of DIBL.
      - agcstep over 220 bits, every corner.
+   * - L11
+     - At ff_hot held drooped in slow mode after the -8 dBm step, and the code left 2 at 430 bits.
+     - blocks
+     - Slow mode gates ota_hold's M11 input between det and held, not the fold and g, which en and enb kicked.
+     - agc_settle_800, make record-agc-hold.

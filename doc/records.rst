@@ -274,8 +274,8 @@ at ff_hot:
    * - Corner
      - settle_bits
      - held less zb, 1 to 2 us after the step
-     - 8 to 9 us
-     - 19 to 20 us
+     - 7 to 8 us
+     - 18 to 19 us
      - tap_lo less zb
    * - tt
      - 11
@@ -298,6 +298,102 @@ at ff_hot:
 
 At ff_hot held crossed tap_lo 9 to 10 us after the step, below persisted, and the code went from 2 to 1 at 430
 bits and back to 2 at 437, after which held fell again in the same way.
+
+On commit a0faadd, where ota_hold gates M11's input instead of the fold in slow mode, the row was met at every
+corner (about 30 minutes of one core per corner, three corners at a time beside a sign-off run). ``make
+crossings-agc-hold`` ran the same bench at the other crossings; eight of its ten runs were stopped after about 35
+minutes of CPU each to free the cores for CI, and gave no figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - settle_bits
+     - held less zb, 1 to 2 us after the step
+     - 4 to 5 us
+     - 19 to 20 us
+     - tap_lo less zb
+   * - tt
+     - 12
+     - 79.2 mV
+     - 75.7 mV
+     - 73.3 mV
+     - 35.2 mV
+   * - ss_cold
+     - 19
+     - 83.0 mV
+     - 88.5 mV
+     - 75.3 mV
+     - 37.2 mV
+   * - ff_hot
+     - 11
+     - 61.5 mV
+     - 55.5 mV
+     - 56.9 mV
+     - 32.6 mV
+   * - tt_hot_hv (tt, 1.98 V, 70 C)
+     - 11
+     - 83.0 mV
+     - 76.9 mV
+     - 77.0 mV
+     - 36.7 mV
+   * - ss_hot_lv (ss, 1.62 V, 70 C)
+     - 18
+     - 147.1 mV
+     - 132.0 mV
+     - 121.0 mV
+     - 38.9 mV
+   * - ff_hot_lv (ff, 1.62 V, 70 C)
+     - 12
+     - 109.2 mV
+     - 96.3 mV
+     - 97.6 mV
+     - 31.5 mV
+
+The code changed twice (0 to 1 to 2) in every run. held at ss_cold still fell by about 0.7 mV per us at the end.
+The crossings tt_cold_lv, tt_cold_hv, tt_hot_lv, ss_cold_hv, ss_hot_hv, ff_cold_lv and ff_cold_hv were not
+completed, and ff_passive_high and ss_passive_low are not in the target.
+
+Fast tail after the slow-mode input switches
+--------------------------------------------
+
+``signoff sim signoff/ook.toml hold --corner tt,ss_cold,ff_hot`` (extracted core) on the slow-mode input switches
+of a0faadd with four widths of the fast tail M9, with the fast fold sinks M18 and M19 and the dump sink M69 scaled
+with it. The 1.0 column is from the sign-off run of the same design with the 36 uA tail (before a0faadd, not
+committed); the other three are uncommitted variants, and a0faadd keeps 1.75. hold_error is held less det's one
+level when fast mode ends, in % of the step, and hold_kick the largest move of held in the 100 ns after it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row, corner
+     - 1.0 (36 uA)
+     - 1.5
+     - 1.75
+     - 2.0
+   * - hold_error_m48 tt / ss_cold / ff_hot
+     - -7.60 / -9.95 / -5.24
+     - -5.57 / -0.46 / +1.36
+     - -3.73 / +8.71 / +3.04
+     - -2.05 / +22.76 / +8.60
+   * - hold_error_20db tt / ss_cold / ff_hot
+     - -7.28 / -11.64 / -1.91
+     - -4.76 / -1.01 / +5.40
+     - -3.31 / +7.29 / +3.94
+     - -1.33 / +18.27 / +6.89
+   * - hold_error_0db tt / ss_cold / ff_hot
+     - -7.27 / -13.64 / -1.35
+     - -4.44 / -6.12 / +4.42
+     - -2.66 / +0.29 / +7.30
+     - -0.75 / +9.43 / +10.30
+   * - hold_kick_m48 tt / ss_cold / ff_hot
+     - 13.74 / 4.69 / 23.56
+     - 17.57 / 4.72 / 29.60
+     - 19.45 / 7.56 / 30.82
+     - 21.59 / 12.16 / 36.92
+
+On 50ca7d1 the rows gave -3.69 / -5.45 / +2.66, -3.27 / -7.22 / +4.01, -3.14 / -9.49 / +7.07 and 13.9 / 9.8 /
+22.2. 1.75 is the only width tried that keeps every row and corner that held on 50ca7d1.
 
 make records on commit b72675d
 ------------------------------
