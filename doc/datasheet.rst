@@ -23,9 +23,10 @@ ngspice through d_cosim and Icarus.
 Every figure below names the run that made it and the netlist it came from. The chain benches simulate ook_core
 extracted from its layout with the schematics of the cells around it, the block benches simulate the leaf
 schematics, and the model bench simulates the detector's Verilog-A model against block runs of the leaf
-schematics. Each section names the run of its figures: ``signoff run signoff/ook.toml`` on commit 50ca7d1 and
-``signoff run signoff/ook_core.toml`` on commit b72675d (the README's table, one design), a ``signoff sim`` or
-make run on those commits, or a run that ``doc/records.rst`` names.
+schematics. Each section names the run of its figures: ``signoff run signoff/ook.toml`` and
+``signoff/ook_core.toml`` in the clean-clone CI of commit 2ef3e4f (the README's table, the design of a0faadd),
+the same runs on commits 50ca7d1 and b72675d for blocks that a0faadd left unchanged, a ``signoff sim`` or make run
+on those commits, or a run that ``doc/records.rst`` names. a0faadd changed only ota_hold.
 
 Ports
 -----
@@ -373,12 +374,15 @@ release below, so a level between the two edges steps down and back up. The hunt
 its own and put the 40 dB setting's upper trip at -40.59, -37.89 and -40.60 dBm (up40_dbm), 0.7 to 1.5 dB under
 hi40's. With the longer drivers the whole window lies lower in input, so the 40 dB setting's upper trip is now
 8.1 to 10.9 dB above -48 dBm. At ff_hot the hunt bench found no lasting release of below at the 20 dB and 0 dB settings,
-so no margin was measured there (hunt_margin and agc_window in ``signoff/pending``).
+so no margin was measured there (hunt_margin and agc_window in ``signoff/pending``). In the clean-clone CI of
+commit 2ef3e4f (design of a0faadd) the hunt bench put the 40 dB setting's upper trip at -40.67, -38.02 and
+-40.71 dBm, found a 20/0 dB margin of -6.43 dB at tt, and found no lasting release of below at the 20 dB setting
+at tt nor at either setting at ss_cold and ff_hot, because held now settles further under det's one level.
 
 Acquisition after a step
 ------------------------
 
-.. list-table:: Acquisition on the extracted core (agc_settle and agc_after_step from ``signoff run signoff/ook.toml`` on commit 50ca7d1, agcstep over 220 bits after the step; acquire_bits and the drop rows from make record-acquire and make record-drop on commit b72675d)
+.. list-table:: Acquisition on the extracted core (agc_settle and agc_after_step from the clean-clone CI of commit 2ef3e4f, agcstep over 220 bits after the step; agc_settle_800 from make record-agc-hold on commit a0faadd, the same design; acquire_bits and the drop rows from make record-acquire and make record-drop on commit b72675d, before ota_hold's slow-mode input switches, not rerun since)
    :header-rows: 1
 
    * - Case
@@ -388,8 +392,13 @@ Acquisition after a step
      - ff_hot
    * - bits from a -48 to -8 dBm step until the code is final (agc_settle)
      - at most 32
+     - 12
+     - 19
      - 11
-     - 17
+   * - the same, from the last code change in 800 bits after the step (agc_settle_800)
+     - at most 32
+     - 12
+     - 19
      - 11
    * - bits right of the next 40-bit segment (agc_after_step)
      - at least 40
@@ -422,8 +431,9 @@ Acquisition after a step
      - 80
      - 80
 
-The -48 to -8 dBm step settles in 11 to 17 bits, and the code then holds for the rest of the 220 bits at every
-corner. A step down settles within its limit at every corner, and a step up at tt and ss_cold. At ff_hot the
+The -48 to -8 dBm step settles in 11 to 19 bits, and the code then holds for the rest of the 800 bits that make
+record-agc-hold watches, at every corner and at tt_hot_hv, ss_hot_lv and ff_hot_lv; the other crossings of that
+target were not completed (``doc/records.rst``, The AGC code for 800 bits after the step). A step down settles within its limit at every corner, and a step up at tt and ss_cold. At ff_hot the
 drop from -8 to -30 dBm needs more than the 160 bits simulated: the release after the drop reruns clear and
 acquire, the start of fast mode kicks det up and held down, data goes high for 15 ns, and the fast charger lifts
 held just over the lower tap, so the below timer restarts (records:spec:drop_step_up in ``signoff/pending``).
@@ -441,10 +451,13 @@ The residual offset is the error of mid against the midpoint of the one and zero
 own offset, referred to det and taken over the -48 dBm step. The offset bench draws 30 mismatch samples at tt, and
 the limit is a sixth of the step for mean and 3 sigma.
 
-In ``signoff run signoff/ook.toml`` on commit 50ca7d1, on the extracted core, 18 of the 30 samples gave a settled
-figure, with a mean of -0.081 and a sigma of 0.134 of the step (-0.253 to +0.228), so mean and 3 sigma reach about
-0.48 against the 0.1666 limit. In the other 12 mid was still drifting at the end of the burst, because held moves
-by up to 7.2 mV per us after fast mode (``doc/design_notes.rst``, held still rising in the offset bench). The
+In ``signoff run signoff/ook.toml`` in the clean-clone CI of commit 2ef3e4f (design of a0faadd), on the extracted
+core, 14 of the 30 samples gave a settled figure, with a mean of -0.156 and a sigma of 0.126 of the step (-0.337 to
++0.094), so mean and 3 sigma reach about 0.53 against the 0.1666 limit. In the other 16 mid was still drifting at
+the end of the burst, because held moves by up to 10.1 mV per us after fast mode (``doc/design_notes.rst``, held
+still rising in the offset bench). The mean lies low because held settles under det's one level in slow mode
+(held drooping in slow mode after the step to -8 dBm); on commit 50ca7d1 18 samples settled, with a mean of
+-0.081 and a sigma of 0.134. The
 detector's own sigma between main and replica is 3.35 mV at -48 dBm on the schematic at tt (``make
 record-det-budget`` on commit b72675d), about 3.2 % of the step, so most of the spread comes from held and zb.
 
@@ -454,8 +467,8 @@ The histogram is written by ``tools/plot_offset.tcl`` from the sample folders of
 and its title names the run and commit. It bins the figure of every sample whose post script finished, and shows
 apart the figures of samples whose post script printed one and then stopped on a later error, which signoff does not
 count. The samples that printed no figure are counted in the title. The plot committed now is ``make
-datasheet-files`` output (``tools/plot_offset.tcl``) on the run folder of ``signoff run signoff/ook.toml`` on
-commit 50ca7d1, extracted core.
+datasheet-files`` output (``tools/plot_offset.tcl``) on the run folder of ``signoff run signoff/ook.toml`` in the
+clean-clone CI of commit 2ef3e4f, extracted core.
 
 Supply current
 --------------
@@ -477,10 +490,12 @@ extracted core was used.
 The sensitivity row (sens_estimate) is an estimate from ``.noise`` at the operating point of the 40 dB setting,
 not a count of errors, because ngspice simulates no noise in a transient. ``doc/design_notes.rst`` (Noise
 estimate) gives the method and the figure, -55.90 dBm at tt on the extracted core in the signoff run of commit
-50ca7d1, against the stretch goal of -54 dBm; prbs54 decoded 40 of 40 bits at -54 dBm in the same run.
+50ca7d1, against the stretch goal of -54 dBm (-55.97 dBm in the clean-clone CI of 2ef3e4f); prbs54 decoded 40
+of 40 bits at -54 dBm in both runs.
 
-The table committed now is from ``signoff run signoff/ook.toml`` on commit 50ca7d1, which ran every row of
-``signoff/ook.toml``. Some sections above quote other runs, each named where it is used.
+The table committed now is from ``signoff run signoff/ook.toml`` in the clean-clone CI of commit 2ef3e4f (design
+of a0faadd), which ran every row of ``signoff/ook.toml``. Some sections above quote other runs, each named where it
+is used.
 
 .. include:: results_table.rst
 
@@ -493,12 +508,14 @@ Layout
 
 ook_core is drawn by ``layout/ook_core.tcl`` from the PDK's Magic device generators as four blocks placed in a row
 and joined on channel tracks above them: the detector block (rect and both detectors), ota_buf, ota_hold, and the
-core's capacitors, resistors and switches. It measures 107,590 um2 (416 by 258 um) with the drivers at
-L = 0.25 um, as ``signoff run signoff/ook_core.toml`` printed on commit b72675d, where it passed DRC in Magic and
-KLayout, LVS against ``build/lvs/ook_core.spice``, the extraction, its core bench on the merged extracted core and
-its planted layout fault. With the drivers at L = 0.15 um it measured 106,970 um2. Earlier it measured 1.1829e+05 um2 on commit 5c67a00 (``doc/records.rst``, Layout
+core's capacitors, resistors and switches. It measures 119,950 um2 (427 by 281 um) with ota_hold's slow-mode input
+switches, as ``signoff run signoff/ook_core.toml`` printed in the clean-clone CI of commit 2ef3e4f (design of
+a0faadd), where it passed DRC in Magic and KLayout, LVS against ``build/lvs/ook_core.spice``, the extraction, its
+core bench on the merged extracted core and its planted layout fault. ota_hold's two rows of select logic and six
+more spine tracks made its column taller, which sets the core's height. It measured 107,590 um2 on commit b72675d,
+and 106,970 um2 with the drivers at L = 0.15 um. Earlier it measured 1.1829e+05 um2 on commit 5c67a00 (``doc/records.rst``, Layout
 checks) and 93867 um2 on commit 585d855 with the first-cut rectifier (``doc/records.rst``, Detector cluster). The
-plot is ``make layout-plot`` output on commit b72675d.
+plot is ``make layout-plot`` output on commit a0faadd.
 
 Storage capacitor
 -----------------

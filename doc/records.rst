@@ -1414,6 +1414,15 @@ merged netlist is made from that extraction. The netlist is now an entry of ``[v
 the machine, ``signoff run signoff/ook_core.toml`` ended SIGNOFF PASS in 133 s on the merged core and in 332 s with
 the ``extracted`` key left out (signoff's own extraction), both with core_fall 8.547 ns (the run's figure, ss_cold).
 
+CI on commit 2ef3e4f
+--------------------
+
+A clean clone of 2ef3e4f (design of a0faadd), with ../shared beside it and an empty HOME: ``.ci/run`` exited 0
+after 2092 s, and ``make test`` took 2088 s. 318 tests passed. ``signoff/ook.toml`` ended SIGNOFF OPEN with every
+failure on ``signoff/pending`` (offset, model_step, hunt_margin, hold_error_m48, hold_error_20db, hold_error_0db,
+hold_kick_m48, hold_drift), its spec run taking 1778 s, and ``signoff/ook_core.toml`` ended SIGNOFF PASS (area
+119,950 um2, core bench 191 s). Both lock checks passed.
+
 CI on commit 658c186
 --------------------
 

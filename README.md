@@ -25,8 +25,8 @@ and the long records and crossing runs in `doc/records.rst`.
 
 ## Results
 
-The table comes from `signoff run signoff/ook.toml` and `signoff/ook_core.toml` on commit 50ca7d1, the design of
-commit b72675d. The chain benches simulate ook_core
+The table comes from `signoff run signoff/ook.toml` and `signoff/ook_core.toml` in the clean-clone CI of commit
+2ef3e4f, the design of commit a0faadd. The chain benches simulate ook_core
 as extracted from its layout (capacitance only, with its parallel fingers merged by `make extracted`) with the schematics of the AGC stages, the slicers and the bias
 cell, the block benches simulate the leaf schematics (`doc/records.rst` lists the netlists of each bench), the
 model bench compares the detector's Verilog-A model with block runs of the rect and pkdet schematics, and the
@@ -39,35 +39,38 @@ limits files. `doc/results_table.rst` holds every row of the same run with its f
 |---|---|---|---|---|---|
 | main_tt: bits right of the -48 dBm segment, typical corner | at least 40 | 40 | | | met |
 | main, ber_m48: the same at every corner, core extracted | at least 40 | 40 | 40 | 40 | met |
-| agc_settle: bits from a -48 to -8 dBm step to the final code, over 220 bits | at most 32 | 11 | 17 | 11 | met |
+| agc_settle: bits from a -48 to -8 dBm step to the final code, over 220 bits | at most 32 | 12 | 19 | 11 | met |
 | agc_after_step: bits right of the segment after that step | at least 40 | 40 | 40 | 40 | met |
 | ber_hi40: bits right at the 40 dB setting's strongest input | at least 40 | 40 | 40 | 40 | met |
-| fall_hi40: fall to 30 % of the step there (ns) | at most 12.5 | 8.53 | 11.22 | 7.16 | met |
-| ripple_lo: ripple over the step at the weakest input | at most 0.25 | 0.066 | 0.039 | 0.228 | met |
-| offset: residual offset over the -48 dBm step, 3 sigma of 30 samples | -0.1666 to 0.1666 | 18 of 30 settled, mean -0.081, sigma 0.134 | | | missed |
+| fall_hi40: fall to 30 % of the step there (ns) | at most 12.5 | 8.76 | 11.57 | 7.39 | met |
+| ripple_lo: ripple over the step at the weakest input | at most 0.25 | 0.063 | 0.049 | 0.162 | met |
+| offset: residual offset over the -48 dBm step, 3 sigma of 30 samples | -0.1666 to 0.1666 | 14 of 30 settled, mean -0.156, sigma 0.126 | | | missed |
 | supply: mean supply current (mA) | at most 8 | 4.84 | | | met |
 | model_step: model against transistors, -48 to -8 dBm (dB) | at most 1 | 0.820 | 4.271 | 2.469 | missed at ss_cold and ff_hot |
-| ota_pm: each OTA in its own loop, lowest (deg) | at least 60 | 66.6 | 65.5 | 68.2 | met |
+| ota_pm: each OTA in its own loop, lowest (deg) | at least 60 | 62.3 | 61.2 | 63.8 | met |
 | agc_loop_pm: each AGC offset loop, lowest (deg) | at least 60 | 79.2 | 78.8 | 81.3 | met |
 | startup: the bias cell's outputs after the supply ramp (us) | at most 2 | 0.571 | 0.598 | 0.561 | met |
 | logic_bench, logic_reset: failures, unknown outputs after reset | 0 | 0, 0 | | | met (RTL) |
 | flow_route, flow_derate: routing violations, derate (%) | 0, at least 5 | 0, 5 | | | met |
 | slack_slow, slack_fast: worst slack at the slow and fast corners (ns) | at least 0 | 0.487, 0.122 | | | met |
 | sens_m54 (stretch): bits right at -54 dBm | at least 40 | 40 | | | met |
-| sens_estimate (stretch): sensitivity estimated from .noise (dBm) | at most -54 | -55.90 | | | met (estimate) |
-| hunt_margin (own): upper trip less the next setting's lower release, 40/20 and 20/0 dB (dB) | at least 2 | -3.49, -6.72 | -1.59, -4.39 | no release | missed |
-| hold_error_m48, _20db, _0db (own): held against det's one level when fast mode ends (%) | -4 to 4 | -3.7, -3.3, -3.1 | -5.5, -7.2, -9.5 | +2.7, +4.0, +7.1 | missed at ss_cold and ff_hot |
-| hold_kick_m48 (own): move of held in the 100 ns after fast mode (%) | at most 10 | 13.9 | 9.8 | 22.2 | missed at tt and ff_hot |
-| hold_drift (own): held's drift with data high, 30 samples (mV/us) | -0.5 to 0.5 | -2.25 to 7.20 | | | missed in 29 samples |
+| sens_estimate (stretch): sensitivity estimated from .noise (dBm) | at most -54 | -55.97 | | | met (estimate) |
+| hunt_margin (own): upper trip less the next setting's lower release, 40/20 and 20/0 dB (dB) | at least 2 | no release, -6.43 | no release | no release | missed |
+| hold_error_m48, _20db, _0db (own): held against det's one level when fast mode ends (%) | -4 to 4 | -3.7, -3.3, -2.7 | +8.7, +7.3, +0.3 | +3.0, +3.9, +7.3 | missed at ss_cold (-48, -30 dBm) and ff_hot (-8.8 dBm) |
+| hold_kick_m48 (own): move of held in the 100 ns after fast mode (%) | at most 10 | 19.5 | 7.6 | 30.8 | missed at tt and ff_hot |
+| hold_drift (own): held's drift with data high, 30 samples (mV/us) | -0.5 to 0.5 | -3.47 to 10.13 | | | missed in 28 samples |
 | idle_data_offset, idle_data_reset (own): data runs with no carrier | 0 | 0 | 0 | 0 | met |
-| zb_ripple (own): zb peak-to-peak over the -48 dBm step | at most 0.05 | 0.0199 | 0.0257 | 0.0358 | met |
-| step_m48 (own): -48 dBm det step on the extracted core (mV) | at least 45 (70 at tt) | 111.8 | 88.4 | 99.2 | met |
+| zb_ripple (own): zb peak-to-peak over the -48 dBm step | at most 0.05 | 0.0199 | 0.0312 | 0.0358 | met |
+| step_m48 (own): -48 dBm det step on the extracted core (mV) | at least 45 (70 at tt) | 111.8 | 88.3 | 99.0 | met |
 | slicer_delay_lo, slicer_delay_hi (own): at 0.1 and 0.65 V common mode, worst (ns) | at most 3 | | | | met, 2.36 and 2.66 |
 | slicer_supply (own): one slicer with its bias (uA) | at most 150 | | | 139.9 | met |
 | rect_loop_pm (own): rectifier bias loop (deg) | at least 60 | 78.6 | 85.4 | 90.0 | met |
 | model_m_diode, model_rc_fall, model_rc_ripple (own) | | | | | met |
 
-In the clean-clone CI of commit 658c186, `signoff/ook.toml` ended SIGNOFF OPEN with every failure on
+The AGC code also holds for 800 bits after the -48 to -8 dBm step, settling in 12, 19 and 11 bits at tt,
+ss_cold and ff_hot (`make record-agc-hold` on commit a0faadd, `doc/records.rst`).
+
+In the clean-clone CI of commit 2ef3e4f, `signoff/ook.toml` ended SIGNOFF OPEN with every failure on
 `signoff/pending` and its faults check passing, and `signoff/ook_core.toml` ended SIGNOFF PASS (DRC, LVS, extraction, the core bench on the extracted core and its
 layout fault). The startup row covers the bias cell's outputs into diode loads; the zero bus settles later, so
 rst_n must stay low for 4 us after power-up (`doc/datasheet.rst`, Operating conditions). Acquisition from reset
@@ -104,10 +107,9 @@ Two commands do all the set-up on a fresh machine with the EDA tools of this pro
     make demo    # the -48 dBm link at typical, plotted to build/demo/prbs48.png
     make test    # the measurement tests, then the sign-off of every configuration in signoff/
 
-The clean-clone `.ci/run` of commit 658c186 took 1422 s with nothing else running (`.ci/run` printed a `make
-test` time of 1419 s), of which the sign-off spec run of `signoff/ook.toml` took 1196 s and the checks of
-`signoff/ook_core.toml` about 155 s; that of c03b00f took 1605 s the same way, and that of 2015616 1129 s, before
-agcstep ran 220 bits after its step. The machine reports 8 cores with one thread each. The clean-clone CI of d6937a6 took about 4,960 s on the machine as it was then,
+The clean-clone `.ci/run` of commit 2ef3e4f took 2092 s with nothing else running (`.ci/run` printed a `make
+test` time of 2088 s), of which the sign-off spec run of `signoff/ook.toml` took 1778 s and the core bench of
+`signoff/ook_core.toml` 191 s, against 1422 s on 658c186, before the slow-mode input switches of a0faadd. The machine reports 8 cores with one thread each. The clean-clone CI of d6937a6 took about 4,960 s on the machine as it was then,
 where eight ngspice runs gave only about 3.9 times the throughput of one (`doc/records.rst`, CI load on this
 machine), and its core bench ran on the unmerged extraction for about 1,050 s. The slowest bench is offset: its
 30 mismatch samples of the whole chain to 4.75 us took about 187 s each, about two thirds of the runs' time in
