@@ -112,8 +112,9 @@ test` time of 2088 s), of which the sign-off spec run of `signoff/ook.toml` took
 `signoff/ook_core.toml` 191 s, against 1422 s on 658c186, before the slow-mode input switches of a0faadd. The machine reports 8 cores with one thread each. The clean-clone CI of d6937a6 took about 4,960 s on the machine as it was then,
 where eight ngspice runs gave only about 3.9 times the throughput of one (`doc/records.rst`, CI load on this
 machine), and its core bench ran on the unmerged extraction for about 1,050 s. The slowest bench is offset: its
-30 mismatch samples of the whole chain to 4.75 us took about 187 s each, about two thirds of the runs' time in
-the CI of 658c186, and agcstep's three corners to 6.5 us took 885 s. Acquisition from reset at 11 levels and the four drops within a setting, at
+30 mismatch samples of the whole chain to 4.75 us took about 324 s each in the CI of 2ef3e4f (187 s in that of
+658c186), and agcstep took about 450 s a corner. That puts CI over 30 minutes; the chain runs slowed with the
+slow-mode input switches of a0faadd, and why was not looked into. Acquisition from reset at 11 levels and the four drops within a setting, at
 every corner, took 20,500 s of run time in the CI of f3d72ae and now run outside CI as `make record-acquire` and
 `make record-drop`. `make records` and `make crossings` run the long records and the crossing corners outside CI (both
 ran on commit b72675d, `doc/records.rst`), `make record-power-up` runs the chain from a supply ramp with rst_n
